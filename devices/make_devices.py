@@ -1,0 +1,137 @@
+# make_devices.py -- write one GDS per device variant of the Itrim cell library.
+#
+# Each variant is one IHP SG13G2 PCell (library SG13_dev) with fixed
+# parameters.  The GDS top cell is named as the variant and holds the
+# flattened PCell geometry (no subcells), so that the files can be read
+# side by side into Magic without cell-name clashes.
+#
+# Run (KLayout batch mode, preferred):
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+#     klayout -zz -r devices/make_devices.py -rd out=build/devices
+# or with the klayout Python module:
+#   $PYTHON_EXE devices/make_devices.py build/devices
+#
+# Optional: -rd only=name1,name2 (or a 2nd command-line argument) builds a
+# subset of the table.
+
+# ---------------------------------------------------------------------------
+# Variant table.  name -> (PCell name in SG13_dev, {parameter: value}).
+# Values are strings as the PCell form takes them ('2u' = 2 um) or ints.
+# Parameters not given keep the PCell default.  A parameter name that the
+# PCell does not declare is an error (catches typos).
+# rsil has no 'b' (bends) parameter in this kit; it is always straight.
+# ---------------------------------------------------------------------------
+VARIANTS = {
+    'npn13G2_nx1':  ('npn13G2', {'Nx': 1}),
+    'npn13G2_nx2':  ('npn13G2', {'Nx': 2}),
+    'npn13G2_nx4':  ('npn13G2', {'Nx': 4}),
+    'rppd_w2_l1':   ('rppd', {'w': '2u', 'l': '1u',   'b': 0}),
+    'rppd_w1_l2':   ('rppd', {'w': '1u', 'l': '2u',   'b': 0}),
+    'rppd_w1_l9':   ('rppd', {'w': '1u', 'l': '9u',   'b': 0}),
+    'rppd_w1_l4p5': ('rppd', {'w': '1u', 'l': '4.5u', 'b': 0}),
+    'rppd_w2_l0p5': ('rppd', {'w': '2u', 'l': '0.5u', 'b': 0}),
+    'rsil_w1_l10':  ('rsil', {'w': '1u', 'l': '10u'}),
+    # 0.78u is the kit's ptap1_minLW (sg13g2_tech.json).
+    'ptap1_1x1':    ('ptap1', {'w': '0.78u', 'l': '0.78u'}),
+    # Taps whose Activ is as wide as the npn13G2 substrate ring (0.5 um),
+    # to be placed ON the ring so that its contacts tie the ring to VEE.
+    # _v sits on a left/right ring side, _h on a bottom/top side.
+    'ptap1_ring_v': ('ptap1', {'w': '0.5u', 'l': '1u'}),
+    'ptap1_ring_h': ('ptap1', {'w': '1u', 'l': '0.5u'}),
+    'ntap1_1x1':    ('ntap1', {'w': '1u', 'l': '1u'}),
+}
+
+LIBRARY = 'SG13_dev'
+TECHNOLOGY = 'sg13g2'
+
+import os
+import sys
+
+try:
+    import pya                      # inside KLayout
+except ImportError:                 # plain Python with the klayout module
+    import klayout.db as pya
+
+
+def _load_library():
+    """Return the SG13_dev library, registering it first if needed."""
+    lib = pya.Library.library_by_name(LIBRARY)
+    if lib is not None:
+        return lib
+    # Outside KLayout's autorun (plain Python): import the kit's PyCell
+    # library from $KLAYOUT_PATH or $PDK_ROOT.
+    kpath = os.environ.get('KLAYOUT_PATH')
+    if not kpath and os.environ.get('PDK_ROOT'):
+        kpath = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
+    if not kpath:
+        raise RuntimeError('SG13_dev not loaded: set KLAYOUT_PATH or PDK_ROOT')
+    for d in kpath.split(os.pathsep):
+        py = os.path.join(d, 'python')
+        if os.path.isdir(os.path.join(py, 'sg13g2_pycell_lib')):
+            sys.path.append(py)
+            sys.path.append(os.path.join(py, 'pycell4klayout-api', 'source', 'python'))
+    import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    lib = pya.Library.library_by_name(LIBRARY)
+    if lib is None:
+        raise RuntimeError('SG13_dev library did not register')
+    return lib
+
+
+def make_variant(lib, name, pcell, params, out_dir):
+    decl = lib.layout().pcell_declaration(pcell)
+    if decl is None:
+        raise RuntimeError('%s: no PCell %s in %s' % (name, pcell, LIBRARY))
+    known = {p.name for p in decl.get_parameters()}
+    bad = sorted(set(params) - known)
+    if bad:
+        raise RuntimeError('%s: PCell %s has no parameter(s) %s' % (name, pcell, ', '.join(bad)))
+
+    layout = pya.Layout()
+    layout.dbu = lib.layout().dbu
+    layout.technology_name = TECHNOLOGY
+    top = layout.create_cell(name)
+    dev = layout.create_cell(pcell, LIBRARY, params)
+    if dev is None:
+        raise RuntimeError('%s: PCell %s could not be instantiated' % (name, pcell))
+    top.insert(pya.CellInstArray(dev.cell_index(), pya.Trans()))
+    top.flatten(-1, True)           # all levels, prune the PCell/library cells
+    for ci in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
+        layout.delete_cell(ci)
+    if top.bbox().empty():
+        raise RuntimeError('%s: PCell produced no geometry' % name)
+
+    path = os.path.join(out_dir, name + '.gds')
+    opt = pya.SaveLayoutOptions()
+    opt.format = 'GDS2'
+    opt.gds2_write_timestamps = False   # byte-identical reruns
+    layout.write(path, opt)
+    b = top.dbbox()
+    print('%-14s %-8s bbox (%.3f, %.3f) .. (%.3f, %.3f) um -> %s'
+          % (name, pcell, b.left, b.bottom, b.right, b.top, path))
+
+
+def main(out_dir, only=None):
+    lib = _load_library()
+    os.makedirs(out_dir, exist_ok=True)
+    names = list(VARIANTS)
+    if only:
+        wanted = [n for n in only.split(',') if n]
+        unknown = [n for n in wanted if n not in VARIANTS]
+        if unknown:
+            raise RuntimeError('unknown variant(s): ' + ', '.join(unknown))
+        names = wanted
+    for name in names:
+        pcell, params = VARIANTS[name]
+        make_variant(lib, name, pcell, params, out_dir)
+
+
+# 'out' / 'only' come from KLayout's -rd; otherwise from the command line.
+_g = globals()
+if 'out' in _g:
+    main(_g['out'], _g.get('only'))
+elif __name__ == '__main__':
+    if len(sys.argv) < 2:
+        sys.exit('usage: %s OUT_DIR [name1,name2,...]' % sys.argv[0])
+    main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
+else:
+    raise RuntimeError('make_devices.py: pass -rd out=DIR')

@@ -1,0 +1,1 @@
+"""Itrim measurement code: figures that the benches print, picked from simulator output."""

@@ -1,0 +1,12 @@
+# Extracts cells/CELL/CELL.mag with parasitic capacitance to build/ext/CELL.spice (ngspice).
+source magic/common.tcl
+file mkdir build/ext/$cell
+extract path build/ext/$cell
+extract do local
+extract all
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -p build/ext/$cell -o build/ext/$cell.spice
+quit -noprompt

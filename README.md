@@ -1,0 +1,48 @@
+# Itrim
+
+Itrim is a SiGe HBT retiming kit for IHP SG13G2: a small library of current-mode (ECL/CML)
+cells with layout, extracted netlists, LEF, Liberty, Verilog and datasheets, and a
+demonstrator block that uses every cell. It reproduces the retiming path of *Design of
+Multi-GHz Data Converter Components*, chapter 5: a row/column thermometer decoder whose
+outputs an array of retiming D flip-flops realigns to the clock, with the bias and
+termination cells that path needs. Its first user is a converter group's DAC test chip.
+
+The plan is the project's architecture document; what is built so far and what is not is in
+`signoff/pending`. Now drawn: `itrim_latch` (ECL D-latch with emitter-follower outputs). The
+template (site, rails, bias track, pins) is fixed in `docs/template.md`.
+
+## Set-up and the two commands
+On a fresh machine of the project's kind (IHP SG13G2 under `$PDK_ROOT`; Magic, KLayout,
+ngspice, Netgen and `signoff` on PATH), `bash .ci/run` installs the rest and runs the tests.
+After that:
+
+- `make` builds every view of every drawn cell under `build/`: the device variants from the
+  kit's PCells (`make devices`), GDS, the extracted netlist with parasitic capacitance, and
+  LEF. It then lists what is not built yet.
+- `make test` runs pytest, then `signoff run signoff/itrim.toml`, and prints `signoff/pending`.
+
+Other targets: `make mag` rewrites the committed `cells/*/*.mag` from their draw scripts.
+
+## Sign-off
+`signoff` is a tool the project needs; it is installed on the machine, not in this
+repository. It judges DRC (the kit's KLayout deck), abutment, LVS, extraction, LEF, the
+specification's rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
+`signoff/pending`, which `make test` prints.
+
+`signoff/*.limits.toml` and `signoff/pending` are locked copies of the specification's
+files; the project only drops or narrows pending rows, or adds rows whose reason starts
+with `tool:`.
+
+## Layout of the repository
+```
+cells/<cell>/   <cell>.mag (written by draw.tcl)  <cell>.spice (LVS reference)  <cell>.v
+devices/        KLayout Python: one GDS a device variant from the kit's PCells
+magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
+benches/        ngspice decks written by Tcl
+itrim/          Python measurement code, tested in tests/
+lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
+signoff/        sign-off configuration, locked limits and the pending list
+docs/           template, review table
+tests/          pytest; cases/ own inputs; fixtures/ files from elsewhere; faults/ patches
+```
