@@ -1,0 +1,168 @@
+#!/usr/bin/env tclsh
+# reset_share: how much of the clock pair's tail current a released reset device takes.
+#
+# Serves the second plan review's case "Released reset still takes most of the tail
+# current at every clock crossing" about the future itrim_dffr. Nothing of the cell exists
+# yet: the bench is three npn13G2 (Nx=1; CK, CKN and R devices) with emitters on one tail
+# node, an npn13G2 tail source (VBIAS 1.5 V, rppd w=2.5u l=2.5u degeneration) and 153 ohm
+# collector loads. The bases are ideal sources at the levels of the case, with VBE of an
+# npn13G2 at 1 mA measured first in the same deck:
+#   clock high = VCC - VBE - 0.2, clock low = VCC - VBE - 0.5, crossing = VCC - VBE - 0.35;
+#   R low (released) = VCC - VBE - 0.3 (itrim_sync2 at L2), R high = VCC - VBE.
+# The suggested fix: R low = crossing - 4.6 VT, R high = clock high + 4.6 VT (VT at the
+# corner's temperature). A DC sweep of the clock differential (CK - CKN, -0.3 V to 0.3 V)
+# gives the R device's share of the tail current at the crossing and its largest share;
+# with R high it gives the clock pair's share at the clock's two states.
+#
+# Usage: tclsh benches/reset_share.tcl [tt|ss]   (run folder build/study/reset_share/<corner>)
+# Prints "name = value" lines. Exit status is not 0 when ngspice fails or a figure is missing.
+
+proc die {msg} { puts stderr "reset_share: $msg"; exit 1 }
+
+set corner [expr {$argc ? [lindex $argv 0] : "tt"}]
+switch -- $corner {
+    tt { set hbt hbt_typ; set res res_typ; set vcc 3.3;  set temp 25 }
+    ss { set hbt hbt_wcs; set res res_wcs; set vcc 2.97; set temp 125 }
+    default { die "unknown corner $corner (tt or ss)" }
+}
+if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
+set vt [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+set k46 [expr {4.6 * $vt}]
+
+set dir [file join build study reset_share $corner]
+file mkdir $dir
+set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+if {![file readable $spiceinit]} { die "cannot read the kit's .spiceinit" }
+file copy -force $spiceinit [file join $dir .spiceinit]
+
+set vtmv [format %.3f [expr {1000 * $vt}]]
+set deck [string map [list @HBT@ $hbt @RES@ $res @VCC@ $vcc @TEMP@ $temp @VTMV@ $vtmv @K46@ $k46] {
+* reset_share: R device's share of the clock pair's tail (written by benches/reset_share.tcl)
+.lib cornerHBT.lib @HBT@
+.lib cornerRES.lib @RES@
+.temp @TEMP@
+.option rshunt=1e12
+Vvcc vcc 0 @VCC@
+* VBE of an npn13G2 at 1 mA (collector and base at VCC)
+Xq0 vcc vcc e0 0 npn13G2 Nx=1
+I0 e0 0 1m
+* base levels: set in .control once VBE is known; CK, CKN = cm +- vd/2
+Vcm cm 0 2
+Vd dd 0 0
+Eck ck cm dd 0 0.5
+Eckn ckn cm dd 0 -0.5
+Vr r 0 2
+* three emitters on one tail node; 0 V sources measure the collector currents
+Rck vcc cck 153
+Vmck cck cck1 0
+Xck cck1 ck t 0 npn13G2 Nx=1
+Rckn vcc cckn 153
+Vmckn cckn cckn1 0
+Xckn cckn1 ckn t 0 npn13G2 Nx=1
+Rr vcc cr 153
+Vmr cr cr1 0
+Xr cr1 r t 0 npn13G2 Nx=1
+* tail source
+Vmt t tc 0
+Vbias vbias 0 1.5
+Xt tc vbias te 0 npn13G2 Nx=1
+Xrt te 0 0 rppd w=2.5e-6 l=2.5e-6 b=0
+.control
+set num_threads=1
+op
+let vbe = v(vcc) - v(e0)
+let l2 = v(vcc) - vbe
+let ckhi = l2 - 0.2
+let cklo = l2 - 0.5
+let cross = l2 - 0.35
+let rlo = l2 - 0.3
+let rhi = l2
+let rlof = cross - @K46@
+let rhif = ckhi + @K46@
+echo "vt_mv = @VTMV@"
+echo "vbe_v = $&vbe"
+echo "ck_high_v = $&ckhi"
+echo "ck_low_v = $&cklo"
+echo "ck_cross_v = $&cross"
+echo "r_low_v = $&rlo"
+echo "r_high_v = $&rhi"
+echo "r_low_fixed_v = $&rlof"
+echo "r_high_fixed_v = $&rhif"
+* keep the levels as variables: vectors stay in the op plot
+set rlo = "$&rlo"
+set rhi = "$&rhi"
+set rlof = "$&rlof"
+set rhif = "$&rhif"
+alter vcm dc = $&cross
+* 1: released reset at the case's levels
+alter vr dc = $rlo
+dc vd -0.3 0.3 0.01
+let sh = 100 * i(vmr) / i(vmt)
+let a = sh[30]
+let b = vecmax(sh)
+let c = v(dd)[30]
+let d = 1000 * i(vmt)[30]
+echo "vd_at_crossing_v = $&c"
+echo "tail_ma = $&d"
+echo "r_share_released_pct = $&a"
+echo "r_share_released_max_pct = $&b"
+* 2: active reset at the case's levels
+alter vr dc = $rhi
+dc vd -0.3 0.3 0.01
+let sh = 100 * (i(vmck) + i(vmckn)) / i(vmt)
+let a = sh[60]
+let b = sh[0]
+echo "ck_share_active_ckhigh_pct = $&a"
+echo "ck_share_active_cklow_pct = $&b"
+* 3: released reset with the fix
+alter vr dc = $rlof
+dc vd -0.3 0.3 0.01
+let sh = 100 * i(vmr) / i(vmt)
+let a = sh[30]
+let b = vecmax(sh)
+echo "r_share_released_fixed_pct = $&a"
+echo "r_share_released_fixed_max_pct = $&b"
+* 4: active reset with the fix
+alter vr dc = $rhif
+dc vd -0.3 0.3 0.01
+let sh = 100 * (i(vmck) + i(vmckn)) / i(vmt)
+let a = sh[60]
+let b = sh[0]
+let c = 100 * i(vmck)[60] / i(vmt)[60]
+echo "ck_share_active_fixed_pct = $&a"
+echo "ck_share_active_fixed_cklow_pct = $&b"
+echo "ck_device_share_active_fixed_pct = $&c"
+quit
+.endc
+.end
+}]
+set f [open [file join $dir reset_share.cir] w]; puts -nonewline $f [string trimleft $deck]; close $f
+
+set ::env(PDK) ihp-sg13g2
+set here [pwd]
+cd $dir
+set rc [catch {exec ngspice -b reset_share.cir > ngspice.log 2>@1} err]
+cd $here
+set log [file join $dir ngspice.log]
+if {$rc} { die "ngspice failed: [string range $err 0 400] (see $log)" }
+set f [open $log]; set text [read $f]; close $f
+if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|no convergence).*$} $text m]} { die "ngspice: $m" }
+
+set names {vt_mv vbe_v ck_high_v ck_low_v ck_cross_v r_low_v r_high_v r_low_fixed_v r_high_fixed_v
+    vd_at_crossing_v tail_ma r_share_released_pct r_share_released_max_pct
+    ck_share_active_ckhigh_pct ck_share_active_cklow_pct
+    r_share_released_fixed_pct r_share_released_fixed_max_pct
+    ck_share_active_fixed_pct ck_share_active_fixed_cklow_pct ck_device_share_active_fixed_pct}
+set num {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+puts "corner = $corner"
+foreach n $names {
+    if {![regexp -line "^$n = ($num)\\s*$" $text -> v]} { die "no figure $n (see $log)" }
+    set val($n) $v
+    puts [format "%s = %.4g" $n $v]
+}
+if {abs($val(vd_at_crossing_v)) > 1e-6} { die "sweep point 30 is not the crossing: $val(vd_at_crossing_v) V" }
+puts [format "r_swing_fixed_v = %.4g" [expr {$val(r_high_fixed_v) - $val(r_low_fixed_v)}]]
+puts [format "r_above_cross_mv = %.4g" [expr {1000 * ($val(r_low_v) - $val(ck_cross_v))}]]
+# The exponential law alone (no series resistance): R 50 mV above both clock inputs.
+set x [expr {exp(0.05 / $vt)}]
+puts [format "r_share_released_ideal_pct = %.4g" [expr {100 * $x / ($x + 2)}]]
