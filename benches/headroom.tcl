@@ -5,7 +5,8 @@
 # temperature, .param vdd), SIGNOFF_NETLIST (the extracted cells) and SIGNOFF_DIR (its run
 # folder) set. It writes $SIGNOFF_DIR/headroom.cir, runs ngspice (one thread), and prints
 # the figures of itrim/headroom.py: vce_max_v, veb_rev_max_v and vce_<role>_v, where the
-# role is the device's place in the stack (data, hold, clock, tail, follower).
+# role is the device's place in the stack (data, hold, clock, tail, follower), and
+# i_dut_ma, the DC supply current of the cell under test in the first state.
 #
 # The bench: the cell under test (xdut) drives a second copy (xslave, the slave latch of a
 # master-slave flip-flop, clocked in antiphase); both are judged. D, DN are L1 sources; CK,
@@ -79,7 +80,8 @@ proc conn {ports map} {
     return $nodes
 }
 set common {VBIAS vbias VCC vcc VEE vee}
-set dut   [dict merge $common {D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen}]
+# The cell under test has a supply source of its own, to measure its current.
+set dut   [dict merge $common {VCC vccd D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen}]
 set slave [dict merge $common {D q DN qn CK ckn CKN ck Q sq QN sqn QE sqe QEN sqen}]
 set load1 [dict merge $common {D lh DN ll CK qe CKN qen Q l1q QN l1qn QE l1qe QEN l1qen}]
 set load2 [dict merge $common {D lh DN ll CK sqe CKN sqen Q l2q QN l2qn QE l2qe QEN l2qen}]
@@ -165,6 +167,7 @@ puts $d ".include [file normalize $header]"
 puts $d ".include [file normalize $netlist]"
 puts $d ".option rshunt=1e12"
 puts $d "Vvcc vcc 0 $vdd"
+puts $d "Vvccd vccd 0 $vdd"
 puts $d "Vvee vee 0 0"
 puts $d "Vvbias vbias vee $vbias"
 puts $d "Vd d vee [pwl $dch $tra $tstop]"
@@ -189,6 +192,9 @@ puts $d "set wr_vecnames"
 puts $d "option numdgt=7"
 puts $d "tran 1p ${tstop}p"
 puts $d "wrdata tran.txt [join $vecs { }]"
+puts $d "meas tran idc find i(vvccd) at=19.9n"
+puts $d "let idut = -1000 * idc"
+puts $d "echo \"i_dut_ma = \$&idut\""
 puts $d "quit"
 puts $d ".endc"
 puts $d ".end"
@@ -210,3 +216,8 @@ if {[catch {exec python3 -m itrim.headroom --devices [file join $dir devices.tsv
     die "itrim.headroom: $out"
 }
 puts $out
+# The DC supply current of the cell under test in the first state (D = 1, CK = 1, 19.9 ns).
+if {![regexp -line {^i_dut_ma = (\S+)$} $log -> idut] || ![string is double -strict $idut]} {
+    die "ngspice printed no supply current"
+}
+puts [format "i_dut_ma = %.4f" $idut]
