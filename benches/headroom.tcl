@@ -6,7 +6,8 @@
 # folder) set. It writes $SIGNOFF_DIR/headroom.cir, runs ngspice (one thread), and prints
 # the figures of itrim/headroom.py: vce_max_v, veb_rev_max_v and vce_<role>_v, where the
 # role is the device's place in the stack (data, hold, clock, tail, follower), and
-# i_dut_ma, the DC supply current of the cell under test in the first state.
+# i_dut_ma and swing_mv, the DC supply current and output swing (Q - QN) of the cell under
+# test in the first state.
 #
 # The bench: the cell under test (xdut) drives a second copy (xslave, the slave latch of a
 # master-slave flip-flop, clocked in antiphase); both are judged. D, DN are L1 sources; CK,
@@ -195,6 +196,10 @@ puts $d "wrdata tran.txt [join $vecs { }]"
 puts $d "meas tran idc find i(vvccd) at=19.9n"
 puts $d "let idut = -1000 * idc"
 puts $d "echo \"i_dut_ma = \$&idut\""
+puts $d "meas tran vq find v(q) at=19.9n"
+puts $d "meas tran vqn find v(qn) at=19.9n"
+puts $d "let swing = 1000 * (vq - vqn)"
+puts $d "echo \"swing_mv = \$&swing\""
 puts $d "quit"
 puts $d ".endc"
 puts $d ".end"
@@ -216,8 +221,11 @@ if {[catch {exec python3 -m itrim.headroom --devices [file join $dir devices.tsv
     die "itrim.headroom: $out"
 }
 puts $out
-# The DC supply current of the cell under test in the first state (D = 1, CK = 1, 19.9 ns).
-if {![regexp -line {^i_dut_ma = (\S+)$} $log -> idut] || ![string is double -strict $idut]} {
-    die "ngspice printed no supply current"
+# The DC supply current and the output swing Q - QN of the cell under test in the first
+# state (D = 1, CK = 1, at 19.9 ns).
+foreach name {i_dut_ma swing_mv} {
+    if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+        die "ngspice printed no $name"
+    }
+    puts [format "%s = %.4f" $name $value]
 }
-puts [format "i_dut_ma = %.4f" $idut]

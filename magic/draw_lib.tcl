@@ -7,7 +7,7 @@ gds readonly true
 addpath build/devices
 
 namespace eval itrim {
-    namespace export rect seg via1 via2 place pin pin_stripe track begin finish
+    namespace export rect seg via1 via1_array via2 place pin pin_stripe track begin finish
     variable cell ""
     variable width 0
 }
@@ -40,6 +40,20 @@ proc itrim::via1 {x y {m2x 0.05}} {
     set h [expr {0.1 + $m2x}]
     rect metal2 [expr {$x - $h}] [expr {$y - 0.15}] [expr {$x + $h}] [expr {$y + 0.15}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# An array of nx by ny Via1 cuts centred at (x, y), for a current above one cut's 0.4 mA
+# (SG13G2 Process Specification, section 2.15). Magic cuts a via area into 0.19 um squares
+# 0.22 um apart, so n cuts need 0.41 n - 0.21 um; both metals reach 0.05 um beyond it.
+# Neither count may pass 3 where the other does too (V1.b1 wants 0.29 um in larger arrays).
+proc itrim::via1_array {x y nx ny} {
+    if {$nx > 3 && $ny > 3} { error "via1_array $nx x $ny: larger than 3 x 3" }
+    set hx [expr {(0.41 * $nx - 0.21) / 2.0}]
+    set hy [expr {(0.41 * $ny - 0.21) / 2.0}]
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - $hx - 0.05}] [expr {$y - $hy - 0.05}] [expr {$x + $hx + 0.05}] [expr {$y + $hy + 0.05}]
+    }
+    rect via1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
 # Via2 (Metal2 to Metal3) centred at (x, y); pads 0.3 x 0.5 um, so that a lone pad keeps the

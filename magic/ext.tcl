@@ -2,7 +2,6 @@
 source magic/common.tcl
 file mkdir build/ext/$cell
 extract path build/ext/$cell
-extract do local
 extract all
 ext2spice format ngspice
 ext2spice cthresh 0

@@ -3,16 +3,13 @@
 * Level rule: N0 = VCC, N1 = VCC - VBE, N2 = VCC - 2 VBE. Each HBT has its collector on
 * one level and its emitter on the next one down. D, DN, Q, QN are at L1 (high VCC,
 * low VCC - S). CK, CKN, QE, QEN are at L2 (one follower VBE below L1).
-* Devices: all npn13G2 Nx=1. Tail current about 2 mA, follower current about 1 mA each.
-* RL rppd w=3u l=1.5u: 153 ohm typ. RE rppd w=2.5u l=2.5u: 287 ohm typ.
-* RF rppd w=1.5u l=13u: 2.28 kohm typ. Values read from the kit models by simulation.
-* VBIAS = 1.50 V gives a 2.00 mA tail at tt and 1.96 mA at ss.
-* DC swing S = 304 mV at tt and 320 mV at ss, with a fanout of four on QE, QEN.
-* Chosen in the schematic design pass with ngspice-45 benches: slow DC-state segments,
-* a 40 GHz clocked segment and a master-slave divider, at tt (hbt_typ, res_typ, 3.3 V,
-* 25 C) and ss (hbt_wcs, res_wcs, 2.97 V, 125 C). Results of that pass: highest VCE
-* 1.25 V at tt and 1.16 V at ss, no emitter-base junction reverse-biased, clock-to-Q
-* 3.9 ps at tt and 5.4 ps at ss, divider toggles up to 113.8 GHz at tt and 77.5 GHz at ss.
+* Devices: all npn13G2 Nx=1. Tail about 2 mA, each follower about 1 mA.
+* RL rppd w=3u l=1.5u (about 153 ohm typ.), RE rppd w=2.5u l=2.5u (about 287 ohm typ.),
+* RF rppd w=1.5u l=13u (about 2.28 kohm typ.); values chosen in ngspice on the kit models.
+* VBIAS = 1.50 V (the fixture in signoff/itrim.toml until itrim_bias exists).
+* Extracted layout, headroom bench (docs/template.md, signoff run of 2026-12-19): swing
+* 304 mV at tt and 321 mV at ss; supply current 3.99 mA at tt and 3.52 mA at ss; highest
+* VCE 1.267 V at tt and 1.155 V at ss; no emitter-base junction reversed.
 * All npn13G2 and resistor bulk terminals (bn) are on VEE. No ptap1 or ntap1 here.
 .subckt itrim_latch D DN CK CKN Q QN QE QEN VBIAS VCC VEE
 * collector loads

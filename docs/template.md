@@ -1,0 +1,135 @@
+# Itrim cell template
+
+The numbers every Itrim row cell keeps (architecture, section 3.4, requirement 1). The Magic
+scripts read them from `magic/template.tcl`; the site LEF (`lef/itrim_site.lef`) is written
+from the same file by `magic/site.tcl`. Runs named below:
+
+- **signoff run**: `signoff run signoff/itrim.toml` on 2026-12-19, bench `headroom`
+  (benches/headroom.tcl, full mode) on the netlist of `signoff extract` (Magic, with
+  parasitic capacitance) of `itrim_latch`; one folder a corner under
+  `build/signoff/itrim/spec/headroom/`.
+- **dc run**: the same bench with `ITRIM_HEADROOM_MODE=dc` (the first state, D = 1, CK = 1,
+  held 20 ns) on the same netlist, at the same corner headers, 2026-12-19.
+- **DRC runs**: the kit's KLayout deck (`run_drc.py`, flat mode, density rules off) on test
+  cells, and signoff's drc and abutment checks on `itrim_latch`.
+
+## 1. Supply and corners
+1. VCC = 3.3 V, VEE = 0 V. VEE is also the substrate and the VSS of the kit's 1.2 V cells.
+2. Why 3.3 V: the stack is two levels deep (data or hold pair on the clock pair on the tail).
+   The tail source's VCE moves one for one with the supply (its collector sits two VBE under
+   VCC, its emitter is set by VBIAS). At ss (2.97 V, 125 C) it keeps 0.673 V (signoff run),
+   clear of saturation; at 3.63 V, 125 C it reaches 1.3251 V, 75 mV under the 1.4 V bar. A
+   supply 0.3 V lower would leave it about 0.37 V at ss; one 0.1 V higher would put it about
+   1.43 V at its upper limit, over the bar. The clock pair, the highest device at 25 C and
+   -40 C (1.3367 V at 3.63 V, -40 C), depends on temperature more than on the supply.
+3. Corners are the locked ones: tt (typical, 3.3 V, 25 C) and ss (hbt, res, cap wcs, MOS ss,
+   2.97 V, 125 C); the stretch row `vce_max_stress` adds 3.63 V at -40 C and 125 C.
+
+## 2. Site, rails, bias track
+| item | value | reason |
+|---|---|---|
+| site `itrim_site` | 0.48 x 26.46 um, SYMMETRY Y | one Metal2 pitch wide; 7 kit rows (7 x 3.78 um) and 63 Metal1 pitches (0.42 um) high |
+| VEE rail | Metal1, y = 0 to 3.0 um, full width | bottom edge; rows flip, so two VEE rails meet as 6 um |
+| VCC rail | Metal1, y = 23.46 to 26.46 um, full width | top edge |
+| rail width W_R | 3.0 um | section 5 below: 2.34 mA at most in a rail, 3.0 mA allowed |
+| VBIAS track | Metal3, y = 3.36 to 5.46 um (2.1 um, five Metal3 pitches), edge to edge | abutment joins it; no cell puts VBIAS on a rail |
+| straps (block level) | TopMetal1 for VCC and VEE, one pair every 40.32 um (84 sites) | section 5 below |
+
+Each cell draws its rails wholly inside its own outline, so a cell is clean alone and in
+every abutment (signoff run: drc and abutment pass on `itrim_latch`).
+
+## 3. Devices and bands
+1. Two device bands. The npn13G2 origin (emitter centre) sits at y = 5.33 um in the lower band
+   (ring from 2.20 to 8.91 um) and at y = 15.00 um in the upper band (ring from 11.87 to
+   18.58 um). The lower band holds the clock pairs, tail sources and followers; the upper
+   band the data and hold pairs.
+2. npn13G2 neighbours in a band stand 5.8 um apart, so that their substrate rings coincide
+   (DRC run: clean at 5.8 um and at 7.2 um; pSD.b fails at 6.7 and 6.72 um).
+3. Substrate ties: ptap1 of 0.78 um square under the VEE rail, Activ from y = 1.20 um, at most
+   10 um apart (`itrim_latch`: five, 9.22 um apart). The tie's Activ is 0.22 um below the
+   lower ring's Activ: Act.b wants 0.21 um, and the tie's pSD (0.03 um beyond its Activ)
+   then overlaps the ring's (0.2 um beyond its Activ). Other gaps were not tried.
+4. No NWell in a cell without a PMOS. Where a PMOS is drawn (`itrim_rstconv`), NWell with
+   ntap1 of at least 1 um (NBL.a) tied to VCC.
+5. Devices come from `devices/make_devices.py` (the kit's SG13_dev PCells), read by Magic
+   as read-only cells; `itrim_latch` uses npn13G2_nx1, rppd_w3_l1p5 (RL), rppd_w2p5_l2p5
+   (RE), rppd_w1p5_l13 (RF) and ptap1_1x1.
+
+## 4. Pins and wiring
+1. Signal pins: Metal2 stripes 0.21 um wide (a 0.2 um Via1 area and 0.005 um each side),
+   centred on x = (k + 0.5) x 0.48 um. A differential pair is P then N on adjacent tracks.
+   Each stripe has at least 1.2 um clear of the VBIAS track, so Metal3 reaches it.
+   `itrim_latch`: D, DN tracks 12, 13 (y 11.0 to 14.0); CK, CKN 32, 33 (y 4.04 to 6.9);
+   Q, QN 56, 57 (Q above the Q bus, y 18.6 to 21.5; QN below the QN bus, 15.3 to 18.2);
+   QE, QEN 59, 60 (QE 13.2 to 15.2; QEN 10.0 to 12.0).
+2. Cell wiring uses Metal1 and Metal2; Metal3 only in the VBIAS track and the via stack onto
+   it. The LEF gives every other shape as obstruction on Metal1 and Metal2, so a router has
+   Metal3 over the cell away from the track.
+3. Current density inside the cell (SG13G2 Process Specification, section 2.15: Metal1
+   1 mA/um, Metal2 2 mA/um, Via1 0.4 mA a cut):
+
+| path | worst DC current | drawn | its limit |
+|---|---|---|---|
+| nt, ne, nd, nh, collector stubs, Q and QN buses | tail, 2.2 mA (338 mV swing over RL, 155 ohm at 125 C; signoff run, 3.63 V, 125 C) | Metal1 2.3 to 2.4 um; Metal2 1.2 um; six Via1 cuts | 2.3 mA; 2.4 mA; 2.4 mA |
+| emitter pads of the data and hold pairs down to nd and nh | 2.2 mA | Metal2 1.85 um; six cuts | 3.7 mA; 2.4 mA |
+| follower collectors to VCC | 1.2 mA (QE 2.82 V over RF, 2.3 kohm; dc run, 3.63 V, 125 C) | Metal1 1.4 um | 1.4 mA |
+| follower emitters to RF | 1.2 mA | Metal2 0.7 um; four cuts | 1.4 mA; 1.6 mA |
+| RL to VCC | 2.2 mA | Metal1 2.96 um | 2.96 mA |
+
+## 5. Rail current and drop
+Densest row of the demonstrator: the 15 retiming `itrim_dff`, two `itrim_latch` each, side by
+side. One latch draws 3.99 mA at tt, 3.52 mA at ss and 4.51 mA at 3.63 V, 125 C (signoff run,
+`i_dut_ma`); it is 38.88 um wide. Row current: i = 4.51 mA / 38.88 um = 0.116 mA/um.
+
+1. Rails. TopMetal1 straps every P feed both rails from above; a rail beside a strap carries
+   i P / 2. With P = 40.32 um: 0.116 x 20.16 = 2.34 mA, against 3.0 um x 1 mA/um = 3.0 mA
+   (78 %). The longest strap pitch is 2 x 3.0 / 0.116 = 51.7 um.
+2. Via stacks. Each strap feeds i P = 4.7 mA into each rail: at least 12 cuts of each via
+   layer from Metal1 to TopMetal1 (0.4 mA a cut), for example a 3 x 4 array over the 3 um
+   rail. The TopVia1 figure is to be read from the Process Specification at step 7.
+3. VEE drop. Metal1, 0.135 ohm/sq: R' = 0.135 / 3.0 = 0.045 ohm/um. Over the half pitch
+   L = 20.16 um, fed from the strap: i R' L^2 / 2 = 0.116e-3 x 0.045 x 406.4 / 2 = 1.06 mV.
+4. VBIAS drop. The track carries the tails' base current: 2.2 mA / 150 (current gain at ss,
+   design review) = 15 uA a latch, 0.38 uA/um of row. Metal3, 0.103 ohm/sq, 2.1 um wide:
+   R' = 0.049 ohm/um. A bias cell every 250 um, feeding a 250 um run from one end:
+   0.38e-6 x 0.049 x 250^2 / 2 = 0.58 mV.
+5. VBIAS drop plus VEE drop: 1.64 mV, under the 5 mV budget (architecture section 5, review
+   D9). The plan's section 5 gives the base current as about 0.1 mA/um of row; its own
+   example (17 mV over 500 um of 0.5 um track) implies about 0.66 uA/um, and this page's
+   figure is 0.38 uA/um.
+
+## 6. Headroom per stack level
+Highest VCE of each kind of device in `itrim_latch`, over the six DC states and 2 ns of a
+40 GHz clock, on the extracted netlist (signoff run; V). The bar is 1.4 V (npn13G2 BVCEO
+minimum); no emitter-base junction is ever reversed (veb_rev_max_v = 0 at every point).
+
+| stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
+|---|---|---|---|---|---|
+| N0 to N1 | data pair | 1.0611 | 0.9672 | 1.0964 / 1.0850 | 0.9572 / 0.9797 |
+| N0 to N1 | hold pair | 0.9612 | 0.9000 | 1.0055 / 1.0160 | 0.8929 / 0.9046 |
+| N0 to L2 | follower | 1.1988 | 1.1280 | 1.2398 / 1.2364 | 1.1566 / 1.1536 |
+| N1 to N2 | clock pair | 1.2667 | 1.1550 | 1.3365 / 1.3367 | 1.1732 / 1.1777 |
+| N2 to RE | tail source | 0.9321 | 0.6729 | 1.2049 / 1.1935 | 1.3251 / 1.3108 |
+| all | highest | 1.2667 | 1.1550 | 1.3367 | 1.3251 |
+| | headroom to 1.4 V | 0.133 | 0.245 | 0.063 | 0.075 |
+
+DC levels of `itrim_latch` (dc run, V): tt Q high 3.2997, low 2.9952 (swing 304 mV),
+QE high 2.4172, low 2.1226; ss Q high 2.9688, low 2.6476 (321 mV), QE high 2.1630,
+low 1.8548. The `levels` of signoff/itrim.toml lie 47 mV or more inside these at both corners.
+
+Hand check of the tail source (tests/test_headroom_bench.py, tt): VCE = VCC - VBE(follower,
+1 mA) - VBE(clock pair, 2 mA) - (VBIAS - VBE(tail, 2 mA)) = 3.3 - 0.894 - 0.912 - 0.588 =
+0.906 V, against 0.917 V from the bench on the schematic netlist.
+
+## 7. Reset level (`itrim_dffr`, not drawn yet)
+The reset device sits beside the clock pair on the clock pair's tail node, with the clock's
+L2 high lowered 0.2 V. Study `benches/reset_share.tcl` (DC, three npn13G2 on one tail,
+2026-12-19): with R low at the level of a 0.3 V L2 swing (VCC - VBE - 0.3 V), the released R
+device takes 62.3 % of the tail at the clock crossing at tt and 54.6 % at ss. Rules for
+`itrim_dffr`, in priority order:
+1. R low (released) at least 4.6 VT below the clock's crossing level (118 mV at 25 C,
+   158 mV at 125 C): the released share is then 1.1 % (tt) and 1.2 % (ss).
+2. R high (active) at L2 high, VCC - VBE, 0.2 V above clock high: the clock pair then keeps
+   0.3 % (tt) and 1.9 % of the tail (ss). R high only 4.6 VT above clock high leaves it 5.2 %.
+3. So R swings about 0.47 V (tt) to 0.51 V (ss), and `itrim_sync2`'s 0.3 V output reaches R
+   through a driver with that swing (`itrim_rstconv` or a follower stage), not directly.
