@@ -23,11 +23,11 @@ EXT   := $(CELLS:%=build/ext/%.spice)
 LEF   := $(CELLS:%=build/lef/%.lef) build/lef/itrim_site.lef
 DEVICES_STAMP := build/devices/.stamp
 
-.PHONY: all devices views gds ext lef mag test pytest signoff pending clean
+.PHONY: all devices views gds ext lef extracted study mag test pytest signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views
+all: views extracted study
 	@echo "Views are in build/. Not built yet (signoff/pending lists them):"
 	@grep -E '^unbuilt:' signoff/pending | sed 's/^/  /'
 
@@ -41,6 +41,14 @@ $(DEVICES_STAMP): devices/make_devices.py devices/import.tcl
 
 views: gds ext lef
 gds: $(GDS)
+# The netlists that the benches and signoff simulate (Magic and Netgen, with signoff's
+# mends of the npn13G2 emitters): build/extracted/CELL.spice.
+extracted: devices
+	signoff extract signoff/itrim.toml $(CELLS)
+# The template's studies (docs/template.md): the reset level for itrim_dffr.
+study:
+	tclsh benches/reset_share.tcl tt
+	tclsh benches/reset_share.tcl ss
 ext: $(EXT)
 lef: $(LEF)
 

@@ -12,7 +12,8 @@
 # The suggested fix: R low = crossing - 4.6 VT, R high = clock high + 4.6 VT (VT at the
 # corner's temperature). A DC sweep of the clock differential (CK - CKN, -0.3 V to 0.3 V)
 # gives the R device's share of the tail current at the crossing and its largest share;
-# with R high it gives the clock pair's share at the clock's two states.
+# with R high it gives the clock pair's share at the clock's two states. With R at the
+# crossing level the three devices are alike, so R takes a third (a check by symmetry).
 #
 # Usage: tclsh benches/reset_share.tcl [tt|ss]   (run folder build/study/reset_share/<corner>)
 # Prints "name = value" lines. Exit status is not 0 when ngspice fails or a figure is missing.
@@ -93,7 +94,14 @@ set rlo = "$&rlo"
 set rhi = "$&rhi"
 set rlof = "$&rlof"
 set rhif = "$&rhif"
+set crossv = "$&cross"
 alter vcm dc = $&cross
+* 0: symmetry: R at the crossing level, equal to both clock inputs there, takes a third
+alter vr dc = $crossv
+dc vd -0.3 0.3 0.01
+let sh = 100 * i(vmr) / i(vmt)
+let a = sh[30]
+echo "r_share_equal_pct = $&a"
 * 1: released reset at the case's levels
 alter vr dc = $rlo
 dc vd -0.3 0.3 0.01
@@ -149,7 +157,7 @@ set f [open $log]; set text [read $f]; close $f
 if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|no convergence).*$} $text m]} { die "ngspice: $m" }
 
 set names {vt_mv vbe_v ck_high_v ck_low_v ck_cross_v r_low_v r_high_v r_low_fixed_v r_high_fixed_v
-    vd_at_crossing_v tail_ma r_share_released_pct r_share_released_max_pct
+    r_share_equal_pct vd_at_crossing_v tail_ma r_share_released_pct r_share_released_max_pct
     ck_share_active_ckhigh_pct ck_share_active_cklow_pct
     r_share_released_fixed_pct r_share_released_fixed_max_pct
     ck_share_active_fixed_pct ck_share_active_fixed_cklow_pct ck_device_share_active_fixed_pct}

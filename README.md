@@ -9,7 +9,8 @@ termination cells that path needs. Its first user is a converter group's DAC tes
 
 The plan is the project's architecture document; what is built so far and what is not is in
 `signoff/pending`. Now drawn: `itrim_latch` (ECL D-latch with emitter-follower outputs). The
-template (site, rails, bias track, pins) is fixed in `docs/template.md`.
+template (site, rails, bias track, pins, headroom per stack level) is fixed in
+`docs/template.md`; `docs/review.md` names the test or run that covers each review finding.
 
 ## Set-up and the two commands
 On a fresh machine of the project's kind (IHP SG13G2 under `$PDK_ROOT`; Magic, KLayout,
@@ -17,11 +18,14 @@ ngspice, Netgen and `signoff` on PATH), `bash .ci/run` installs the rest and run
 After that:
 
 - `make` builds every view of every drawn cell under `build/`: the device variants from the
-  kit's PCells (`make devices`), GDS, the extracted netlist with parasitic capacitance, and
-  LEF. It then lists what is not built yet.
+  kit's PCells (`make devices`), GDS, Magic's own extraction with parasitic capacitance
+  (`make ext`; Magic alone misreads the npn13G2 emitters), the netlist that the benches and
+  `signoff` simulate (`make extracted`, through `signoff extract`), and LEF. It runs the
+  template's study (`make study`) and lists what is not built yet.
 - `make test` runs pytest, then `signoff run signoff/itrim.toml`, and prints `signoff/pending`.
 
-Other targets: `make mag` rewrites the committed `cells/*/*.mag` from their draw scripts.
+Other targets: `make mag` rewrites the committed `cells/*/*.mag` from their draw scripts;
+`make lef` rebuilds the LEF that `lef/` holds (signoff's rebuilt check compares them).
 
 ## Sign-off
 `signoff` is a tool the project needs; it is installed on the machine, not in this
