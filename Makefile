@@ -78,7 +78,7 @@ mag: $(DEVICES_STAMP)
 
 test: pytest signoff pending
 
-pytest:
+pytest: devices
 	$(PYTHON) -m pytest -q tests
 
 signoff: devices views
