@@ -102,48 +102,46 @@ dc vd -0.3 0.3 0.01
 let sh = 100 * i(vmr) / i(vmt)
 let a = sh[30]
 echo "r_share_equal_pct = $&a"
-* 1: released reset at the case's levels
-alter vr dc = $rlo
-dc vd -0.3 0.3 0.01
-let sh = 100 * i(vmr) / i(vmt)
-let a = sh[30]
-let b = vecmax(sh)
-let c = v(dd)[30]
-let d = 1000 * i(vmt)[30]
-echo "vd_at_crossing_v = $&c"
-echo "tail_ma = $&d"
-echo "r_share_released_pct = $&a"
-echo "r_share_released_max_pct = $&b"
-* 2: active reset at the case's levels
-alter vr dc = $rhi
-dc vd -0.3 0.3 0.01
-let sh = 100 * (i(vmck) + i(vmckn)) / i(vmt)
-let a = sh[60]
-let b = sh[0]
-echo "ck_share_active_ckhigh_pct = $&a"
-echo "ck_share_active_cklow_pct = $&b"
-* 3: released reset with the fix
-alter vr dc = $rlof
-dc vd -0.3 0.3 0.01
-let sh = 100 * i(vmr) / i(vmt)
-let a = sh[30]
-let b = vecmax(sh)
-echo "r_share_released_fixed_pct = $&a"
-echo "r_share_released_fixed_max_pct = $&b"
-* 4: active reset with the fix
-alter vr dc = $rhif
-dc vd -0.3 0.3 0.01
-let sh = 100 * (i(vmck) + i(vmckn)) / i(vmt)
-let a = sh[60]
-let b = sh[0]
-let c = 100 * i(vmck)[60] / i(vmt)[60]
-echo "ck_share_active_fixed_pct = $&a"
-echo "ck_share_active_fixed_cklow_pct = $&b"
-echo "ck_device_share_active_fixed_pct = $&c"
+@CASES@
 quit
 .endc
 .end
 }]
+# The four sweeps: the released reset (R low) takes its share at the crossing (point 30)
+# and at worst; the active reset (R high) leaves the clock pair its share with the clock
+# high (point 60) and low (point 0).
+proc released {var name} {
+    return [string map [list @V@ $var @N@ $name] {alter vr dc = $@V@
+dc vd -0.3 0.3 0.01
+let sh = 100 * i(vmr) / i(vmt)
+let a = sh[30]
+let b = vecmax(sh)
+echo "@N@_pct = $&a"
+echo "@N@_max_pct = $&b"
+}]
+}
+proc active {var name} {
+    return [string map [list @V@ $var @N@ $name] {alter vr dc = $@V@
+dc vd -0.3 0.3 0.01
+let sh = 100 * (i(vmck) + i(vmckn)) / i(vmt)
+let a = sh[60]
+let b = sh[0]
+echo "@N@_ckhigh_pct = $&a"
+echo "@N@_cklow_pct = $&b"
+}]
+}
+set cases "* 1: released reset at the case's levels\n[released rlo r_share_released]"
+append cases {let c = v(dd)[30]
+let d = 1000 * i(vmt)[30]
+echo "vd_at_crossing_v = $&c"
+echo "tail_ma = $&d"
+}
+append cases "* 2: active reset at the case's levels\n[active rhi ck_share_active]"
+append cases "* 3: released reset with the fix\n[released rlof r_share_released_fixed]"
+append cases "* 4: active reset with the fix\n[active rhif ck_share_active_fixed]"
+append cases {let c = 100 * i(vmck)[60] / i(vmt)[60]
+echo "ck_device_share_active_fixed_pct = $&c"}
+set deck [string map [list @CASES@ $cases] $deck]
 set f [open [file join $dir reset_share.cir] w]; puts -nonewline $f [string trimleft $deck]; close $f
 
 set ::env(PDK) ihp-sg13g2
@@ -160,7 +158,7 @@ set names {vt_mv vbe_v ck_high_v ck_low_v ck_cross_v r_low_v r_high_v r_low_fixe
     r_share_equal_pct vd_at_crossing_v tail_ma r_share_released_pct r_share_released_max_pct
     ck_share_active_ckhigh_pct ck_share_active_cklow_pct
     r_share_released_fixed_pct r_share_released_fixed_max_pct
-    ck_share_active_fixed_pct ck_share_active_fixed_cklow_pct ck_device_share_active_fixed_pct}
+    ck_share_active_fixed_ckhigh_pct ck_share_active_fixed_cklow_pct ck_device_share_active_fixed_pct}
 set num {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
 puts "corner = $corner"
 foreach n $names {
