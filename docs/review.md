@@ -13,7 +13,7 @@ architecture's order of work (section 7) that will, and its state. "signoff run"
 | D3 | Equation 5.1 as printed gives the wrong thermometer code. | `tests/test_decoder.py`: the corrected form over all 16 codes; the printed form is wrong for each of the 15 outputs. docs/demo.md says which form is built. | Met for the decoder model. The demonstrator's netlist (step 7) is written from `itrim/decoder.py`'s equation. |
 | D4 | The routed check needs an instance of `itrim_latch`; per-row VBIAS nets break LVS. | Step 7: the divide-by-two trigger of two `itrim_latch`, one VBIAS net joined by a strap. | Open (`itrim:routed:*`, `unbuilt:demo`). |
 | D5 | Locked faults name spec rows that the plan never creates. | Step 2: `make datasheet-rows` writes `<short>_<figure>_<corner>` rows with `corners`. | Open (`itrim:faults:clk_q_half`, `itrim:faults:term_half_length`, `unbuilt:datasheets`). |
-| D6 | A patch cannot change a read-only device. | `devices/make_devices.py` builds every variant; a device change is a change of the `use` line. The planted fault `emitter_nx` (tests/faults/emitter_nx.patch) swaps XQ7 of `itrim_latch` to `npn13G2_nx2`. | Met for `emitter_nx`: the signoff run's faults check reports it caught by lvs. `term_half_length` and `bias_tail_contact` come with step 3. |
+| D6 | A patch cannot change a read-only device. | `devices/make_devices.py` builds every variant; a device change is a change of the `use` line. The planted fault `emitter_nx` (tests/faults/emitter_nx.patch) swaps XQ7 of `itrim_latch` to `npn13G2_nx2`. | Met for `emitter_nx`: the signoff run's faults check reports it caught by lvs. The Nx = 2 device is 1.85 um wider and touches its neighbours' wiring, so LVS sees merged nets as well as the other size; a variant swap with no overlap was not tried. `term_half_length` and `bias_tail_contact` come with step 3. |
 | D7 | The logic check cannot judge CML without levels. | signoff/itrim.toml: `legal`, `levels` for every pin, `bias` and a `fixture` for VBIAS (1.5 V). | Met for `itrim_latch`: the signoff run's logic check passes at tt and ss. |
 | D8 | The run-time budget did not hold on 2 cores. | `make test` timed on 2 cores (`taskset -c 0,1`, signoff `-j 2`); the figure is in the closing note of each issue. | Watched at each issue. |
 | D9 | The VBIAS track's drop was not budgeted. | docs/template.md, "Rail current and drop": 2.1 um Metal3 track, bias cell every 250 um or less; VBIAS drop plus VEE drop 1.7 mV by hand calculation. | Met by calculation; to be measured on the demonstrator (step 8). |

@@ -51,7 +51,10 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
    then overlaps the ring's (0.2 um beyond its Activ). Other gaps were not tried.
 4. No NWell in a cell without a PMOS. Where a PMOS is drawn (`itrim_rstconv`), NWell with
    ntap1 of at least 1 um (NBL.a) tied to VCC.
-5. Devices come from `devices/make_devices.py` (the kit's SG13_dev PCells), read by Magic
+5. Area: `itrim_latch` is 38.88 x 26.46 um = 1028.8 um2 (signoff run, figure
+   `itrim_latch.area_um2`), 19.6 times the kit's sg13g2_dfrbp_1 (52.6 um2); its wiring
+   adds 61.8 fF (figure `itrim_latch.wiring_fF`).
+6. Devices come from `devices/make_devices.py` (the kit's SG13_dev PCells), read by Magic
    as read-only cells; `itrim_latch` uses npn13G2_nx1, rppd_w3_l1p5 (RL), rppd_w2p5_l2p5
    (RE), rppd_w1p5_l13 (RF) and ptap1_1x1.
 
