@@ -21,7 +21,7 @@
 
 proc die {msg} { puts stderr "headroom: $msg"; exit 1 }
 
-foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists ::env($var)] || $::env($var) eq ""} { die "$var is not set" }
 }
 set header $::env(SIGNOFF_HEADER)
@@ -30,7 +30,6 @@ set dir $::env(SIGNOFF_DIR)
 set mode [expr {[info exists ::env(ITRIM_HEADROOM_MODE)] ? $::env(ITRIM_HEADROOM_MODE) : "full"}]
 if {$mode ni {full dc}} { die "unknown ITRIM_HEADROOM_MODE $mode" }
 set cell itrim_latch
-if {[info exists ::env(ITRIM_HEADROOM_CELL)]} { set cell $::env(ITRIM_HEADROOM_CELL) }
 
 # VBIAS of the cells until itrim_bias exists; the same value as the fixture in signoff/itrim.toml.
 set vbias 1.5
