@@ -20,3 +20,11 @@ architecture's order of work (section 7) that will, and its state. "signoff run"
 | D10 | A skew target of 2 ps judged without wire resistance. | Step 8: the skew netlist carries wire resistance; matched clock pairs (step 7). | Open (`demo:spec:*`). |
 | R1 | Released reset still takes most of the tail current at every clock crossing (R from `itrim_sync2` at L2 with a 0.3 V swing, clock L2 lowered 0.2 V). | `benches/reset_share.tcl` (tt and ss): three npn13G2 on one tail, DC sweep of the clock through its crossing. | The case holds: the released R device takes 62.3 % of the tail at the crossing at tt and 54.6 % at ss (the exponential law alone gives 77.8 %, the case's 78 %). With R low 4.6 VT below the crossing the share is 1.1 % (tt) and 1.2 % (ss). Rule in docs/template.md, "Reset level"; open until `itrim_dffr` is drawn. |
 | R2 | The decoder can pass with zero errors after only codes 0 and 15. | `itrim/decoder.py` (`bench_sequence`, `check_sequence`, `decode_errors`); `tests/test_decoder.py` keeps the case: C[1] and C[3] swapped give 0 errors on 0, 15, 0 and errors on the bench sequence. docs/demo.md states the bench's requirements. | Met for the sequence and the error count; the skew bench that uses them is step 8 (`demo:spec:*`). |
+
+## Found while sizing `itrim_latch`
+- A master-slave divider of two latches, clocked by a 300 mV sine through bench followers,
+  miscounted at low clock rates (below 4 GHz at tt, 5 GHz at ss) and divided with 10 ps
+  trapezoid edges at the same rates. Seen in the schematic-level sizing runs of 2026-12-19,
+  which are not in the repository. For `itrim_dff` and `itrim_buf` (steps 2 and 6): the
+  `toggle` bench sweeps the clock rate from low to high, and the clock buffers' edge rate is
+  specified.
