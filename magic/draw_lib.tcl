@@ -64,17 +64,12 @@ proc itrim::via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# A device variant (build/devices/VARIANT.mag) named INST with its origin at (x, y).
-# orient: 0 (as drawn) or v (mirrored top to bottom).
-proc itrim::place {variant inst x y {orient 0}} {
+# A device variant (build/devices/VARIANT.mag) named INST, as drawn, with its origin at (x, y).
+proc itrim::place {variant inst x y} {
     variable cell
     if {![file exists build/devices/$variant.mag]} { error "no device variant $variant: run make devices" }
     box [um $x] [um $y] [um $x] [um $y]
-    if {$orient eq "0"} {
-        getcell $variant child 0 0
-    } else {
-        getcell $variant $orient child 0 0
-    }
+    getcell $variant child 0 0
     identify $inst
     if {[lsearch [cellname list children $cell] $variant] < 0} { error "could not place $variant as $inst" }
 }
@@ -107,9 +102,9 @@ proc itrim::track {k} {
 }
 
 # Starts cell NAME, WIDTH um wide (a whole number of sites), with the template's parts:
-# the VEE and VCC rails (Metal1, ports), the VBIAS track (Metal3, port) when bias is 1,
-# and a ptap1 under the VEE rail at most ptap_pitch apart.
-proc itrim::begin {name w {bias 1}} {
+# the VEE and VCC rails (Metal1, ports), the VBIAS track (Metal3, port; every cell has it,
+# so that abutment joins it), and a ptap1 under the VEE rail at most ptap_pitch apart.
+proc itrim::begin {name w} {
     variable cell $name
     variable site_w
     variable site_h
@@ -130,9 +125,7 @@ proc itrim::begin {name w {bias 1}} {
     delete
     pin VEE metal1 0 0 $width $rail_w ground inout
     pin VCC metal1 0 [expr {$site_h - $rail_w}] $width $site_h power inout
-    if {$bias} {
-        pin VBIAS metal3 0 $vbias_y $width [expr {$vbias_y + $vbias_w}] signal input
-    }
+    pin VBIAS metal3 0 $vbias_y $width [expr {$vbias_y + $vbias_w}] signal input
     # Substrate ties under the VEE rail.
     set count [expr {int(ceil(($width - 2.0) / $ptap_pitch)) + 1}]
     for {set i 0} {$i < $count} {incr i} {

@@ -7,10 +7,6 @@ file mkdir build/lef
 set flat ${cell}__flat
 flatten $flat
 load $flat
-property LEFclass CORE
-property LEFsite itrim_site
-property LEFsymmetry "X Y"
-property FIXED_BBOX [property -cell $cell FIXED_BBOX]
 lef write build/lef/$flat.lef
 set f [open build/lef/$flat.lef]; set text [read $f]; close $f
 file delete build/lef/$flat.lef
