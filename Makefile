@@ -16,9 +16,11 @@ PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
 # Drawn cells. Each has cells/CELL/CELL.mag, .spice and .v.
-CELLS := itrim_latch
+CELLS := itrim_latch itrim_dff
 
 GDS   := $(CELLS:%=build/gds/%.gds)
+# A cell may place other library cells: every view depends on every drawn layout.
+MAGS  := $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
 EXT   := $(CELLS:%=build/ext/%.spice)
 LEF   := $(CELLS:%=build/lef/%.lef) build/lef/itrim_site.lef
 DEVICES_STAMP := build/devices/.stamp
@@ -52,16 +54,16 @@ study:
 ext: $(EXT)
 lef: $(LEF)
 
-build/gds/%.gds: cells/$$*/$$*.mag magic/gds.tcl magic/common.tcl $(DEVICES_STAMP)
+build/gds/%.gds: $(MAGS) magic/gds.tcl magic/common.tcl $(DEVICES_STAMP)
 	@mkdir -p build
 	CELL=$* $(MAGIC) magic/gds.tcl </dev/null >build/$*.gds.log 2>&1 || { tail -20 build/$*.gds.log; exit 1; }
 	@test -s $@
 
-build/ext/%.spice: cells/$$*/$$*.mag magic/ext.tcl magic/common.tcl $(DEVICES_STAMP)
+build/ext/%.spice: $(MAGS) magic/ext.tcl magic/common.tcl $(DEVICES_STAMP)
 	CELL=$* $(MAGIC) magic/ext.tcl </dev/null >build/$*.ext.log 2>&1 || { tail -20 build/$*.ext.log; exit 1; }
 	@test -s $@
 
-build/lef/%.lef: cells/$$*/$$*.mag magic/lef.tcl magic/common.tcl $(DEVICES_STAMP)
+build/lef/%.lef: $(MAGS) magic/lef.tcl magic/common.tcl $(DEVICES_STAMP)
 	CELL=$* $(MAGIC) magic/lef.tcl </dev/null >build/$*.lef.log 2>&1 || { tail -20 build/$*.lef.log; exit 1; }
 	@test -s $@
 

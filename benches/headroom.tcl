@@ -1,45 +1,95 @@
 #!/usr/bin/env tclsh
-# headroom: breakdown headroom of every HBT of a drawn cell, as a signoff [[bench]] command.
+# headroom: breakdown headroom of every HBT of every drawn cell, as a signoff [[bench]] command.
 #
-# signoff runs it from the project's root once a corner, with SIGNOFF_HEADER (models,
-# temperature, .param vdd), SIGNOFF_NETLIST (the extracted cells) and SIGNOFF_DIR (its run
-# folder) set. It writes $SIGNOFF_DIR/headroom.cir, runs ngspice (one thread), and prints
-# the figures of itrim/headroom.py: vce_max_v, veb_rev_max_v and vce_<role>_v, where the
-# role is the device's place in the stack (data, hold, clock, tail, follower), and
-# i_dut_ma and swing_mv, the DC supply current and output swing (Q - QN) of the cell under
-# test in the first state.
+# signoff runs it from the project's root once a corner point, with SIGNOFF_HEADER (models,
+# temperature, .param vdd), SIGNOFF_NETLIST (the extracted cells), SIGNOFF_VDD and SIGNOFF_DIR
+# (its run folder) set. Every subcircuit of the netlist that holds an npn13G2 is a cell under
+# test; no cell is named here. A cell's ports are wired by their names (the table `kinds`
+# below), and each HBT's place in the stack (its role) is read from the cell's own wiring:
+#   tail      base on VBIAS
+#   follower  collector on VCC
+#   clock     emitter on the collector net of a tail
+#   hold      emitter on the collector net of a clock device, base on the collector of another
+#             device of the same emitter net (the cross-coupled pair)
+#   data      emitter on the collector net of a clock device, any other base
+# A device with none of these, a port with no kind, or a netlist with no HBT at all stops the
+# bench; a subcircuit with no HBT (a resistor cell) is named in a comment line and left out.
 #
-# The bench: the cell under test (xdut) drives a second copy (xslave, the slave latch of a
-# master-slave flip-flop, clocked in antiphase); both are judged. D, DN are L1 sources; CK,
-# CKN come through bench emitter followers (npn13G2 with the cell's own rppd pull-down), so
-# that L2 tracks VBE over temperature. QE, QEN of each judged latch drive the clock inputs
-# of a load latch (not judged). Phase A visits the six DC states of D, CK and the stored Q,
-# 20 ns each (the npn13G2 model's self-heating settles in about 5 ns); phase B clocks at
-# 40 GHz with D changing every period, for 2 ns. Every source edge takes 5 ps.
-# ITRIM_HEADROOM_MODE=dc holds the first state alone for 20 ns (used by the hand check).
-# Exit status is not 0 when anything is missing or ngspice fails.
+# The bench of one cell: the cell under test (xdut) drives a second copy (xslave, clocked in
+# antiphase: for a latch the slave of a master-slave flip-flop); both are judged. D DN are L1
+# sources; CK CKN come through bench emitter followers (npn13G2 with the latch's rppd
+# pull-down), so that L2 tracks VBE over temperature. QE QEN of each judged copy drive the
+# clock inputs of a load copy (not judged). Subcircuits that a cell places are read through,
+# so a hierarchical netlist is judged device by device too. ngspice runs, one thread each:
+#   CELL_tr.cir   a transient: phase A drives the DC states (D, CK) below, 100 ps each with
+#                 5 ps edges, so that each latch reaches its state through its own history;
+#                 phase B is the switching case, a 40 GHz clock (25 ps, the divider's top
+#                 rate) with D changing every period, for 20 periods. Every node voltage is
+#                 written on a 5 ps grid as well.
+#   CELL_opK.cir  state K: its operating point with the storage nodes of every latch (the
+#                 collectors of the cross-coupled pairs) held (.ic) at the levels that the
+#                 transient reached 5 ps before the state's end (itrim/opstates.py), so that
+#                 the operating point is unique and keeps the stored value; every other node
+#                 and the npn13G2 self-heating node settle in it. A 50 ps transient then
+#                 releases the hold. A run that ends with any judged node more than half the
+#                 swing from the transient's sample has lost the state, and the bench stops.
+#                 (ngspice's .nodeset does not keep it: seeded with every net, a slave latch
+#                 in hold came out in its other state at 3.63 V, 125 C.)
+# The states visit, for a latch (transparent while CK is high) and for a master-slave DFF,
+# every input with every stored value. The figures are the worst over the operating points
+# and over the transient (phase A's edges and phase B).
+#
+# It prints the figures of itrim/headroom.py: vce_max_v, veb_rev_max_v and vce_<role>_v over
+# every cell, and CELL_vce_max_v, CELL_veb_rev_max_v and CELL_vce_<role>_v for each cell;
+# then CELL_i_ma and CELL_swing_mv, the supply current and output swing (Q - QN) of the cell
+# under test at the operating point of state 5 (D = 1, CK = 1, after a rising clock edge with
+# D = 1: Q = 1 for both kinds).
+#
+# ITRIM_HEADROOM_MODE: full (default), op (the operating points alone, seeded from phase A)
+# or hold (the form this bench had before: each state held 20 ns in a transient, for the
+# comparison in tests/test_headroom_bench.py). ITRIM_HEADROOM_STATES=N visits only the first
+# N states. Exit status is not 0 when anything is missing or a simulation fails.
 
 proc die {msg} { puts stderr "headroom: $msg"; exit 1 }
 
-foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
+foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
     if {![info exists ::env($var)] || $::env($var) eq ""} { die "$var is not set" }
 }
 set header $::env(SIGNOFF_HEADER)
 set netlist $::env(SIGNOFF_NETLIST)
 set dir $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+if {![string is double -strict $vdd]} { die "SIGNOFF_VDD is not a number: $vdd" }
 set mode [expr {[info exists ::env(ITRIM_HEADROOM_MODE)] ? $::env(ITRIM_HEADROOM_MODE) : "full"}]
-if {$mode ni {full dc}} { die "unknown ITRIM_HEADROOM_MODE $mode" }
-set cell itrim_latch
+if {$mode ni {full op hold}} { die "unknown ITRIM_HEADROOM_MODE $mode" }
 
 # VBIAS of the cells until itrim_bias exists; the same value as the fixture in signoff/itrim.toml.
 set vbias 1.5
+# Single-ended swing of the L1 sources (architecture, section 3.2).
+set swing 0.3
 
-# The role of each HBT, by the cell's name for its emitter net.
-set roles [dict create itrim_latch {nd data nh hold nt clock ne tail QE follower QEN follower}]
-if {![dict exists $roles $cell]} { die "no roles for cell $cell" }
-set rolemap [dict get $roles $cell]
+# The DC states, (D, CK), in order. See the header for what they visit.
+set states {{1 1} {0 1} {0 0} {1 0} {1 1} {0 1} {0 0} {1 0} {1 1} {1 0} {0 0} {0 1} {1 1} {1 0} {0 0}}
+# The state whose current and swing are printed (1-based).
+set report_state 5
+if {[info exists ::env(ITRIM_HEADROOM_STATES)]} {
+    set n $::env(ITRIM_HEADROOM_STATES)
+    if {![string is integer -strict $n] || $n < 1 || $n > [llength $states]} {
+        die "ITRIM_HEADROOM_STATES must be 1 to [llength $states]: $n"
+    }
+    set states [lrange $states 0 [expr {$n - 1}]]
+    if {$report_state > $n} { set report_state 1 }
+}
 
-# --- Read the cell's subcircuit: ports and npn13G2 instances ------------------------------
+# What each port of a cell is, by its name: an L1 or L2 input or output of a pair (P first),
+# or a supply. A cell with a port not listed here cannot be benched.
+set kinds {
+    D l1in DN l1in CK l2in CKN l2in
+    Q l1out QN l1out QE l2out QEN l2out
+    VBIAS vbias VCC vcc VEE vee
+}
+
+# --- Read the netlist: every subcircuit, its ports and its devices ------------------------
 if {![file readable $netlist]} { die "cannot read $netlist" }
 set f [open $netlist]; set text [read $f]; close $f
 set lines {}
@@ -50,80 +100,113 @@ foreach line [split $text \n] {
         lappend lines $line
     }
 }
-set ports {}; set hbts {}; set inside 0
+# Each subcircuit: its ports, its npn13G2 instances and its instances of other subcircuits.
+# Names are lowered, as ngspice lowers them.
+set cells {}
+set cur ""
 foreach line $lines {
-    set t [regexp -all -inline {\S+} $line]
+    set t [regexp -all -inline {\S+} [string tolower $line]]
     if {![llength $t]} continue
-    set head [string tolower [lindex $t 0]]
-    if {$head eq ".subckt" && [lindex $t 1] eq $cell} { set inside 1; set ports [lrange $t 2 end]; continue }
-    if {!$inside} continue
-    if {$head eq ".ends"} { set inside 0; continue }
+    set head [lindex $t 0]
+    if {$head eq ".subckt"} {
+        set cur [lindex $t 1]
+        if {$cur in $cells} { die "subcircuit $cur is defined twice" }
+        lappend cells $cur
+        dict set ports $cur [lrange [regexp -all -inline {\S+} $line] 2 end]
+        dict set hbts $cur {}
+        dict set subs $cur {}
+        continue
+    }
+    if {$cur eq ""} continue
+    if {$head eq ".ends"} { set cur ""; continue }
     if {![string match x* $head]} continue
     set n [llength $t]
     for {set i 1} {$i < $n} {incr i} { if {[string first = [lindex $t $i]] >= 0} break }
-    set model [string tolower [lindex $t [expr {$i - 1}]]]
-    if {$model ne "npn13g2"} continue
-    if {$i != 6} { die "npn13G2 instance with [expr {$i - 2}] nodes: $line" }
-    lappend hbts [list [lindex $t 0] [lindex $t 1] [lindex $t 2] [lindex $t 3]]
-}
-if {![llength $ports]} { die "no subcircuit $cell in $netlist" }
-if {![llength $hbts]} { die "no npn13G2 in $cell" }
-
-# --- Instances of the bench: top nets for each port -------------------------------------
-# dut and slave are judged; load latches only load the outputs.
-proc conn {ports map} {
-    set nodes {}
-    foreach p $ports {
-        if {![dict exists $map $p]} { die "bench has no net for port $p" }
-        lappend nodes [dict get $map $p]
+    set model [lindex $t [expr {$i - 1}]]
+    set nodes [lrange $t 1 [expr {$i - 2}]]
+    if {$model eq "npn13g2"} {
+        if {[llength $nodes] != 4} { die "npn13G2 instance with [llength $nodes] nodes: $line" }
+        dict lappend hbts $cur [list $head {*}[lrange $nodes 0 2]]
+    } else {
+        dict lappend subs $cur [list $head $model $nodes]
     }
-    return $nodes
 }
-set common {VBIAS vbias VCC vcc VEE vee}
-# The cell under test has a supply source of its own, to measure its current.
-set dut   [dict merge $common {VCC vccd D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen}]
-set slave [dict merge $common {D q DN qn CK ckn CKN ck Q sq QN sqn QE sqe QEN sqen}]
-set load1 [dict merge $common {D lh DN ll CK qe CKN qen Q l1q QN l1qn QE l1qe QEN l1qen}]
-set load2 [dict merge $common {D lh DN ll CK sqe CKN sqen Q l2q QN l2qn QE l2qe QEN l2qen}]
-set judged [list xdut $dut xslave $slave]
-
-# Device list for itrim/headroom.py: instance role c b e, as ngspice names the vectors.
-proc vec {inst map node} {
-    if {[dict exists $map $node]} { return "v([dict get $map $node])" }
-    return "v($inst.[string tolower $node])"
-}
-set devtext "# instance role collector base emitter (ngspice vectors)\n"
-set vecs {}
-foreach {inst map} $judged {
-    foreach h $hbts {
+# Every npn13G2 of a cell, through the subcircuits it places: {name c b e}, where a net
+# inside a placed subcircuit is named inst.net, as ngspice names it.
+proc flat {cell prefix binding depth} {
+    global cells ports hbts subs
+    if {$depth > 8} { die "subcircuits nested deeper than 8 levels under $cell" }
+    set map [dict create]
+    foreach p [dict get $ports $cell] { set p [string tolower $p]; dict set map $p [dict get $binding $p] }
+    set net [list apply {{map prefix n} { expr {[dict exists $map $n] ? [dict get $map $n] : "$prefix$n"} }} $map $prefix]
+    set out {}
+    foreach h [dict get $hbts $cell] {
         lassign $h name c b e
-        if {![dict exists $rolemap $e]} { die "no role for $name: emitter net $e" }
-        set vc [vec $inst $map $c]; set vb [vec $inst $map $b]; set ve [vec $inst $map $e]
-        append devtext "$inst.[string tolower $name] [dict get $rolemap $e] $vc $vb $ve\n"
-        foreach v [list $vc $vb $ve] { if {$v ni $vecs} { lappend vecs $v } }
+        lappend out [list $prefix$name [{*}$net $c] [{*}$net $b] [{*}$net $e]]
     }
+    foreach s [dict get $subs $cell] {
+        lassign $s name model nodes
+        if {$model ni $cells} continue
+        set sp [dict get $ports $model]
+        if {[llength $sp] != [llength $nodes]} { die "$name in $cell: [llength $nodes] nodes for the [llength $sp] ports of $model" }
+        set b {}
+        foreach p $sp n $nodes { dict set b [string tolower $p] [{*}$net $n] }
+        lappend out {*}[flat $model $prefix$name. $b [expr {$depth + 1}]]
+    }
+    return $out
+}
+set duts {}
+foreach c $cells {
+    set own {}
+    foreach p [dict get $ports $c] { set p [string tolower $p]; dict set own $p $p }
+    dict set devices $c [flat $c "" $own 0]
+    if {[llength [dict get $devices $c]]} { lappend duts $c } else { puts "# $c holds no npn13G2: nothing to judge" }
+}
+if {![llength $duts]} { die "no subcircuit with an npn13G2 in $netlist" }
+
+# --- Roles, from each cell's wiring ------------------------------------------------------
+proc roles {cell devs cellports} {
+    foreach p {vbias vcc} { if {$p ni [string tolower $cellports]} { die "$cell has no port [string toupper $p]" } }
+    set tails {}; set clocks {}
+    foreach d $devs { lassign $d n c b e; if {$b eq "vbias"} { lappend tails $c } }
+    foreach d $devs { lassign $d n c b e; if {$e in $tails && $b ne "vbias"} { lappend clocks $c } }
+    set out {}
+    foreach d $devs {
+        lassign $d n c b e
+        if {$b eq "vbias"} {
+            set r tail
+        } elseif {$c eq "vcc"} {
+            set r follower
+        } elseif {$e in $tails} {
+            set r clock
+        } elseif {$e in $clocks} {
+            set r data
+            foreach o $devs {
+                lassign $o on oc ob oe
+                if {$on ne $n && $oe eq $e && $oc eq $b} { set r hold }
+            }
+        } else {
+            die "no role for $cell $n (c $c, b $b, e $e)"
+        }
+        lappend out $n $r
+    }
+    return $out
 }
 
-# --- Stimulus -------------------------------------------------------------------------
-if {![info exists ::env(SIGNOFF_VDD)]} { die "SIGNOFF_VDD is not set" }
-set vdd $::env(SIGNOFF_VDD)
-if {![string is double -strict $vdd]} { die "SIGNOFF_VDD is not a number: $vdd" }
-set swing 0.3
-
-# A PWL source from a list of {time_ps level} changes, level 1 = vdd, 0 = vdd - swing;
-# each change takes tr ps and starts at its time.
+# --- Stimulus helpers -------------------------------------------------------------------
+# Level of an L1 source: 1 = vdd, 0 = vdd - swing.
+proc lvl {x} { global vdd swing; return [expr {$x ? $vdd : $vdd - $swing}] }
+# A PWL source from a list of {time_ps level} changes; each change takes tr ps from its time.
 proc pwl {changes tr tstop_ps} {
-    global vdd swing
-    set lvl [lindex $changes 0 1]
-    set pts [list 0 [expr {$lvl ? $vdd : $vdd - $swing}]]
+    set v [lindex $changes 0 1]
+    set pts [list 0 [lvl $v]]
     foreach c [lrange $changes 1 end] {
         lassign $c t new
-        if {$new == $lvl} continue
-        lappend pts ${t}p [expr {$lvl ? $vdd : $vdd - $swing}]
-        lappend pts [expr {$t + $tr}]p [expr {$new ? $vdd : $vdd - $swing}]
-        set lvl $new
+        if {$new == $v} continue
+        lappend pts ${t}p [lvl $v] [expr {$t + $tr}]p [lvl $new]
+        set v $new
     }
-    lappend pts ${tstop_ps}p [expr {$lvl ? $vdd : $vdd - $swing}]
+    lappend pts ${tstop_ps}p [lvl $v]
     return "PWL([join $pts { }])"
 }
 proc invert {changes} {
@@ -131,100 +214,210 @@ proc invert {changes} {
     foreach c $changes { lappend out [list [lindex $c 0] [expr {1 - [lindex $c 1]}]] }
     return $out
 }
-
-if {$mode eq "dc"} {
-    set dch {{0 1}}; set cch {{0 1}}
-    set tstop 20000
-} else {
-    # Phase A: 20 ns a state, (D, CK) = (1,1) (1,0) (0,0) (0,1) (0,0) (1,0).
-    set dch {}; set cch {}; set t 0
-    foreach s {{1 1} {1 0} {0 0} {0 1} {0 0} {1 0}} {
-        lappend dch [list $t [lindex $s 0]]
-        lappend cch [list $t [lindex $s 1]]
-        incr t 20000
+# --- One cell ---------------------------------------------------------------------------
+# Nets of the bench for each instance's ports; dut and slave are judged.
+proc conn {cell cellports map} {
+    global kinds
+    set nodes {}
+    foreach p $cellports {
+        if {![dict exists $kinds $p]} { die "no bench net for port $p of $cell" }
+        if {![dict exists $map $p]} { die "the bench has no net for port $p of $cell" }
+        lappend nodes [dict get $map $p]
     }
-    # Phase B: 40 GHz clock (25 ps period), D changes every period at the middle of CK low.
-    set t0 $t
-    for {set i 0} {$i < 80} {incr i} {
-        set tc [expr {$t0 + 25.0 * $i}]
-        lappend cch [list $tc 1] [list [expr {$tc + 12.5}] 0]
-        lappend dch [list [expr {$tc + 18.75}] [expr {$i % 2}]]
-    }
-    set tstop [expr {$t0 + 2000 + 100}]
+    return $nodes
 }
-# Every edge of the L1 sources takes 5 ps.
-set tra 5
+# The ngspice vector of a device node: a bench net where the node is a port of the cell.
+proc vec {inst map cellports node} {
+    foreach p $cellports {
+        if {[string tolower $p] eq $node} { return "v([dict get $map $p])" }
+    }
+    return "v($inst.$node)"
+}
 
-# --- Deck -------------------------------------------------------------------------------
+set common {VBIAS vbias VCC vcc VEE vee}
+set dutmap   [dict merge $common {VCC vccd D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen}]
+set slavemap [dict merge $common {D q DN qn CK ckn CKN ck Q sq QN sqn QE sqe QEN sqen}]
+set load1map [dict merge $common {D lh DN ll CK qe CKN qen Q l1q QN l1qn QE l1qe QEN l1qen}]
+set load2map [dict merge $common {D lh DN ll CK sqe CKN sqen Q l2q QN l2qn QE l2qe QEN l2qen}]
+
 file mkdir $dir
 set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 if {![file readable $spiceinit]} { die "cannot read the kit's .spiceinit" }
 file copy -force $spiceinit [file join $dir .spiceinit]
-
-set d [open [file join $dir headroom.cir] w]
-puts $d "* headroom bench of $cell (written by benches/headroom.tcl, mode $mode)"
-puts $d ".include [file normalize $header]"
-puts $d ".include [file normalize $netlist]"
-puts $d ".option rshunt=1e12"
-puts $d "Vvcc vcc 0 $vdd"
-puts $d "Vvccd vccd 0 $vdd"
-puts $d "Vvee vee 0 0"
-puts $d "Vvbias vbias vee $vbias"
-puts $d "Vd d vee [pwl $dch $tra $tstop]"
-puts $d "Vdn dn vee [pwl [invert $dch] $tra $tstop]"
-puts $d "Vck ckl1 vee [pwl $cch $tra $tstop]"
-puts $d "Vckn cknl1 vee [pwl [invert $cch] $tra $tstop]"
-puts $d "Vlh lh vee $vdd"
-puts $d "Vll ll vee [expr {$vdd - $swing}]"
-puts $d "* bench clock followers: the cell's own follower and pull-down"
-puts $d "Xfck vcc ckl1 ck vee npn13G2 Nx=1"
-puts $d "Xrck ck vee vee rppd w=1.5e-6 l=13e-6 b=0"
-puts $d "Xfckn vcc cknl1 ckn vee npn13G2 Nx=1"
-puts $d "Xrckn ckn vee vee rppd w=1.5e-6 l=13e-6 b=0"
-puts $d "xdut [conn $ports $dut] $cell"
-puts $d "xslave [conn $ports $slave] $cell"
-puts $d "xload1 [conn $ports $load1] $cell"
-puts $d "xload2 [conn $ports $load2] $cell"
-puts $d ".control"
-puts $d "set num_threads=1"
-puts $d "set wr_singlescale"
-puts $d "set wr_vecnames"
-puts $d "option numdgt=7"
-puts $d "tran 1p ${tstop}p"
-puts $d "wrdata tran.txt [join $vecs { }]"
-puts $d "meas tran idc find i(vvccd) at=19.9n"
-puts $d "let idut = -1000 * idc"
-puts $d "echo \"i_dut_ma = \$&idut\""
-puts $d "meas tran vq find v(q) at=19.9n"
-puts $d "meas tran vqn find v(qn) at=19.9n"
-puts $d "let swing = 1000 * (vq - vqn)"
-puts $d "echo \"swing_mv = \$&swing\""
-puts $d "quit"
-puts $d ".endc"
-puts $d ".end"
-close $d
-
-set f [open [file join $dir devices.tsv] w]; puts -nonewline $f $devtext; close $f
-file delete -force [file join $dir tran.txt]
-
-# --- Run ----------------------------------------------------------------------------
+# The kit's .spiceinit finds its models through PDK (the machine's default names another kit).
 set ::env(PDK) ihp-sg13g2
-set here [pwd]
-cd $dir
-set rc [catch {exec ngspice -b headroom.cir > ngspice.log 2>@1} err]
-cd $here
-if {$rc} { die "ngspice failed: [string range $err 0 400] (see [file join $dir ngspice.log])" }
-set f [open [file join $dir ngspice.log]]; set log [read $f]; close $f
-if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small).*$} $log m]} { die "ngspice: $m" }
-if {[catch {exec python3 -m itrim.headroom --devices [file join $dir devices.tsv] --data [file join $dir tran.txt]} out]} {
-    die "itrim.headroom: $out"
-}
-puts $out
-# The DC supply current and the output swing Q - QN of the cell under test in the first
-# state (D = 1, CK = 1, at 19.9 ns).
-foreach name {i_dut_ma swing_mv} {
-    if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-        die "ngspice printed no $name"
+
+# The parts of a deck that every run of a cell shares.
+proc deck_head {cell title} {
+    global header netlist vdd vbias swing dutmap slavemap load1map load2map ports
+    set p [dict get $ports $cell]
+    set t "* $title of $cell (written by benches/headroom.tcl)\n"
+    append t ".include [file normalize $header]\n"
+    append t ".include [file normalize $netlist]\n"
+    append t ".option rshunt=1e12\n"
+    append t "Vvcc vcc 0 $vdd\nVvccd vccd 0 $vdd\nVvee vee 0 0\nVvbias vbias vee $vbias\n"
+    append t "Vlh lh vee $vdd\nVll ll vee [expr {$vdd - $swing}]\n"
+    append t "* bench clock followers: the latch's own follower and pull-down\n"
+    append t "Xfck vcc ckl1 ck vee npn13G2 Nx=1\nXrck ck vee vee rppd w=1.5e-6 l=13e-6 b=0\n"
+    append t "Xfckn vcc cknl1 ckn vee npn13G2 Nx=1\nXrckn ckn vee vee rppd w=1.5e-6 l=13e-6 b=0\n"
+    foreach {inst map} [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2map] {
+        append t "$inst [conn $cell $p $map] $cell\n"
     }
-    puts [format "%s = %.4f" $name $value]
+    return $t
 }
+
+# Runs ngspice on DECK in the run folder; fails on a simulator error.
+proc spice {deck} {
+    global dir
+    set here [pwd]
+    cd $dir
+    set log [file rootname $deck].log
+    set rc [catch {exec ngspice -b $deck > $log 2>@1} err]
+    cd $here
+    if {$rc} { die "ngspice failed on $deck: [string range $err 0 400] (see [file join $dir $log])" }
+    set f [open [file join $dir $log]]; set text [read $f]; close $f
+    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small|doAnalyses|no convergence).*$} $text m]} {
+        die "ngspice on $deck: $m"
+    }
+    return $text
+}
+
+# The inputs of the state sequence and of the switching case, as PWL changes {time_ps level}.
+# Phase A: each DC state for state_ps, every edge 5 ps; phase B: a 40 GHz clock (25 ps
+# period) with D changing every period at the middle of CK low, for 20 periods.
+set state_ps 100
+set dch {}; set cch {}; set t 0
+foreach s $states {
+    lappend dch [list $t [lindex $s 0]]; lappend cch [list $t [lindex $s 1]]
+    incr t $state_ps
+}
+set tB $t
+for {set i 0} {$i < 20} {incr i} {
+    set tc [expr {$tB + 25.0 * $i}]
+    lappend cch [list $tc 1] [list [expr {$tc + 12.5}] 0]
+    lappend dch [list [expr {$tc + 18.75}] [expr {$i % 2}]]
+}
+set tstop_tr [expr {$tB + 500 + 25}]
+# The transient's sample of each state: 5 ps before its plateau ends (a multiple of 5 ps,
+# the grid of the node dump).
+set samples {}
+for {set k 0} {$k < [llength $states]} {incr k} {
+    lappend samples [format %.4g [expr {(($k + 1) * $state_ps - 5) * 1e-12}]]
+}
+# Each state's run: its operating point with the storage nodes held, then released for
+# release_ps. A run that ends with a node further than depart_v from the transient's sample
+# has lost the state.
+set release_ps 50
+set depart_v [expr {$swing / 2.0}]
+
+proc sources {dch cch tstop} {
+    set t "Vd d vee [pwl $dch 5 $tstop]\nVdn dn vee [pwl [invert $dch] 5 $tstop]\n"
+    append t "Vck ckl1 vee [pwl $cch 5 $tstop]\nVckn cknl1 vee [pwl [invert $cch] 5 $tstop]\n"
+    return $t
+}
+proc control {} { return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n" }
+proc write_deck {name text} {
+    global dir
+    set f [open [file join $dir $name] w]; puts -nonewline $f $text; close $f
+}
+proc python {args} {
+    if {[catch {exec python3 {*}$args} out]} { die "python3 [lindex $args 1]: $out" }
+    return $out
+}
+
+set cases {}
+set extra {}
+foreach cell $duts {
+    set cellports [dict get $ports $cell]
+    set rolemap [roles $cell [dict get $devices $cell] $cellports]
+    # Device list for itrim/headroom.py: instance role c b e, as ngspice names the vectors.
+    set devtext "# instance role collector base emitter (ngspice vectors)\n"
+    set vecs {}
+    foreach {inst map} [list xdut $dutmap xslave $slavemap] {
+        foreach h [dict get $devices $cell] {
+            lassign $h name c b e
+            set vc [vec $inst $map $cellports $c]; set vb [vec $inst $map $cellports $b]; set ve [vec $inst $map $cellports $e]
+            append devtext "$inst.$name [dict get $rolemap $name] $vc $vb $ve\n"
+            foreach v [list $vc $vb $ve] { if {$v ni $vecs} { lappend vecs $v } }
+        }
+    }
+    foreach v {v(q) v(qn) v(sq) v(sqn)} { if {$v ni $vecs} { lappend vecs $v } }
+    set devfile [file join $dir $cell.devices.tsv]
+    set f [open $devfile w]; puts -nonewline $f $devtext; close $f
+    set data {}
+    foreach old [glob -nocomplain -directory $dir $cell.*.txt ${cell}_seed*.inc] { file delete $old }
+
+    if {$mode eq "hold"} {
+        # Each state held 20 ns in a transient, every edge 5 ps (the bench's earlier form).
+        set hd {}; set hc {}; set t 0
+        foreach s $states {
+            lappend hd [list $t [lindex $s 0]]; lappend hc [list $t [lindex $s 1]]
+            incr t 20000
+        }
+        set d [deck_head $cell "states held 20 ns"][sources $hd $hc $t][control]
+        append d "tran 1p ${t}p\nwrdata $cell.hold.txt [join $vecs { }]\nquit\n.endc\n.end\n"
+        write_deck ${cell}_hold.cir $d
+        spice ${cell}_hold.cir
+        lappend cases --case $cell $devfile [file join $dir $cell.hold.txt]
+        continue
+    }
+
+    # The transient: phase A reaches each state through its history; phase B switches.
+    set tstop [expr {$mode eq "full" ? $tstop_tr : $tB}]
+    set d [deck_head $cell "state sequence and switching at 40 GHz"][sources $dch $cch $tstop][control]
+    append d "tran 5p ${tstop}p 0 1p\n"
+    append d "wrdata $cell.tr.txt [join $vecs { }]\n"
+    append d "linearize\nwrdata $cell.nodes.txt all\nquit\n.endc\n.end\n"
+    write_deck ${cell}_tr.cir $d
+    spice ${cell}_tr.cir
+    if {$mode eq "full"} { lappend data [file join $dir $cell.tr.txt] }
+
+    # One operating point a state, every node seeded from the transient's sample.
+    set seeds {}
+    for {set k 1} {$k <= [llength $states]} {incr k} { lappend seeds [file join $dir ${cell}_seed$k.inc] }
+    # The nodes held at the start of each state's run: the collectors of every cross-coupled
+    # (hold) pair, in every copy of the cell, as ngspice names them.
+    set holdfile [file join $dir $cell.hold_nodes.txt]
+    set f [open $holdfile w]
+    foreach {inst map} [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2map] {
+        foreach h [dict get $devices $cell] {
+            lassign $h name c b e
+            if {[dict get $rolemap $name] eq "hold"} { puts $f [string range [vec $inst $map $cellports $c] 2 end-1] }
+        }
+    }
+    close $f
+    python -m itrim.opstates seed [file join $dir $cell.nodes.txt] --at {*}$samples --out {*}$seeds --hold $holdfile
+    set k 0
+    foreach s $states seed $seeds {
+        incr k
+        lassign $s dv cv
+        set d [deck_head $cell "operating point of state $k (D $dv, CK $cv)"]
+        append d "Vd d vee [lvl $dv]\nVdn dn vee [lvl [expr {1 - $dv}]]\n"
+        append d "Vck ckl1 vee [lvl $cv]\nVckn cknl1 vee [lvl [expr {1 - $cv}]]\n"
+        append d ".include [file tail $seed]\n[control]tran 1p ${release_ps}p\n"
+        append d "wrdata $cell.op$k.txt [join $vecs { }]\n"
+        append d "meas tran idc find i(vvccd) at=${release_ps}p\nlet idut = -1000 * idc\necho \"i_ma = \$&idut\"\n"
+        append d "meas tran vq find v(q) at=${release_ps}p\nmeas tran vqn find v(qn) at=${release_ps}p\n"
+        append d "let sw = 1000 * (vq - vqn)\necho \"swing_mv = \$&sw\"\n"
+        append d "quit\n.endc\n.end\n"
+        write_deck ${cell}_op$k.cir $d
+        set log [spice ${cell}_op$k.cir]
+        set opfile [file join $dir $cell.op$k.txt]
+        lappend data $opfile
+        if {$k == $report_state} {
+            foreach name {i_ma swing_mv} {
+                if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+                    die "ngspice printed no $name for $cell"
+                }
+                lappend extra [format "%s_%s = %.4f" $cell $name $value]
+            }
+        }
+    }
+    python -m itrim.opstates check [file join $dir $cell.nodes.txt] --at {*}$samples \
+        --op {*}[lrange $data end-[expr {[llength $states] - 1}] end] --limit $depart_v
+    lappend cases --case $cell $devfile {*}$data
+}
+
+set out [python -m itrim.headroom {*}$cases]
+puts $out
+foreach line $extra { puts $line }

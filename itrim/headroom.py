@@ -1,16 +1,20 @@
-"""Headroom figures of the HBTs of a cell, from an ngspice transient.
+"""Headroom figures of the HBTs of the cells, from ngspice runs.
 
-The bench (benches/headroom.tcl) writes two files:
-  devices.tsv  one line a DUT HBT: instance, role, collector, base and emitter vector names
-  tran.txt     ngspice `wrdata` output with `wr_singlescale` and `wr_vecnames` set:
-               a header line of vector names, then one row of numbers a time point.
+The bench (benches/headroom.tcl) writes, for each cell under test:
+  CELL.devices.tsv  one line a judged HBT: instance, role, collector, base and emitter
+                    vector names
+  data files        ngspice `wrdata` output with `wr_singlescale` and `wr_vecnames` set: a
+                    header line of vector names, then one row of numbers a point (the DC
+                    sweep's operating points, the transient's time points)
 
-This module picks the worst values over every device and time point and prints them as
-`name = value` lines, the contract with signoff's spec rows:
-  vce_max_v        highest collector-emitter voltage of any device
+This module picks the worst values over every device and every point of every data file,
+and prints them as `name = value` lines, the contract with signoff's spec rows:
+  vce_max_v        highest collector-emitter voltage of any device of any cell
   veb_rev_max_v    largest reverse emitter-base voltage (emitter above base), 0 if none
   vce_<role>_v     highest collector-emitter voltage of the devices of one role
-Any missing or unreadable input raises HeadroomError; the command exits 1.
+and the same for each cell alone, named CELL_vce_max_v, CELL_veb_rev_max_v and
+CELL_vce_<role>_v. Any missing or unreadable input raises HeadroomError; the command
+exits 1.
 """
 import argparse
 import math
@@ -97,29 +101,71 @@ def figures(devices, columns):
     return out, worst
 
 
-def report(figs, worst):
+def merge(results):
+    """The worst of several (figures, worst) pairs, figure by figure."""
+    out, worst = {}, {}
+    for figs, names in results:
+        for key, value in figs.items():
+            if key not in out or value > out[key]:
+                out[key] = value
+                worst[key] = names[key]
+    return out, worst
+
+
+def cell_figures(devices, data_texts):
+    """Worst values of one cell's devices over all its data files."""
+    if not data_texts:
+        raise HeadroomError("no data file")
+    return merge(figures(devices, parse_wrdata(text)[1]) for text in data_texts)
+
+
+def report(figs, worst, prefix=""):
     lines = []
     for key in ["vce_max_v", "veb_rev_max_v"] + sorted(k for k in figs if k not in ("vce_max_v", "veb_rev_max_v")):
-        lines.append(f"{key} = {figs[key]:.4f}")
-        lines.append(f"# {key} set by {worst[key]}")
+        lines.append(f"{prefix}{key} = {figs[key]:.4f}")
+        lines.append(f"# {prefix}{key} set by {worst[key]}")
     return "\n".join(lines)
+
+
+def run(cases):
+    """cases: a list of (cell, devices text, [data texts]). Returns the printed report."""
+    if not cases:
+        raise HeadroomError("no cell")
+    cells = [c for c, _, _ in cases]
+    if len(set(cells)) != len(cells):
+        raise HeadroomError("a cell is given twice")
+    per_cell = []
+    for cell, devices_text, data_texts in cases:
+        figs, worst = cell_figures(parse_devices(devices_text), data_texts)
+        per_cell.append((cell, figs, {k: f"{cell} {v}" for k, v in worst.items()}))
+    total = merge((figs, worst) for _, figs, worst in per_cell)
+    parts = [report(*total)] + [report(figs, worst, f"{cell}_") for cell, figs, worst in per_cell]
+    return "\n".join(parts)
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--devices", required=True)
-    ap.add_argument("--data", required=True)
+    ap.add_argument("--case", nargs="+", action="append", required=True,
+                    metavar="CELL DEVICES DATA", help="a cell, its device list and its data files")
     args = ap.parse_args(argv)
     try:
-        with open(args.devices) as f:
-            devices = parse_devices(f.read())
-        with open(args.data) as f:
-            _, columns = parse_wrdata(f.read())
-        figs, worst = figures(devices, columns)
+        cases = []
+        for case in args.case:
+            if len(case) < 3:
+                raise HeadroomError(f"--case {' '.join(case)}: want a cell, a device list and data files")
+            cell, devices, *data = case
+            with open(devices) as f:
+                devices_text = f.read()
+            texts = []
+            for path in data:
+                with open(path) as f:
+                    texts.append(f.read())
+            cases.append((cell, devices_text, texts))
+        text = run(cases)
     except (OSError, HeadroomError) as err:
         print(f"headroom: {err}", file=sys.stderr)
         return 1
-    print(report(figs, worst))
+    print(text)
     return 0
 
 

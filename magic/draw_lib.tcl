@@ -7,7 +7,7 @@ gds readonly true
 addpath build/devices
 
 namespace eval itrim {
-    namespace export rect seg via1 via1_array via2 place pin pin_stripe track begin finish
+    namespace export rect seg via1 via1_array via2 via2_stripe place place_cell port_boxes pin pin_stripe track begin finish
     variable cell ""
     variable width 0
 }
@@ -64,6 +64,41 @@ proc itrim::via2 {x y} {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Via2 onto a Metal2 pin stripe (0.21 um wide) centred at (x, y): the stripe itself encloses
+# the 0.2 um via area by 0.005 um at its sides and runs on past it; Metal3 reaches 0.05 um
+# beyond the via area on all sides.
+proc itrim::via2_stripe {x y} {
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# The port shapes of a drawn library cell (cells/CELL/CELL.mag), in that cell's own frame:
+# a dict of port name to {x1 y1 x2 y2} in um. Call it before `begin`, which loads the new cell.
+proc itrim::port_boxes {cell ports} {
+    addpath cells/$cell
+    load $cell -silent
+    if {[cellname list self] ne $cell} { error "could not load $cell" }
+    # findlabel moves the box, which needs a box in the cell first.
+    select top cell
+    set out [dict create]
+    foreach p $ports {
+        select clear
+        if {[catch {findlabel $p}]} { error "$cell has no label $p" }
+        dict set out $p [box values]
+    }
+    return $out
+}
+
+# A drawn library cell (cells/CELL/CELL.mag) named INST, unflipped, with its origin at (x, y).
+proc itrim::place_cell {subcell inst x y} {
+    variable cell
+    addpath cells/$subcell
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $subcell child 0 0
+    identify $inst
+    if {[lsearch [cellname list children $cell] $subcell] < 0} { error "could not place $subcell as $inst" }
+}
+
 # A device variant (build/devices/VARIANT.mag) named INST, as drawn, with its origin at (x, y).
 proc itrim::place {variant inst x y} {
     variable cell
@@ -103,8 +138,9 @@ proc itrim::track {k} {
 
 # Starts cell NAME, WIDTH um wide (a whole number of sites), with the template's parts:
 # the VEE and VCC rails (Metal1, ports), the VBIAS track (Metal3, port; every cell has it,
-# so that abutment joins it), and a ptap1 under the VEE rail at most ptap_pitch apart.
-proc itrim::begin {name w} {
+# so that abutment joins it), and, where TIES is 1, a ptap1 under the VEE rail at most
+# ptap_pitch apart. A cell made of library cells (TIES 0) has their ties and draws none.
+proc itrim::begin {name w {ties 1}} {
     variable cell $name
     variable site_w
     variable site_h
@@ -126,6 +162,7 @@ proc itrim::begin {name w} {
     pin VEE metal1 0 0 $width $rail_w ground inout
     pin VCC metal1 0 [expr {$site_h - $rail_w}] $width $site_h power inout
     pin VBIAS metal3 0 $vbias_y $width [expr {$vbias_y + $vbias_w}] signal input
+    if {!$ties} return
     # Substrate ties under the VEE rail.
     set count [expr {int(ceil(($width - 2.0) / $ptap_pitch)) + 1}]
     for {set i 0} {$i < $count} {incr i} {
@@ -157,6 +194,10 @@ proc itrim::finish {} {
         # the cell's own folder, where Magic looks first.
         if {[regexp {^use (\S+) +(\S+) build/devices$} $line -> dev inst]} {
             set line "use $dev  $inst ../../build/devices"
+        }
+        # A library cell (cells/SUB/SUB.mag): named relative to the cell's own folder too.
+        if {[regexp {^use (\S+) +(\S+) \S+$} $line -> sub inst] && [file exists cells/$sub/$sub.mag]} {
+            set line "use $sub  $inst ../$sub"
         }
         lappend lines $line
     }

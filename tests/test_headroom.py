@@ -86,7 +86,14 @@ def test_garbled_device_list_fails(text):
 def test_command_fails_on_missing_file(tmp_path, capsys):
     dev = tmp_path / "devices.tsv"
     dev.write_text(DEVICES)
-    assert h.main(["--devices", str(dev), "--data", str(tmp_path / "absent.txt")]) == 1
+    assert h.main(["--case", "c1", str(dev), str(tmp_path / "absent.txt")]) == 1
+    assert "vce_max_v" not in capsys.readouterr().out
+
+
+def test_command_fails_without_a_data_file(tmp_path, capsys):
+    dev = tmp_path / "devices.tsv"
+    dev.write_text(DEVICES)
+    assert h.main(["--case", "c1", str(dev)]) == 1
     assert "vce_max_v" not in capsys.readouterr().out
 
 
@@ -95,6 +102,43 @@ def test_command_prints_figures(tmp_path, capsys):
     dev.write_text(DEVICES)
     tran = tmp_path / "tran.txt"
     tran.write_text(data([[0, 3.3, 3.0, 2.2, 1.5, 1.2, 0.3]]))
-    assert h.main(["--devices", str(dev), "--data", str(tran)]) == 0
+    assert h.main(["--case", "c1", str(dev), str(tran)]) == 0
     out = capsys.readouterr().out
     assert "vce_max_v = 1.2000" in out and "vce_data_v = 1.1000" in out
+    assert "c1_vce_max_v = 1.2000" in out and "c1_vce_tail_v = 1.2000" in out
+
+
+# Two data files of one cell (an operating point and a transient), and two cells.
+OP = data([[3.3, 3.3, 3.0, 2.2, 1.5, 1.2, 0.3]], names="vcc v(c1) v(b1) v(e1) v(c2) v(b2) v(e2)")
+TRAN = data([[0, 3.3, 3.0, 2.0, 1.5, 1.2, 0.3], [1e-12, 3.3, 3.0, 2.2, 1.5, 1.2, 0.4]])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_over_data_files_in_both_orders(order):
+    # OP: xq1 VCE 1.1, xq2 1.2. TRAN: xq1 reaches 1.3, xq2 at most 1.2.
+    texts = [OP, TRAN] if order == 0 else [TRAN, OP]
+    figs, worst = h.cell_figures(h.parse_devices(DEVICES), texts)
+    assert figs["vce_data_v"] == pytest.approx(1.3)
+    assert figs["vce_max_v"] == pytest.approx(1.3) and worst["vce_max_v"] == "xq1"
+    assert figs["vce_tail_v"] == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_cell_in_both_orders(order):
+    # Cell a: highest VCE 1.2 (xq2); cell b: 1.3 (xq1, in TRAN).
+    cases = [("a", DEVICES, [OP]), ("b", DEVICES, [TRAN])]
+    text = h.run(cases if order == 0 else cases[::-1])
+    assert "vce_max_v = 1.3000" in text.splitlines()[0]
+    assert "# vce_max_v set by b xq1" in text
+    assert "a_vce_max_v = 1.2000" in text and "b_vce_max_v = 1.3000" in text
+    assert "a_vce_data_v = 1.1000" in text and "b_vce_data_v = 1.3000" in text
+
+
+def test_a_cell_given_twice_fails():
+    with pytest.raises(h.HeadroomError):
+        h.run([("a", DEVICES, [OP]), ("a", DEVICES, [TRAN])])
+
+
+def test_no_cell_fails():
+    with pytest.raises(h.HeadroomError):
+        h.run([])

@@ -1,19 +1,26 @@
-"""The headroom bench (benches/headroom.tcl) on itrim_latch's schematic netlist at tt.
+"""The headroom bench (benches/headroom.tcl) on the cells' schematic netlists at tt.
 
-The tail source's VCE is compared with a hand calculation, and missing or garbled inputs
+The tail source's VCE is compared with a hand calculation; a state's operating point with
+the state held 20 ns in a transient (the bench's earlier form); the states that the
+operating points reach with models of a latch and a flip-flop. Missing or garbled inputs
 must make the bench fail."""
 import os
 import re
 import stat
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from itrim import headroom as h
+
 ROOT = Path(__file__).resolve().parents[1]
-SCHEMATIC = ROOT / "cells/itrim_latch/itrim_latch.spice"
+LATCH = ROOT / "cells/itrim_latch/itrim_latch.spice"
+DFF = ROOT / "cells/itrim_dff/itrim_dff.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+BENCH = (ROOT / "benches/headroom.tcl").read_text()
+STATES = [tuple(int(x) for x in s.split())
+          for s in re.findall(r"\{(\d \d)\}", re.search(r"^set states \{(.*)\}$", BENCH, re.M)[1])]
 
 
 def header(tmp_path):
@@ -25,64 +32,171 @@ def header(tmp_path):
     return path
 
 
-def run_bench(tmp_path, netlist, mode="dc", path=None):
+def run_bench(tmp_path, netlist, mode="op", states=None, path=None):
     env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path)), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="3.3", ITRIM_HEADROOM_MODE=mode)
+    if states is not None:
+        env["ITRIM_HEADROOM_STATES"] = str(states)
     if path:
         env["PATH"] = f"{path}:{env['PATH']}"
     return subprocess.run(["tclsh", "benches/headroom.tcl"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True, timeout=900)
 
 
 def figures(out):
     return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
 
 
+def both_cells(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(LATCH.read_text() + DFF.read_text())
+    return path
+
+
 @pytest.fixture(scope="module")
-def dc_run(tmp_path_factory):
-    tmp = tmp_path_factory.mktemp("dc")
-    proc = run_bench(tmp, SCHEMATIC)
+def state1(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("state1")
+    proc = run_bench(tmp, LATCH, states=1)
     assert proc.returncode == 0, proc.stderr
     return tmp, figures(proc.stdout)
 
 
-def test_tail_vce_against_hand_calculation(dc_run):
-    # State D = 1, CK = 1, DC. The tail's collector is one clock-pair VBE below CK, which is
-    # one follower VBE below VCC; its emitter sits at VBIAS less its own VBE:
+def test_tail_vce_against_hand_calculation(state1):
+    # State 1, D = 1, CK = 1, at its operating point. The tail's collector is one clock-pair
+    # VBE below CK, which is one follower VBE below VCC; its emitter sits at VBIAS less its
+    # own VBE:
     #   VCE = VCC - VBE(follower, 1 mA) - VBE(clock, 2 mA) - (VBIAS - VBE(tail, 2 mA))
     # VBE at 1 mA, 27 C: 0.89 V (architecture, kit facts); at 25 C about 0.894 V;
     # at 2 mA, VT ln 2 = 18 mV more.
     vbe1 = 0.894
     vbe2 = vbe1 + 0.0257 * 0.693
     hand = 3.3 - vbe1 - vbe2 - (1.5 - vbe2)
-    _, figs = dc_run
+    _, figs = state1
     assert figs["vce_tail_v"] == pytest.approx(hand, abs=0.04)
 
 
-def test_tail_vce_is_its_collector_less_its_emitter(dc_run):
-    # The same figure from the bench's own waveform file, by node names.
-    tmp, figs = dc_run
-    lines = (tmp / "run/tran.txt").read_text().split("\n")
-    names = lines[0].split()
-    last = [float(x) for x in lines[-2].split()]
-    v = dict(zip(names, last))
-    assert figs["vce_tail_v"] == pytest.approx(v["v(xdut.nt)"] - v["v(xdut.ne)"], abs=2e-3)
+def test_tail_vce_is_its_collector_less_its_emitter(state1):
+    # The same figure from the state's own run, by node names, at its last point.
+    tmp, figs = state1
+    names, cols = h.parse_wrdata((tmp / "run/itrim_latch.op1.txt").read_text())
+    assert figs["vce_tail_v"] == pytest.approx(cols["v(xdut.nt)"][-1] - cols["v(xdut.ne)"][-1], abs=2e-3)
 
 
-def test_every_role_is_reported(dc_run):
-    _, figs = dc_run
+def test_every_role_is_reported_overall_and_for_the_cell(state1):
+    _, figs = state1
     for key in ["vce_max_v", "veb_rev_max_v", "vce_data_v", "vce_hold_v", "vce_clock_v",
                 "vce_tail_v", "vce_follower_v"]:
-        assert key in figs
-    assert figs["vce_max_v"] == max(v for k, v in figs.items() if k.startswith("vce_") and k != "vce_max_v")
+        assert key in figs and f"itrim_latch_{key}" in figs
+    assert figs["vce_max_v"] == max(v for k, v in figs.items()
+                                     if k.startswith("vce_") and k != "vce_max_v")
+    assert figs["itrim_latch_i_ma"] == pytest.approx(4.0, abs=0.3)
 
 
-def test_vbias_equals_the_fixture_of_the_configuration():
-    bench = (ROOT / "benches/headroom.tcl").read_text()
+def test_operating_point_agrees_with_a_20_ns_hold(tmp_path):
+    # State 2 (D = 0, CK = 1), reached from state 1: its operating point against the same
+    # state held 20 ns in a transient (the npn13G2 thermal time constant is about 4.9 ns:
+    # rth 11.3 kK/W, cth 0.43 pJ/K for Nx = 1 in the kit's model card). The issue's bound on
+    # the highest VCE is 5 mV.
+    op = run_bench(tmp_path / "op", LATCH, mode="op", states=2)
+    hold = run_bench(tmp_path / "hold", LATCH, mode="hold", states=2)
+    assert op.returncode == 0, op.stderr
+    assert hold.returncode == 0, hold.stderr
+    devs = h.parse_devices((tmp_path / "op/run/itrim_latch.devices.tsv").read_text())
+
+    def highest(cols, i):
+        return max(cols[d.c][i] - cols[d.e][i] for d in devs)
+
+    _, cols = h.parse_wrdata((tmp_path / "op/run/itrim_latch.op2.txt").read_text())
+    v_op = highest(cols, -1)
+    _, cols = h.parse_wrdata((tmp_path / "hold/run/itrim_latch.hold.txt").read_text())
+    t = cols["time"]
+    i = min(range(len(t)), key=lambda j: abs(t[j] - 39.9e-9))
+    v_hold = highest(cols, i)
+    print(f"state 2, highest VCE: operating point {v_op:.4f} V, 20 ns hold {v_hold:.4f} V")
+    assert abs(v_op - v_hold) < 0.005
+
+
+def latch_model(states, q0):
+    """Q of a latch transparent while its clock input is high, state by state."""
+    out, q = [], q0
+    for d, ck in states:
+        if ck:
+            q = d
+        out.append(q)
+    return out
+
+
+def dff_model(states, q0, inverted_clock=False):
+    """Q of a master-slave DFF that takes D on the rising edge of its clock input."""
+    out, m, q, prev = [], None, q0, None
+    for d, ck in states:
+        ck = 1 - ck if inverted_clock else ck
+        if not ck:
+            m = d
+        elif prev == 0 and m is not None:
+            q = m
+        prev = ck
+        out.append(q)
+    return out
+
+
+def test_the_state_sequence_visits_every_input_with_every_stored_value():
+    q = latch_model(STATES, None)
+    seen = {(d, ck, q[k - 1]) for k, (d, ck) in enumerate(STATES) if k and q[k - 1] is not None and not ck}
+    assert seen == {(d, 0, s) for d in (0, 1) for s in (0, 1)}
+    q = dff_model(STATES, None)
+    seen = {(d, ck, q[k]) for k, (d, ck) in enumerate(STATES) if q[k] is not None}
+    # CK low: the slave holds Q; CK high: Q shows what the master holds.
+    for clock in (0, 1):
+        assert {(d, s) for d, ck, s in seen if ck == clock} == {(d, s) for d in (0, 1) for s in (0, 1)}
+
+
+def test_operating_points_hold_the_states_of_a_latch_and_a_dff(tmp_path):
+    # Both cells from the schematic netlists (the DFF's places two itrim_latch), every state.
+    proc = run_bench(tmp_path, both_cells(tmp_path))
+    assert proc.returncode == 0, proc.stderr
+    run = tmp_path / "run"
+
+    def logic(cell, pos, neg):
+        out = []
+        for k in range(1, len(STATES) + 1):
+            _, cols = h.parse_wrdata((run / f"{cell}.op{k}.txt").read_text())
+            out.append(int(cols[f"v({pos})"][-1] > cols[f"v({neg})"][-1]))
+        return out
+
+    def agree(got, want):
+        return all(w is None or g == w for g, w in zip(got, want))
+
+    # The cell under test: Q from the models, where the model knows it.
+    assert agree(logic("itrim_latch", "q", "qn"), latch_model(STATES, None))
+    assert agree(logic("itrim_dff", "q", "qn"), dff_model(STATES, None))
+    # Its slave copy, clocked in antiphase, takes the cell's Q.
+    dut_latch = logic("itrim_latch", "q", "qn")
+    slave_states = [(q, 1 - ck) for q, (d, ck) in zip(dut_latch, STATES)]
+    assert agree(logic("itrim_latch", "sq", "sqn"), latch_model(slave_states, None))
+    dut_dff = logic("itrim_dff", "q", "qn")
+    slave_states = [(q, ck) for q, (d, ck) in zip(dut_dff, STATES)]
+    assert agree(logic("itrim_dff", "sq", "sqn"), dff_model(slave_states, None, inverted_clock=True))
+    # The models know most states: a check that knew none would pass on anything.
+    assert sum(x is not None for x in dff_model(STATES, None)) >= 10
+
+
+def test_roles_of_the_dff_through_its_latches(tmp_path):
+    proc = run_bench(tmp_path, both_cells(tmp_path), states=1)
+    assert proc.returncode == 0, proc.stderr
+    devs = h.parse_devices((tmp_path / "run/itrim_dff.devices.tsv").read_text())
+    roles = [d.role for d in devs if d.name.startswith("xdut.")]
+    assert {r: roles.count(r) for r in set(roles)} == {"data": 4, "hold": 4, "clock": 4,
+                                                      "tail": 2, "follower": 4}
+    assert "xdut.xmaster.xq1 data v(xdut.mqn) v(d) v(xdut.xmaster.nd)" in \
+        (tmp_path / "run/itrim_dff.devices.tsv").read_text()
+
+
+def test_vbias_equals_the_fixture_of_every_cell():
     config = (ROOT / "signoff/itrim.toml").read_text()
-    vb_bench = float(re.search(r"^set vbias (\S+)$", bench, re.M)[1])
-    vb_config = float(re.search(r'^fixture = "\S+ VBIAS VEE (\S+)"$', config, re.M)[1])
-    assert vb_bench == vb_config
+    vb_bench = float(re.search(r"^set vbias (\S+)$", BENCH, re.M)[1])
+    fixtures = [float(v) for v in re.findall(r'^fixture = "\S+ VBIAS VEE (\S+)"$', config, re.M)]
+    assert len(fixtures) == 2 and all(v == vb_bench for v in fixtures)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -90,12 +204,29 @@ def test_missing_netlist_fails(tmp_path):
     assert proc.returncode != 0 and "vce_max_v" not in proc.stdout
 
 
-def test_emitter_net_without_a_role_fails(tmp_path):
+def test_device_without_a_role_fails(tmp_path):
+    # The clock device XQ5 with its emitter off the tail's collector.
     bad = tmp_path / "bad.spice"
-    bad.write_text(SCHEMATIC.read_text().replace("XQ7 nt VBIAS ne VEE", "XQ7 nt VBIAS nx VEE")
-                   .replace("XRE ne VEE", "XRE nx VEE"))
-    proc = run_bench(tmp_path, bad)
+    bad.write_text(LATCH.read_text().replace("XQ5 nd CK nt VEE", "XQ5 nd CK nx VEE"))
+    proc = run_bench(tmp_path, bad, states=1)
     assert proc.returncode != 0 and "no role" in proc.stderr
+
+
+def test_port_without_a_kind_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(LATCH.read_text().replace("QE QEN VBIAS VCC VEE\n", "QE QEN VBIAS VCC VEE Z\n", 1))
+    proc = run_bench(tmp_path, bad, states=1)
+    assert proc.returncode != 0 and "port Z" in proc.stderr
+
+
+@pytest.mark.parametrize("env", [{"ITRIM_HEADROOM_MODE": "nokit"}, {"ITRIM_HEADROOM_STATES": "0"},
+                                 {"ITRIM_HEADROOM_STATES": "16"}, {"SIGNOFF_VDD": "high"}])
+def test_bad_settings_fail(tmp_path, env):
+    base = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path)), SIGNOFF_NETLIST=str(LATCH),
+                SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="3.3")
+    proc = subprocess.run(["tclsh", "benches/headroom.tcl"], cwd=ROOT, env={**base, **env},
+                          capture_output=True, text=True, timeout=300)
+    assert proc.returncode != 0 and "vce_max_v" not in proc.stdout
 
 
 def fake_ngspice(tmp_path, body):
@@ -108,11 +239,11 @@ def fake_ngspice(tmp_path, body):
 
 
 @pytest.mark.parametrize("body", [
-    "exit 0",                                            # no waveform file at all
-    "exit 1",                                            # the simulator fails
-    "printf 'time v(vcc)\\n0 3.3\\n' > tran.txt",         # vectors missing
-    "printf 'time v(vcc)\\n0 abc\\n' > tran.txt",         # garbled number
+    "exit 0",                                                    # no output file at all
+    "exit 1",                                                    # the simulator fails
+    "printf 'time v(vcc)\\n0 3.3\\n' > itrim_latch.tr.txt",      # vectors missing
+    "printf 'time v(vcc)\\n0 abc\\n' > itrim_latch.tr.txt",      # garbled number
 ])
 def test_missing_or_garbled_simulator_output_fails(tmp_path, body):
-    proc = run_bench(tmp_path, SCHEMATIC, path=fake_ngspice(tmp_path, body))
+    proc = run_bench(tmp_path, LATCH, mode="full", states=1, path=fake_ngspice(tmp_path, body))
     assert proc.returncode != 0 and "vce_max_v" not in proc.stdout
