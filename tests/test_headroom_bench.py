@@ -33,6 +33,7 @@ def header(tmp_path):
 
 
 def run_bench(tmp_path, netlist, mode="op", states=None, path=None):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path)), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="3.3", ITRIM_HEADROOM_MODE=mode)
     if states is not None:

@@ -1,0 +1,31 @@
+"""The sign-off configuration's lists that must agree: signoff hands the headroom bench the
+netlists of the cells that its `cell` key names, and no others (docs/review.md, "Found while
+building itrim_dff")."""
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def config():
+    with open(ROOT / "signoff/itrim.toml", "rb") as f:
+        return tomllib.load(f)
+
+
+def test_headroom_bench_names_every_library_cell():
+    cfg = config()
+    bench = [b for b in cfg["bench"] if b["name"] == "headroom"]
+    assert len(bench) == 1
+    cells = bench[0]["cell"]
+    assert isinstance(cells, list)
+    assert sorted(cells) == sorted(cfg["library"]["cells"])
+
+
+def test_every_library_cell_has_its_cell_entry_and_files():
+    cfg = config()
+    entries = {c["name"] for c in cfg["cell"]}
+    for cell in cfg["library"]["cells"]:
+        assert cell in entries, cell
+        for ext in ("mag", "spice", "v"):
+            assert (ROOT / f"cells/{cell}/{cell}.{ext}").is_file(), (cell, ext)
+        assert (ROOT / f"lef/{cell}.lef").is_file(), cell

@@ -8,7 +8,8 @@ outputs an array of retiming D flip-flops realigns to the clock, with the bias a
 termination cells that path needs. Its first user is a converter group's DAC test chip.
 
 The plan is the project's architecture document; what is built so far and what is not is in
-`signoff/pending`. Now drawn: `itrim_latch` (ECL D-latch with emitter-follower outputs). The
+`signoff/pending`. Now drawn: `itrim_latch` (ECL D-latch with emitter-follower outputs) and
+`itrim_dff` (the master-slave retiming DFF, two `itrim_latch` and the wiring between them). The
 template (site, rails, bias track, pins, headroom per stack level) is fixed in
 `docs/template.md`; `docs/review.md` names the test or run that covers each review finding.
 

@@ -1,30 +1,58 @@
 # Itrim review table
 
-One row for each finding of the plan's design review (D1 to D10) and of the second review of
-the plan (R1, R2). Each row names the test or run that covers it now, or the step of the
+One row for each finding of the plan's design review (D1 to D10), of its second round (E1 to
+E5), of the second review of the plan (R1, R2), and of the issues' own work. Each row names the test or run that covers it now, or the step of the
 architecture's order of work (section 7) that will, and its state. "signoff run" means
 `signoff run signoff/itrim.toml` as `make test` runs it; its report is
 `build/signoff/itrim/report.json`.
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| D1 | A device that spans two levels exceeds BVCEO (1.4 V). | The one-level rule in every cell; the `headroom` bench (benches/headroom.tcl) on the extracted netlist, spec rows `vce_max` and `veb_reverse` at tt and ss, and the stretch row `vce_max_stress` at 3.63 V, -40 C and 125 C. | Met for `itrim_latch` (signoff run: see docs/template.md, headroom table). The other cells come with steps 2 to 6, each added to the bench. |
-| D2 | The reset pair has no level to steer with. | The reset-level study of step 5; the first numbers are R1's study below. | Open: `itrim_dffr` is not drawn (`unbuilt:cells:itrim_dffr`). The rule it must keep is in docs/template.md, section "Reset level". |
-| D3 | Equation 5.1 as printed gives the wrong thermometer code. | `tests/test_decoder.py`: the corrected form over all 16 codes; the printed form is wrong for each of the 15 outputs. docs/demo.md says which form is built. | Met for the decoder model. The demonstrator's netlist (step 7) is written from `itrim/decoder.py`'s equation. |
-| D4 | The routed check needs an instance of `itrim_latch`; per-row VBIAS nets break LVS. | Step 7: the divide-by-two trigger of two `itrim_latch`, one VBIAS net joined by a strap. | Open (`itrim:routed:*`, `unbuilt:demo`). |
-| D5 | Locked faults name spec rows that the plan never creates. | Step 2: `make datasheet-rows` writes `<short>_<figure>_<corner>` rows with `corners`. | Open (`itrim:faults:clk_q_half`, `itrim:faults:term_half_length`, `unbuilt:datasheets`). |
-| D6 | A patch cannot change a read-only device. | `devices/make_devices.py` builds every variant; a device change is a change of the `use` line. The planted fault `emitter_nx` (tests/faults/emitter_nx.patch) swaps XQ7 of `itrim_latch` to `npn13G2_nx2`. | Met for `emitter_nx`: the signoff run's faults check reports it caught by lvs. The Nx = 2 device is 1.85 um wider and touches its neighbours' wiring, so LVS sees merged nets as well as the other size; a variant swap with no overlap was not tried. `term_half_length` and `bias_tail_contact` come with step 3. |
+| D1 | A device that spans two levels exceeds BVCEO (1.4 V). | The one-level rule in every cell; the `headroom` bench (benches/headroom.tcl) on the extracted netlist, spec rows `vce_max` and `veb_reverse` at tt and ss, and the stretch row `vce_max_stress` at 3.63 V, -40 C and 125 C. | Met for `itrim_latch` and `itrim_dff` (signoff run: see docs/template.md, headroom table). The bench judges every cell of the configuration's bench list with no cell named in it; the other cells come with steps 5, 7 and 8. |
+| D2 | The reset pair has no level to steer with. | The reset-level study of step 7; the first numbers are R1's study below. | Open: `itrim_dffr` is not drawn (`unbuilt:cells:itrim_dffr`). The rule it must keep is in docs/template.md, section "Reset level". |
+| D3 | Equation 5.1 as printed gives the wrong thermometer code. | `tests/test_decoder.py`: the corrected form over all 16 codes; the printed form is wrong for each of the 15 outputs. docs/demo.md says which form is built. | Met for the decoder model. The demonstrator's netlist (steps 3 and 9) is written from `itrim/decoder.py`'s equation. |
+| D4 | The routed check needs an instance of `itrim_latch`; per-row VBIAS nets break LVS. | Step 3: the divide-by-two trigger of two `itrim_latch` in the routed slice; one VBIAS net joined by a strap (steps 3 and 9). | Open (`itrim:routed:*`, `unbuilt:demo`). |
+| D5 | Locked faults name spec rows that the plan never creates. | Step 4: `make datasheet-rows` writes `<short>_<figure>_<corner>` rows with `corners`. | Open (`itrim:faults:clk_q_half`, `itrim:faults:term_half_length`, `unbuilt:datasheets`). |
+| D6 | A patch cannot change a read-only device. | `devices/make_devices.py` builds every variant; a device change is a change of the `use` line. The planted fault `emitter_nx` (tests/faults/emitter_nx.patch) swaps XQ7 of `itrim_latch` to `npn13G2_nx2`. | Met for `emitter_nx`: the signoff run's faults check reports it caught by lvs. The Nx = 2 device is 1.85 um wider and touches its neighbours' wiring, so LVS sees merged nets as well as the other size; a variant swap with no overlap was not tried. `dff_d_swap` (tests/faults/dff_d_swap.patch) is caught by logic in the signoff run. `term_half_length` and `bias_tail_contact` come with step 5. |
 | D7 | The logic check cannot judge CML without levels. | signoff/itrim.toml: `legal`, `levels` for every pin, `bias` and a `fixture` for VBIAS (1.5 V). | Met for `itrim_latch`: the signoff run's logic check passes at tt and ss. |
 | D8 | The run-time budget did not hold on 2 cores. | `make test` timed on 2 cores (`taskset -c 0,1`, signoff `-j 2`); the figure is in the closing note of each issue. | Watched at each issue. |
-| D9 | The VBIAS track's drop was not budgeted. | docs/template.md, "Rail current and drop": 2.1 um Metal3 track, bias cell every 250 um or less; VBIAS drop plus VEE drop 1.7 mV by hand calculation. | Met by calculation; to be measured on the demonstrator (step 8). |
-| D10 | A skew target of 2 ps judged without wire resistance. | Step 8: the skew netlist carries wire resistance; matched clock pairs (step 7). | Open (`demo:spec:*`). |
+| D9 | The VBIAS track's drop was not budgeted. | docs/template.md, "Rail current and drop": 2.1 um Metal3 track, bias cell every 250 um or less; VBIAS drop plus VEE drop 1.7 mV by hand calculation. | Met by calculation; to be measured on the demonstrator (step 9). |
+| D10 | A skew target of 2 ps judged without wire resistance. | Step 10: the skew netlist carries wire resistance; matched clock pairs (steps 3 and 9). | Open (`demo:spec:*`). |
 | R1 | Released reset still takes most of the tail current at every clock crossing (R from `itrim_sync2` at L2 with a 0.3 V swing, clock L2 lowered 0.2 V). | `benches/reset_share.tcl` (tt and ss): three npn13G2 on one tail, DC sweep of the clock through its crossing. | The case holds: the released R device takes 62.3 % of the tail at the crossing at tt and 54.6 % at ss (the exponential law alone gives 77.8 %, the case's 78 %). With R low 4.6 VT below the crossing the share is 1.1 % (tt) and 1.2 % (ss). Rule in docs/template.md, "Reset level"; open until `itrim_dffr` is drawn. |
-| R2 | The decoder can pass with zero errors after only codes 0 and 15. | `itrim/decoder.py` (`bench_sequence`, `check_sequence`, `decode_errors`); `tests/test_decoder.py` keeps the case: C[1] and C[3] swapped give 0 errors on 0, 15, 0 and errors on the bench sequence. docs/demo.md states the bench's requirements. | Met for the sequence and the error count; the skew bench that uses them is step 8 (`demo:spec:*`). |
+| R2 | The decoder can pass with zero errors after only codes 0 and 15. | `itrim/decoder.py` (`bench_sequence`, `check_sequence`, `decode_errors`); `tests/test_decoder.py` keeps the case: C[1] and C[3] swapped give 0 errors on 0, 15, 0 and errors on the bench sequence. docs/demo.md states the bench's requirements. | Met for the sequence and the error count; the skew bench that uses them is step 10 (`demo:spec:*`). |
+| E1 | A termination on the slice's clock input pulls an L2 net to VCC. | Step 3: in the routed slice the termination sits on an L1 pair (a retiming DFF's D DN from block pins); it moves to the clock input with the `itrim_buf` tree (step 8). | Open (`itrim:routed:*`, `unbuilt:cells:itrim_term`). |
+| E2 | A sine or slow clock caps `fmax_ghz` far below 40 GHz. | Step 4: the `toggle` bench, one trapezoid at every rate with a fixed edge no longer than 0.3 of the shortest period tried; the generator refuses an edge that does not fit. | Open (`itrim:spec:toggle`). |
+| E3 | The half-length rppd variant opens the termination instead of halving it. | Step 5: `devices/` draws the half-length variant with its contact bars where the full one has them; a test shows the patched cell passes LVS and prints `swing_mv`. | Open (`itrim:faults:term_half_length`, `unbuilt:cells:itrim_term`). |
+| E4 | The headroom bench's form does not fit the CI budget once cells multiply. | benches/headroom.tcl: the DC states are operating points, held in their stored state (see "Found while building `itrim_dff`" below), and one transient of 2 ns holds the state sequence and 20 periods of a 40 GHz clock. tests/test_headroom_bench.py compares a state's operating point with the same state held 20 ns. | Met for step 2: `signoff sim signoff/itrim.toml headroom --corner tt` (three corner points) took 566 s of CPU for `itrim_latch` alone before (189 s a point) and 165 s for `itrim_latch` and `itrim_dff` after (55 s a point). The comparison: state 2, highest VCE 1.1774 V as an operating point and 1.1776 V after a 20 ns hold (bench run at tt on the extracted latch). |
+| E5 | The DFF and the bias and termination issues were each several issues of work. | The issues as filed: the DFF cell (step 2), the routed slice (3), the speed benches (4), the datasheets and template check (4), the bias cell (5), the termination cell (5). | Met by the split. |
 
 ## Found while sizing `itrim_latch`
 - A master-slave divider of two latches, clocked by a 300 mV sine through bench followers,
   miscounted at low clock rates (below 4 GHz at tt, 5 GHz at ss) and divided with 10 ps
   trapezoid edges at the same rates. Seen in the schematic-level sizing runs of 2026-12-19,
-  which are not in the repository. For `itrim_dff` and `itrim_buf` (steps 2 and 6): the
+  which are not in the repository. For `itrim_dff` and `itrim_buf` (steps 4 and 8): the
   `toggle` bench sweeps the clock rate from low to high, and the clock buffers' edge rate is
-  specified.
+  specified (review E2).
+
+## Found while building `itrim_dff` (step 2)
+- `make -j` failed: two Magic runs that load the same `.mag` (the latch's views, and the
+  DFF's views, which load the latch too) met Magic's file lock; the second opened the cell
+  read-only and stopped with "could not load". magic/common.tcl now turns locking off, as
+  its scripts only read. Seen with `make -j4`; `make -j4 views` then built both cells.
+- A DC sweep of the states, each point started from the one before, loses stored values:
+  where one latch flips, ngspice falls back to gmin stepping, which forgets what every other
+  latch stored. At tt (extracted netlists) the latch's slave copy came out in the wrong state
+  in 5 of the 15 states, and the DFF under test in 4. Not used.
+- `.nodeset` does not keep a stored value either: seeded with every net from the transient,
+  the slave latch in hold came out in its other state (tt models, 3.63 V, 125 C, state 2).
+  The bench therefore holds the storage nodes with `.ic` for the operating point and
+  releases them in a 50 ps transient; `itrim/opstates.py` fails the bench where a node ends
+  more than half the swing from the transient's sample. Covered by
+  tests/test_headroom_bench.py (the states that the operating points reach, against models
+  of a latch and a DFF, for both cells) and tests/test_opstates.py.
+- `signoff` hands a `command` bench the netlists of the cells that its `cell` key names, and
+  no others: with `cell = "itrim_dff"` the latch was not judged. The bench entry names every
+  cell of the library; tests/test_config.py holds the two lists equal.
+- The switching case now starts from the transient's own operating point and runs 20 periods
+  (before: 80 periods after 120 ns of DC states). The latch's highest VCE at tt moved from
+  1.2667 V to 1.2679 V (signoff runs before and after).
