@@ -26,6 +26,9 @@
 #                 phase B is the switching case, a 40 GHz clock (25 ps, the divider's top
 #                 rate) with D changing every period, for 20 periods. Every node voltage is
 #                 written on a 5 ps grid as well.
+#   CELL_sw.cir   phase B again, from the operating point of (D, CK) = (1, 0): a transient
+#                 keeps the self-heating of its first point, so this run starts the clock as
+#                 hot as a clock held low, where CELL_tr.cir starts it as hot as state 1.
 #   CELL_opK.cir  state K: its operating point with the storage nodes of every latch (the
 #                 collectors of the cross-coupled pairs) held (.ic) at the levels that the
 #                 transient reached 5 ps before the state's end (itrim/opstates.py), so that
@@ -37,7 +40,7 @@
 #                 in hold came out in its other state at 3.63 V, 125 C.)
 # The states visit, for a latch (transparent while CK is high) and for a master-slave DFF,
 # every input with every stored value. The figures are the worst over the operating points
-# and over the transient (phase A's edges and phase B).
+# and over the transients (phase A's edges and both switching runs).
 #
 # It prints the figures of itrim/headroom.py: vce_max_v, veb_rev_max_v and vce_<role>_v over
 # every cell, and CELL_vce_max_v, CELL_veb_rev_max_v and CELL_vce_<role>_v for each cell;
@@ -298,6 +301,18 @@ for {set i 0} {$i < 20} {incr i} {
     lappend dch [list [expr {$tc + 18.75}] [expr {$i % 2}]]
 }
 set tstop_tr [expr {$tB + 500 + 25}]
+# The switching case again, from the operating point of (D, CK) = (1, 0): a transient keeps
+# the self-heating of its first point, so phase B after phase A starts as hot as state 1
+# (clock high); this run starts as hot as a clock held low. (The earlier bench's 40 GHz phase
+# followed 20 ns in (1, 0); its tail source peaked 5 mV higher at the first edges at 3.63 V,
+# 125 C than phase B after phase A did.)
+set sw_dch {{0 1}}; set sw_cch {{0 0}}
+for {set i 0} {$i < 20} {incr i} {
+    set tc [expr {50 + 25.0 * $i}]
+    lappend sw_cch [list $tc 1] [list [expr {$tc + 12.5}] 0]
+    lappend sw_dch [list [expr {$tc + 18.75}] [expr {$i % 2}]]
+}
+set tstop_sw [expr {50 + 500 + 25}]
 # The transient's sample of each state: 5 ps before its plateau ends (a multiple of 5 ps,
 # the grid of the node dump).
 set samples {}
@@ -370,7 +385,14 @@ foreach cell $duts {
     append d "linearize\nwrdata $cell.nodes.txt all\nquit\n.endc\n.end\n"
     write_deck ${cell}_tr.cir $d
     spice ${cell}_tr.cir
-    if {$mode eq "full"} { lappend data [file join $dir $cell.tr.txt] }
+    if {$mode eq "full"} {
+        lappend data [file join $dir $cell.tr.txt]
+        set d [deck_head $cell "switching at 40 GHz from a clock held low"][sources $sw_dch $sw_cch $tstop_sw][control]
+        append d "tran 5p ${tstop_sw}p 0 1p\nwrdata $cell.sw.txt [join $vecs { }]\nquit\n.endc\n.end\n"
+        write_deck ${cell}_sw.cir $d
+        spice ${cell}_sw.cir
+        lappend data [file join $dir $cell.sw.txt]
+    }
 
     # One operating point a state, every node seeded from the transient's sample.
     set seeds {}

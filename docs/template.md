@@ -4,12 +4,15 @@ The numbers every Itrim row cell keeps (architecture, section 3.4, requirement 1
 scripts read them from `magic/template.tcl`; the site LEF (`lef/itrim_site.lef`) is written
 from the same file by `magic/site.tcl`. Runs named below:
 
-- **signoff run**: `signoff run signoff/itrim.toml` on 2026-12-19, bench `headroom`
-  (benches/headroom.tcl, full mode) on the netlist of `signoff extract` (Magic, with
-  parasitic capacitance) of `itrim_latch`; one folder a corner under
-  `build/signoff/itrim/spec/headroom/`.
-- **dc run**: the same bench with `ITRIM_HEADROOM_MODE=dc` (the first state, D = 1, CK = 1,
-  held 20 ns) on the same netlist, at the same corner headers, 2026-12-19.
+- **signoff run**: `signoff run signoff/itrim.toml` of 2026-12-19 (issue 6), bench `headroom`
+  (benches/headroom.tcl, full mode: each DC state an operating point held in its stored
+  state, then a transient of the states and of 20 periods of a 40 GHz clock) on the netlists
+  of `signoff extract` (Magic, with parasitic capacitance) of `itrim_latch` and
+  `itrim_dff`; one folder a corner point under `build/signoff/itrim/spec/headroom/`.
+- **earlier signoff run**: the same on `itrim_latch` alone with the bench's earlier form
+  (six DC states held 20 ns each in a transient, then 2 ns at 40 GHz), 2026-12-19.
+- **dc run**: that earlier bench with `ITRIM_HEADROOM_MODE=dc` (the first state, D = 1,
+  CK = 1, held 20 ns) on the latch's extracted netlist, at the same corner headers.
 - **DRC runs**: the kit's KLayout deck (`run_drc.py`, flat mode, density rules off) on test
   cells, and signoff's drc and abutment checks on `itrim_latch`.
 
@@ -17,11 +20,12 @@ from the same file by `magic/site.tcl`. Runs named below:
 1. VCC = 3.3 V, VEE = 0 V. VEE is also the substrate and the VSS of the kit's 1.2 V cells.
 2. Why 3.3 V: the stack is two levels deep (data or hold pair on the clock pair on the tail).
    The tail source's VCE moves one for one with the supply (its collector sits two VBE under
-   VCC, its emitter is set by VBIAS). At ss (2.97 V, 125 C) it keeps 0.673 V (signoff run),
-   clear of saturation; at 3.63 V, 125 C it reaches 1.3251 V, 75 mV under the 1.4 V bar. A
+   VCC, its emitter is set by VBIAS). At ss (2.97 V, 125 C) it keeps 0.674 V (signoff run),
+   clear of saturation; at 3.63 V, 125 C it reaches 1.3198 V, 80 mV under the 1.4 V bar
+   (1.3251 V in the earlier signoff run; section 6 says why they differ). A
    supply 0.3 V lower would leave it about 0.37 V at ss; one 0.1 V higher would put it about
    1.43 V at its upper limit, over the bar. The clock pair, the highest device at 25 C and
-   -40 C (1.3367 V at 3.63 V, -40 C), depends on temperature more than on the supply.
+   -40 C (1.3380 V at 3.63 V, -40 C), depends on temperature more than on the supply.
 3. Corners are the locked ones: tt (typical, 3.3 V, 25 C) and ss (hbt, res, cap wcs, MOS ss,
    2.97 V, 125 C); the stretch row `vce_max_stress` adds 3.63 V at -40 C and 125 C.
 
@@ -53,7 +57,12 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
    ntap1 of at least 1 um (NBL.a) tied to VCC.
 5. Area: `itrim_latch` is 38.88 x 26.46 um = 1028.8 um2 (signoff run, figure
    `itrim_latch.area_um2`), 19.6 times the kit's sg13g2_dfrbp_1 (52.6 um2); its wiring
-   adds 61.8 fF (figure `itrim_latch.wiring_fF`).
+   adds 61.8 fF (earlier signoff run, figure `itrim_latch.wiring_fF`). `itrim_dff` is two
+   latches side by side, 77.76 x 26.46 um = 2057.5 um2 (signoff run, figure
+   `itrim_dff.area_um2`), 39.1 times sg13g2_dfrbp_1, inside the plan's 20 to 40 times
+   (architecture, section 5). It adds no device and no tie of its own: the latches'
+   rails, VBIAS track and ptap1 ties abut, and its own wiring is four Metal3 runs with
+   Via2 onto the latches' Metal2 pin stripes (section 4).
 6. Devices come from `devices/make_devices.py` (the kit's SG13_dev PCells), read by Magic
    as read-only cells; `itrim_latch` uses npn13G2_nx1, rppd_w3_l1p5 (RL), rppd_w2p5_l2p5
    (RE), rppd_w1p5_l13 (RF) and ptap1_1x1.
@@ -65,9 +74,15 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
    `itrim_latch`: D, DN tracks 12, 13 (y 11.0 to 14.0); CK, CKN 32, 33 (y 4.04 to 6.9);
    Q, QN 56, 57 (Q above the Q bus, y 18.6 to 21.5; QN below the QN bus, 15.3 to 18.2);
    QE, QEN 59, 60 (QE 13.2 to 15.2; QEN 10.0 to 12.0).
-2. Cell wiring uses Metal1 and Metal2; Metal3 only in the VBIAS track and the via stack onto
-   it. The LEF gives every other shape as obstruction on Metal1 and Metal2, so a router has
-   Metal3 over the cell away from the track.
+   `itrim_dff`: the master latch's D, DN (tracks 12, 13) and the slave latch's CK, CKN,
+   Q, QN, QE, QEN (tracks 113, 114, 137, 138, 140, 141), at the latch's heights.
+2. A latch's wiring uses Metal1 and Metal2; Metal3 only in the VBIAS track and the via stack
+   onto it. A cell made of latches (`itrim_dff`) joins them in Metal3 away from the track:
+   CK at y = 5.90 um and CKN at 6.55 um, each 0.3 um wide, 0.29 um above the track (M3.e
+   wants 0.24 um beside a wide wire) and 0.35 um apart; master Q to slave D at y = 21.0 um
+   then down; master QN down, then to slave DN at y = 11.5 um. The LEF gives every shape
+   that is not a pin as obstruction on its layer, so a router has Metal3 over a latch away
+   from the track, and over a DFF away from these four runs as well.
 3. Current density inside the cell (SG13G2 Process Specification, section 2.15: Metal1
    1 mA/um, Metal2 2 mA/um, Via1 0.4 mA a cut):
 
@@ -102,19 +117,46 @@ side. One latch draws 3.99 mA at tt, 3.52 mA at ss and 4.51 mA at 3.63 V, 125 C 
    figure is 0.38 uA/um.
 
 ## 6. Headroom per stack level
-Highest VCE of each kind of device in `itrim_latch`, over the six DC states and 2 ns of a
-40 GHz clock, on the extracted netlist (signoff run; V). The bar is 1.4 V (npn13G2 BVCEO
-minimum); no emitter-base junction is ever reversed (veb_rev_max_v = 0 at every point).
+Highest VCE of each kind of device, over the fifteen DC states (each an operating point) and
+the transient (the states' edges and 20 periods of a 40 GHz clock), on the extracted
+netlists (signoff run; V). Each cell is judged as the cell under test and as its slave copy.
+The bar is 1.4 V (npn13G2 BVCEO minimum); no emitter-base junction is ever reversed
+(`veb_rev_max_v` = 0 at every point, both cells).
+
+`itrim_latch`:
 
 | stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
 |---|---|---|---|---|---|
-| N0 to N1 | data pair | 1.0611 | 0.9672 | 1.0964 / 1.0850 | 0.9572 / 0.9797 |
-| N0 to N1 | hold pair | 0.9612 | 0.9000 | 1.0055 / 1.0160 | 0.8929 / 0.9046 |
-| N0 to L2 | follower | 1.1988 | 1.1280 | 1.2398 / 1.2364 | 1.1566 / 1.1536 |
-| N1 to N2 | clock pair | 1.2667 | 1.1550 | 1.3365 / 1.3367 | 1.1732 / 1.1777 |
-| N2 to RE | tail source | 0.9321 | 0.6729 | 1.2049 / 1.1935 | 1.3251 / 1.3108 |
-| all | highest | 1.2667 | 1.1550 | 1.3367 | 1.3251 |
-| | headroom to 1.4 V | 0.133 | 0.245 | 0.063 | 0.075 |
+| N0 to N1 | data pair | 1.0518 | 0.9934 | 1.0895 / 1.1037 | 0.9945 / 1.0042 |
+| N0 to N1 | hold pair | 0.9631 | 0.9019 | 1.0031 / 1.0179 | 0.8951 / 0.9064 |
+| N0 to L2 | follower | 1.2071 | 1.1370 | 1.2462 / 1.2443 | 1.1666 / 1.1618 |
+| N1 to N2 | clock pair | 1.2679 | 1.1525 | 1.3380 / 1.3378 | 1.1714 / 1.1747 |
+| N2 to RE | tail source | 0.9281 | 0.6740 | 1.2020 / 1.1900 | 1.3198 / 1.3073 |
+| all | highest | 1.2679 | 1.1525 | 1.3380 | 1.3198 |
+| | headroom to 1.4 V | 0.132 | 0.248 | 0.062 | 0.080 |
+
+`itrim_dff` (both latches of the cell under test and of its slave copy):
+
+| stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
+|---|---|---|---|---|---|
+| N0 to N1 | data pair | 1.0578 | 0.9862 | 1.1028 / 1.1015 | 0.9982 / 0.9996 |
+| N0 to N1 | hold pair | 0.9469 | 0.8893 | 0.9907 / 1.0024 | 0.8827 / 0.8932 |
+| N0 to L2 | follower | 1.1959 | 1.1318 | 1.2361 / 1.2371 | 1.1593 / 1.1591 |
+| N1 to N2 | clock pair | 1.2282 | 1.1243 | 1.3003 / 1.2984 | 1.1418 / 1.1508 |
+| N2 to RE | tail source | 0.9169 | 0.6655 | 1.1899 / 1.1814 | 1.3098 / 1.2988 |
+| all | highest | 1.2282 | 1.1318 | 1.3003 | 1.3098 |
+| | headroom to 1.4 V | 0.172 | 0.268 | 0.100 | 0.090 |
+
+Supply current and swing (Q - QN) at the operating point of state 5 (D = 1 after a rising
+clock edge; signoff run): `itrim_latch` 3.987 mA and 304.5 mV at tt, 3.523 mA and 321.1 mV at
+ss, 4.506 mA at 3.63 V, 125 C (tt models); `itrim_dff` 7.985 mA and 303.9 mV at tt,
+7.079 mA and 319.6 mV at ss, 9.035 mA at 3.63 V, 125 C.
+
+How the operating points compare with the earlier form: state 2 (D = 0, CK = 1) of the
+latch, highest VCE 1.1774 V as an operating point and 1.1776 V at the end of a 20 ns hold in a
+transient (tests/test_headroom_bench.py, schematic netlist, tt; the same figures on the
+extracted netlist). The earlier signoff run's figures for the latch differ by at most
+TAILDIFF.
 
 DC levels of `itrim_latch` (dc run, V): tt Q high 3.2997, low 2.9952 (swing 304 mV),
 QE high 2.4172, low 2.1226; ss Q high 2.9688, low 2.6476 (321 mV), QE high 2.1630,
