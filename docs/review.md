@@ -23,7 +23,7 @@ architecture's order of work (section 7) that will, and its state. "signoff run"
 | E1 | A termination on the slice's clock input pulls an L2 net to VCC. | Step 3: in the routed slice the termination sits on an L1 pair (a retiming DFF's D DN from block pins); it moves to the clock input with the `itrim_buf` tree (step 8). | Open (`itrim:routed:*`, `unbuilt:cells:itrim_term`). |
 | E2 | A sine or slow clock caps `fmax_ghz` far below 40 GHz. | Step 4: the `toggle` bench, one trapezoid at every rate with a fixed edge no longer than 0.3 of the shortest period tried; the generator refuses an edge that does not fit. | Open (`itrim:spec:toggle`). |
 | E3 | The half-length rppd variant opens the termination instead of halving it. | Step 5: `devices/` draws the half-length variant with its contact bars where the full one has them; a test shows the patched cell passes LVS and prints `swing_mv`. | Open (`itrim:faults:term_half_length`, `unbuilt:cells:itrim_term`). |
-| E4 | The headroom bench's form does not fit the CI budget once cells multiply. | benches/headroom.tcl: the DC states are operating points, held in their stored state (see "Found while building `itrim_dff`" below), and one transient of 2 ns holds the state sequence and 20 periods of a 40 GHz clock. tests/test_headroom_bench.py compares a state's operating point with the same state held 20 ns. | Met for step 2: `signoff sim signoff/itrim.toml headroom --corner tt` (three corner points) took 566 s of CPU for `itrim_latch` alone before (189 s a point) and 165 s for `itrim_latch` and `itrim_dff` after (55 s a point). The comparison: state 2, highest VCE 1.1774 V as an operating point and 1.1776 V after a 20 ns hold (bench run at tt on the extracted latch). |
+| E4 | The headroom bench's form does not fit the CI budget once cells multiply. | benches/headroom.tcl: the DC states are operating points, held in their stored state (see "Found while building `itrim_dff`" below), and one transient of 2 ns holds the state sequence and 20 periods of a 40 GHz clock. tests/test_headroom_bench.py compares a state's operating point with the same state held 20 ns. | Met for step 2: `signoff sim signoff/itrim.toml headroom --corner tt` (three corner points) took 566 s of CPU for `itrim_latch` alone before (189 s a point) and 190 s for `itrim_latch` and `itrim_dff` after (63 s a point). The comparison: state 2, highest VCE 1.1774 V as an operating point and 1.1776 V after a 20 ns hold (bench run at tt on the extracted latch). |
 | E5 | The DFF and the bias and termination issues were each several issues of work. | The issues as filed: the DFF cell (step 2), the routed slice (3), the speed benches (4), the datasheets and template check (4), the bias cell (5), the termination cell (5). | Met by the split. |
 
 ## Found while sizing `itrim_latch`

@@ -21,8 +21,8 @@ from the same file by `magic/site.tcl`. Runs named below:
 2. Why 3.3 V: the stack is two levels deep (data or hold pair on the clock pair on the tail).
    The tail source's VCE moves one for one with the supply (its collector sits two VBE under
    VCC, its emitter is set by VBIAS). At ss (2.97 V, 125 C) it keeps 0.674 V (signoff run),
-   clear of saturation; at 3.63 V, 125 C it reaches 1.3198 V, 80 mV under the 1.4 V bar
-   (1.3251 V in the earlier signoff run; section 6 says why they differ). A
+   clear of saturation; at 3.63 V, 125 C it reaches 1.3252 V, 75 mV under the 1.4 V bar
+   (1.3251 V in the earlier signoff run). A
    supply 0.3 V lower would leave it about 0.37 V at ss; one 0.1 V higher would put it about
    1.43 V at its upper limit, over the bar. The clock pair, the highest device at 25 C and
    -40 C (1.3380 V at 3.63 V, -40 C), depends on temperature more than on the supply.
@@ -97,7 +97,9 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
 ## 5. Rail current and drop
 Densest row of the demonstrator: the 15 retiming `itrim_dff`, two `itrim_latch` each, side by
 side. One latch draws 3.99 mA at tt, 3.52 mA at ss and 4.51 mA at 3.63 V, 125 C (signoff run,
-`i_dut_ma`); it is 38.88 um wide. Row current: i = 4.51 mA / 38.88 um = 0.116 mA/um.
+`itrim_latch_i_ma`; the earlier signoff run's `i_dut_ma` gave the same); it is 38.88 um wide.
+A DFF draws twice that (`itrim_dff_i_ma`: 7.99, 7.08 and 9.03 mA) over twice the width.
+Row current: i = 4.51 mA / 38.88 um = 0.116 mA/um.
 
 1. Rails. TopMetal1 straps every P feed both rails from above; a rail beside a strap carries
    i P / 2. With P = 40.32 um: 0.116 x 20.16 = 2.34 mA, against 3.0 um x 1 mA/um = 3.0 mA
@@ -128,24 +130,24 @@ The bar is 1.4 V (npn13G2 BVCEO minimum); no emitter-base junction is ever rever
 | stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
 |---|---|---|---|---|---|
 | N0 to N1 | data pair | 1.0518 | 0.9934 | 1.0895 / 1.1037 | 0.9945 / 1.0042 |
-| N0 to N1 | hold pair | 0.9631 | 0.9019 | 1.0031 / 1.0179 | 0.8951 / 0.9064 |
+| N0 to N1 | hold pair | 0.9631 | 0.9019 | 1.0053 / 1.0179 | 0.8951 / 0.9064 |
 | N0 to L2 | follower | 1.2071 | 1.1370 | 1.2462 / 1.2443 | 1.1666 / 1.1618 |
-| N1 to N2 | clock pair | 1.2679 | 1.1525 | 1.3380 / 1.3378 | 1.1714 / 1.1747 |
-| N2 to RE | tail source | 0.9281 | 0.6740 | 1.2020 / 1.1900 | 1.3198 / 1.3073 |
-| all | highest | 1.2679 | 1.1525 | 1.3380 | 1.3198 |
-| | headroom to 1.4 V | 0.132 | 0.248 | 0.062 | 0.080 |
+| N1 to N2 | clock pair | 1.2679 | 1.1548 | 1.3380 / 1.3378 | 1.1732 / 1.1773 |
+| N2 to RE | tail source | 0.9325 | 0.6740 | 1.2033 / 1.1925 | 1.3252 / 1.3111 |
+| all | highest | 1.2679 | 1.1548 | 1.3380 | 1.3252 |
+| | headroom to 1.4 V | 0.132 | 0.245 | 0.062 | 0.075 |
 
 `itrim_dff` (both latches of the cell under test and of its slave copy):
 
 | stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
 |---|---|---|---|---|---|
-| N0 to N1 | data pair | 1.0578 | 0.9862 | 1.1028 / 1.1015 | 0.9982 / 0.9996 |
-| N0 to N1 | hold pair | 0.9469 | 0.8893 | 0.9907 / 1.0024 | 0.8827 / 0.8932 |
-| N0 to L2 | follower | 1.1959 | 1.1318 | 1.2361 / 1.2371 | 1.1593 / 1.1591 |
-| N1 to N2 | clock pair | 1.2282 | 1.1243 | 1.3003 / 1.2984 | 1.1418 / 1.1508 |
-| N2 to RE | tail source | 0.9169 | 0.6655 | 1.1899 / 1.1814 | 1.3098 / 1.2988 |
-| all | highest | 1.2282 | 1.1318 | 1.3003 | 1.3098 |
-| | headroom to 1.4 V | 0.172 | 0.268 | 0.100 | 0.090 |
+| N0 to N1 | data pair | 1.0580 | 0.9862 | 1.1028 / 1.1041 | 0.9982 / 1.0005 |
+| N0 to N1 | hold pair | 0.9481 | 0.8893 | 0.9910 / 1.0037 | 0.8827 / 0.8932 |
+| N0 to L2 | follower | 1.1973 | 1.1318 | 1.2392 / 1.2371 | 1.1593 / 1.1591 |
+| N1 to N2 | clock pair | 1.2282 | 1.1243 | 1.3003 / 1.3053 | 1.1419 / 1.1508 |
+| N2 to RE | tail source | 0.9169 | 0.6671 | 1.1899 / 1.1815 | 1.3103 / 1.2995 |
+| all | highest | 1.2282 | 1.1318 | 1.3053 | 1.3103 |
+| | headroom to 1.4 V | 0.172 | 0.268 | 0.095 | 0.090 |
 
 Supply current and swing (Q - QN) at the operating point of state 5 (D = 1 after a rising
 clock edge; signoff run): `itrim_latch` 3.987 mA and 304.5 mV at tt, 3.523 mA and 321.1 mV at
@@ -155,8 +157,12 @@ ss, 4.506 mA at 3.63 V, 125 C (tt models); `itrim_dff` 7.985 mA and 303.9 mV at 
 How the operating points compare with the earlier form: state 2 (D = 0, CK = 1) of the
 latch, highest VCE 1.1774 V as an operating point and 1.1776 V at the end of a 20 ns hold in a
 transient (tests/test_headroom_bench.py, schematic netlist, tt; the same figures on the
-extracted netlist). The earlier signoff run's figures for the latch differ by at most
-TAILDIFF.
+extracted netlist). Against the earlier signoff run, the latch's highest VCE moved by at most
+1.3 mV at every corner point (tt 1.2667 to 1.2679 V, 3.63 V and -40 C 1.3367 to 1.3380 V,
+3.63 V and 125 C 1.3251 to 1.3252 V). The data pair's figures moved by up to 37 mV either
+way (tt 1.0611 to 1.0518 V; 3.63 V, 125 C, tt models 0.9572 to 0.9945 V): they are set at
+switching edges, and the two forms drive different edge sequences; they stay 0.30 V or more
+under the bar.
 
 DC levels of `itrim_latch` (dc run, V): tt Q high 3.2997, low 2.9952 (swing 304 mV),
 QE high 2.4172, low 2.1226; ss Q high 2.9688, low 2.6476 (321 mV), QE high 2.1630,
