@@ -4,8 +4,8 @@
 # signoff runs it from the project's root once a corner point, with SIGNOFF_HEADER (models,
 # temperature, .param vdd), SIGNOFF_NETLIST (the extracted cells), SIGNOFF_VDD and SIGNOFF_DIR
 # (its run folder) set. Every subcircuit of the netlist that holds an npn13G2 is a cell under
-# test; no cell is named here. A cell's ports are wired by their names (the table `kinds`
-# below), and each HBT's place in the stack (its role) is read from the cell's own wiring:
+# test; no cell is named here. A cell's ports are wired by their names (the bench's
+# instance maps below), and each HBT's place in the stack (its role) is read from the cell's own wiring:
 #   tail      base on VBIAS
 #   follower  collector on VCC
 #   clock     emitter on the collector net of a tail
@@ -82,14 +82,6 @@ if {[info exists ::env(ITRIM_HEADROOM_STATES)]} {
     }
     set states [lrange $states 0 [expr {$n - 1}]]
     if {$report_state > $n} { set report_state 1 }
-}
-
-# What each port of a cell is, by its name: an L1 or L2 input or output of a pair (P first),
-# or a supply. A cell with a port not listed here cannot be benched.
-set kinds {
-    D l1in DN l1in CK l2in CKN l2in
-    Q l1out QN l1out QE l2out QEN l2out
-    VBIAS vbias VCC vcc VEE vee
 }
 
 # --- Read the netlist: every subcircuit, its ports and its devices ------------------------
@@ -220,10 +212,8 @@ proc invert {changes} {
 # --- One cell ---------------------------------------------------------------------------
 # Nets of the bench for each instance's ports; dut and slave are judged.
 proc conn {cell cellports map} {
-    global kinds
     set nodes {}
     foreach p $cellports {
-        if {![dict exists $kinds $p]} { die "no bench net for port $p of $cell" }
         if {![dict exists $map $p]} { die "the bench has no net for port $p of $cell" }
         lappend nodes [dict get $map $p]
     }
@@ -242,6 +232,7 @@ set dutmap   [dict merge $common {VCC vccd D d DN dn CK ck CKN ckn Q q QN qn QE 
 set slavemap [dict merge $common {D q DN qn CK ckn CKN ck Q sq QN sqn QE sqe QEN sqen}]
 set load1map [dict merge $common {D lh DN ll CK qe CKN qen Q l1q QN l1qn QE l1qe QEN l1qen}]
 set load2map [dict merge $common {D lh DN ll CK sqe CKN sqen Q l2q QN l2qn QE l2qe QEN l2qen}]
+set instances [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2map]
 
 file mkdir $dir
 set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -252,7 +243,7 @@ set ::env(PDK) ihp-sg13g2
 
 # The parts of a deck that every run of a cell shares.
 proc deck_head {cell title} {
-    global header netlist vdd vbias swing dutmap slavemap load1map load2map ports
+    global header netlist vdd vbias swing instances ports
     set p [dict get $ports $cell]
     set t "* $title of $cell (written by benches/headroom.tcl)\n"
     append t ".include [file normalize $header]\n"
@@ -263,7 +254,7 @@ proc deck_head {cell title} {
     append t "* bench clock followers: the latch's own follower and pull-down\n"
     append t "Xfck vcc ckl1 ck vee npn13G2 Nx=1\nXrck ck vee vee rppd w=1.5e-6 l=13e-6 b=0\n"
     append t "Xfckn vcc cknl1 ckn vee npn13G2 Nx=1\nXrckn ckn vee vee rppd w=1.5e-6 l=13e-6 b=0\n"
-    foreach {inst map} [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2map] {
+    foreach {inst map} $instances {
         append t "$inst [conn $cell $p $map] $cell\n"
     }
     return $t
@@ -285,33 +276,42 @@ proc spice {deck} {
     return $text
 }
 
-# The inputs of the state sequence and of the switching case, as PWL changes {time_ps level}.
-# Phase A: each DC state for state_ps, every edge 5 ps; phase B: a 40 GHz clock (25 ps
-# period) with D changing every period at the middle of CK low, for 20 periods.
+# The inputs, as PWL changes {time_ps level} of D and of CK.
+# The DC states, each held hold_ps from t = 0, every edge 5 ps.
+proc state_changes {hold_ps} {
+    global states
+    set dch {}; set cch {}; set t 0
+    foreach s $states {
+        lappend dch [list $t [lindex $s 0]]; lappend cch [list $t [lindex $s 1]]
+        incr t $hold_ps
+    }
+    return [list $dch $cch]
+}
+# From t0: a 40 GHz clock (25 ps, the divider's top rate) with D changing every period at the
+# middle of CK low, for 20 periods.
+proc switching {t0} {
+    set dch {}; set cch {}
+    for {set i 0} {$i < 20} {incr i} {
+        set tc [expr {$t0 + 25.0 * $i}]
+        lappend cch [list $tc 1] [list [expr {$tc + 12.5}] 0]
+        lappend dch [list [expr {$tc + 18.75}] [expr {$i % 2}]]
+    }
+    return [list $dch $cch]
+}
+# Phase A, the states at state_ps each, then phase B, the switching case.
 set state_ps 100
-set dch {}; set cch {}; set t 0
-foreach s $states {
-    lappend dch [list $t [lindex $s 0]]; lappend cch [list $t [lindex $s 1]]
-    incr t $state_ps
-}
-set tB $t
-for {set i 0} {$i < 20} {incr i} {
-    set tc [expr {$tB + 25.0 * $i}]
-    lappend cch [list $tc 1] [list [expr {$tc + 12.5}] 0]
-    lappend dch [list [expr {$tc + 18.75}] [expr {$i % 2}]]
-}
+lassign [state_changes $state_ps] dch cch
+set tB [expr {$state_ps * [llength $states]}]
+lassign [switching $tB] bd bc
+lappend dch {*}$bd; lappend cch {*}$bc
 set tstop_tr [expr {$tB + 500 + 25}]
 # The switching case again, from the operating point of (D, CK) = (1, 0): a transient keeps
 # the self-heating of its first point, so phase B after phase A starts as hot as state 1
 # (clock high); this run starts as hot as a clock held low. (The earlier bench's 40 GHz phase
 # followed 20 ns in (1, 0); its tail source peaked 5 mV higher at the first edges at 3.63 V,
 # 125 C than phase B after phase A did.)
-set sw_dch {{0 1}}; set sw_cch {{0 0}}
-for {set i 0} {$i < 20} {incr i} {
-    set tc [expr {50 + 25.0 * $i}]
-    lappend sw_cch [list $tc 1] [list [expr {$tc + 12.5}] 0]
-    lappend sw_dch [list [expr {$tc + 18.75}] [expr {$i % 2}]]
-}
+lassign [switching 50] sw_dch sw_cch
+set sw_dch [linsert $sw_dch 0 {0 1}]; set sw_cch [linsert $sw_cch 0 {0 0}]
 set tstop_sw [expr {50 + 500 + 25}]
 # The transient's sample of each state: 5 ps before its plateau ends (a multiple of 5 ps,
 # the grid of the node dump).
@@ -364,11 +364,8 @@ foreach cell $duts {
 
     if {$mode eq "hold"} {
         # Each state held 20 ns in a transient, every edge 5 ps (the bench's earlier form).
-        set hd {}; set hc {}; set t 0
-        foreach s $states {
-            lappend hd [list $t [lindex $s 0]]; lappend hc [list $t [lindex $s 1]]
-            incr t 20000
-        }
+        lassign [state_changes 20000] hd hc
+        set t [expr {20000 * [llength $states]}]
         set d [deck_head $cell "states held 20 ns"][sources $hd $hc $t][control]
         append d "tran 1p ${t}p\nwrdata $cell.hold.txt [join $vecs { }]\nquit\n.endc\n.end\n"
         write_deck ${cell}_hold.cir $d
@@ -394,14 +391,14 @@ foreach cell $duts {
         lappend data [file join $dir $cell.sw.txt]
     }
 
-    # One operating point a state, every node seeded from the transient's sample.
+    # One run a state: its operating point with the storage nodes held, then released.
     set seeds {}
     for {set k 1} {$k <= [llength $states]} {incr k} { lappend seeds [file join $dir ${cell}_seed$k.inc] }
     # The nodes held at the start of each state's run: the collectors of every cross-coupled
     # (hold) pair, in every copy of the cell, as ngspice names them.
     set holdfile [file join $dir $cell.hold_nodes.txt]
     set f [open $holdfile w]
-    foreach {inst map} [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2map] {
+    foreach {inst map} $instances {
         foreach h [dict get $devices $cell] {
             lassign $h name c b e
             if {[dict get $rolemap $name] eq "hold"} { puts $f [string range [vec $inst $map $cellports $c] 2 end-1] }
@@ -410,12 +407,12 @@ foreach cell $duts {
     close $f
     python -m itrim.opstates seed [file join $dir $cell.nodes.txt] --at {*}$samples --out {*}$seeds --hold $holdfile
     set k 0
+    set opfiles {}
     foreach s $states seed $seeds {
         incr k
         lassign $s dv cv
         set d [deck_head $cell "operating point of state $k (D $dv, CK $cv)"]
-        append d "Vd d vee [lvl $dv]\nVdn dn vee [lvl [expr {1 - $dv}]]\n"
-        append d "Vck ckl1 vee [lvl $cv]\nVckn cknl1 vee [lvl [expr {1 - $cv}]]\n"
+        append d [sources [list [list 0 $dv]] [list [list 0 $cv]] $release_ps]
         append d ".include [file tail $seed]\n[control]tran 1p ${release_ps}p\n"
         append d "wrdata $cell.op$k.txt [join $vecs { }]\n"
         append d "meas tran idc find i(vvccd) at=${release_ps}p\nlet idut = -1000 * idc\necho \"i_ma = \$&idut\"\n"
@@ -424,8 +421,7 @@ foreach cell $duts {
         append d "quit\n.endc\n.end\n"
         write_deck ${cell}_op$k.cir $d
         set log [spice ${cell}_op$k.cir]
-        set opfile [file join $dir $cell.op$k.txt]
-        lappend data $opfile
+        lappend opfiles [file join $dir $cell.op$k.txt]
         if {$k == $report_state} {
             foreach name {i_ma swing_mv} {
                 if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
@@ -436,8 +432,8 @@ foreach cell $duts {
         }
     }
     python -m itrim.opstates check [file join $dir $cell.nodes.txt] --at {*}$samples \
-        --op {*}[lrange $data end-[expr {[llength $states] - 1}] end] --limit $depart_v
-    lappend cases --case $cell $devfile {*}$data
+        --op {*}$opfiles --limit $depart_v
+    lappend cases --case $cell $devfile {*}$data {*}$opfiles
 }
 
 set out [python -m itrim.headroom {*}$cases]

@@ -8,6 +8,7 @@ import os
 import re
 import stat
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -194,10 +195,14 @@ def test_roles_of_the_dff_through_its_latches(tmp_path):
 
 
 def test_vbias_equals_the_fixture_of_every_cell():
-    config = (ROOT / "signoff/itrim.toml").read_text()
+    with open(ROOT / "signoff/itrim.toml", "rb") as f:
+        cfg = tomllib.load(f)
     vb_bench = float(re.search(r"^set vbias (\S+)$", BENCH, re.M)[1])
-    fixtures = [float(v) for v in re.findall(r'^fixture = "\S+ VBIAS VEE (\S+)"$', config, re.M)]
-    assert len(fixtures) == 2 and all(v == vb_bench for v in fixtures)
+    fixtures = {c["name"]: c.get("fixture", cfg["library"]["fixture"]) for c in cfg["cell"]}
+    assert set(fixtures) == set(cfg["library"]["cells"])
+    for cell, fixture in fixtures.items():
+        assert re.fullmatch(r"\S+ VBIAS VEE (\S+)", fixture), cell
+        assert float(fixture.split()[-1]) == vb_bench, cell
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -213,7 +218,7 @@ def test_device_without_a_role_fails(tmp_path):
     assert proc.returncode != 0 and "no role" in proc.stderr
 
 
-def test_port_without_a_kind_fails(tmp_path):
+def test_port_the_bench_cannot_wire_fails(tmp_path):
     bad = tmp_path / "bad.spice"
     bad.write_text(LATCH.read_text().replace("QE QEN VBIAS VCC VEE\n", "QE QEN VBIAS VCC VEE Z\n", 1))
     proc = run_bench(tmp_path, bad, states=1)
