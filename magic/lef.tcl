@@ -1,5 +1,7 @@
-# Writes build/lef/CELL.lef: pins as drawn, and every other shape of Metal1 to Metal3 as
-# drawn obstruction (a router may use Metal3 over the cell away from the VBIAS track).
+# Writes build/lef/CELL.lef: each pin is its labelled shapes only (-pinonly: the signal's
+# Metal2 stripe, a rail, the VBIAS track), and every other shape of Metal1 to Metal3, the
+# rest of the pins' nets included, is drawn obstruction (a router may use Metal3 over the
+# cell away from the VBIAS track). docs/template.md, section 4, gives the reason.
 # Magic's LEF writer reads only the top cell's own paint, so the device cells are
 # flattened into a copy first; the copy's LEF is then given the cell's name.
 source magic/common.tcl
@@ -7,7 +9,7 @@ file mkdir build/lef
 set flat ${cell}__flat
 flatten $flat
 load $flat
-lef write build/lef/$flat.lef
+lef write build/lef/$flat.lef -pinonly
 set f [open build/lef/$flat.lef]; set text [read $f]; close $f
 file delete build/lef/$flat.lef
 set f [open build/lef/$cell.lef w]

@@ -15,7 +15,8 @@
 #   down x = master QN, then y 11.5: master QN to slave DN
 # Both clock runs lie between the VBIAS track and the top of the clock stripes (6.9): 0.29 um
 # above the track (M3.e asks 0.24 um beside a wide wire) and 0.35 um apart (M3.b, 0.21 um).
-# The master's QE QEN stripes load nothing and are not ports.
+# The master's QE QEN stripes load nothing and are not ports. The clock runs are shapes of the
+# CK and CKN ports as well as the slave's stripes (docs/template.md, section 4).
 #
 # Current: the inter-latch wires carry base current only (under 20 uA); 0.3 um of Metal3
 # (2 mA/um, SG13G2 Process Specification, section 2.15) and one Via2 cut (0.4 mA) each.
@@ -68,6 +69,15 @@ foreach {p x0 class} [list D 0 input DN 0 input CK $Wl input CKN $Wl input \
                           Q $Wl output QN $Wl output QE $Wl output QEN $Wl output] {
     lassign [dict get $lp $p] x1 y1 x2 y2
     pin $p metal2 [expr {$x0 + $x1}] $y1 [expr {$x0 + $x2}] $y2 signal $class
+}
+# The clock runs are shapes of the CK and CKN ports too. The slave's clock stripes are boxed in
+# on Metal3 by these runs and the VBIAS track, so a router lands on the runs instead, with a
+# Via3 from Metal4 (the runs are 0.3 um wide; Via3 wants 0.19 um and 0.05 um of Metal3 at its
+# ends, which the run's length gives).
+foreach {p ys masterpin slavepin} [list CK $yck CKN CK CKN $yckn CK CKN] {
+    set xm [xc $lp $masterpin 0]
+    set xs [xc $lp $slavepin $Wl]
+    pin $p metal3 [expr {$xm - $w3 / 2}] [expr {$ys - $w3 / 2}] [expr {$xs + $w3 / 2}] [expr {$ys + $w3 / 2}] signal input
 }
 
 finish

@@ -1,0 +1,298 @@
+# itrim_demo routing (OpenROAD Tcl): supply straps, the VBIAS join, the clock pair, then the
+# other signals. Reads $OUT/1_place.odb (demo/place.tcl); writes $OUT/2_route.def and
+# $OUT/2_route.odb.
+#   openroad -exit -no_init demo/route.tcl      (env: OUT, default build/demo; JOBS threads)
+#
+# 1. VCC and VEE (docs/template.md, section 5): TopMetal1 straps, 2.2 um wide, a VEE strap
+#    and a VCC strap in every 40.32 um (84 sites), evenly interleaved (VEE centred 10.08 um
+#    + k 40.32 um from the core's left edge), from the die's bottom edge to its top edge,
+#    where they are the block's supply pins. Via stacks from Metal1 to TopMetal1 where a
+#    strap crosses a rail. The Metal1 rails that pdngen draws along the row edges are 6.0 um
+#    wide: where rows meet they cover the two cells' 3.0 um rails exactly, and at the
+#    block's bottom and top edges they reach 3.0 um past the row. A 2.2 x 6.0 um crossing
+#    gets 12 x 4 cuts of each of Via1 to Via4 (0.4 mA a cut) and 6 x 2 TopVia1 cuts (1.4 mA
+#    a cut in the technology LEF), against the 4.7 mA a rail of template section 5.
+# 2. VBIAS: the rows' Metal3 VBIAS tracks are joined by one Metal4 strap, 1.0 um wide,
+#    from the block's VBIAS pin on the bottom edge up across both tracks, with a 2 x 4
+#    array of Via3 on each track. The net is special: the router leaves it alone.
+# 3. The clock pair CK CKN: drawn by this script as a matched pair (section 3 below).
+# 4. The other signals, by OpenROAD on Metal2 to Metal5. Each pair's two nets have their
+#    pins on adjacent tracks, P first, at block and cell alike (demo/place.tcl), and the same
+#    layer range; itrim/pairs.py measures how equal their lengths come out.
+
+set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/demo"}]
+if {![file exists $out/1_place.odb]} { error "missing $out/1_place.odb: run demo/place.tcl first" }
+read_db $out/1_place.odb
+set_thread_count [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 1}]
+set block [ord::get_db_block]
+set tech [[ord::get_db] getTech]
+set dbu [$block getDbUnitsPerMicron]
+proc um {v} { return [expr {round($v * $::dbu)}] }
+proc layer {name} {
+    set l [$::tech findLayer $name]
+    if {$l eq "NULL" || $l eq ""} { error "no layer $name in the technology LEF" }
+    return $l
+}
+set core [$block getCoreArea]
+set die [$block getDieArea]
+
+# --- 1. Supply -----------------------------------------------------------------------------
+add_global_connection -net VCC -pin_pattern {^VCC$} -power
+add_global_connection -net VEE -pin_pattern {^VEE$} -ground
+global_connect
+set_voltage_domain -name CORE -power VCC -ground VEE
+define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
+add_pdn_stripe -grid grid -layer Metal1 -width 6.0 -followpins
+set strap_w 2.2
+set pitch 40.32
+# VEE strap centres at 10.08 um + k 40.32 um from the core's left edge, VCC 20.16 um further.
+add_pdn_stripe -grid grid -layer TopMetal1 -width $strap_w -pitch $pitch \
+    -offset 10.08 -spacing [expr {$pitch / 2 - $strap_w}] \
+    -starts_with GROUND -extend_to_boundary
+add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
+pdngen
+
+# --- 2. VBIAS ------------------------------------------------------------------------------
+set vb [$block findNet VBIAS]
+if {$vb eq "NULL"} { error "no net VBIAS" }
+$vb setSpecial
+# A bias line, not a logic signal: the pair measure (itrim/pairs.py) leaves ANALOG nets out.
+$vb setSigType ANALOG
+set m3 [layer Metal3]
+set m4 [layer Metal4]
+set via3 [$tech findVia Via3_XX]
+if {$via3 eq "NULL"} { error "no via Via3_XX in the technology LEF" }
+# The VBIAS track of each row, from the instances' own VBIAS pin on Metal3.
+set tracks {}
+foreach it [$vb getITerms] {
+    foreach lr [$it getGeometries] {
+        lassign $lr l box
+        if {[$l getName] eq "Metal3"} {
+            lappend tracks [list [$box yMin] [$box yMax]]
+        }
+    }
+}
+set tracks [lsort -unique $tracks]
+if {[llength $tracks] != [llength [$block getRows]]} {
+    error "VBIAS tracks [llength $tracks], rows [llength [$block getRows]]"
+}
+set strap_x [expr {[$core xMin] + [um 1.44]}]
+set half [um 0.5]
+set top 0
+foreach t $tracks { if {[lindex $t 1] > $top} { set top [lindex $t 1] } }
+set sw [odb::dbSWire_create $vb ROUTED]
+odb::dbSBox_create $sw $m4 [expr {$strap_x - $half}] [$die yMin] [expr {$strap_x + $half}] $top STRIPE
+foreach t $tracks {
+    set yc [expr {([lindex $t 0] + [lindex $t 1]) / 2}]
+    foreach dx {-240 240} {
+        foreach dy {-720 -240 240 720} {
+            odb::dbSBox_create $sw $via3 [expr {$strap_x + $dx}] [expr {$yc + $dy}] STRIPE
+        }
+    }
+}
+set bt [$block findBTerm VBIAS]
+set bp [odb::dbBPin_create $bt]
+odb::dbBox_create $bp $m4 [expr {$strap_x - $half}] [$die yMin] [expr {$strap_x + $half}] [expr {[$die yMin] + [um 1.0]}]
+$bp setPlacementStatus FIRM
+
+# --- 3. The clock pair, drawn here as a matched pair ------------------------------------------
+# The router routes net by net, and its trees for CK and CKN came out 19 to 93 um apart in
+# length (docs/demo.md). The pair is drawn by this script instead, as special wiring that
+# the router leaves alone, P and N on adjacent tracks everywhere:
+#   trunk   Metal4, from the block pins (CK, then CKN one track right) up to the top row;
+#   branch  Metal5, one pair a row, P at cell height 7.77 um and N at 8.61 um (mirrored in
+#           flipped rows), from the trunk to the farthest load, Via4 onto the trunk;
+#   drop    Metal4, from the branch down to the load, Via4 at the branch;
+#   landing on a Metal3 shape of the pin (itrim_dff's clock runs): Via3 onto it, P on the
+#           track nearest the middle of the two runs' common length and N one track right;
+#           on a Metal2 pin stripe alone (itrim_latch): Via2 and Via3 stacked at 0.6 um
+#           below the stripe's top, on a Metal3 patch 0.21 x 0.76 um (Metal3 area 0.144 um2).
+# A twisted clock (the trigger's master latch) needs nothing more: its drops are at its own
+# stripes, and Metal4 drops cross the other net's Metal5 branch without touching it.
+set wire_w [um 0.2]
+set hw [expr {$wire_w / 2}]
+set m5 [layer Metal5]
+set m2 [layer Metal2]
+foreach v {Via2_YY Via3_YY Via3_XY Via4_YX} {
+    set via($v) [$tech findVia $v]
+    if {$via($v) eq "NULL"} { error "no via $v in the technology LEF" }
+}
+set row_h [[lindex [$block getRows] 0] getBBox]
+set row_h [expr {[$row_h yMax] - [$row_h yMin]}]
+set x0 [$core xMin]
+set y0 [$core yMin]
+proc snap_x {x} {
+    # The nearest Metal4 track: x = core left + (k + 0.5) 0.48 um.
+    set p [um 0.48]
+    set k [expr {round(double($x - $::x0 - $p / 2) / $p)}]
+    return [expr {$::x0 + $p / 2 + $k * $p}]
+}
+# A y given in the cell's frame, in the block, for an instance in an R0 or MX row.
+proc abs_y {inst ycell} {
+    set iy [lindex [$inst getLocation] 1]
+    switch -- [$inst getOrient] {
+        R0 { return [expr {$iy + $ycell}] }
+        MX { return [expr {$iy + $::row_h - $ycell}] }
+        default { error "[$inst getName] is [$inst getOrient]" }
+    }
+}
+proc pin_boxes {iterm layer} {
+    set out {}
+    foreach mpin [[$iterm getMTerm] getMPins] {
+        foreach box [$mpin getGeometry] {
+            if {[[$box getTechLayer] getName] eq $layer} {
+                lappend out [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
+            }
+        }
+    }
+    return $out
+}
+set ck_nets [list [$block findNet CK] [$block findNet CKN]]
+foreach n $ck_nets {
+    if {$n eq "NULL"} { error "no net CK or CKN" }
+    $n setSpecial
+    set ckw($n) [odb::dbSWire_create $n ROUTED]
+}
+# Each load instance: its two clock iterms, by net.
+set loads {}
+foreach side {0 1} {
+    foreach it [[lindex $ck_nets $side] getITerms] {
+        dict lappend loads [[$it getInst] getName] $side $it
+    }
+}
+# drops(row) = list of {side x y_land}; every landing's shapes are drawn as it is found.
+array set drops {}
+dict for {iname sides} $loads {
+    set inst [$block findInst $iname]
+    if {[dict size $sides] != 2} { error "$iname does not take both CK and CKN" }
+    set row [expr {([lindex [$inst getLocation] 1] - $y0) / $row_h}]
+    set ix [lindex [$inst getLocation] 0]
+    set its [list [dict get $sides 0] [dict get $sides 1]]
+    set runs [list [pin_boxes [lindex $its 0] Metal3] [pin_boxes [lindex $its 1] Metal3]]
+    if {[llength [lindex $runs 0]] == 1 && [llength [lindex $runs 1]] == 1} {
+        # Land on the two Metal3 runs. The cell's own CK pin takes the left track.
+        lassign [lindex $runs 0 0] ax1 - ax2 -
+        lassign [lindex $runs 1 0] bx1 - bx2 -
+        set lo [expr {max($ax1, $bx1) + [um 0.5]}]
+        set hi [expr {min($ax2, $bx2) - [um 0.5]}]
+        if {$hi - $lo < [um 0.48]} { error "$iname: its clock runs overlap too little" }
+        set xl [snap_x [expr {$ix + ($lo + $hi) / 2}]]
+        foreach side {0 1} {
+            set it [lindex $its $side]
+            set x [expr {[[$it getMTerm] getName] eq "CK" ? $xl : $xl + [um 0.48]}]
+            lassign [lindex $runs $side 0] - ry1 - ry2
+            set y [abs_y $inst [expr {($ry1 + $ry2) / 2}]]
+            odb::dbSBox_create $ckw([lindex $ck_nets $side]) $via(Via3_XY) $x $y STRIPE
+            lappend drops($row) [list $side $x $y]
+        }
+    } elseif {[llength [lindex $runs 0]] == 0 && [llength [lindex $runs 1]] == 0} {
+        # Land on the Metal2 stripes: Via2 and Via3 stacked on a Metal3 patch.
+        foreach side {0 1} {
+            set it [lindex $its $side]
+            set st [pin_boxes $it Metal2]
+            if {[llength $st] != 1} { error "$iname/[[$it getMTerm] getName]: [llength $st] Metal2 stripes" }
+            lassign [lindex $st 0] sx1 sy1 sx2 sy2
+            set x [expr {$ix + ($sx1 + $sx2) / 2}]
+            if {$x != [snap_x $x]} { error "$iname/[[$it getMTerm] getName] is off the Metal4 tracks" }
+            set yc [expr {$sy2 - [um 0.6]}]
+            # The patch must stand clear of the cell's own Metal3 (its obstructions and its other
+            # pins' shapes) by 0.24 um, the spacing beside a wide Metal3 wire.
+            set px1 [expr {($sx1 + $sx2) / 2 - [um 0.345]}]
+            set px2 [expr {($sx1 + $sx2) / 2 + [um 0.345]}]
+            set py1 [expr {$yc - [um 0.62]}]
+            set py2 [expr {$yc + [um 0.62]}]
+            set master [$inst getMaster]
+            set m3_shapes {}
+            foreach ob [$master getObstructions] {
+                if {[[$ob getTechLayer] getName] eq "Metal3"} {
+                    lappend m3_shapes [list [$ob xMin] [$ob yMin] [$ob xMax] [$ob yMax]]
+                }
+            }
+            foreach mt [$master getMTerms] {
+                if {[$mt getName] in {CK CKN}} continue
+                foreach mp [$mt getMPins] {
+                    foreach b [$mp getGeometry] {
+                        if {[[$b getTechLayer] getName] eq "Metal3"} {
+                            lappend m3_shapes [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
+                        }
+                    }
+                }
+            }
+            foreach b $m3_shapes {
+                lassign $b bx1 by1 bx2 by2
+                if {$bx1 < $px2 && $bx2 > $px1 && $by1 < $py2 && $by2 > $py1} {
+                    error "$iname/[[$it getMTerm] getName]: no room for a Metal3 landing on the stripe"
+                }
+            }
+            set y [abs_y $inst $yc]
+            set n [lindex $ck_nets $side]
+            odb::dbSBox_create $ckw($n) $m3 [expr {$x - [um 0.105]}] [expr {$y - [um 0.38]}] \
+                [expr {$x + [um 0.105]}] [expr {$y + [um 0.38]}] STRIPE
+            odb::dbSBox_create $ckw($n) $via(Via2_YY) $x $y STRIPE
+            odb::dbSBox_create $ckw($n) $via(Via3_YY) $x $y STRIPE
+            lappend drops($row) [list $side $x $y]
+        }
+    } else {
+        error "$iname: one clock pin has a Metal3 shape and the other not"
+    }
+}
+# Branch heights of each row, in the block: P at cell height 7.77 um, N at 8.61 um.
+proc branch_y {row side} {
+    set inst {}
+    foreach i [$::block getInsts] {
+        if {([lindex [$i getLocation] 1] - $::y0) / $::row_h == $row} { set inst $i; break }
+    }
+    return [abs_y $inst [um [expr {$side ? 8.61 : 7.77}]]]
+}
+# The trunk, from the block pins.
+foreach side {0 1} {
+    set n [lindex $ck_nets $side]
+    set bt [lindex [$n getBTerms] 0]
+    set bbox [[lindex [$bt getBPins] 0] getBBox]
+    set xt($side) [expr {([$bbox xMin] + [$bbox xMax]) / 2}]
+    if {$xt($side) != [snap_x $xt($side)]} { error "block pin [$bt getName] is off the Metal4 tracks" }
+}
+if {$xt(1) - $xt(0) != [um 0.48]} { error "CK and CKN block pins are not on adjacent tracks, P first" }
+set rows_used [lsort -integer [array names drops]]
+foreach side {0 1} {
+    set n [lindex $ck_nets $side]
+    set top [$die yMin]
+    foreach row $rows_used {
+        set yb [branch_y $row $side]
+        if {$yb > $top} { set top $yb }
+        # Branch: from the trunk to the farthest drop of this side.
+        set xs [list $xt($side)]
+        foreach d $drops($row) { if {[lindex $d 0] == $side} { lappend xs [lindex $d 1] } }
+        set xlo [tcl::mathfunc::min {*}$xs]
+        set xhi [tcl::mathfunc::max {*}$xs]
+        odb::dbSBox_create $ckw($n) $m5 [expr {$xlo - $hw}] [expr {$yb - $hw}] [expr {$xhi + $hw}] [expr {$yb + $hw}] STRIPE
+        odb::dbSBox_create $ckw($n) $via(Via4_YX) $xt($side) $yb STRIPE
+        foreach d $drops($row) {
+            lassign $d s x yl
+            if {$s != $side} continue
+            odb::dbSBox_create $ckw($n) $m4 [expr {$x - $hw}] [expr {min($yl, $yb) - $hw}] [expr {$x + $hw}] [expr {max($yl, $yb) + $hw}] STRIPE
+            odb::dbSBox_create $ckw($n) $via(Via4_YX) $x $yb STRIPE
+        }
+    }
+    odb::dbSBox_create $ckw($n) $m4 [expr {$xt($side) - $hw}] [$die yMin] [expr {$xt($side) + $hw}] [expr {$top + $hw}] STRIPE
+}
+
+# --- 4. Signals ----------------------------------------------------------------------------
+set_routing_layers -signal Metal2-Metal5
+global_route -verbose
+detailed_route -output_drc $out/2_route.drc.rpt -or_seed 1 -verbose 1
+set n_drc [detailed_route_num_drvs]
+if {$n_drc != 0} { error "detailed_route left $n_drc violations ($out/2_route.drc.rpt)" }
+
+# Nothing unrouted: every signal net with two or more pins has wire.
+set open {}
+foreach net [$block getNets] {
+    if {[$net isSpecial]} continue
+    if {[$net getITermCount] + [$net getBTermCount] < 2} continue
+    if {[$net getWire] eq "NULL"} { lappend open [$net getName] }
+}
+if {[llength $open]} { error "unrouted nets: $open" }
+
+write_def $out/2_route.def
+write_db $out/2_route.odb
+puts "itrim_demo routed: [llength [$block getNets]] nets, no violation"

@@ -1,0 +1,94 @@
+"""The demonstrator's two hand-written netlists state the same circuit.
+
+demo/itrim_demo.v feeds OpenROAD; demo/itrim_demo.spice is the LVS reference for the
+demonstrator's own LVS later. Each is written from the cell list, so this test reads both
+and compares every instance's connections (VCC and VEE, which the Verilog leaves to the
+rails, are checked in the SPICE alone). Unconnected Verilog pins match SPICE nets that
+nothing else uses.
+"""
+import re
+from collections import Counter
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def subckt_ports(cell):
+    text = (ROOT / "cells" / cell / f"{cell}.spice").read_text()
+    m = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    assert m, f"no .subckt {cell}"
+    return m.group(1).split()
+
+
+def verilog_instances(text):
+    text = re.sub(r"//[^\n]*", "", text)
+    body = text[text.index(");") + 2:]
+    insts = {}
+    for cell, name, conns in re.findall(r"(\w+)\s+(\w+)\s*\((.*?)\);", body, re.S):
+        pins = dict(re.findall(r"\.(\w+)\(\s*(\w*)\s*\)", conns))
+        insts[name] = (cell, pins)
+    return insts
+
+
+def spice_instances(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    insts = {}
+    ports = None
+    for line in lines:
+        f = line.split()
+        if f[0].lower() == ".subckt":
+            ports = f[2:]
+        elif f[0].upper().startswith("X"):
+            cell = f[-1]
+            insts[f[0][1:]] = (cell, dict(zip(subckt_ports(cell), f[1:-1])))
+    return ports, insts
+
+
+def verilog_ports(text):
+    text = re.sub(r"//[^\n]*", "", text)
+    head = text[text.index("module itrim_demo") : text.index(");")]
+    names = []
+    for decl in re.findall(r"(?:input|output|inout)\s+([^;]*?)(?=,\s*(?:input|output|inout)|\s*$)", head + "\n", re.S):
+        names += [n.strip() for n in decl.split(",") if n.strip()]
+    return names
+
+
+def test_same_instances_and_connections():
+    vtext = (ROOT / "demo" / "itrim_demo.v").read_text()
+    stext = (ROOT / "demo" / "itrim_demo.spice").read_text()
+    vinst = verilog_instances(vtext)
+    ports, sinst = spice_instances(stext)
+    assert set(vinst) == set(sinst)
+    assert len(vinst) == 6
+    # Net use counts over the SPICE, to recognise nets that only one pin touches.
+    uses = Counter(net for _, pins in sinst.values() for net in pins.values())
+    for name, (cell, vpins) in vinst.items():
+        scell, spins = sinst[name]
+        assert cell == scell, name
+        for pin, snet in spins.items():
+            if pin in ("VCC", "VEE"):
+                assert snet == pin, (name, pin)
+                continue
+            vnet = vpins[pin]
+            if vnet == "":
+                assert uses[snet] == 1 and snet not in ports, (name, pin, snet)
+            else:
+                assert vnet == snet, (name, pin, vnet, snet)
+    assert sorted(ports) == sorted(verilog_ports(vtext))
+
+
+def test_divider_feedback_is_inverting():
+    # The trigger divides by two only if the master takes the slave's inverted output.
+    _, sinst = spice_instances((ROOT / "demo" / "itrim_demo.spice").read_text())
+    m = sinst["u_trig_m"][1]
+    s = sinst["u_trig_s"][1]
+    assert (m["D"], m["DN"]) == (s["QN"], s["Q"])
+    assert (s["D"], s["DN"]) == (m["Q"], m["QN"])
+    # Opposite transparency: the master's clock pins twisted, the slave's straight.
+    assert (m["CK"], m["CKN"]) == ("CKN", "CK")
+    assert (s["CK"], s["CKN"]) == ("CK", "CKN")

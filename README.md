@@ -9,21 +9,26 @@ termination cells that path needs. Its first user is a converter group's DAC tes
 
 The plan is the project's architecture document; what is built so far and what is not is in
 `signoff/pending`. Now drawn: `itrim_latch` (ECL D-latch with emitter-follower outputs) and
-`itrim_dff` (the master-slave retiming DFF, two `itrim_latch` and the wiring between them). The
+`itrim_dff` (the master-slave retiming DFF, two `itrim_latch` and the wiring between them).
+The demonstrator's first slice (a divide-by-two trigger and four retiming DFFs) is placed and
+routed by OpenROAD and passes signoff's routed check (`docs/demo.md`). The
 template (site, rails, bias track, pins, headroom per stack level) is fixed in
 `docs/template.md`; `docs/review.md` names the test or run that covers each review finding.
 
 ## Set-up and the two commands
 On a fresh machine of the project's kind (IHP SG13G2 under `$PDK_ROOT`; Magic, KLayout,
-ngspice, Netgen and `signoff` on PATH), `bash .ci/run` installs the rest and runs the tests.
+ngspice, Netgen, OpenROAD and `signoff` on PATH), `bash .ci/run` installs the rest and runs the tests.
 After that:
 
 - `make` builds every view of every drawn cell under `build/`: the device variants from the
   kit's PCells (`make devices`), GDS, Magic's own extraction with parasitic capacitance
   (`make ext`; Magic alone misreads the npn13G2 emitters), the netlist that the benches and
   `signoff` simulate (`make extracted`, through `signoff extract`), and LEF. It runs the
-  template's study (`make study`) and lists what is not built yet.
-- `make test` runs pytest, then `signoff run signoff/itrim.toml`, and prints `signoff/pending`.
+  template's study (`make study`), builds the routed slice of the demonstrator (`make demo`:
+  placement, routing and GDS in `build/demo/`, and the table of pair lengths), and lists
+  what is not built yet.
+- `make test` runs pytest, builds the routed slice, then runs `signoff run
+  signoff/itrim.toml` and prints `signoff/pending`.
 
 Other targets: `make mag` rewrites the committed `cells/*/*.mag` from their draw scripts;
 `make lef` rebuilds the LEF that `lef/` holds (signoff's rebuilt check compares them).
@@ -45,9 +50,10 @@ cells/<cell>/   <cell>.mag (written by draw.tcl)  <cell>.spice (LVS reference)  
 devices/        KLayout Python: one GDS a device variant from the kit's PCells
 magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
 benches/        ngspice decks written by Tcl
+demo/           the demonstrator: netlists, OpenROAD placement and routing, Magic GDS
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
-docs/           template, review table
+docs/           template, review table, demonstrator
 tests/          pytest; cases/ own inputs; fixtures/ files from elsewhere; faults/ patches
 ```

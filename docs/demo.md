@@ -1,10 +1,11 @@
-# Demonstrator `itrim_demo` (not built yet)
+# Demonstrator `itrim_demo` (first slice routed)
 
 The demonstrator is the retiming path of *Design of Multi-GHz Data Converter Components*,
 chapter 5, in Itrim cells: a 4-bit input register, the row/column thermometer decoder, 15
-retiming DFFs, the clock tree, a divide-by-two trigger output, bias and reset. It is not
-placed, routed or measured yet (`signoff/pending`, rows `demo:*` and `unbuilt:demo`). This
-page holds what is fixed already.
+retiming DFFs, the clock tree, a divide-by-two trigger output, bias and reset. Its first
+slice, the trigger and four retiming DFFs, is placed, routed and signed off by the routed
+check (section "Routed slice" below). The rest is not built yet (`signoff/pending`, rows
+`demo:*` and `unbuilt:demo:*`).
 
 ## Decoder equation
 With the row code r = (B3 B2) and the column code c = (B1 B0), R[i] = 1 when r >= i and
@@ -32,3 +33,107 @@ for codes 0 and 15, so a sequence 0, 15, 0 counts no error, while code 1 sets ou
 instead of output 1. LVS cannot see it, since the layout follows the same netlist.
 `tests/test_decoder.py` holds that case: 0 errors on 0, 15, 0, and errors on
 `bench_sequence()`; every swap of two column signals is caught the same way.
+
+## Routed slice
+`make demo` builds it from source in `build/demo/`: `demo/place.tcl` and `demo/route.tcl`
+(OpenROAD), `demo/gds.tcl` (Magic), then `python3 -m itrim.pairs` on the routed DEF.
+signoff's routed check judges the ODB and the GDS (`[routed]` in signoff/itrim.toml).
+
+Contents (`demo/itrim_demo.v`; the LVS reference `demo/itrim_demo.spice` is written from the
+same cell list by hand):
+1. Trigger: a divide-by-two of two `itrim_latch`. `u_trig_m` has its clock pins twisted
+   (transparent while CK is low) and takes the slave's inverted output; `u_trig_s` toggles
+   on every rising edge of CK. Its QE QEN are the block pins TQE TQEN.
+2. Four retiming `itrim_dff`, `u_rt0` to `u_rt3`: D DN from block pins D0 DN0 to D3 DN3,
+   CK CKN from the block's clock pins, QE QEN to block pins QE0 QEN0 to QE3 QEN3.
+3. VBIAS is one net, fed from a block pin until `itrim_bias` exists; VCC and VEE reach
+   every cell by its rails.
+The retiming DFFs' Q QN and the master latch's QE QEN load nothing. No termination is
+placed yet: `itrim_term` is not drawn (review E1 says where it goes).
+
+Floorplan (place.tcl computes it from the cell list):
+
+    row 1 (MX):  u_rt2 itrim_dff | u_trig_s itrim_latch | u_rt3 itrim_dff
+    row 0 (R0):  u_rt0 itrim_dff | u_trig_m itrim_latch | u_rt1 itrim_dff
+
+Each row is 194.4 um of `itrim_site` (405 sites), filled: no fill cell exists yet, so
+place.tcl stops when rows come out unequal. The rows share their VCC rail; VEE runs along
+the block's bottom and top edges. The core is 194.4 x 52.92 um; a 10.08 um margin on
+every side holds the block pins and the outer rails' halves.
+
+Routing:
+1. Supply: TopMetal1 straps and via stacks as docs/template.md, section 5, item 6 gives.
+   The straps are the VCC and VEE pins, on the die's bottom and top edges.
+2. VBIAS: one Metal4 strap, 1.0 um wide, 1.44 um inside the core's left edge, from the
+   VBIAS pin on the bottom edge across both rows' Metal3 tracks, with 2 x 4 Via3 on each.
+3. The clock pair CK CKN is drawn by route.tcl as a matched pair (special wiring, which the
+   router leaves alone): a Metal4 trunk from the block pins, a Metal5 branch pair in each
+   row (P at cell height 7.77 um, N at 8.61 um, mirrored in row 1), and Metal4 drops to
+   each load, all on adjacent tracks, P left. A DFF is landed by a Via3 on its Metal3
+   clock runs (docs/template.md, section 4, item 4), a latch by Via2 and Via3 stacked on
+   a Metal3 patch on its Metal2 stripe. Left to the router, the pair's two trees came out
+   19.4 um and 20.3 um apart in length (two strap offsets), and 92.8 um apart once the
+   DFF's clock runs were pins (runs of 2026-12-20 during this work).
+4. The other 20 signal nets: OpenROAD's global and detailed router on Metal2 to Metal5
+   (detailed_route, seed 1), with no violation left. Block pins are Metal4 on the bottom
+   edge (row 0's loads) or the top edge (row 1's), at the x of the cell pin they feed, so
+   P and N start one track apart.
+
+### Pair lengths
+Requirements of the pair measure (`itrim/pairs.py`), in priority order:
+1. Every signal net of the block is half of a pair, P and N named as the cells name them
+   (CK and CKN, D0 and DN0, tm and tmn); a net without partner fails.
+2. A net's length is the sum of its routed segments, from NETS and SPECIALNETS alike;
+   vias and patches add none. Nets of USE POWER, GROUND and ANALOG (VBIAS) are left out.
+3. A pair whose |P - N| exceeds the bound fails `make demo`.
+
+The bound is 20 um. The design review puts a 450 um Metal4 branch at 93 ohm and 42 fF,
+about 2 ps of RC delay (0.5 R C). That delay grows as the length squared, so at 450 um it
+grows by 2 x 1.95 ps / 450 um = 8.7 fs a um: 20 um is 0.17 ps, under a tenth of the 2 ps
+skew target.
+
+Pair lengths of the routed slice (`make demo`, 2026-12-20, the run of this issue's
+closing note; table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
+
+| pair | P (um) | N (um) | P - N (um) | P layers | N layers | within 20 um |
+|---|---|---|---|---|---|---|
+| CK CKN | 302.15 | 303.75 | -1.60 | Metal3 Metal4 Metal5 | Metal3 Metal4 Metal5 | yes |
+| D0 DN0 | 21.00 | 21.42 | -0.42 | Metal4 | Metal4 | yes |
+| D1 DN1 | 21.00 | 21.42 | -0.42 | Metal4 | Metal4 | yes |
+| D2 DN2 | 20.58 | 20.58 | +0.00 | Metal4 | Metal2 Metal4 | yes |
+| D3 DN3 | 20.58 | 20.58 | +0.00 | Metal4 | Metal2 Metal4 | yes |
+| QE0 QEN0 | 24.06 | 19.74 | +4.32 | Metal2 Metal3 Metal4 | Metal2 Metal4 | yes |
+| QE1 QEN1 | 24.06 | 19.74 | +4.32 | Metal2 Metal3 Metal4 | Metal2 Metal4 | yes |
+| QE2 QEN2 | 23.10 | 19.74 | +3.36 | Metal4 | Metal2 Metal4 | yes |
+| QE3 QEN3 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
+| TQE TQEN | 23.10 | 19.74 | +3.36 | Metal4 | Metal2 Metal4 | yes |
+| tm tmn | 40.86 | 44.64 | -3.78 | Metal3 Metal4 | Metal3 Metal4 | yes |
+| ts tsn | 40.38 | 46.08 | -5.70 | Metal2 Metal3 Metal4 | Metal3 Metal4 | yes |
+
+What is not met of "routed as a pair": the router routes each net alone. Six of the eleven
+router-made pairs differ in layers, by a Metal2 jog at one end; the QE QEN pairs differ by
+3.4 to 4.3 um because the cells' QE and QEN stripes stand at different heights (13.2 to
+15.2 um and 10.0 to 12.0 um), and tm tmn, ts tsn by 3.8 and 5.7 um for the same reason
+(Q and QN stripes). Only the clock pair is drawn as a pair.
+
+Hand check (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
+(tests/cases/route_excerpt.def), tm's segments read off by hand are 21.12 + 14.28 +
+5.04 = 40.44 um and tmn's 21.12 + 23.10 = 44.22 um; the measure gives the same. In the
+run above, the router-made nets add up to 555.24 um by the measure, and OpenROAD reports
+555 um of wire for them.
+
+### Area, wire length and run time
+From the same `make demo` run (8 cores; `build/demo/times.txt`):
+
+| figure | value |
+|---|---|
+| die | 214.56 x 73.08 um = 15,680 um2 |
+| core (two rows) | 194.4 x 52.92 um = 10,288 um2, all of it cells |
+| signal wire, router-made (20 nets) | 555 um (OpenROAD's report): Metal2 to Metal4 |
+| signal wire, clock pair (script-made) | 605.9 um (the measure: 302.15 + 303.75) |
+| placement (demo/place.tcl) | 0.29 s |
+| routing (demo/route.tcl: supply, VBIAS, clock pair, router; 8 threads) | 3.50 s |
+| GDS (demo/gds.tcl) | 0.91 s |
+
+The signoff run of the closing note judges the GDS: DRC clean in the kit's KLayout deck,
+LVS 140 devices matched, every row cell used as drawn (routed check).

@@ -11,16 +11,16 @@ architecture's order of work (section 7) that will, and its state. "signoff run"
 | D1 | A device that spans two levels exceeds BVCEO (1.4 V). | The one-level rule in every cell; the `headroom` bench (benches/headroom.tcl) on the extracted netlist, spec rows `vce_max` and `veb_reverse` at tt and ss, and the stretch row `vce_max_stress` at 3.63 V, -40 C and 125 C. | Met for `itrim_latch` and `itrim_dff` (signoff run: see docs/template.md, headroom table). The bench judges every cell of the configuration's bench list with no cell named in it; the other cells come with steps 5, 7 and 8. |
 | D2 | The reset pair has no level to steer with. | The reset-level study of step 7; the first numbers are R1's study below. | Open: `itrim_dffr` is not drawn (`unbuilt:cells:itrim_dffr`). The rule it must keep is in docs/template.md, section "Reset level". |
 | D3 | Equation 5.1 as printed gives the wrong thermometer code. | `tests/test_decoder.py`: the corrected form over all 16 codes; the printed form is wrong for each of the 15 outputs. docs/demo.md says which form is built. | Met for the decoder model. The demonstrator's netlist (steps 3 and 9) is written from `itrim/decoder.py`'s equation. |
-| D4 | The routed check needs an instance of `itrim_latch`; per-row VBIAS nets break LVS. | Step 3: the divide-by-two trigger of two `itrim_latch` in the routed slice; one VBIAS net joined by a strap (steps 3 and 9). | Open (`itrim:routed:*`, `unbuilt:demo`). |
+| D4 | The routed check needs an instance of `itrim_latch`; per-row VBIAS nets break LVS. | Step 3: the routed slice (`make demo`, docs/demo.md): the divide-by-two trigger of two `itrim_latch` beside four `itrim_dff`; one VBIAS net, the rows' tracks joined by a Metal4 strap. | Met: the signoff run's routed check passes (both row cells used as drawn, DRC clean, LVS 140 devices matched). The rest of the demonstrator is open (`unbuilt:demo:*`, `demo:*`). |
 | D5 | Locked faults name spec rows that the plan never creates. | Step 4: `make datasheet-rows` writes `<short>_<figure>_<corner>` rows with `corners`. | Open (`itrim:faults:clk_q_half`, `itrim:faults:term_half_length`, `unbuilt:datasheets`). |
 | D6 | A patch cannot change a read-only device. | `devices/make_devices.py` builds every variant; a device change is a change of the `use` line. The planted fault `emitter_nx` (tests/faults/emitter_nx.patch) swaps XQ7 of `itrim_latch` to `npn13G2_nx2`. | Met for `emitter_nx`: the signoff run's faults check reports it caught by lvs. The Nx = 2 device is 1.85 um wider and touches its neighbours' wiring, so LVS sees merged nets as well as the other size; a variant swap with no overlap was not tried. `dff_d_swap` (tests/faults/dff_d_swap.patch) is caught by logic in the signoff run. `term_half_length` and `bias_tail_contact` come with step 5. |
 | D7 | The logic check cannot judge CML without levels. | signoff/itrim.toml: `legal`, `levels` for every pin, `bias` and a `fixture` for VBIAS (1.5 V). | Met for `itrim_latch`: the signoff run's logic check passes at tt and ss. |
 | D8 | The run-time budget did not hold on 2 cores. | `make test` timed on 2 cores (`taskset -c 0,1`, signoff `-j 2`); the figure is in the closing note of each issue. | Watched at each issue. |
 | D9 | The VBIAS track's drop was not budgeted. | docs/template.md, "Rail current and drop": 2.1 um Metal3 track, bias cell every 250 um or less; VBIAS drop plus VEE drop 1.7 mV by hand calculation. | Met by calculation; to be measured on the demonstrator (step 9). |
-| D10 | A skew target of 2 ps judged without wire resistance. | Step 10: the skew netlist carries wire resistance; matched clock pairs (steps 3 and 9). | Open (`demo:spec:*`). |
+| D10 | A skew target of 2 ps judged without wire resistance. | Step 10: the skew netlist carries wire resistance; matched clock pairs (steps 3 and 9). | Open (`demo:spec:*`). The slice's clock pair is drawn as a matched pair by demo/route.tcl: CK and CKN 1.60 um apart in 304 um (docs/demo.md, pair table). |
 | R1 | Released reset still takes most of the tail current at every clock crossing (R from `itrim_sync2` at L2 with a 0.3 V swing, clock L2 lowered 0.2 V). | `benches/reset_share.tcl` (tt and ss): three npn13G2 on one tail, DC sweep of the clock through its crossing. | The case holds: the released R device takes 62.3 % of the tail at the crossing at tt and 54.6 % at ss (the exponential law alone gives 77.8 %, the case's 78 %). With R low 4.6 VT below the crossing the share is 1.1 % (tt) and 1.2 % (ss). Rule in docs/template.md, "Reset level"; open until `itrim_dffr` is drawn. |
 | R2 | The decoder can pass with zero errors after only codes 0 and 15. | `itrim/decoder.py` (`bench_sequence`, `check_sequence`, `decode_errors`); `tests/test_decoder.py` keeps the case: C[1] and C[3] swapped give 0 errors on 0, 15, 0 and errors on the bench sequence. docs/demo.md states the bench's requirements. | Met for the sequence and the error count; the skew bench that uses them is step 10 (`demo:spec:*`). |
-| E1 | A termination on the slice's clock input pulls an L2 net to VCC. | Step 3: in the routed slice the termination sits on an L1 pair (a retiming DFF's D DN from block pins); it moves to the clock input with the `itrim_buf` tree (step 8). | Open (`itrim:routed:*`, `unbuilt:cells:itrim_term`). |
+| E1 | A termination on the slice's clock input pulls an L2 net to VCC. | Step 3 placed no termination: `itrim_term` is not drawn. When it is (step 5), it goes on an L1 pair of the slice (a retiming DFF's D DN from block pins), and moves to the clock input with the `itrim_buf` tree (step 8). | Open (`unbuilt:cells:itrim_term`, `unbuilt:demo:clock_tree`). |
 | E2 | A sine or slow clock caps `fmax_ghz` far below 40 GHz. | Step 4: the `toggle` bench, one trapezoid at every rate with a fixed edge no longer than 0.3 of the shortest period tried; the generator refuses an edge that does not fit. | Open (`itrim:spec:toggle`). |
 | E3 | The half-length rppd variant opens the termination instead of halving it. | Step 5: `devices/` draws the half-length variant with its contact bars where the full one has them; a test shows the patched cell passes LVS and prints `swing_mv`. | Open (`itrim:faults:term_half_length`, `unbuilt:cells:itrim_term`). |
 | E4 | The headroom bench's form does not fit the CI budget once cells multiply. | benches/headroom.tcl: the DC states are operating points, held in their stored state (see "Found while building `itrim_dff`" below), and one transient of 2 ns holds the state sequence and 20 periods of a 40 GHz clock. tests/test_headroom_bench.py compares a state's operating point with the same state held 20 ns. | Met for step 2: `signoff sim signoff/itrim.toml headroom --corner tt` (three corner points) took 566 s of CPU for `itrim_latch` alone before (189 s a point) and 190 s for `itrim_latch` and `itrim_dff` after (63 s a point). The comparison: state 2, highest VCE 1.1774 V as an operating point and 1.1776 V after a 20 ns hold (bench run at tt on the extracted latch). |
@@ -56,3 +56,21 @@ architecture's order of work (section 7) that will, and its state. "signoff run"
 - The switching case now starts from the transient's own operating point and runs 20 periods
   (before: 80 periods after 120 ns of DC states). The latch's highest VCE at tt moved from
   1.2667 V to 1.2679 V (signoff runs before and after).
+
+## Found while routing the slice (step 3)
+- With every shape connected to a pin in the LEF pins, OpenROAD's routing of the slice
+  took 8 min 16 s on one thread, in pin access whenever its log was read; with the pins
+  cut to the labelled shapes (`lef write -pinonly`), pin access took 2.9 s. docs/template.md,
+  section 4, item 3.
+- `itrim_dff`'s slave clock stripes cannot be reached on Metal3: the DFF's own CK and CKN
+  runs lie over them and the VBIAS track under them. The router reached them by Metal2
+  jogs into the rail zone. The runs are now shapes of the CK and CKN pins
+  (docs/template.md, section 4, item 4).
+- OpenROAD's router routes each net alone: its clock trees for CK and CKN came out 19.4,
+  20.3 and 92.8 um apart in length in three runs (two strap offsets, and the DFF's runs as
+  pins). demo/route.tcl draws the clock pair itself (1.60 um apart).
+- Pairs whose P and N stripes stand at different heights in the cell (QE QEN, Q QN) come
+  out 3.4 to 5.7 um apart however they are routed. A later cell that wants a matched
+  output pair keeps its two stripes at one height.
+- OpenROAD's initialize_floorplan snaps the core's corner to a whole row height (26.46 um)
+  from the die's origin; place.tcl makes the rows itself to keep a 10.08 um margin.

@@ -83,7 +83,19 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
    then down; master QN down, then to slave DN at y = 11.5 um. The LEF gives every shape
    that is not a pin as obstruction on its layer, so a router has Metal3 over a latch away
    from the track, and over a DFF away from these four runs as well.
-3. Current density inside the cell (SG13G2 Process Specification, section 2.15: Metal1
+3. A LEF pin is only the cell's labelled shapes (`magic/lef.tcl` writes with `-pinonly`):
+   the signal's Metal2 stripe, each rail, the VBIAS track. The rest of a pin's net (its
+   Metal1 wiring, the resistor heads) is obstruction. Changed for the routed slice (issue
+   "the routed block"): with every connected shape in the pins, the slice's routing run
+   took 8 min 16 s on one thread, and its log stood in pin access each time it was read;
+   with the stripes alone, pin access took 2.9 s on one thread (runs of 2026-12-20, outside
+   the repository). signoff's lef check passes on both forms.
+4. `itrim_dff`'s slave clock stripes are boxed in on Metal3, by the CK and CKN runs above
+   and the VBIAS track below, so the two runs are shapes of the CK and CKN pins as well
+   (labels in `cells/itrim_dff/draw.tcl`). A router lands on a run with a Via3 from
+   Metal4: the run is 0.3 um wide for a 0.19 um cut. demo/route.tcl lands the clock pair
+   there.
+5. Current density inside the cell (SG13G2 Process Specification, section 2.15: Metal1
    1 mA/um, Metal2 2 mA/um, Via1 0.4 mA a cut):
 
 | path | worst DC current | drawn | its limit |
@@ -117,6 +129,15 @@ Row current: i = 4.51 mA / 38.88 um = 0.116 mA/um.
    D9). The plan's section 5 gives the base current as about 0.1 mA/um of row; its own
    example (17 mV over 500 um of 0.5 um track) implies about 0.66 uA/um, and this page's
    figure is 0.38 uA/um.
+6. As built in the routed slice (`demo/route.tcl`, `make demo`): TopMetal1 straps 2.2 um
+   wide, VEE centred 10.08 um + k 40.32 um from the core's left edge and VCC 20.16 um
+   further, from the die's bottom edge to its top edge. pdngen draws the Metal1 rails along
+   the row edges 6.0 um wide: where rows meet they cover the two cells' 3.0 um rails, and
+   at the block's outer edges they reach 3.0 um past the row. Each strap-rail crossing
+   (2.2 x 6.0 um) has 12 x 4 = 48 cuts of each of Via1 to Via4 (0.4 mA a cut: 19 mA) and
+   6 x 2 = 12 TopVia1 cuts (the technology LEF gives 1.4 mA a cut: 16.8 mA), against
+   4.7 mA a rail (item 2) and 9.4 mA where two rows share the rail. The VBIAS tracks of the rows are joined by one Metal4 strap, 1.0 um
+   wide, with 2 x 4 Via3 on each track.
 
 ## 6. Headroom per stack level
 Highest VCE of each kind of device, over the fifteen DC states (each an operating point) and
