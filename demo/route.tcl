@@ -16,9 +16,10 @@
 #    from the block's VBIAS pin on the bottom edge up across both tracks, with a 2 x 4
 #    array of Via3 on each track. The net is special: the router leaves it alone.
 # 3. The clock pair CK CKN: drawn by this script as a matched pair (section 3 below).
-# 4. The other signals, by OpenROAD on Metal2 to Metal5. Each pair's two nets have their
-#    pins on adjacent tracks, P first, at block and cell alike (demo/place.tcl), and the same
-#    layer range; itrim/pairs.py measures how equal their lengths come out.
+# 4. The other signals, by OpenROAD: wires on Metal3 to Metal5, Via2 down onto the cells'
+#    Metal2 pin stripes. Each pair's two nets have their pins on adjacent tracks, P first, at
+#    block and cell alike (demo/place.tcl), and the same layer range; itrim/pairs.py
+#    measures how equal their lengths come out.
 
 set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/demo"}]
 if {![file exists $out/1_place.odb]} { error "missing $out/1_place.odb: run demo/place.tcl first" }
@@ -278,7 +279,10 @@ foreach side {0 1} {
 }
 
 # --- 4. Signals ----------------------------------------------------------------------------
-set_routing_layers -signal Metal2-Metal5
+# Wires on Metal3 to Metal5 only: Metal2 is the cells' pin stripes, which the router reaches
+# with a Via2 from Metal3. With Metal2 allowed too, the router laid 86 um of Metal2 jogs over
+# the cells, and six pairs came out on different layers (docs/demo.md).
+set_routing_layers -signal Metal3-Metal5
 global_route -verbose
 detailed_route -output_drc $out/2_route.drc.rpt -or_seed 1 -verbose 1
 set n_drc [detailed_route_num_drvs]

@@ -74,8 +74,9 @@ Routing:
    a Metal3 patch on its Metal2 stripe. Left to the router, the pair's two trees came out
    19.4 um and 20.3 um apart in length (two strap offsets), and 92.8 um apart once the
    DFF's clock runs were pins (runs of 2026-12-20 during this work).
-4. The other 20 signal nets: OpenROAD's global and detailed router on Metal2 to Metal5
-   (detailed_route, seed 1), with no violation left. Block pins are Metal4 on the bottom
+4. The other 20 signal nets: OpenROAD's global and detailed router, wires on Metal3 to
+   Metal5 and Via2 onto the cells' Metal2 pin stripes (detailed_route, seed 1), with no
+   violation left. Block pins are Metal4 on the bottom
    edge (row 0's loads) or the top edge (row 1's), at the x of the cell pin they feed, so
    P and N start one track apart.
 
@@ -100,27 +101,30 @@ closing note; table written by `python3 -m itrim.pairs build/demo/2_route.def --
 | CK CKN | 302.15 | 303.75 | -1.60 | Metal3 Metal4 Metal5 | Metal3 Metal4 Metal5 | yes |
 | D0 DN0 | 21.00 | 21.42 | -0.42 | Metal4 | Metal4 | yes |
 | D1 DN1 | 21.00 | 21.42 | -0.42 | Metal4 | Metal4 | yes |
-| D2 DN2 | 20.58 | 20.58 | +0.00 | Metal4 | Metal2 Metal4 | yes |
-| D3 DN3 | 20.58 | 20.58 | +0.00 | Metal4 | Metal2 Metal4 | yes |
-| QE0 QEN0 | 24.06 | 19.74 | +4.32 | Metal2 Metal3 Metal4 | Metal2 Metal4 | yes |
-| QE1 QEN1 | 24.06 | 19.74 | +4.32 | Metal2 Metal3 Metal4 | Metal2 Metal4 | yes |
-| QE2 QEN2 | 23.10 | 19.74 | +3.36 | Metal4 | Metal2 Metal4 | yes |
+| D2 DN2 | 20.58 | 21.00 | -0.42 | Metal4 | Metal4 | yes |
+| D3 DN3 | 20.58 | 21.00 | -0.42 | Metal4 | Metal4 | yes |
+| QE0 QEN0 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
+| QE1 QEN1 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
+| QE2 QEN2 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
 | QE3 QEN3 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
-| TQE TQEN | 23.10 | 19.74 | +3.36 | Metal4 | Metal2 Metal4 | yes |
-| tm tmn | 40.86 | 44.64 | -3.78 | Metal3 Metal4 | Metal3 Metal4 | yes |
-| ts tsn | 40.38 | 46.08 | -5.70 | Metal2 Metal3 Metal4 | Metal3 Metal4 | yes |
+| TQE TQEN | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
+| tm tmn | 41.28 | 44.22 | -2.94 | Metal3 Metal4 | Metal3 Metal4 | yes |
+| ts tsn | 40.38 | 46.08 | -5.70 | Metal3 Metal4 | Metal3 Metal4 | yes |
 
-What is not met of "routed as a pair": the router routes each net alone. Six of the eleven
-router-made pairs differ in layers, by a Metal2 jog at one end; the QE QEN pairs differ by
-3.4 to 4.3 um because the cells' QE and QEN stripes stand at different heights (13.2 to
-15.2 um and 10.0 to 12.0 um), and tm tmn, ts tsn by 3.8 and 5.7 um for the same reason
-(Q and QN stripes). Only the clock pair is drawn as a pair.
+What "routed as a pair" means here: the clock pair is drawn as a pair; the router routes
+every other net alone, but from pins one track apart and on the same layers (Metal3 to
+Metal5 wires, Via2 onto the Metal2 pin stripes), and every pair above came out on the same
+layers. With Metal2 wires allowed as well, the router laid 86 um of Metal2 jogs over the
+cells and seven of the eleven pairs differed in layers (earlier run of 2026-12-20). The
+QE QEN pairs differ by 3.36 um because the cells' QE and QEN stripes stand at different
+heights (13.2 to 15.2 um and 10.0 to 12.0 um), and tm tmn, ts tsn by 2.94 and 5.70 um for
+the same reason (Q and QN stripes); no routing takes that out.
 
 Hand check (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
 (tests/cases/route_excerpt.def), tm's segments read off by hand are 21.12 + 14.28 +
 5.04 = 40.44 um and tmn's 21.12 + 23.10 = 44.22 um; the measure gives the same. In the
-run above, the router-made nets add up to 555.24 um by the measure, and OpenROAD reports
-555 um of wire for them.
+run above, the router-made nets add up to 554.16 um by the measure, and OpenROAD reports
+554 um of wire for them.
 
 ### Area, wire length and run time
 From the same `make demo` run (8 cores; `build/demo/times.txt`):
@@ -129,11 +133,11 @@ From the same `make demo` run (8 cores; `build/demo/times.txt`):
 |---|---|
 | die | 214.56 x 73.08 um = 15,680 um2 |
 | core (two rows) | 194.4 x 52.92 um = 10,288 um2, all of it cells |
-| signal wire, router-made (20 nets) | 555 um (OpenROAD's report): Metal2 to Metal4 |
+| signal wire, router-made (20 nets) | 554 um (OpenROAD's report): 86 um Metal3, 467 um Metal4 |
 | signal wire, clock pair (script-made) | 605.9 um (the measure: 302.15 + 303.75) |
-| placement (demo/place.tcl) | 0.29 s |
-| routing (demo/route.tcl: supply, VBIAS, clock pair, router; 8 threads) | 3.50 s |
-| GDS (demo/gds.tcl) | 0.91 s |
+| placement (demo/place.tcl) | 0.28 s |
+| routing (demo/route.tcl: supply, VBIAS, clock pair, router; 8 threads) | 3.63 s |
+| GDS (demo/gds.tcl) | 0.71 s |
 
 The signoff run of the closing note judges the GDS: DRC clean in the kit's KLayout deck,
 LVS 140 devices matched, every row cell used as drawn (routed check).

@@ -69,8 +69,11 @@ architecture's order of work (section 7) that will, and its state. "signoff run"
 - OpenROAD's router routes each net alone: its clock trees for CK and CKN came out 19.4,
   20.3 and 92.8 um apart in length in three runs (two strap offsets, and the DFF's runs as
   pins). demo/route.tcl draws the clock pair itself (1.60 um apart).
+- With Metal2 wires allowed, the router laid 86 um of Metal2 jogs over the cells, and seven
+  of the eleven router-made pairs came out on different layers; with wires on Metal3 to
+  Metal5 and Via2 onto the pin stripes, every pair shares its layers (docs/demo.md).
 - Pairs whose P and N stripes stand at different heights in the cell (QE QEN, Q QN) come
-  out 3.4 to 5.7 um apart however they are routed. A later cell that wants a matched
+  out 2.9 to 5.7 um apart however they are routed. A later cell that wants a matched
   output pair keeps its two stripes at one height.
 - OpenROAD's initialize_floorplan snaps the core's corner to a whole row height (26.46 um)
   from the die's origin; place.tcl makes the rows itself to keep a 10.08 um margin.
