@@ -120,9 +120,9 @@ QE QEN pairs differ by 3.36 um because the cells' QE and QEN stripes stand at di
 heights (13.2 to 15.2 um and 10.0 to 12.0 um), and tm tmn, ts tsn by 2.94 and 5.70 um for
 the same reason (Q and QN stripes); no routing takes that out.
 
-Hand check (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
-(tests/cases/route_excerpt.def), tm's segments read off by hand are 21.12 + 14.28 +
-5.04 = 40.44 um and tmn's 21.12 + 23.10 = 44.22 um; the measure gives the same. In the
+Hand measurement (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
+(tests/cases/route_excerpt.def), tm's segments sum to 21.12 + 14.28 + 5.04 = 40.44 um and
+tmn's to 21.12 + 23.10 = 44.22 um from their coordinates; the measure gives the same. In the
 run above, the router-made nets add up to 554.16 um by the measure, and OpenROAD reports
 554 um of wire for them.
 
