@@ -6,8 +6,8 @@
 # Rows (architecture, section 4; docs/demo.md):
 #   - Row r holds the retiming DFFs 2r and 2r+1 with trigger latch r between them, so that
 #     the two trigger latches stand one above the other and share the rail between the rows.
-#   - Row 0 is R0, row 1 is MX: the two rows share
-#     their VCC rail; VEE runs along the block's bottom and top edges.
+#   - Row 0 is R0, row 1 is MX: the two rows share their VCC rail; VEE runs along the
+#     block's bottom and top edges.
 #   - No fill cell exists yet (itrim_fill), so every row must come out equally wide; the
 #     script stops if they do not.
 # Block pins: on Metal4, on the edge nearer the row of the cell pin they feed, at the cell
@@ -84,11 +84,11 @@ set die_h [expr {$core_h + 2 * $margin}]
 # whole row height from the die's origin.
 $block setDieArea [odb::new_Rect 0 0 $die_w $die_h]
 $block setCoreArea [odb::new_Rect $margin $margin [expr {$margin + $core_w}] [expr {$margin + $core_h}]]
-set site [[lindex [[ord::get_db] getLibs] 0] findSite itrim_site]
+set site NULL
 foreach lib [[ord::get_db] getLibs] {
     if {[$lib findSite itrim_site] ne "NULL"} { set site [$lib findSite itrim_site] }
 }
-if {$site eq "NULL" || $site eq ""} { error "no site itrim_site in the LEF" }
+if {$site eq "NULL"} { error "no site itrim_site in the LEF" }
 for {set r 0} {$r < $nrows} {incr r} {
     odb::dbRow_create $block ROW_$r $site $margin [expr {$margin + $r * $row_h}] \
         [expr {$r % 2 ? "MX" : "R0"}] HORIZONTAL [expr {$core_w / $site_w}] $site_w
