@@ -127,7 +127,8 @@ run above, the router-made nets add up to 554.16 um by the measure, and OpenROAD
 554 um of wire for them.
 
 ### Area, wire length and run time
-From the same `make demo` run (8 cores; `build/demo/times.txt`):
+From the same `make demo` run (8 cores; `build/demo/times.txt`); the 2-core times are from
+`.ci/run` on a clean clone under `taskset -c 0,1` (2026-12-20):
 
 | figure | value |
 |---|---|
@@ -135,9 +136,9 @@ From the same `make demo` run (8 cores; `build/demo/times.txt`):
 | core (two rows) | 194.4 x 52.92 um = 10,288 um2, all of it cells |
 | signal wire, router-made (20 nets) | 554 um (OpenROAD's report): 86 um Metal3, 467 um Metal4 |
 | signal wire, clock pair (script-made) | 605.9 um (the measure: 302.15 + 303.75) |
-| placement (demo/place.tcl) | 0.28 s |
-| routing (demo/route.tcl: supply, VBIAS, clock pair, router; 8 threads) | 3.63 s |
-| GDS (demo/gds.tcl) | 0.71 s |
+| placement (demo/place.tcl) | 0.28 s; 0.31 s on 2 cores |
+| routing (demo/route.tcl: supply, VBIAS, clock pair, router) | 3.63 s on 8 threads; 4.78 s on 2 |
+| GDS (demo/gds.tcl) | 0.71 s; 0.84 s on 2 cores |
 
 The signoff run of the closing note judges the GDS: DRC clean in the kit's KLayout deck,
 LVS 140 devices matched, every row cell used as drawn (routed check).
