@@ -79,20 +79,21 @@ build/lef/itrim_site.lef: magic/site.tcl magic/template.tcl
 DEMO := build/demo
 PAIR_BOUND_UM := 20
 OPENROAD := openroad -exit -no_init
+# $(call timed,STEP,COMMAND): runs COMMAND and, when it succeeds, adds its wall time to
+# $(DEMO)/times.txt.
+timed = s=$$(date +%s%N); $(2) && \
+	  awk -v s=$$s -v e=$$(date +%s%N) 'BEGIN { printf "$(1) %.2f s\n", (e - s) / 1e9 }' >> $(DEMO)/times.txt
 demo: $(DEMO)/pairs.md
 $(DEMO)/1_place.odb: demo/place.tcl demo/itrim_demo.v lef/itrim_site.lef $(CELLS:%=lef/%.lef)
 	@mkdir -p $(DEMO)
 	@rm -f $(DEMO)/times.txt
-	set -o pipefail; s=$$(date +%s%N); OUT=$(DEMO) $(OPENROAD) demo/place.tcl 2>&1 | tee $(DEMO)/place.log | grep -E 'Error|placed'; \
-	  awk -v s=$$s -v e=$$(date +%s%N) 'BEGIN { printf "place %.2f s\n", (e - s) / 1e9 }' >> $(DEMO)/times.txt
+	set -o pipefail; $(call timed,place,OUT=$(DEMO) $(OPENROAD) demo/place.tcl 2>&1 | tee $(DEMO)/place.log | grep -E 'Error|placed')
 	@grep -q 'itrim_demo placed' $(DEMO)/place.log
 $(DEMO)/2_route.odb: $(DEMO)/1_place.odb demo/route.tcl
-	set -o pipefail; s=$$(date +%s%N); OUT=$(DEMO) JOBS=$(JOBS) $(OPENROAD) demo/route.tcl 2>&1 | tee $(DEMO)/route.log | grep -E 'Error|routed|Total wire length ='; \
-	  awk -v s=$$s -v e=$$(date +%s%N) 'BEGIN { printf "route %.2f s\n", (e - s) / 1e9 }' >> $(DEMO)/times.txt
+	set -o pipefail; $(call timed,route,OUT=$(DEMO) JOBS=$(JOBS) $(OPENROAD) demo/route.tcl 2>&1 | tee $(DEMO)/route.log | grep -E 'Error|routed|Total wire length =')
 	@grep -q 'itrim_demo routed' $(DEMO)/route.log
 $(DEMO)/itrim_demo.gds: $(DEMO)/2_route.odb demo/gds.tcl $(MAGS) $(DEVICES_STAMP)
-	s=$$(date +%s%N); OUT=$(DEMO) $(MAGIC) demo/gds.tcl </dev/null >$(DEMO)/gds.log 2>&1 || { tail -20 $(DEMO)/gds.log; exit 1; }; \
-	  awk -v s=$$s -v e=$$(date +%s%N) 'BEGIN { printf "gds %.2f s\n", (e - s) / 1e9 }' >> $(DEMO)/times.txt
+	$(call timed,gds,{ OUT=$(DEMO) $(MAGIC) demo/gds.tcl </dev/null >$(DEMO)/gds.log 2>&1 || { tail -20 $(DEMO)/gds.log; exit 1; }; })
 	@test -s $@
 $(DEMO)/pairs.md: $(DEMO)/itrim_demo.gds itrim/pairs.py
 	$(PYTHON) -m itrim.pairs $(DEMO)/2_route.def --bound $(PAIR_BOUND_UM) --table $@

@@ -1,5 +1,5 @@
 * itrim_demo: the demonstrator of the Itrim library (architecture, section 4), first slice.
-* LVS reference written by hand from the cell list, never from the layout; it states the
+* LVS reference written from the cell list, never from the layout; it states the
 * same connections as demo/itrim_demo.v, with VCC and VEE, which every cell takes from its
 * rails. Subcircuits: cells/itrim_latch/itrim_latch.spice, cells/itrim_dff/itrim_dff.spice.
 * Port order of both cells: D DN CK CKN Q QN QE QEN VBIAS VCC VEE.

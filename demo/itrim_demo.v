@@ -1,5 +1,5 @@
 // itrim_demo: the demonstrator of the Itrim library (architecture, section 4), first slice.
-// Structural netlist, written by hand from the cell list; it grows into the demonstrator's.
+// Structural netlist, written from the cell list; it grows into the demonstrator's.
 //   - Trigger: a divide-by-two of two itrim_latch. u_trig_m is transparent while CK is low
 //     (its clock pins twisted), u_trig_s while CK is high; u_trig_m takes the slave's
 //     inverted output, so the slave toggles on every rising edge of CK. TQE TQEN are the

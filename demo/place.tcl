@@ -42,7 +42,7 @@ foreach inst [$block getInsts] {
     }
 }
 set dffs [lsort -dictionary $dffs]
-# The trigger: the latch transparent while CK is low (clock pins twisted) goes in row 0.
+# The trigger latches in name order, one a row: u_trig_m (the master) in row 0.
 set trig [lsort -dictionary $trig]
 set nrows [llength $trig]
 if {$nrows < 2} { error "the slice needs the two trigger latches, one a row; found $nrows" }

@@ -113,7 +113,6 @@ $bp setPlacementStatus FIRM
 set wire_w [um 0.2]
 set hw [expr {$wire_w / 2}]
 set m5 [layer Metal5]
-set m2 [layer Metal2]
 foreach v {Via2_YY Via3_YY Via3_XY Via4_YX} {
     set via($v) [$tech findVia $v]
     if {$via($v) eq "NULL"} { error "no via $v in the technology LEF" }
@@ -137,9 +136,10 @@ proc abs_y {inst ycell} {
         default { error "[$inst getName] is [$inst getOrient]" }
     }
 }
-proc pin_boxes {iterm layer} {
+# The shapes on one layer of a master's pin, in the cell's frame.
+proc mterm_boxes {mterm layer} {
     set out {}
-    foreach mpin [[$iterm getMTerm] getMPins] {
+    foreach mpin [$mterm getMPins] {
         foreach box [$mpin getGeometry] {
             if {[[$box getTechLayer] getName] eq $layer} {
                 lappend out [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]]
@@ -148,6 +148,7 @@ proc pin_boxes {iterm layer} {
     }
     return $out
 }
+proc pin_boxes {iterm layer} { return [mterm_boxes [$iterm getMTerm] $layer] }
 set ck_nets [list [$block findNet CK] [$block findNet CKN]]
 foreach n $ck_nets {
     if {$n eq "NULL"} { error "no net CK or CKN" }
@@ -210,14 +211,7 @@ dict for {iname sides} $loads {
                 }
             }
             foreach mt [$master getMTerms] {
-                if {[$mt getName] in {CK CKN}} continue
-                foreach mp [$mt getMPins] {
-                    foreach b [$mp getGeometry] {
-                        if {[[$b getTechLayer] getName] eq "Metal3"} {
-                            lappend m3_shapes [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
-                        }
-                    }
-                }
+                if {[$mt getName] ni {CK CKN}} { lappend m3_shapes {*}[mterm_boxes $mt Metal3] }
             }
             foreach b $m3_shapes {
                 lassign $b bx1 by1 bx2 by2
@@ -237,13 +231,17 @@ dict for {iname sides} $loads {
         error "$iname: one clock pin has a Metal3 shape and the other not"
     }
 }
-# Branch heights of each row, in the block: P at cell height 7.77 um, N at 8.61 um.
+# Branch heights of each row, in the block: P at cell height 7.77 um, N at 8.61 um, mirrored
+# in an MX row.
 proc branch_y {row side} {
-    set inst {}
-    foreach i [$::block getInsts] {
-        if {([lindex [$i getLocation] 1] - $::y0) / $::row_h == $row} { set inst $i; break }
+    set r [lindex [$::block getRows] $row]
+    set ry [[$r getBBox] yMin]
+    set cy [um [expr {$side ? 8.61 : 7.77}]]
+    switch -- [$r getOrient] {
+        R0 { return [expr {$ry + $cy}] }
+        MX { return [expr {$ry + $::row_h - $cy}] }
+        default { error "row [$r getName] is [$r getOrient]" }
     }
-    return [abs_y $inst [um [expr {$side ? 8.61 : 7.77}]]]
 }
 # The trunk, from the block pins.
 foreach side {0 1} {
@@ -281,7 +279,7 @@ foreach side {0 1} {
 # --- 4. Signals ----------------------------------------------------------------------------
 # Wires on Metal3 to Metal5 only: Metal2 is the cells' pin stripes, which the router reaches
 # with a Via2 from Metal3. With Metal2 allowed too, the router laid 86 um of Metal2 jogs over
-# the cells, and six pairs came out on different layers (docs/demo.md).
+# the cells, and seven of eleven pairs came out on different layers (docs/demo.md).
 set_routing_layers -signal Metal3-Metal5
 global_route -verbose
 detailed_route -output_drc $out/2_route.drc.rpt -or_seed 1 -verbose 1

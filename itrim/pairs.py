@@ -80,7 +80,7 @@ def _parse_net(toks, special=False):
     n = len(toks)
     # Connections: ( inst pin ) or ( PIN name ), with an optional + SYNTHESIZED.
     while i < n and toks[i] == "(":
-        if i + 3 >= n + 0 or toks[i + 3] != ")":
+        if i + 3 >= n or toks[i + 3] != ")":
             raise PairsError(f"net {net.name}: a connection is not '( inst pin )'")
         net.pins += 1
         i += 4
@@ -111,7 +111,10 @@ def _point(net, toks, i, last):
     """Reads '( x y [ext] )' at toks[i]; '*' repeats last's coordinate."""
     if toks[i] != "(":
         raise PairsError(f"net {net.name}: want '(' , got {toks[i]!r}")
-    j = toks.index(")", i)
+    try:
+        j = toks.index(")", i)
+    except ValueError:
+        raise PairsError(f"net {net.name}: a point has no ')'")
     vals = toks[i + 1:j]
     if len(vals) not in (2, 3):
         raise PairsError(f"net {net.name}: a point has {len(vals)} values")
@@ -293,9 +296,13 @@ def figures(dbu, signals):
     return out
 
 
-def past_bound(figs, bound_um):
+def within(f, bound_um):
     # A pair is past the bound when |P - N| exceeds it by more than rounding of the dbu.
-    return [f for f in figs if abs(f.diff_um) > bound_um + 1e-9]
+    return abs(f.diff_um) <= bound_um + 1e-9
+
+
+def past_bound(figs, bound_um):
+    return [f for f in figs if not within(f, bound_um)]
 
 
 def table(figs, bound_um):
@@ -303,7 +310,7 @@ def table(figs, bound_um):
              f"{bound_um:g} um |",
              "|---|---|---|---|---|---|---|"]
     for f in figs:
-        ok = "yes" if abs(f.diff_um) <= bound_um + 1e-9 else "NO"
+        ok = "yes" if within(f, bound_um) else "NO"
         lines.append(f"| {f.p} {f.n} | {f.p_um:.2f} | {f.n_um:.2f} | {f.diff_um:+.2f} | "
                      f"{' '.join(f.p_layers)} | {' '.join(f.n_layers)} | {ok} |")
     return "\n".join(lines) + "\n"

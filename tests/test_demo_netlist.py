@@ -1,4 +1,4 @@
-"""The demonstrator's two hand-written netlists state the same circuit.
+"""The demonstrator's two netlists, each written from the cell list, state the same circuit.
 
 demo/itrim_demo.v feeds OpenROAD; demo/itrim_demo.spice is the LVS reference for the
 demonstrator's own LVS later. Each is written from the cell list, so this test reads both

@@ -103,6 +103,7 @@ def test_a_missing_net_fails(tmp_path):
     (lambda t: t.replace("+ USE SIGNAL\n      + ROUTED Metal4", "+ USE SIGNAL\n      + BOGUS Metal4"),
      "unknown keyword"),
     (lambda t: t[: t.index("NETS 2")], "no NETS"),
+    (lambda t: t.replace("( * 30000 ) ;", "( * 30000 ;"), "no '\\)'"),
 ])
 def test_garbled_def_fails(mangle, msg, tmp_path):
     text = mangle(def_text(50000, 30000))

@@ -1,5 +1,5 @@
 * itrim_dff: master-slave retiming D flip-flop of the Itrim library (IHP SG13G2),
-* hand-written LVS reference. Q takes D on the rising edge of CK.
+* LVS reference, written apart from the layout. Q takes D on the rising edge of CK.
 * Two itrim_latch (transparent while their own CK input is high): the master gets the
 * clock twisted (transparent while CK is low), the slave gets it straight (transparent
 * while CK is high); master Q QN drive slave D DN (L1 to L1). The master's followers

@@ -1,4 +1,4 @@
-* itrim_latch: ECL D-latch of the Itrim library (IHP SG13G2), hand-written LVS reference.
+* itrim_latch: ECL D-latch of the Itrim library (IHP SG13G2), LVS reference, written apart from the layout.
 * Transparent while CK is high; Q follows D. QE, QEN are emitter-follower copies of Q, QN.
 * Level rule: N0 = VCC, N1 = VCC - VBE, N2 = VCC - 2 VBE. Each HBT has its collector on
 * one level and its emitter on the next one down. D, DN, Q, QN are at L1 (high VCC,

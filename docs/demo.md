@@ -40,7 +40,7 @@ instead of output 1. LVS cannot see it, since the layout follows the same netlis
 signoff's routed check judges the ODB and the GDS (`[routed]` in signoff/itrim.toml).
 
 Contents (`demo/itrim_demo.v`; the LVS reference `demo/itrim_demo.spice` is written from the
-same cell list by hand):
+same cell list, never from the layout):
 1. Trigger: a divide-by-two of two `itrim_latch`. `u_trig_m` has its clock pins twisted
    (transparent while CK is low) and takes the slave's inverted output; `u_trig_s` toggles
    on every rising edge of CK. Its QE QEN are the block pins TQE TQEN.

@@ -16,7 +16,7 @@ architecture's order of work (section 7) that will, and its state. "signoff run"
 | D6 | A patch cannot change a read-only device. | `devices/make_devices.py` builds every variant; a device change is a change of the `use` line. The planted fault `emitter_nx` (tests/faults/emitter_nx.patch) swaps XQ7 of `itrim_latch` to `npn13G2_nx2`. | Met for `emitter_nx`: the signoff run's faults check reports it caught by lvs. The Nx = 2 device is 1.85 um wider and touches its neighbours' wiring, so LVS sees merged nets as well as the other size; a variant swap with no overlap was not tried. `dff_d_swap` (tests/faults/dff_d_swap.patch) is caught by logic in the signoff run. `term_half_length` and `bias_tail_contact` come with step 5. |
 | D7 | The logic check cannot judge CML without levels. | signoff/itrim.toml: `legal`, `levels` for every pin, `bias` and a `fixture` for VBIAS (1.5 V). | Met for `itrim_latch`: the signoff run's logic check passes at tt and ss. |
 | D8 | The run-time budget did not hold on 2 cores. | `make test` timed on 2 cores (`taskset -c 0,1`, signoff `-j 2`); the figure is in the closing note of each issue. | Watched at each issue. |
-| D9 | The VBIAS track's drop was not budgeted. | docs/template.md, "Rail current and drop": 2.1 um Metal3 track, bias cell every 250 um or less; VBIAS drop plus VEE drop 1.7 mV by hand calculation. | Met by calculation; to be measured on the demonstrator (step 9). |
+| D9 | The VBIAS track's drop was not budgeted. | docs/template.md, "Rail current and drop": 2.1 um Metal3 track, bias cell every 250 um or less; VBIAS drop plus VEE drop 1.7 mV, calculated there. | Met by calculation; to be measured on the demonstrator (step 9). |
 | D10 | A skew target of 2 ps judged without wire resistance. | Step 10: the skew netlist carries wire resistance; matched clock pairs (steps 3 and 9). | Open (`demo:spec:*`). The slice's clock pair is drawn as a matched pair by demo/route.tcl: CK and CKN 1.60 um apart in 304 um (docs/demo.md, pair table). |
 | R1 | Released reset still takes most of the tail current at every clock crossing (R from `itrim_sync2` at L2 with a 0.3 V swing, clock L2 lowered 0.2 V). | `benches/reset_share.tcl` (tt and ss): three npn13G2 on one tail, DC sweep of the clock through its crossing. | The case holds: the released R device takes 62.3 % of the tail at the crossing at tt and 54.6 % at ss (the exponential law alone gives 77.8 %, the case's 78 %). With R low 4.6 VT below the crossing the share is 1.1 % (tt) and 1.2 % (ss). Rule in docs/template.md, "Reset level"; open until `itrim_dffr` is drawn. |
 | R2 | The decoder can pass with zero errors after only codes 0 and 15. | `itrim/decoder.py` (`bench_sequence`, `check_sequence`, `decode_errors`); `tests/test_decoder.py` keeps the case: C[1] and C[3] swapped give 0 errors on 0, 15, 0 and errors on the bench sequence. docs/demo.md states the bench's requirements. | Met for the sequence and the error count; the skew bench that uses them is step 10 (`demo:spec:*`). |
