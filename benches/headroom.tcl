@@ -13,7 +13,8 @@
 #             device of the same emitter net (the cross-coupled pair)
 #   data      emitter on the collector net of a clock device, any other base
 # A device with none of these, a port with no kind, or a netlist with no HBT at all stops the
-# bench; a subcircuit with no HBT (a resistor cell) is named in a comment line and left out.
+# bench; a subcircuit with no HBT (a resistor cell), or without QE QEN (a subcell such as
+# itrim_latch_m, judged inside its cell), is named in a comment line and left out.
 #
 # The bench of one cell: the cell under test (xdut) drives a second copy (xslave, clocked in
 # antiphase: for a latch the slave of a master-slave flip-flop); both are judged. D DN are L1
@@ -53,7 +54,9 @@
 # comparison in tests/test_headroom_bench.py). ITRIM_HEADROOM_STATES=N visits only the first
 # N states. Exit status is not 0 when anything is missing or a simulation fails.
 
-proc die {msg} { puts stderr "headroom: $msg"; exit 1 }
+set bench headroom
+# die, and spice_failure (which ngspice output is a failed run).
+source [file join [file dirname [info script]] lib.tcl]
 
 foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
     if {![info exists ::env($var)] || $::env($var) eq ""} { die "$var is not set" }
@@ -155,7 +158,15 @@ foreach c $cells {
     set own {}
     foreach p [dict get $ports $c] { set p [string tolower $p]; dict set own $p $p }
     dict set devices $c [flat $c "" $own 0]
-    if {[llength [dict get $devices $c]]} { lappend duts $c } else { puts "# $c holds no npn13G2: nothing to judge" }
+    if {![llength [dict get $devices $c]]} {
+        puts "# $c holds no npn13G2: nothing to judge"
+    } elseif {"qe" ni [string tolower [dict get $ports $c]] || "qen" ni [string tolower [dict get $ports $c]]} {
+        # The bench clocks the load copies from QE QEN: a subcircuit without them (the
+        # master latch itrim_latch_m) is judged inside the cell that places it.
+        puts "# $c has no QE QEN: judged inside the cells that place it"
+    } else {
+        lappend duts $c
+    }
 }
 if {![llength $duts]} { die "no subcircuit with an npn13G2 in $netlist" }
 
@@ -270,9 +281,8 @@ proc spice {deck} {
     cd $here
     if {$rc} { die "ngspice failed on $deck: [string range $err 0 400] (see [file join $dir $log])" }
     set f [open [file join $dir $log]]; set text [read $f]; close $f
-    if {[regexp -line {^.*(Error|error:|singular matrix|Timestep too small|doAnalyses|no convergence).*$} $text m]} {
-        die "ngspice on $deck: $m"
-    }
+    # What counts as a failed run: benches/lib.tcl, spice_failure.
+    if {[set m [spice_failure $text]] ne ""} { die "ngspice on $deck: $m" }
     return $text
 }
 
@@ -432,7 +442,7 @@ foreach cell $duts {
         }
     }
     python -m itrim.opstates check [file join $dir $cell.nodes.txt] --at {*}$samples \
-        --op {*}$opfiles --limit $depart_v
+        --op {*}$opfiles --limit $depart_v --hold $holdfile
     lappend cases --case $cell $devfile {*}$data {*}$opfiles
 }
 

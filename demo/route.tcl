@@ -4,14 +4,14 @@
 #   openroad -exit -no_init demo/route.tcl      (env: OUT, default build/demo; JOBS threads)
 #
 # 1. VCC and VEE (docs/template.md, section 5): TopMetal1 straps, 2.2 um wide, a VEE strap
-#    and a VCC strap in every 40.32 um (84 sites), evenly interleaved (VEE centred 10.08 um
-#    + k 40.32 um from the core's left edge), from the die's bottom edge to its top edge,
+#    and a VCC strap in every 30.24 um (63 sites), evenly interleaved (VEE centred 10.08 um
+#    + k 30.24 um from the core's left edge), from the die's bottom edge to its top edge,
 #    where they are the block's supply pins. Via stacks from Metal1 to TopMetal1 where a
 #    strap crosses a rail. The Metal1 rails that pdngen draws along the row edges are 6.0 um
 #    wide: where rows meet they cover the two cells' 3.0 um rails exactly, and at the
 #    block's bottom and top edges they reach 3.0 um past the row. A 2.2 x 6.0 um crossing
 #    gets 12 x 4 cuts of each of Via1 to Via4 (0.4 mA a cut) and 6 x 2 TopVia1 cuts (1.4 mA
-#    a cut in the technology LEF), against the 4.7 mA a rail of template section 5.
+#    a cut in the technology LEF), against the 4.8 mA a rail of template section 5.
 # 2. VBIAS: the rows' Metal3 VBIAS tracks are joined by one Metal4 strap, 1.0 um wide,
 #    from the block's VBIAS pin on the bottom edge up across both tracks, with a 2 x 4
 #    array of Via3 on each track. The net is special: the router leaves it alone.
@@ -45,8 +45,8 @@ set_voltage_domain -name CORE -power VCC -ground VEE
 define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
 add_pdn_stripe -grid grid -layer Metal1 -width 6.0 -followpins
 set strap_w 2.2
-set pitch 40.32
-# VEE strap centres at 10.08 um + k 40.32 um from the core's left edge, VCC 20.16 um further.
+set pitch 30.24
+# VEE strap centres at 10.08 um + k 30.24 um from the core's left edge, VCC 15.12 um further.
 add_pdn_stripe -grid grid -layer TopMetal1 -width $strap_w -pitch $pitch \
     -offset 10.08 -spacing [expr {$pitch / 2 - $strap_w}] \
     -starts_with GROUND -extend_to_boundary

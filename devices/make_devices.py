@@ -32,9 +32,9 @@ VARIANTS = {
     'rppd_w2_l0p5': ('rppd', {'w': '2u', 'l': '0.5u', 'b': 0}),
     'rsil_w1_l10':  ('rsil', {'w': '1u', 'l': '10u'}),
     # itrim_latch: load RL, tail degeneration RE, follower pull-down RF.
-    'rppd_w3_l1p5':   ('rppd', {'w': '3u', 'l': '1.5u', 'b': 0}),
-    'rppd_w2p5_l2p5': ('rppd', {'w': '2.5u', 'l': '2.5u', 'b': 0}),
-    'rppd_w1p5_l13':  ('rppd', {'w': '1.5u', 'l': '13u', 'b': 0}),
+    'rppd_w4p5_l1p46': ('rppd', {'w': '4.5u', 'l': '1.46u', 'b': 0}),
+    'rppd_w2p8_l1p77': ('rppd', {'w': '2.8u', 'l': '1.77u', 'b': 0}),
+    'rppd_w1p5_l9p66': ('rppd', {'w': '1.5u', 'l': '9.66u', 'b': 0}),
     # 0.78u is the kit's ptap1_minLW (sg13g2_tech.json).
     'ptap1_1x1':    ('ptap1', {'w': '0.78u', 'l': '0.78u'}),
     # Taps whose Activ is as wide as the npn13G2 substrate ring (0.5 um),

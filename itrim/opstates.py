@@ -11,9 +11,12 @@ own history, and writes every node voltage on a fixed time grid (ngspice `linear
          (the collectors of the cross-coupled pairs) at the transient's levels. The
          operating point that starts each state's run is then unique, with every other node
          and the npn13G2 self-heating nodes solved in DC; a short transient releases the hold;
-  check  compares the end of that run with the transient's sample on the nodes that the
-         headroom figures read, and fails where one differs by more than the limit (half the
-         L1 swing): the state was lost, and the figures would not belong to it.
+  check  compares the end of that run with the transient's sample on the storage nodes
+         that the run writes, and fails where one differs by more than the limit (half the
+         L1 swing): the state was lost, and the figures would not belong to it. Other nodes
+         are the operating point's own: a floating emitter node of a pair that is off (the
+         master's nd while it holds) settles there and not within the transient's state
+         (docs/review.md, "Found while writing the speed benches").
 Any missing or unreadable input fails (exit 1).
 """
 import argparse
@@ -98,19 +101,28 @@ def ic_text(row, per_line=6):
     return "\n".join(lines) + "\n"
 
 
-def departures(op_text, seed_row, limit):
+def departures(op_text, seed_row, limit, nodes=None):
     """Nodes whose value at the end of a state's run (the last row of a wrdata file) lies
     more than `limit` volts from the transient's sample: a list of (node, run volts, sample
-    volts), worst first."""
+    volts), worst first. With `nodes`, only those of the run's nodes are judged (the
+    latches' storage nodes: a state is its stored values), and the run must hold one or
+    more of them."""
     names, cols = parse_wrdata(op_text)
+    wanted = None if nodes is None else {n.lower() for n in nodes}
     out = []
+    judged = 0
     for n in names[1:]:
         node = (n[2:-1] if n.startswith("v(") and n.endswith(")") else n).lower()
+        if wanted is not None and node not in wanted:
+            continue
         if node not in seed_row:
             raise HeadroomError(f"node {node} of the state's run is not in the node dump")
+        judged += 1
         op = cols[n][-1]
         if abs(op - seed_row[node]) > limit:
             out.append((node, op, seed_row[node]))
+    if wanted is not None and not judged:
+        raise HeadroomError("the state's run holds none of the storage nodes")
     out.sort(key=lambda x: -abs(x[1] - x[2]))
     return out
 
@@ -128,6 +140,7 @@ def main(argv=None):
     c.add_argument("--at", type=float, nargs="+", required=True, help="the sample times, s")
     c.add_argument("--op", nargs="+", required=True, help="wrdata of each state's run, in order")
     c.add_argument("--limit", type=float, required=True, help="volts")
+    c.add_argument("--hold", required=True, help="a file of the storage nodes, one a line")
     args = ap.parse_args(argv)
     try:
         with open(args.dump) as f:
@@ -145,9 +158,13 @@ def main(argv=None):
             raise HeadroomError(f"limit must be a positive number: {args.limit}")
         if len(args.op) != len(args.at):
             raise HeadroomError("want one state's run a sample time")
+        with open(args.hold) as f:
+            held = f.read().split()
+        if not held:
+            raise HeadroomError("no storage node to judge")
         for k, (path, row) in enumerate(zip(args.op, nodes_at(dump, args.at)), 1):
             with open(path) as f:
-                bad = departures(f.read(), row, args.limit)
+                bad = departures(f.read(), row, args.limit, held)
             if bad:
                 node, v_op, v_seed = bad[0]
                 raise HeadroomError(f"state {k}: {len(bad)} node(s) left the state, worst {node}: "

@@ -29,3 +29,12 @@ def test_every_library_cell_has_its_cell_entry_and_files():
         for ext in ("mag", "spice", "v"):
             assert (ROOT / f"cells/{cell}/{cell}.{ext}").is_file(), (cell, ext)
         assert (ROOT / f"lef/{cell}.lef").is_file(), cell
+
+
+def test_speed_benches_name_the_cells_they_place():
+    # The dff bench loads itrim_dff with eight itrim_latch; signoff hands a command bench
+    # only the cells of its `cell` key.
+    benches = {b["name"]: b for b in config()["bench"]}
+    assert benches["toggle"]["cell"] == ["itrim_dff"]
+    assert sorted(benches["dff"]["cell"]) == ["itrim_dff", "itrim_latch"]
+    assert benches["latch"]["cell"] == ["itrim_latch"]

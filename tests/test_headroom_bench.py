@@ -91,7 +91,8 @@ def test_every_role_is_reported_overall_and_for_the_cell(state1):
         assert key in figs and f"itrim_latch_{key}" in figs
     assert figs["vce_max_v"] == max(v for k, v in figs.items()
                                      if k.startswith("vce_") and k != "vce_max_v")
-    assert figs["itrim_latch_i_ma"] == pytest.approx(4.0, abs=0.3)
+    # Tail about 2.86 mA and two followers of about 1.3 mA (itrim_latch.spice).
+    assert figs["itrim_latch_i_ma"] == pytest.approx(5.5, abs=0.3)
 
 
 def test_operating_point_agrees_with_a_20_ns_hold(tmp_path):
@@ -154,7 +155,8 @@ def test_the_state_sequence_visits_every_input_with_every_stored_value():
 
 
 def test_operating_points_hold_the_states_of_a_latch_and_a_dff(tmp_path):
-    # Both cells from the schematic netlists (the DFF's places two itrim_latch), every state.
+    # Both cells from the schematic netlists (the DFF places itrim_latch_m and itrim_latch),
+    # every state.
     proc = run_bench(tmp_path, both_cells(tmp_path))
     assert proc.returncode == 0, proc.stderr
     run = tmp_path / "run"
@@ -188,8 +190,9 @@ def test_roles_of_the_dff_through_its_latches(tmp_path):
     assert proc.returncode == 0, proc.stderr
     devs = h.parse_devices((tmp_path / "run/itrim_dff.devices.tsv").read_text())
     roles = [d.role for d in devs if d.name.startswith("xdut.")]
+    # The master (itrim_latch_m) has no followers; the slave has two.
     assert {r: roles.count(r) for r in set(roles)} == {"data": 4, "hold": 4, "clock": 4,
-                                                      "tail": 2, "follower": 4}
+                                                      "tail": 2, "follower": 2}
     assert "xdut.xmaster.xq1 data v(xdut.mqn) v(d) v(xdut.xmaster.nd)" in \
         (tmp_path / "run/itrim_dff.devices.tsv").read_text()
 

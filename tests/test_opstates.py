@@ -89,6 +89,33 @@ def test_the_last_row_of_a_run_is_judged():
     assert o.departures(op_run(3.3, 3.0), seed, 0.15) == []
 
 
+def test_only_the_storage_nodes_are_judged():
+    # A floating emitter node (nd) settles in the operating point away from the transient's
+    # unsettled sample: not a lost state. The storage nodes q, qn decide.
+    seed = {"q": 3.3, "qn": 3.0, "nd": 2.85}
+    text = " vcc  v(q)  v(qn)  v(nd)\n 3.3  3.3  3.0  3.01\n"
+    assert [b[0] for b in o.departures(text, seed, 0.15)] == ["nd"]
+    assert o.departures(text, seed, 0.15, ["q", "qn"]) == []
+    lost = " vcc  v(q)  v(qn)  v(nd)\n 3.3  3.0  3.3  2.85\n"
+    assert [b[0] for b in o.departures(lost, seed, 0.15, ["Q", "qn"])] == ["q", "qn"]
+
+
+def test_a_run_with_no_storage_node_fails():
+    with pytest.raises(HeadroomError):
+        o.departures(op_run(3.3, 3.0), {"q": 3.3, "qn": 3.0}, 0.15, ["xdut.mq"])
+
+
+def test_check_command_refuses_an_empty_storage_list(tmp_path):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text(DUMP)
+    op = tmp_path / "op1.txt"
+    op.write_text(" vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n")
+    hold = tmp_path / "hold.txt"
+    hold.write_text("")
+    assert o.main(["check", str(dump), "--at", "0", "--op", str(op), "--limit", "0.15",
+                   "--hold", str(hold)]) == 1
+
+
 def test_a_node_missing_from_the_dump_fails():
     with pytest.raises(HeadroomError):
         o.departures(op_run(3.3, 3.0), {"q": 3.3}, 0.15)
@@ -101,7 +128,9 @@ def test_check_command_fails_on_a_lost_state(tmp_path, capsys):
     good.write_text(" vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n")
     lost = tmp_path / "op2.txt"
     lost.write_text(" vcc  v(q)  v(qn)\n 3.3  3.00  3.30\n")
-    args = ["check", str(dump), "--at", "0", "5e-12", "--limit", "0.15", "--op"]
+    hold = tmp_path / "hold.txt"
+    hold.write_text("q\nqn\n")
+    args = ["check", str(dump), "--at", "0", "5e-12", "--limit", "0.15", "--hold", str(hold), "--op"]
     assert o.main(args + [str(good), str(good)]) == 0
     assert o.main(args + [str(good), str(lost)]) == 1
     assert "state 2" in capsys.readouterr().err
@@ -113,14 +142,19 @@ def test_check_command_refuses_a_limit_that_is_not_positive(tmp_path, limit):
     dump.write_text(DUMP)
     op = tmp_path / "op1.txt"
     op.write_text(" vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n")
-    assert o.main(["check", str(dump), "--at", "0", "--op", str(op), "--limit", limit]) == 1
+    hold = tmp_path / "hold.txt"
+    hold.write_text("q\n")
+    assert o.main(["check", str(dump), "--at", "0", "--op", str(op), "--limit", limit,
+                   "--hold", str(hold)]) == 1
 
 
 def test_check_command_fails_on_a_missing_run(tmp_path):
     dump = tmp_path / "nodes.txt"
     dump.write_text(DUMP)
+    hold = tmp_path / "hold.txt"
+    hold.write_text("q\n")
     assert o.main(["check", str(dump), "--at", "0", "--op", str(tmp_path / "absent.txt"),
-                   "--limit", "0.15"]) == 1
+                   "--limit", "0.15", "--hold", str(hold)]) == 1
 
 
 def test_seed_command_writes_one_file_a_time(tmp_path):

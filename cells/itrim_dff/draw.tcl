@@ -1,9 +1,10 @@
-# itrim_dff: the master-slave retiming DFF, two itrim_latch side by side and the wiring
+# itrim_dff: the master-slave retiming DFF, its two latches side by side and the wiring
 # between them. Run by `make mag` (Magic batch, from the project's root); writes
 # cells/itrim_dff/itrim_dff.mag. Coordinates are in um; the circuit is itrim_dff.spice.
 #
 # Floorplan (x right, y up):
-#   x  0    - 38.88  xmaster, an itrim_latch with CK and CKN twisted (transparent while CK is low)
+#   x  0    - 38.88  xmaster, an itrim_latch_m (itrim_latch's core, XQ6 at Nx = 2, no
+#                    followers) with CK and CKN twisted (transparent while CK is low)
 #   x 38.88 - 77.76  xslave, an itrim_latch (transparent while CK is high)
 #   The rails, the VBIAS track and the ptap1 ties are the latches'; the cell paints its own
 #   rails and track over theirs, as its ports.
@@ -15,7 +16,7 @@
 #   down x = master QN, then y 11.5: master QN to slave DN
 # Both clock runs lie between the VBIAS track and the top of the clock stripes (6.9): 0.29 um
 # above the track (M3.e asks 0.24 um beside a wide wire) and 0.35 um apart (M3.b, 0.21 um).
-# The master's QE QEN stripes load nothing and are not ports. The clock runs are shapes of the
+# The clock runs are shapes of the
 # CK and CKN ports as well as the slave's stripes (docs/template.md, section 4).
 #
 # Current: the inter-latch wires carry base current only (under 20 uA); 0.3 um of Metal3
@@ -25,11 +26,16 @@ namespace import itrim::*
 
 set ports {D DN CK CKN Q QN QE QEN}
 set lp [port_boxes itrim_latch $ports]
+# The master's pins (its D DN, CK CKN, Q QN stripes are where the latch has them).
+set lm [port_boxes itrim_latch_m {D DN CK CKN Q QN}]
+foreach p {D DN CK CKN Q QN} {
+    if {[dict get $lm $p] ne [dict get $lp $p]} { error "itrim_latch_m's $p is not where itrim_latch's is" }
+}
 set Wl 38.88
 set W [expr {2 * $Wl}]
 
 begin itrim_dff $W 0
-place_cell itrim_latch xmaster 0 0
+place_cell itrim_latch_m xmaster 0 0
 place_cell itrim_latch xslave $Wl 0
 
 # The centre x of a latch port's stripe, the latch placed at x0.

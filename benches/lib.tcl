@@ -1,0 +1,203 @@
+# Procedures that the benches share (benches/toggle.tcl and benches/speed.tcl; headroom.tcl
+# takes die and spice_failure).
+#
+# A bench is a signoff [[bench]] command: signoff runs it from the project's root once a
+# corner point, with SIGNOFF_HEADER (models, temperature, .param vdd), SIGNOFF_NETLIST (the
+# extracted cells that the entry's `cell` names), SIGNOFF_VDD and SIGNOFF_DIR (its run
+# folder) set. Every procedure stops the bench (exit 1) when anything is missing or a
+# simulation fails; no figure is printed then.
+
+proc die {msg} { puts stderr "$::bench: $msg"; exit 1 }
+
+# Reads the environment; copies the kit's .spiceinit into the run folder.
+proc bench_env {} {
+    foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
+        if {![info exists ::env($var)] || $::env($var) eq ""} { die "$var is not set" }
+    }
+    set ::header [file normalize $::env(SIGNOFF_HEADER)]
+    set ::netlist [file normalize $::env(SIGNOFF_NETLIST)]
+    set ::dir $::env(SIGNOFF_DIR)
+    set ::vdd $::env(SIGNOFF_VDD)
+    if {![string is double -strict $::vdd]} { die "SIGNOFF_VDD is not a number: $::vdd" }
+    foreach f [list $::header $::netlist] { if {![file readable $f]} { die "cannot read $f" } }
+    file mkdir $::dir
+    set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $spiceinit]} { die "cannot read the kit's .spiceinit" }
+    file copy -force $spiceinit [file join $::dir .spiceinit]
+    # The kit's .spiceinit finds its models through PDK (the machine's default names another kit).
+    set ::env(PDK) ihp-sg13g2
+}
+
+# The netlist's subcircuits: a dict cell -> {ports {...} tails {...} subs {...}}, where tails
+# are the npn13G2 instances (lowered, as ngspice names them) with their base on the port
+# VBIAS, and subs the instances of other subcircuits as {instance subcircuit}.
+proc read_cells {} {
+    set f [open $::netlist]; set text [read $f]; close $f
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set cells [dict create]
+    set cur ""
+    foreach line $lines {
+        set t [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $t]} continue
+        set head [lindex $t 0]
+        if {$head eq ".subckt"} {
+            set cur [lindex $t 1]
+            if {[dict exists $cells $cur]} { die "subcircuit $cur is defined twice" }
+            dict set cells $cur [dict create ports [lrange [regexp -all -inline {\S+} $line] 2 end] tails {} subs {}]
+        } elseif {$head eq ".ends"} {
+            set cur ""
+        } elseif {$cur ne "" && [string match x* $head]} {
+            # The model is the last token before the first parameter (name=value).
+            set i [lsearch -glob $t *=*]
+            set model [lindex $t [expr {($i < 0 ? [llength $t] : $i) - 1}]]
+            if {$model eq "npn13g2"} {
+                if {[lindex $t 2] eq "vbias"} { dict with cells $cur { lappend tails $head } }
+            } else {
+                dict with cells $cur { lappend subs [list $head $model] }
+            }
+        }
+    }
+    return $cells
+}
+
+# One instance line: NAME, the nets of CELL's ports in its own order from MAP (port -> net).
+proc instance {name cell map} {
+    if {![dict exists $::cells $cell]} { die "the netlist has no subcircuit $cell" }
+    set nodes {}
+    foreach p [dict get $::cells $cell ports] {
+        if {![dict exists $map $p]} { die "the bench has no net for port $p of $cell" }
+        lappend nodes [dict get $map $p]
+    }
+    return "$name [join $nodes { }] $cell\n"
+}
+
+# The ngspice vectors of the collector currents of the tail sources of CELL in instance INST,
+# through the subcircuits that CELL places (a flat extracted cell has them itself).
+proc tail_vectors {inst cell} {
+    set out [tails_under $inst $cell 0]
+    if {![llength $out]} { die "$cell has no npn13G2 with its base on VBIAS" }
+    return $out
+}
+proc tails_under {path cell depth} {
+    if {$depth > 8} { die "subcircuits nested deeper than 8 levels under $cell" }
+    set out {}
+    foreach q [dict get $::cells $cell tails] { lappend out "@q.$path.$q.qnpn13g2\[ic\]" }
+    foreach s [dict get $::cells $cell subs] {
+        lassign $s name model
+        if {[dict exists $::cells $model]} { lappend out {*}[tails_under $path.$name $model [expr {$depth + 1}]] }
+    }
+    return $out
+}
+
+# A differential trapezoid clock: sources NAME (P) and NAME_n (N) between LO and HI, period
+# PERIOD_PS, 20 to 80 % edge EDGE_PS, P rising first at DELAY_PS. A linear edge spends 0.6 of
+# its full time between 20 and 80 %, so the full edge is EDGE_PS / 0.6; two full edges must
+# fit in a period (EDGE_PS <= 0.3 PERIOD_PS), or the generator refuses.
+proc trapezoid {name p n lo hi edge_ps period_ps {delay_ps 0}} {
+    foreach v [list $lo $hi $edge_ps $period_ps $delay_ps] {
+        # Tcl's doubles take Inf and NaN: a finite number is one that equals itself and
+        # stays under 1e30.
+        if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
+            die "trapezoid $name: not a finite number: $v"
+        }
+    }
+    if {$edge_ps <= 0 || $period_ps <= 0} { die "trapezoid $name: edge and period must be positive" }
+    set full [expr {$edge_ps / 0.6}]
+    set high [expr {$period_ps / 2.0 - $full}]
+    if {$high < -1e-9} {
+        die "trapezoid $name: a $edge_ps ps edge (20 to 80 %) does not fit a $period_ps ps period (at most [format %.4g [expr {0.3 * $period_ps}]] ps)"
+    }
+    if {$high < 0} { set high 0 }
+    set f [format %.6g $full]; set h [format %.6g $high]; set d [format %.6g $delay_ps]
+    set t [format %.6g $period_ps]
+    return "V$name $p vee PULSE($lo $hi ${d}p ${f}p ${f}p ${h}p ${t}p)\nV${name}_n $n vee PULSE($hi $lo ${d}p ${f}p ${f}p ${h}p ${t}p)\n"
+}
+
+# The simulator options of every deck. The kit's npn13G2 has self-heating on (selft = 1);
+# with ngspice's default reltol (1e-3) transients of the divider stopped with "Timestep too
+# small" after "The temperature limiting function received NaN" (5 of 5 decks tried, at 1 GHz
+# with 3 to 200 ps edges); with reltol = 1e-5 all five ran (docs/review.md, "Found while
+# writing the speed benches"). A tighter tolerance, not a looser one.
+proc options {} { return ".option reltol=1e-5\n" }
+
+# The ngspice control lines that every run shares.
+proc control {} { return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n" }
+
+# The first line of ngspice's output TEXT that says a run failed, or "". A singular matrix
+# is a failure unless ngspice's gmin stepping then completed: with the kit's models it
+# appears while dynamic gmin stepping lowers gmin on nodes that only the models' thermal
+# branches hold (the rppd's dt, the npn13G2's substrate node), and true gmin stepping then
+# finds the operating point (docs/review.md, "Found while writing the speed benches").
+proc spice_failure {text} {
+    if {[regexp -line {^.*(Error|error:|Timestep too small|doAnalyses|no convergence|aborted).*$} $text m]} {
+        return $m
+    }
+    set at [string first "singular matrix" $text]
+    if {$at >= 0 && [string first "gmin stepping completed" $text $at] < 0} {
+        return [lindex [split [string range $text $at end] \n] 0]
+    }
+    return ""
+}
+
+# Writes DECK (a file name in the run folder) with TEXT, runs ngspice on it and returns its
+# output; stops the bench on a simulator error.
+proc spice {deck text} {
+    set f [open [file join $::dir $deck] w]; puts -nonewline $f $text; close $f
+    set here [pwd]
+    cd $::dir
+    set log [file rootname $deck].log
+    set rc [catch {exec ngspice -b $deck > $log 2>@1} err]
+    cd $here
+    if {$rc} { die "ngspice failed on $deck: [string range $err 0 400] (see [file join $::dir $log])" }
+    set f [open [file join $::dir $log]]; set out [read $f]; close $f
+    if {[set m [spice_failure $out]] ne ""} { die "ngspice on $deck: $m" }
+    return $out
+}
+
+# The value printed as `NAME = value` in TEXT (ngspice's echo and meas output, or
+# itrim/speed.py's); stops the bench if there is none or it is not a number.
+proc value {text name} {
+    if {![regexp -line "^\\s*[string map {( \\( ) \\) \[ \\\[ \] \\\]} $name]\\s*=\\s*(\\S+)" $text -> v]
+        || ![string is double -strict $v]} {
+        die "no value of $name"
+    }
+    return $v
+}
+
+# python3 -m itrim.speed ARGS: its output, or the bench stops with its message.
+proc speed {args} {
+    if {[catch {exec python3 -m itrim.speed {*}$args} out]} { die "itrim.speed [lindex $args 0]: $out" }
+    return $out
+}
+
+# The DC levels of CELL (itrim_latch or itrim_dff) at this corner: a short transient from a
+# clock held low (D = 1) through one rising clock edge, sampled 400 ps later. The clock here
+# is the nominal L2 (vdd - 0.9 V high, 300 mV swing); the levels it returns set every other
+# clock of the bench. Returns a dict: q_swing (|Q - QN|, the DC single-ended swing) and
+# l2_high (the higher of QE, QEN).
+proc dc_levels {cell} {
+    set map {D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen VBIAS vbias VCC vcc VEE vee}
+    set hi [expr {$::vdd - 0.9}]; set lo [expr {$hi - 0.3}]
+    set d "* DC levels of $cell (written by [info script])\n.include $::header\n.include $::netlist\n[options]"
+    append d "Vvcc vcc 0 $::vdd\nVvee vee 0 0\nVvbias vbias vee $::vbias\n"
+    append d "Vd d vee $::vdd\nVdn dn vee [expr {$::vdd - 0.3}]\n"
+    append d "Vck ck vee PULSE($lo $hi 100p 5p 5p 1n 2n)\nVckn ckn vee PULSE($hi $lo 100p 5p 5p 1n 2n)\n"
+    append d [instance xdut $cell $map]
+    append d [control]
+    append d "tran 1p 500p\n"
+    append d "meas tran q find v(q) at=500p\nmeas tran qn find v(qn) at=500p\n"
+    append d "meas tran qe find v(qe) at=500p\nmeas tran qen find v(qen) at=500p\n"
+    append d "quit\n.endc\n.end\n"
+    set out [spice ${cell}_dc.cir $d]
+    foreach v {q qn qe qen} { set $v [value $out $v] }
+    set r [dict create q_swing [expr {abs($q - $qn)}] l2_high [expr {max($qe, $qen)}]]
+    if {[dict get $r q_swing] < 0.1} { die "$cell: DC swing [dict get $r q_swing] V: the cell did not settle" }
+    return $r
+}

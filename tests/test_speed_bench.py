@@ -1,0 +1,242 @@
+"""The speed benches (benches/toggle.tcl, benches/speed.tcl) against hand calculations and
+second simulations, at tt on the netlists of `signoff extract` (build/extracted, made by
+`make extracted`), and their refusals of missing or garbled inputs.
+
+1. swing_mv against tail_ma times the load resistance, the rppd formula of the kit.
+2. tail_ma against (VBIAS - VBE) / RE, VBE from a one-device operating point.
+3. clk_q against a second deck written apart (tests/cases/dff_clkq.cir), at one point.
+4. fmax_ghz against plain transients written here: the divider divides at fmax_ghz and
+   miscounts one refinement step above it.
+"""
+import math
+import os
+import re
+import shutil
+import string
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+EXTRACTED = [ROOT / "build/extracted/itrim_latch.spice", ROOT / "build/extracted/itrim_dff.spice"]
+TOGGLE = (ROOT / "benches/toggle.tcl").read_text()
+
+
+def header(tmp):
+    models = KIT / "libs.tech/ngspice/models"
+    path = tmp / "header.spice"
+    path.write_text(f"* tt\n.lib {models}/cornerRES.lib res_typ\n.lib {models}/cornerHBT.lib hbt_typ\n"
+                    ".temp 25\n.param vdd=3.3\n")
+    return path
+
+
+def netlist(tmp, cells=EXTRACTED):
+    for f in cells:
+        assert f.is_file(), f"{f.relative_to(ROOT)} is missing: run make extracted"
+    path = tmp / "cells.spice"
+    path.write_text("".join(f.read_text() for f in cells))
+    return path
+
+
+def bench(tmp, args, net, path=None):
+    tmp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp)), SIGNOFF_NETLIST=str(net),
+               SIGNOFF_DIR=str(tmp / "run"), SIGNOFF_VDD="3.3")
+    if path:
+        env["PATH"] = f"{path}:{env['PATH']}"
+    return subprocess.run(["tclsh", *args], cwd=ROOT, env=env, capture_output=True, text=True,
+                          timeout=1800)
+
+
+def figures(out):
+    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+
+
+def clock_levels(out):
+    m = re.search(r"^# clock levels (\S+) to (\S+) V", out, re.M)
+    assert m, out
+    return m[1], m[2]
+
+
+def spice(tmp, name, text):
+    """Runs ngspice on TEXT in TMP (with the kit's .spiceinit); returns its output."""
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp / ".spiceinit")
+    (tmp / name).write_text(text)
+    proc = subprocess.run(["ngspice", "-b", name], cwd=tmp, capture_output=True, text=True,
+                          timeout=1800, env=dict(os.environ, PDK="ihp-sg13g2"))
+    assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
+    assert not re.search(r"Error|Timestep too small", proc.stdout), proc.stdout[-2000:]
+    return proc.stdout
+
+
+def rppd_ohm(line):
+    """The typical resistance of an rppd instance line: the kit's model (resistors_mod.lib,
+    rppd): rsh l / (w + 6 nm) plus two heads of 35e-6 ohm m / w, rsh 260 ohm/sq at typ."""
+    w = float(re.search(r"\bw=(\S+)", line)[1])
+    l = float(re.search(r"\bl=(\S+)", line)[1])
+    return 260 * l / (w + 6e-9) + 2 * 35e-6 / w
+
+
+def schematic_line(name):
+    text = (ROOT / "cells/itrim_latch/itrim_latch.spice").read_text()
+    return re.search(rf"^{name} .*$", text, re.M)[0]
+
+
+@pytest.fixture(scope="module")
+def dff(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("dff")
+    proc = bench(tmp, ["benches/speed.tcl", "itrim_dff"], netlist(tmp))
+    assert proc.returncode == 0, proc.stderr
+    return tmp, proc.stdout, figures(proc.stdout)
+
+
+def test_swing_against_tail_current_times_load(dff):
+    # RL rppd w = 4.5 um, l = 1.46 um: 260 x 1.46 / 4.506 + 2 x 35e-6 / 4.5e-6 = 99.8 ohm.
+    # The slave's Q swings by its tail current through RL: 2.86 mA x 99.8 ohm = 285 mV; the
+    # bench samples the settled levels, less the base currents of the loads through RL.
+    _, _, figs = dff
+    rl = rppd_ohm(schematic_line("XRL1"))
+    assert rl == pytest.approx(99.8, abs=0.1)
+    assert figs["swing_mv"] == pytest.approx(figs["tail_ma"] * rl, rel=0.05)
+
+
+def test_tail_current_against_vbias_less_vbe_over_re(dff, tmp_path):
+    # RE rppd w = 2.8 um, l = 1.77 um: 260 x 1.77 / 2.806 + 2 x 35e-6 / 2.8e-6 = 189.0 ohm.
+    # VBE of one npn13G2 (Nx = 1) at the bench's tail current, collector and base at 0 V
+    # (VCE about 0.9 V, as the tail's), from its own operating point.
+    _, _, figs = dff
+    re_ohm = rppd_ohm(schematic_line("XRE"))
+    assert re_ohm == pytest.approx(189.0, abs=0.2)
+    i_a = figs["tail_ma"] * 1e-3
+    out = spice(tmp_path, "vbe.cir", f"* VBE of one npn13G2 at {i_a:g} A\n"
+                f".include {header(tmp_path)}\nVc c 0 0\nVb b 0 0\nIe e 0 {i_a:g}\n"
+                "Xq c b e 0 npn13G2 Nx=1\n.control\nop\nprint v(e)\n.endc\n.end\n")
+    vbe = -float(re.search(r"^v\(e\) = (\S+)", out, re.M)[1])
+    assert 0.85 < vbe < 1.0
+    hand_ma = (1.5 - vbe) / re_ohm * 1e3
+    assert figs["tail_ma"] == pytest.approx(hand_ma, rel=0.03)
+
+
+def test_clk_q_against_a_second_deck(dff, tmp_path):
+    # tests/cases/dff_clkq.cir builds the same circuit and stimulus with PWL sources and
+    # measures with ngspice's meas; the bench's worst delays of each edge must agree.
+    tmp, out, figs = dff
+    lo, hi = clock_levels(out)
+    deck = string.Template((ROOT / "tests/cases/dff_clkq.cir").read_text()).substitute(
+        header=header(tmp_path), netlist=netlist(tmp_path), cklo=lo, ckhi=hi)
+    second = {m[1]: float(m[2]) for m in re.finditer(r"^(\w+_ps) = (\S+)", spice(tmp_path, "d.cir", deck), re.M)}
+    assert set(second) == {"q_rise_ps", "q_fall_ps", "qe_rise_ps", "qe_fall_ps"}
+    for name, value in second.items():
+        assert figs[f"clk_{name}"] == pytest.approx(value, abs=0.3), name
+    assert figs["clk_q_ps"] == pytest.approx(max(second.values()), abs=0.3)
+
+
+@pytest.fixture(scope="module")
+def toggle(tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("toggle")
+    proc = bench(tmp, ["benches/toggle.tcl"], netlist(tmp, EXTRACTED[1:]))
+    assert proc.returncode == 0, proc.stderr
+    return tmp, proc.stdout, figures(proc.stdout)
+
+
+def plain_divider(tmp, f_ghz, lo, hi):
+    """A plain transient of the divider at F_GHZ, written here: 8 settling and 16 counted
+    periods, a 3 ps (20 to 80 %) edge. Returns (rising output crossings in the counted
+    window, least single-ended swing there in V), counted by this function's own loop."""
+    period = 1e-9 / f_ghz
+    full = 3e-12 / 0.6
+    deck = (f"* plain divide-by-two at {f_ghz} GHz\n.include {header(tmp)}\n"
+            f".include {EXTRACTED[1]}\n.option reltol=1e-5\n"
+            "Vcc vcc 0 3.3\nVee vee 0 0\nVb vbias vee 1.5\nVh lh vee 3.3\nVl ll vee 3.0\n"
+            f"Vp ck vee PULSE({lo} {hi} 0 {full:.6g} {full:.6g} {period / 2 - full:.6g} {period:.6g})\n"
+            f"Vn ckn vee PULSE({hi} {lo} 0 {full:.6g} {full:.6g} {period / 2 - full:.6g} {period:.6g})\n"
+            "Xd qn q ck ckn q qn qe qen vbias vcc vee itrim_dff\n"
+            "Xl lh ll qe qen a b c d vbias vcc vee itrim_dff\n"
+            f".control\nset num_threads=1\nset wr_singlescale\n"
+            f"tran {period / 400:.6g} {25 * period:.6g} 0 {period / 100:.6g}\n"
+            "wrdata out.txt v(q) v(qn)\nquit\n.endc\n.end\n")
+    spice(tmp, "plain.cir", deck)
+    t0, t1 = 8 * period, 24 * period
+    rows = [tuple(map(float, l.split())) for l in (tmp / "out.txt").read_text().splitlines() if l.strip()]
+    rises, q_in, qn_in, last = 0, [], [], None
+    for t, q, qn in rows:
+        d = q - qn
+        if t0 <= t < t1:
+            q_in.append(q)
+            qn_in.append(qn)
+            if last is not None and last <= 0 < d:
+                rises += 1
+        last = d
+    return rises, min(max(q_in) - min(q_in), max(qn_in) - min(qn_in))
+
+
+def test_fmax_against_plain_transients(toggle, tmp_path):
+    tmp, out, figs = toggle
+    fmax = figs["fmax_ghz"]
+    lo, hi = clock_levels(out)
+    dc = float(re.search(r"DC swing of Q (\S+) mV", out)[1]) * 1e-3
+    # The frequencies tried, and the list's spacing where the search stopped: the last
+    # bisection step is that spacing over 2 ** bisect_steps.
+    tried = {float(m[1]): m[2] == "divides" for m in re.finditer(r"^# (\S+) GHz, edge 3 ps: (divides|does not)", out, re.M)}
+    steps = int(re.search(r"^set bisect_steps (\d+)", TOGGLE, re.M)[1])
+    freqs = [float(x) for x in re.search(r"^set freqs_ghz \{(.*)\}", TOGGLE, re.M)[1].split()]
+    above = min(f for f in freqs if f > fmax)
+    below = max(f for f in freqs if f <= fmax)
+    step = (above - below) / 2 ** steps
+    assert tried.get(fmax + step) is False, "the search tried one step above fmax_ghz and saw no division"
+    a = tmp_path / "at"; a.mkdir()
+    rises, swing = plain_divider(a, fmax, lo, hi)
+    assert rises == 8 and swing >= 0.5 * dc, (rises, swing)
+    b = tmp_path / "above"; b.mkdir()
+    rises, swing = plain_divider(b, fmax + step, lo, hi)
+    assert rises != 8 or swing < 0.5 * dc, (rises, swing)
+
+
+def test_slow_edge_is_printed_and_on_the_list(toggle):
+    _, _, figs = toggle
+    edges = [float(x) for x in re.search(r"^set slow_edges_ps \{(.*)\}", TOGGLE, re.M)[1].split()]
+    assert figs["slow_edge_ps"] in edges
+
+
+# --- Refusals --------------------------------------------------------------------------------
+
+def fake_ngspice(tmp, body):
+    d = tmp / "bin"
+    d.mkdir()
+    f = d / "ngspice"
+    f.write_text("#!/bin/sh\n" + body + "\n")
+    f.chmod(0o755)
+    return d
+
+
+@pytest.mark.parametrize("args", [["benches/toggle.tcl"], ["benches/speed.tcl", "itrim_dff"]])
+@pytest.mark.parametrize("body", [
+    "exit 1",                                          # the simulator fails
+    "echo 'Error: no such vector' ; exit 0",           # it reports an error and exits 0
+    "echo 'q = 3.3x' ; exit 0",                        # garbled output
+    "exit 0",                                          # no output at all
+])
+def test_bench_stops_on_a_failing_or_garbled_simulator(tmp_path, args, body):
+    proc = bench(tmp_path, args, netlist(tmp_path), path=fake_ngspice(tmp_path, body))
+    assert proc.returncode != 0
+    assert figures(proc.stdout) == {}
+
+
+def test_dff_bench_stops_without_its_load_cell(tmp_path):
+    proc = bench(tmp_path, ["benches/speed.tcl", "itrim_dff"], netlist(tmp_path, EXTRACTED[1:]))
+    assert proc.returncode == 1
+    assert "no itrim_latch" in proc.stderr
+
+
+def test_speed_bench_refuses_an_unknown_cell(tmp_path):
+    proc = bench(tmp_path, ["benches/speed.tcl", "nokit_dff"], netlist(tmp_path))
+    assert proc.returncode == 1
+    assert figures(proc.stdout) == {}
+
+
+def test_bench_stops_on_a_missing_netlist(tmp_path):
+    proc = bench(tmp_path, ["benches/toggle.tcl"], tmp_path / "none.spice")
+    assert proc.returncode == 1
+    assert "cannot read" in proc.stderr

@@ -9,7 +9,10 @@ termination cells that path needs. Its first user is a converter group's DAC tes
 
 The plan is the project's architecture document; what is built so far and what is not is in
 `signoff/pending`. Now drawn: `itrim_latch` (ECL D-latch with emitter-follower outputs) and
-`itrim_dff` (the master-slave retiming DFF, two `itrim_latch` and the wiring between them).
+`itrim_dff` (the master-slave retiming DFF: `itrim_latch_m`, the latch's core as its master,
+an `itrim_latch` as its slave, and the wiring between them). Their speed (the divider's
+toggle rate, clock-to-Q, swing and tail current at tt and ss, after extraction) is in
+`docs/speed.md`, from the benches `toggle`, `dff` and `latch`.
 The demonstrator's first slice (a divide-by-two trigger and four retiming DFFs) is placed and
 routed by OpenROAD and passes signoff's routed check (`docs/demo.md`). The
 template (site, rails, bias track, pins, headroom per stack level) is fixed in
@@ -27,8 +30,10 @@ After that:
   template's study (`make study`), builds the routed slice of the demonstrator (`make demo`:
   placement, routing and GDS in `build/demo/`, and the table of pair lengths), and lists
   what is not built yet.
-- `make test` runs pytest, builds the routed slice, then runs `signoff run
-  signoff/itrim.toml` and prints `signoff/pending`.
+- `make test` runs pytest (with the extracted netlists: the speed benches' tests simulate
+  them), builds the routed slice, then runs `signoff run signoff/itrim.toml` and prints
+  `signoff/pending`. The speed benches are signoff's `[[bench]]` entries; `signoff sim
+  signoff/itrim.toml latch --corner tt` prints a bench's figures while designing.
 
 Other targets: `make mag` rewrites the committed `cells/*/*.mag` from their draw scripts;
 `make lef` rebuilds the LEF that `lef/` holds (signoff's rebuilt check compares them).
@@ -47,13 +52,14 @@ with `tool:`.
 ## Layout of the repository
 ```
 cells/<cell>/   <cell>.mag (written by draw.tcl)  <cell>.spice (LVS reference)  <cell>.v
+                (cells/itrim_latch_m: a subcell of itrim_dff, its .mag and draw.tcl only)
 devices/        KLayout Python: one GDS a device variant from the kit's PCells
 magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
-benches/        ngspice decks written by Tcl
+benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), studies
 demo/           the demonstrator: netlists, OpenROAD placement and routing, Magic GDS
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
-docs/           template, review table, demonstrator
+docs/           template, review table, speed, demonstrator
 tests/          pytest; cases/ own inputs; fixtures/ files from elsewhere; faults/ patches
 ```

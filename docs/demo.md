@@ -63,7 +63,9 @@ every side holds the block pins and the outer rails' halves.
 
 Routing:
 1. Supply: TopMetal1 straps and via stacks as docs/template.md, section 5, item 6 gives.
-   The straps are the VCC and VEE pins, on the die's bottom and top edges.
+   The straps are the VCC and VEE pins, on the die's bottom and top edges. They stand
+   30.24 um apart since issue 8 (40.32 um before), for the resized latch's current; the
+   pair table and the wire lengths below came out the same.
 2. VBIAS: one Metal4 strap, 1.0 um wide, 1.44 um inside the core's left edge, from the
    VBIAS pin on the bottom edge across both rows' Metal3 tracks, with 2 x 4 Via3 on each.
 3. The clock pair CK CKN is drawn by route.tcl as a matched pair (special wiring, which the
@@ -141,4 +143,5 @@ From the same `make demo` run (8 cores; `build/demo/times.txt`); the 2-core time
 | GDS (demo/gds.tcl) | 0.71 s; 0.84 s on 2 cores |
 
 The signoff run of the closing note judges the GDS: DRC clean in the kit's KLayout deck,
-LVS 140 devices matched, every row cell used as drawn (routed check).
+LVS 124 devices matched, every row cell used as drawn (routed check; 140 before issue 8
+took the followers out of `itrim_dff`'s master).
