@@ -143,8 +143,10 @@ def toggle(tmp_path_factory):
 
 def plain_divider(tmp, f_ghz, lo, hi):
     """A plain transient of the divider at F_GHZ, written here: 8 settling and 16 counted
-    periods, a 3 ps (20 to 80 %) edge. Returns (rising output crossings in the counted
-    window, least single-ended swing there in V), counted by this function's own loop."""
+    periods, a 3 ps (20 to 80 %) edge, ending half an edge after the window (a stop on a
+    corner of the clock can stop ngspice: docs/review.md, S4). Returns (rising output
+    crossings in the counted window, least single-ended swing there in V), counted by this
+    function's own loop."""
     period = 1e-9 / f_ghz
     full = 3e-12 / 0.6
     deck = (f"* plain divide-by-two at {f_ghz} GHz\n.include {header(tmp)}\n"
@@ -155,7 +157,7 @@ def plain_divider(tmp, f_ghz, lo, hi):
             "Xd qn q ck ckn q qn qe qen vbias vcc vee itrim_dff\n"
             "Xl lh ll qe qen a b c d vbias vcc vee itrim_dff\n"
             f".control\nset num_threads=1\nset wr_singlescale\n"
-            f"tran {period / 400:.6g} {25 * period:.6g} 0 {period / 100:.6g}\n"
+            f"tran {period / 400:.6g} {24 * period + full / 2:.6g} 0 {period / 100:.6g}\n"
             "wrdata out.txt v(q) v(qn)\nquit\n.endc\n.end\n")
     spice(tmp, "plain.cir", deck)
     t0, t1 = 8 * period, 24 * period

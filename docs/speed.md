@@ -83,7 +83,7 @@ tests/test_speed_bench.py, at tt (check runs):
 
 ## 4. Run time
 CPU time a corner point (sim runs, user + system, on the 8-core machine): `toggle` 165 s
-(tt) and 163 s (ss), 23 to 24 ngspice runs each; `dff` 46 s and 50 s; `latch` 83 s and
+(tt) and 163 s (ss), 22 and 19 ngspice runs (the signoff run's logs); `dff` 46 s and 50 s; `latch` 83 s and
 106 s (not part of `make test`).
 
 ## 5. What the benches changed in the cells

@@ -76,8 +76,8 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
    writing the speed benches"). `itrim_dff`'s master is `itrim_latch_m`
    (cells/itrim_latch_m, drawn by the latch's script): the same core with XQ6 an
    npn13G2_nx2 and no followers. At 3.63 V, 125 C the tail draws 3.19 mA (an operating
-   point of the extracted cell, tt models, run while sizing), under npn13G2's 3.5 mA
-   (ICMAX).
+   point of the extracted cell while sizing, tt models, RE then 189.4 ohm against the
+   drawn 189.0 ohm), under npn13G2's 3.5 mA (ICMAX).
 
 ## 4. Pins and wiring
 1. Signal pins: Metal2 stripes 0.21 um wide (a 0.2 um Via1 area and 0.005 um each side),
