@@ -99,7 +99,7 @@ via2 $xvb $ybL
 # Emitter to RE's upper end: a Metal2 strap over the emitter pad, nine cuts onto a Metal1
 # plate over RE's end contact. The cuts' lowest row stands over the contact, so the plate
 # carries the current sideways only, from the contact's ends to the cuts: at most 1.0 mA
-# each side across the plate's 1.5 um height. RE itself: 3.2 mA over 2.8 um, 1.14 mA/um.
+# each side across the plate's 1.35 um height. RE itself: 3.2 mA over 2.8 um, 1.14 mA/um.
 set yne 5.6
 set yret [expr {$yR + $lre + 0.13}]
 set xrec [expr {$xre + $wre / 2}]

@@ -116,7 +116,7 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
 |---|---|---|---|
 | nt, ne, nd, nh, collector stubs, Q and QN buses | tail, 3.19 mA | Metal1 3.2 um; Metal2 1.6 um; nine Via1 cuts | 3.2 mA; 3.2 mA; 3.6 mA |
 | emitter pads of the data and hold pairs down to nd and nh | 3.19 mA | Metal2 1.85 um; nine cuts | 3.7 mA; 3.6 mA |
-| RE, and its upper head's Metal1 plate | 3.19 mA | rppd 2.8 um wide; the cuts' lowest row over the head, so the plate carries at most 1.0 mA sideways each side, across 1.5 um | 3.36 mA; 1.5 mA |
+| RE, and its upper head's Metal1 plate | 3.19 mA | rppd 2.8 um wide; the cuts' lowest row over the head, so the plate carries at most 0.94 mA sideways each side, across 1.35 um | 3.36 mA; 1.35 mA |
 | RL, and RL to VCC | 3.19 mA | rppd 4.5 um wide; Metal1 4.46 um | 5.4 mA; 4.46 mA |
 | follower collectors to VCC | 1.53 mA | Metal1 1.6 um | 1.6 mA |
 | follower emitters to RF | 1.53 mA | Metal2 0.8 um; four cuts | 1.6 mA; 1.6 mA |
