@@ -5,7 +5,7 @@
 * low VCC - S). CK, CKN, QE, QEN are at L2 (one follower VBE below L1).
 * Devices: all npn13G2 Nx=1. Tail about 2.9 mA, each follower about 1.3 mA (tt).
 * RL rppd w=4.5u l=1.46u (about 100 ohm typ.), RE rppd w=2.8u l=1.77u (about 189 ohm typ.),
-* RF rppd w=1.5u l=9.66u (about 1.72 kohm typ.); values chosen in ngspice on the kit models
+* RF rppd w=1.5u l=9.66u (about 1.71 kohm typ.); values chosen in ngspice on the kit models
 * for the clock-to-Q of itrim_dff at ss (docs/review.md, "Found while writing the speed
 * benches").
 * VBIAS = 1.50 V (the fixture in signoff/itrim.toml until itrim_bias exists).

@@ -69,7 +69,7 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
    with Via2 onto the latches' Metal2 pin stripes (section 4).
 6. Devices come from `devices/make_devices.py` (the kit's SG13_dev PCells), read by Magic
    as read-only cells; `itrim_latch` uses npn13G2_nx1, rppd_w4p5_l1p46 (RL, 99.8 ohm typ.),
-   rppd_w2p8_l1p77 (RE, 189.0 ohm) and rppd_w1p5_l9p66 (RF, 1.72 kohm), and ptap1_1x1:
+   rppd_w2p8_l1p77 (RE, 189.0 ohm) and rppd_w1p5_l9p66 (RF, 1.71 kohm), and ptap1_1x1:
    a tail of 2.87 mA at tt and 2.79 mA at ss (signoff run, bench `dff`, `tail_ma`), two
    followers of about 1.3 mA. Resized in issue 8 from RL 153 ohm, RE 287 ohm, RF 2.28 kohm
    (a 2.0 mA tail) for the clock-to-Q of `itrim_dff` at ss (docs/review.md, "Found while
