@@ -55,24 +55,12 @@
 # N states. Exit status is not 0 when anything is missing or a simulation fails.
 
 set bench headroom
-# die, and spice_failure (which ngspice output is a failed run).
+# die, vbias and swing, the environment (bench_env: header, netlist, dir, vdd and the kit's
+# .spiceinit), the netlist's subcircuits (read_netlist) and the ngspice runner (spice).
 source [file join [file dirname [info script]] lib.tcl]
-
-foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
-    if {![info exists ::env($var)] || $::env($var) eq ""} { die "$var is not set" }
-}
-set header $::env(SIGNOFF_HEADER)
-set netlist $::env(SIGNOFF_NETLIST)
-set dir $::env(SIGNOFF_DIR)
-set vdd $::env(SIGNOFF_VDD)
-if {![string is double -strict $vdd]} { die "SIGNOFF_VDD is not a number: $vdd" }
+bench_env
 set mode [expr {[info exists ::env(ITRIM_HEADROOM_MODE)] ? $::env(ITRIM_HEADROOM_MODE) : "full"}]
 if {$mode ni {full op hold}} { die "unknown ITRIM_HEADROOM_MODE $mode" }
-
-# VBIAS of the cells until itrim_bias exists; the same value as the fixture in signoff/itrim.toml.
-set vbias 1.5
-# Single-ended swing of the L1 sources (architecture, section 3.2).
-set swing 0.3
 
 # The DC states, (D, CK), in order. See the header for what they visit.
 set states {{1 1} {0 1} {0 0} {1 0} {1 1} {0 1} {0 0} {1 0} {1 1} {1 0} {0 0} {0 1} {1 1} {1 0} {0 0}}
@@ -88,46 +76,14 @@ if {[info exists ::env(ITRIM_HEADROOM_STATES)]} {
 }
 
 # --- Read the netlist: every subcircuit, its ports and its devices ------------------------
-if {![file readable $netlist]} { die "cannot read $netlist" }
-set f [open $netlist]; set text [read $f]; close $f
-set lines {}
-foreach line [split $text \n] {
-    if {[string match +* $line] && [llength $lines]} {
-        lset lines end "[lindex $lines end] [string range $line 1 end]"
-    } else {
-        lappend lines $line
-    }
-}
-# Each subcircuit: its ports, its npn13G2 instances and its instances of other subcircuits.
-# Names are lowered, as ngspice lowers them.
-set cells {}
-set cur ""
-foreach line $lines {
-    set t [regexp -all -inline {\S+} [string tolower $line]]
-    if {![llength $t]} continue
-    set head [lindex $t 0]
-    if {$head eq ".subckt"} {
-        set cur [lindex $t 1]
-        if {$cur in $cells} { die "subcircuit $cur is defined twice" }
-        lappend cells $cur
-        dict set ports $cur [lrange [regexp -all -inline {\S+} $line] 2 end]
-        dict set hbts $cur {}
-        dict set subs $cur {}
-        continue
-    }
-    if {$cur eq ""} continue
-    if {$head eq ".ends"} { set cur ""; continue }
-    if {![string match x* $head]} continue
-    set n [llength $t]
-    for {set i 1} {$i < $n} {incr i} { if {[string first = [lindex $t $i]] >= 0} break }
-    set model [lindex $t [expr {$i - 1}]]
-    set nodes [lrange $t 1 [expr {$i - 2}]]
-    if {$model eq "npn13g2"} {
-        if {[llength $nodes] != 4} { die "npn13G2 instance with [llength $nodes] nodes: $line" }
-        dict lappend hbts $cur [list $head {*}[lrange $nodes 0 2]]
-    } else {
-        dict lappend subs $cur [list $head $model $nodes]
-    }
+# Each subcircuit: its ports, its npn13G2 instances and its instances of other subcircuits
+# (benches/lib.tcl, read_netlist). Names are lowered, as ngspice lowers them.
+set subckts [read_netlist]
+set cells [dict keys $subckts]
+foreach c $cells {
+    dict set ports $c [dict get $subckts $c ports]
+    dict set hbts $c [dict get $subckts $c hbts]
+    dict set subs $c [dict get $subckts $c subs]
 }
 # Every npn13G2 of a cell, through the subcircuits it places: {name c b e}, where a net
 # inside a placed subcircuit is named inst.net, as ngspice names it.
@@ -245,13 +201,6 @@ set load1map [dict merge $common {D lh DN ll CK qe CKN qen Q l1q QN l1qn QE l1qe
 set load2map [dict merge $common {D lh DN ll CK sqe CKN sqen Q l2q QN l2qn QE l2qe QEN l2qen}]
 set instances [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2map]
 
-file mkdir $dir
-set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-if {![file readable $spiceinit]} { die "cannot read the kit's .spiceinit" }
-file copy -force $spiceinit [file join $dir .spiceinit]
-# The kit's .spiceinit finds its models through PDK (the machine's default names another kit).
-set ::env(PDK) ihp-sg13g2
-
 # The parts of a deck that every run of a cell shares.
 proc deck_head {cell title} {
     global header netlist vdd vbias swing instances ports
@@ -269,21 +218,6 @@ proc deck_head {cell title} {
         append t "$inst [conn $cell $p $map] $cell\n"
     }
     return $t
-}
-
-# Runs ngspice on DECK in the run folder; fails on a simulator error.
-proc spice {deck} {
-    global dir
-    set here [pwd]
-    cd $dir
-    set log [file rootname $deck].log
-    set rc [catch {exec ngspice -b $deck > $log 2>@1} err]
-    cd $here
-    if {$rc} { die "ngspice failed on $deck: [string range $err 0 400] (see [file join $dir $log])" }
-    set f [open [file join $dir $log]]; set text [read $f]; close $f
-    # What counts as a failed run: benches/lib.tcl, spice_failure.
-    if {[set m [spice_failure $text]] ne ""} { die "ngspice on $deck: $m" }
-    return $text
 }
 
 # The inputs, as PWL changes {time_ps level} of D and of CK.
@@ -340,11 +274,6 @@ proc sources {dch cch tstop} {
     append t "Vck ckl1 vee [pwl $cch 5 $tstop]\nVckn cknl1 vee [pwl [invert $cch] 5 $tstop]\n"
     return $t
 }
-proc control {} { return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n" }
-proc write_deck {name text} {
-    global dir
-    set f [open [file join $dir $name] w]; puts -nonewline $f $text; close $f
-}
 proc python {args} {
     if {[catch {exec python3 {*}$args} out]} { die "python3 [lindex $args 1]: $out" }
     return $out
@@ -378,8 +307,7 @@ foreach cell $duts {
         set t [expr {20000 * [llength $states]}]
         set d [deck_head $cell "states held 20 ns"][sources $hd $hc $t][control]
         append d "tran 1p ${t}p\nwrdata $cell.hold.txt [join $vecs { }]\nquit\n.endc\n.end\n"
-        write_deck ${cell}_hold.cir $d
-        spice ${cell}_hold.cir
+        spice ${cell}_hold.cir $d
         lappend cases --case $cell $devfile [file join $dir $cell.hold.txt]
         continue
     }
@@ -390,14 +318,12 @@ foreach cell $duts {
     append d "tran 5p ${tstop}p 0 1p\n"
     append d "wrdata $cell.tr.txt [join $vecs { }]\n"
     append d "linearize\nwrdata $cell.nodes.txt all\nquit\n.endc\n.end\n"
-    write_deck ${cell}_tr.cir $d
-    spice ${cell}_tr.cir
+    spice ${cell}_tr.cir $d
     if {$mode eq "full"} {
         lappend data [file join $dir $cell.tr.txt]
         set d [deck_head $cell "switching at 40 GHz from a clock held low"][sources $sw_dch $sw_cch $tstop_sw][control]
         append d "tran 5p ${tstop_sw}p 0 1p\nwrdata $cell.sw.txt [join $vecs { }]\nquit\n.endc\n.end\n"
-        write_deck ${cell}_sw.cir $d
-        spice ${cell}_sw.cir
+        spice ${cell}_sw.cir $d
         lappend data [file join $dir $cell.sw.txt]
     }
 
@@ -429,8 +355,7 @@ foreach cell $duts {
         append d "meas tran vq find v(q) at=${release_ps}p\nmeas tran vqn find v(qn) at=${release_ps}p\n"
         append d "let sw = 1000 * (vq - vqn)\necho \"swing_mv = \$&sw\"\n"
         append d "quit\n.endc\n.end\n"
-        write_deck ${cell}_op$k.cir $d
-        set log [spice ${cell}_op$k.cir]
+        set log [spice ${cell}_op$k.cir $d]
         lappend opfiles [file join $dir $cell.op$k.txt]
         if {$k == $report_state} {
             foreach name {i_ma swing_mv} {

@@ -1,5 +1,5 @@
-# Procedures that the benches share (benches/toggle.tcl and benches/speed.tcl; headroom.tcl
-# takes die and spice_failure).
+# What the benches share (benches/headroom.tcl, toggle.tcl, speed.tcl): the bench levels,
+# the environment, the netlist's subcircuits, the deck options and the ngspice runner.
 #
 # A bench is a signoff [[bench]] command: signoff runs it from the project's root once a
 # corner point, with SIGNOFF_HEADER (models, temperature, .param vdd), SIGNOFF_NETLIST (the
@@ -8,6 +8,11 @@
 # simulation fails; no figure is printed then.
 
 proc die {msg} { puts stderr "$::bench: $msg"; exit 1 }
+
+# VBIAS of the cells until itrim_bias exists: the value of the fixture in signoff/itrim.toml.
+set vbias 1.5
+# S, the nominal single-ended swing of the L1 sources (architecture, section 3.2).
+set swing 0.3
 
 # Reads the environment; copies the kit's .spiceinit into the run folder.
 proc bench_env {} {
@@ -28,10 +33,10 @@ proc bench_env {} {
     set ::env(PDK) ihp-sg13g2
 }
 
-# The netlist's subcircuits: a dict cell -> {ports {...} tails {...} subs {...}}, where tails
-# are the npn13G2 instances (lowered, as ngspice names them) with their base on the port
-# VBIAS, and subs the instances of other subcircuits as {instance subcircuit}.
-proc read_cells {} {
+# The netlist's subcircuits: a dict cell -> {ports {...} hbts {...} subs {...}}, where
+# hbts are its npn13G2 instances as {name c b e} and subs its instances of other
+# subcircuits as {name model {nodes}}; names and nets lowered, as ngspice lowers them.
+proc read_netlist {} {
     set f [open $::netlist]; set text [read $f]; close $f
     set lines {}
     foreach line [split $text \n] {
@@ -41,7 +46,7 @@ proc read_cells {} {
             lappend lines $line
         }
     }
-    set cells [dict create]
+    set out [dict create]
     set cur ""
     foreach line $lines {
         set t [regexp -all -inline {\S+} [string tolower $line]]
@@ -49,29 +54,33 @@ proc read_cells {} {
         set head [lindex $t 0]
         if {$head eq ".subckt"} {
             set cur [lindex $t 1]
-            if {[dict exists $cells $cur]} { die "subcircuit $cur is defined twice" }
-            dict set cells $cur [dict create ports [lrange [regexp -all -inline {\S+} $line] 2 end] tails {} subs {}]
-        } elseif {$head eq ".ends"} {
-            set cur ""
-        } elseif {$cur ne "" && [string match x* $head]} {
-            # The model is the last token before the first parameter (name=value).
-            set i [lsearch -glob $t *=*]
-            set model [lindex $t [expr {($i < 0 ? [llength $t] : $i) - 1}]]
-            if {$model eq "npn13g2"} {
-                if {[lindex $t 2] eq "vbias"} { dict with cells $cur { lappend tails $head } }
-            } else {
-                dict with cells $cur { lappend subs [list $head $model] }
-            }
+            if {[dict exists $out $cur]} { die "subcircuit $cur is defined twice" }
+            dict set out $cur [dict create ports [lrange [regexp -all -inline {\S+} $line] 2 end] hbts {} subs {}]
+            continue
+        }
+        if {$cur eq ""} continue
+        if {$head eq ".ends"} { set cur ""; continue }
+        if {![string match x* $head]} continue
+        # The model is the last token before the first parameter (name=value).
+        set n [llength $t]
+        for {set i 1} {$i < $n} {incr i} { if {[string first = [lindex $t $i]] >= 0} break }
+        set model [lindex $t [expr {$i - 1}]]
+        set nodes [lrange $t 1 [expr {$i - 2}]]
+        if {$model eq "npn13g2"} {
+            if {[llength $nodes] != 4} { die "npn13G2 instance with [llength $nodes] nodes: $line" }
+            dict with out $cur { lappend hbts [list $head {*}[lrange $nodes 0 2]] }
+        } else {
+            dict with out $cur { lappend subs [list $head $model $nodes] }
         }
     }
-    return $cells
+    return $out
 }
 
 # One instance line: NAME, the nets of CELL's ports in its own order from MAP (port -> net).
 proc instance {name cell map} {
-    if {![dict exists $::cells $cell]} { die "the netlist has no subcircuit $cell" }
+    if {![dict exists $::subckts $cell]} { die "the netlist has no subcircuit $cell" }
     set nodes {}
-    foreach p [dict get $::cells $cell ports] {
+    foreach p [dict get $::subckts $cell ports] {
         if {![dict exists $map $p]} { die "the bench has no net for port $p of $cell" }
         lappend nodes [dict get $map $p]
     }
@@ -88,10 +97,13 @@ proc tail_vectors {inst cell} {
 proc tails_under {path cell depth} {
     if {$depth > 8} { die "subcircuits nested deeper than 8 levels under $cell" }
     set out {}
-    foreach q [dict get $::cells $cell tails] { lappend out "@q.$path.$q.qnpn13g2\[ic\]" }
-    foreach s [dict get $::cells $cell subs] {
+    foreach h [dict get $::subckts $cell hbts] {
+        lassign $h q c b e
+        if {$b eq "vbias"} { lappend out "@q.$path.$q.qnpn13g2\[ic\]" }
+    }
+    foreach s [dict get $::subckts $cell subs] {
         lassign $s name model
-        if {[dict exists $::cells $model]} { lappend out {*}[tails_under $path.$name $model [expr {$depth + 1}]] }
+        if {[dict exists $::subckts $model]} { lappend out {*}[tails_under $path.$name $model [expr {$depth + 1}]] }
     }
     return $out
 }
@@ -146,8 +158,8 @@ proc spice_failure {text} {
     return ""
 }
 
-# Writes DECK (a file name in the run folder) with TEXT, runs ngspice on it and returns its
-# output; stops the bench on a simulator error.
+# Writes DECK (a file name in the run folder) with TEXT, runs ngspice on it there and returns
+# its output; stops the bench on a simulator error (spice_failure).
 proc spice {deck text} {
     set f [open [file join $::dir $deck] w]; puts -nonewline $f $text; close $f
     set here [pwd]

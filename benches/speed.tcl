@@ -36,8 +36,6 @@ if {$argc != 1 || [lindex $argv 0] ni {itrim_dff itrim_latch}} { die "usage: spe
 set cell [lindex $argv 0]
 bench_env
 
-set vbias 1.5            ;# VBIAS: the fixture's value in signoff/itrim.toml until itrim_bias exists
-set swing 0.3            ;# S, the nominal single-ended swing (architecture, section 3.2)
 # The edge of every source: about the edge that itrim_dff's QE QEN make into the clock pairs
 # of four latches (qe_edge_ps: 13.1 ps at tt, 16.9 ps at ss; docs/speed.md).
 set edge_ps 14
@@ -46,8 +44,8 @@ set settle_periods 4
 set count_periods 8
 set max_step_ps 0.5
 
-set cells [read_cells]
-if {![dict exists $cells itrim_latch]} { die "the netlist has no itrim_latch, the load" }
+set subckts [read_netlist]
+if {![dict exists $subckts itrim_latch]} { die "the netlist has no itrim_latch, the load" }
 set dc [dc_levels $cell]
 set ckhi [format %.4f [dict get $dc l2_high]]
 set cklo [format %.4f [expr {$ckhi - $swing}]]

@@ -29,8 +29,6 @@ set bench toggle
 source [file join [file dirname [info script]] lib.tcl]
 bench_env
 
-set vbias 1.5            ;# VBIAS: the fixture's value in signoff/itrim.toml until itrim_bias exists
-set swing 0.3            ;# S, the nominal single-ended swing (architecture, section 3.2)
 set freqs_ghz {1 2 5 10 20 30 40 50 60 70 80 90 100}
 set bisect_steps 4
 set edge_ps 3
@@ -39,7 +37,7 @@ set settle_periods 8
 set count_periods 16
 set swing_fraction 0.5
 
-set cells [read_cells]
+set subckts [read_netlist]
 set cell itrim_dff
 set dc [dc_levels $cell]
 set ckhi [format %.4f [dict get $dc l2_high]]

@@ -22,34 +22,26 @@ import argparse
 import math
 import sys
 
+from itrim.headroom import HeadroomError, parse_wrdata as parse_table
+
 
 class SpeedError(Exception):
     """The inputs cannot give a figure."""
 
 
 def parse_wrdata(text):
-    """Returns a dict of columns, name -> list of floats; the first column is named time."""
+    """Returns a dict of columns, name -> list of floats; the first column is named time.
+    The numbers are read by itrim/headroom.py's parser; this adds what a transient needs:
+    time first, two rows or more, time never running backwards."""
     lines = [l for l in text.splitlines() if l.strip()]
     if len(lines) < 3:
         raise SpeedError("simulator output has fewer than two data rows")
-    names = lines[0].split()
-    if not names or names[0] != "time":
+    if lines[0].split()[0] != "time":
         raise SpeedError(f"simulator output does not start with a time column: {lines[0][:60]!r}")
-    if len(set(names)) != len(names):
-        raise SpeedError("simulator output names a vector twice")
-    columns = {name: [] for name in names}
-    for n, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise SpeedError(f"simulator output line {n}: {len(fields)} values for {len(names)} names")
-        for name, field in zip(names, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise SpeedError(f"simulator output line {n}: not a number: {field!r}") from None
-            if not math.isfinite(value):
-                raise SpeedError(f"simulator output line {n}: {name} is {field}")
-            columns[name].append(value)
+    try:
+        _, columns = parse_table(text)
+    except HeadroomError as err:
+        raise SpeedError(str(err)) from None
     # ngspice may write two points at one printed time (steps of a few 1e-18 s at a
     # breakpoint, printed to nine digits): the later one is kept. Time running backwards
     # is an error.

@@ -200,7 +200,11 @@ def test_roles_of_the_dff_through_its_latches(tmp_path):
 def test_vbias_equals_the_fixture_of_every_cell():
     with open(ROOT / "signoff/itrim.toml", "rb") as f:
         cfg = tomllib.load(f)
-    vb_bench = float(re.search(r"^set vbias (\S+)$", BENCH, re.M)[1])
+    # Every bench takes VBIAS from benches/lib.tcl.
+    lib = (ROOT / "benches/lib.tcl").read_text()
+    vb_bench = float(re.search(r"^set vbias (\S+)$", lib, re.M)[1])
+    for bench in ("headroom", "toggle", "speed"):
+        assert not re.search(r"^\s*set vbias ", (ROOT / f"benches/{bench}.tcl").read_text(), re.M), bench
     fixtures = {c["name"]: c.get("fixture", cfg["library"]["fixture"]) for c in cfg["cell"]}
     assert set(fixtures) == set(cfg["library"]["cells"])
     for cell, fixture in fixtures.items():

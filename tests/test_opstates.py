@@ -105,15 +105,28 @@ def test_a_run_with_no_storage_node_fails():
         o.departures(op_run(3.3, 3.0), {"q": 3.3, "qn": 3.0}, 0.15, ["xdut.mq"])
 
 
-def test_check_command_refuses_an_empty_storage_list(tmp_path):
+GOOD_RUN = " vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n"
+
+
+def check(tmp_path, runs, hold, at=("0",), limit="0.15"):
+    """`opstates check` on the node dump DUMP, with the state runs RUNS (texts, or None for a
+    file that is missing) and the storage nodes HOLD; returns its exit status."""
     dump = tmp_path / "nodes.txt"
     dump.write_text(DUMP)
-    op = tmp_path / "op1.txt"
-    op.write_text(" vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n")
-    hold = tmp_path / "hold.txt"
-    hold.write_text("")
-    assert o.main(["check", str(dump), "--at", "0", "--op", str(op), "--limit", "0.15",
-                   "--hold", str(hold)]) == 1
+    hold_file = tmp_path / "hold.txt"
+    hold_file.write_text(hold)
+    ops = []
+    for k, text in enumerate(runs, 1):
+        op = tmp_path / f"op{k}.txt"
+        if text is not None:
+            op.write_text(text)
+        ops.append(str(op))
+    return o.main(["check", str(dump), "--at", *at, "--limit", limit, "--hold", str(hold_file),
+                   "--op", *ops])
+
+
+def test_check_command_refuses_an_empty_storage_list(tmp_path):
+    assert check(tmp_path, [GOOD_RUN], "") == 1
 
 
 def test_a_node_missing_from_the_dump_fails():
@@ -122,39 +135,19 @@ def test_a_node_missing_from_the_dump_fails():
 
 
 def test_check_command_fails_on_a_lost_state(tmp_path, capsys):
-    dump = tmp_path / "nodes.txt"
-    dump.write_text(DUMP)
-    good = tmp_path / "op1.txt"
-    good.write_text(" vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n")
-    lost = tmp_path / "op2.txt"
-    lost.write_text(" vcc  v(q)  v(qn)\n 3.3  3.00  3.30\n")
-    hold = tmp_path / "hold.txt"
-    hold.write_text("q\nqn\n")
-    args = ["check", str(dump), "--at", "0", "5e-12", "--limit", "0.15", "--hold", str(hold), "--op"]
-    assert o.main(args + [str(good), str(good)]) == 0
-    assert o.main(args + [str(good), str(lost)]) == 1
+    lost = " vcc  v(q)  v(qn)\n 3.3  3.00  3.30\n"
+    assert check(tmp_path, [GOOD_RUN, GOOD_RUN], "q\nqn\n", at=("0", "5e-12")) == 0
+    assert check(tmp_path, [GOOD_RUN, lost], "q\nqn\n", at=("0", "5e-12")) == 1
     assert "state 2" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("limit", ["0", "-0.1", "nan"])
 def test_check_command_refuses_a_limit_that_is_not_positive(tmp_path, limit):
-    dump = tmp_path / "nodes.txt"
-    dump.write_text(DUMP)
-    op = tmp_path / "op1.txt"
-    op.write_text(" vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n")
-    hold = tmp_path / "hold.txt"
-    hold.write_text("q\n")
-    assert o.main(["check", str(dump), "--at", "0", "--op", str(op), "--limit", limit,
-                   "--hold", str(hold)]) == 1
+    assert check(tmp_path, [GOOD_RUN], "q\n", limit=limit) == 1
 
 
 def test_check_command_fails_on_a_missing_run(tmp_path):
-    dump = tmp_path / "nodes.txt"
-    dump.write_text(DUMP)
-    hold = tmp_path / "hold.txt"
-    hold.write_text("q\n")
-    assert o.main(["check", str(dump), "--at", "0", "--op", str(tmp_path / "absent.txt"),
-                   "--limit", "0.15", "--hold", str(hold)]) == 1
+    assert check(tmp_path, [None], "q\n") == 1
 
 
 def test_seed_command_writes_one_file_a_time(tmp_path):
