@@ -17,8 +17,9 @@ named below:
 ## 1. Benches
 All three are `[[bench]]` commands of signoff/itrim.toml, written in Tcl (`benches/`), one
 ngspice thread a run, fixed counts and no time limits. `benches/lib.tcl` holds what they
-share (the headroom bench too): VBIAS and S, the netlist reader, the trapezoid generator, the deck options, what counts as a failed ngspice run. The
-measurements are `itrim/speed.py` (tests/test_speed.py).
+share with each other and with the headroom bench: VBIAS and S, the environment, the netlist
+reader, the ngspice runner and what counts as a failed run; and the trapezoid generator and
+the deck options. The measurements are `itrim/speed.py` (tests/test_speed.py).
 
 1. `toggle` (benches/toggle.tcl, cell `itrim_dff`): `itrim_dff` with QN to D and Q to DN;
    its QE QEN clock a second `itrim_dff`. The clock is one differential trapezoid at every
