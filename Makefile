@@ -52,7 +52,7 @@ gds: $(GDS)
 # mends of the npn13G2 emitters): build/extracted/CELL.spice.
 extracted: devices
 	signoff extract signoff/itrim.toml $(CELLS)
-# The template's studies (docs/template.md): the reset level for itrim_dffr.
+# The template's studies (doc/template.md): the reset level for itrim_dffr.
 study:
 	tclsh benches/reset_share.tcl tt
 	tclsh benches/reset_share.tcl ss
@@ -75,10 +75,10 @@ build/lef/%.lef: $(MAGS) magic/lef.tcl magic/common.tcl $(DEVICES_STAMP)
 build/lef/itrim_site.lef: magic/site.tcl magic/template.tcl
 	tclsh magic/site.tcl $@
 
-# The demonstrator's routed slice (docs/demo.md): placed and routed by OpenROAD from the
+# The demonstrator's routed slice (doc/demo.md): placed and routed by OpenROAD from the
 # committed LEF, its GDS written by Magic from the routed DEF and the cells' layouts, and the
 # differential pairs' lengths measured from the routed DEF. Each step's wall time goes to
-# build/demo/times.txt. The pair bound (um) is derived in docs/demo.md.
+# build/demo/times.txt. The pair bound (um) is derived in doc/demo.md.
 DEMO := build/demo
 PAIR_BOUND_UM := 20
 OPENROAD := openroad -exit -no_init

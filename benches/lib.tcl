@@ -135,7 +135,7 @@ proc trapezoid {name p n lo hi edge_ps period_ps {delay_ps 0}} {
 # The simulator options of every deck. The kit's npn13G2 has self-heating on (selft = 1);
 # with ngspice's default reltol (1e-3) transients of the divider stopped with "Timestep too
 # small" after "The temperature limiting function received NaN" (5 of 5 decks tried, at 1 GHz
-# with 3 to 200 ps edges); with reltol = 1e-5 all five ran (docs/review.md, "Found while
+# with 3 to 200 ps edges); with reltol = 1e-5 all five ran (doc/review.md, "Found while
 # writing the speed benches"). A tighter tolerance, not a looser one.
 proc options {} { return ".option reltol=1e-5\n" }
 
@@ -146,7 +146,7 @@ proc control {} { return ".control\nset num_threads=1\nset wr_singlescale\nset w
 # is a failure unless ngspice's gmin stepping then completed: with the kit's models it
 # appears while dynamic gmin stepping lowers gmin on nodes that only the models' thermal
 # branches hold (the rppd's dt, the npn13G2's substrate node), and true gmin stepping then
-# finds the operating point (docs/review.md, "Found while writing the speed benches").
+# finds the operating point (doc/review.md, "Found while writing the speed benches").
 proc spice_failure {text} {
     if {[regexp -line {^.*(Error|error:|Timestep too small|doAnalyses|no convergence|aborted).*$} $text m]} {
         return $m

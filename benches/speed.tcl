@@ -37,7 +37,7 @@ set cell [lindex $argv 0]
 bench_env
 
 # The edge of every source: about the edge that itrim_dff's QE QEN make into the clock pairs
-# of four latches (qe_edge_ps: 13.1 ps at tt, 16.9 ps at ss; docs/speed.md).
+# of four latches (qe_edge_ps: 13.1 ps at tt, 16.9 ps at ss; doc/speed.md).
 set edge_ps 14
 set period_ps 200
 set settle_periods 4

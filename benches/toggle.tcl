@@ -61,7 +61,7 @@ proc run {f_ghz edge} {
     set periods [expr {$settle_periods + $count_periods}]
     # The run ends half an edge after the counted window: a stop time on one of the clock's
     # corners (a whole number of periods) made ngspice stop with "Timestep too small" at
-    # that very time (61.25 GHz at ss, docs/review.md).
+    # that very time (61.25 GHz at ss, doc/review.md).
     set tstop [expr {$periods * $period_ps + $edge / 0.6 / 2}]
     append d [control]
     set tmax [expr {$period_ps / 100.0}]

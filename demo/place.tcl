@@ -3,7 +3,7 @@
 # pins that they feed. Writes $OUT/1_place.def and $OUT/1_place.odb.
 #   openroad -exit -no_init demo/place.tcl      (env: PDK_ROOT; OUT, default build/demo)
 #
-# Rows (architecture, section 4; docs/demo.md):
+# Rows (architecture, section 4; doc/demo.md):
 #   - Row r holds the retiming DFFs 2r and 2r+1 with trigger latch r between them, so that
 #     the two trigger latches stand one above the other and share the rail between the rows.
 #   - Row 0 is R0, row 1 is MX: the two rows share their VCC rail; VEE runs along the
@@ -122,7 +122,7 @@ foreach row $rows {
 }
 
 # --- Block pins ---------------------------------------------------------------------------
-# The centre x of an instance pin's Metal2 pin stripe (docs/template.md, section 4: one
+# The centre x of an instance pin's Metal2 pin stripe (doc/template.md, section 4: one
 # stripe 0.21 um wide on a track; a pin's other Metal2 shapes are wider).
 proc pin_x {inst_name pin} {
     set inst [$::block findInst $inst_name]

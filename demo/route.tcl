@@ -3,7 +3,7 @@
 # $OUT/2_route.odb.
 #   openroad -exit -no_init demo/route.tcl      (env: OUT, default build/demo; JOBS threads)
 #
-# 1. VCC and VEE (docs/template.md, section 5): TopMetal1 straps, 2.2 um wide, a VEE strap
+# 1. VCC and VEE (doc/template.md, section 5): TopMetal1 straps, 2.2 um wide, a VEE strap
 #    and a VCC strap in every 30.24 um (63 sites), evenly interleaved (VEE centred 10.08 um
 #    + k 30.24 um from the core's left edge), from the die's bottom edge to its top edge,
 #    where they are the block's supply pins. Via stacks from Metal1 to TopMetal1 where a
@@ -98,7 +98,7 @@ $bp setPlacementStatus FIRM
 
 # --- 3. The clock pair, drawn here as a matched pair ------------------------------------------
 # The router routes net by net, and its trees for CK and CKN came out 19 to 93 um apart in
-# length (docs/demo.md). The pair is drawn by this script instead, as special wiring that
+# length (doc/demo.md). The pair is drawn by this script instead, as special wiring that
 # the router leaves alone, P and N on adjacent tracks everywhere:
 #   trunk   Metal4, from the block pins (CK, then CKN one track right) up to the top row;
 #   branch  Metal5, one pair a row, P at cell height 7.77 um and N at 8.61 um (mirrored in
@@ -279,7 +279,7 @@ foreach side {0 1} {
 # --- 4. Signals ----------------------------------------------------------------------------
 # Wires on Metal3 to Metal5 only: Metal2 is the cells' pin stripes, which the router reaches
 # with a Via2 from Metal3. With Metal2 allowed too, the router laid 86 um of Metal2 jogs over
-# the cells, and seven of eleven pairs came out on different layers (docs/demo.md).
+# the cells, and seven of eleven pairs came out on different layers (doc/demo.md).
 set_routing_layers -signal Metal3-Metal5
 global_route -verbose
 detailed_route -output_drc $out/2_route.drc.rpt -or_seed 1 -verbose 1

@@ -16,7 +16,7 @@ own history, and writes every node voltage on a fixed time grid (ngspice `linear
          L1 swing): the state was lost, and the figures would not belong to it. Other nodes
          are the operating point's own: a floating emitter node of a pair that is off (the
          master's nd while it holds) settles there and not within the transient's state
-         (docs/review.md, "Found while writing the speed benches").
+         (doc/review.md, "Found while writing the speed benches").
 Any missing or unreadable input fails (exit 1).
 """
 import argparse

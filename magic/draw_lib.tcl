@@ -1,6 +1,6 @@
 # Drawing helpers for the Itrim cells' draw scripts (cells/*/draw.tcl), run by Magic in
 # batch mode from the project's root. All coordinates are in um, in the cell's own frame:
-# x = 0 at the left edge, y = 0 at the bottom (VEE) edge. See docs/template.md.
+# x = 0 at the left edge, y = 0 at the bottom (VEE) edge. See doc/template.md.
 source magic/template.tcl
 # Device variants are read-only cells copied from their GDS (make devices).
 gds readonly true

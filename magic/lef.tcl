@@ -1,7 +1,7 @@
 # Writes build/lef/CELL.lef: each pin is its labelled shapes only (-pinonly: the signal's
 # Metal2 stripe, a rail, the VBIAS track), and every other shape of Metal1 to Metal3, the
 # rest of the pins' nets included, is drawn obstruction (a router may use Metal3 over the
-# cell away from the VBIAS track). docs/template.md, section 4, gives the reason.
+# cell away from the VBIAS track). doc/template.md, section 4, gives the reason.
 # Magic's LEF writer reads only the top cell's own paint, so the device cells are
 # flattened into a copy first; the copy's LEF is then given the cell's name.
 source magic/common.tcl

@@ -1,5 +1,5 @@
-# Itrim cell template: the numbers of docs/template.md, in um, for the Magic scripts.
-# Every drawn cell and the site LEF read them from here; docs/template.md gives the reasons.
+# Itrim cell template: the numbers of doc/template.md, in um, for the Magic scripts.
+# Every drawn cell and the site LEF read them from here; doc/template.md gives the reasons.
 namespace eval itrim {
     # Site: one Metal2 pitch wide, seven kit rows (7 x 3.78 um) high.
     variable site_w 0.48

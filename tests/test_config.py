@@ -1,5 +1,5 @@
 """The sign-off configuration's lists that must agree: signoff hands the headroom bench the
-netlists of the cells that its `cell` key names, and no others (docs/review.md, "Found while
+netlists of the cells that its `cell` key names, and no others (doc/review.md, "Found while
 building itrim_dff")."""
 import tomllib
 from pathlib import Path

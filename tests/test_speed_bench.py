@@ -144,7 +144,7 @@ def toggle(tmp_path_factory):
 def plain_divider(tmp, f_ghz, lo, hi):
     """A plain transient of the divider at F_GHZ, written here: 8 settling and 16 counted
     periods, a 3 ps (20 to 80 %) edge, ending half an edge after the window (a stop on a
-    corner of the clock can stop ngspice: docs/review.md, S4). Returns (rising output
+    corner of the clock can stop ngspice: doc/review.md, S4). Returns (rising output
     crossings in the counted window, least single-ended swing there in V), counted by this
     function's own loop."""
     period = 1e-9 / f_ghz

@@ -17,7 +17,7 @@
 # Both clock runs lie between the VBIAS track and the top of the clock stripes (6.9): 0.29 um
 # above the track (M3.e asks 0.24 um beside a wide wire) and 0.35 um apart (M3.b, 0.21 um).
 # The clock runs are shapes of the
-# CK and CKN ports as well as the slave's stripes (docs/template.md, section 4).
+# CK and CKN ports as well as the slave's stripes (doc/template.md, section 4).
 #
 # Current: the inter-latch wires carry base current only (under 20 uA); 0.3 um of Metal3
 # (2 mA/um, SG13G2 Process Specification, section 2.15) and one Via2 cut (0.4 mA) each.

@@ -5,7 +5,7 @@
 * outputs drive only the slave's data pair), with the hold-side clock device XQ6 at Nx = 2.
 * It gets the clock twisted, so it is transparent while CK is low, and only once CK is
 * VT ln 2 (18 mV at 25 C) below CKN: at the falling clock edge the slave holds before the
-* master opens (docs/review.md, "Found while writing the speed benches"). Master Q QN drive
+* master opens (doc/review.md, "Found while writing the speed benches"). Master Q QN drive
 * slave D DN.
 * Levels: D DN, Q QN at L1; CK CKN, QE QEN at L2 (architecture, section 3.3).
 .subckt itrim_latch_m D DN CK CKN Q QN VBIAS VCC VEE

@@ -10,10 +10,10 @@
 # emitter takes the clock pair's current at equal CK and CKN, so the master is transparent
 # only once its CKN input (the flip-flop's CK) is VT ln 2 (18 mV at 25 C) below its CK
 # input: at the flip-flop's falling clock edge the slave holds before the master opens
-# (docs/review.md, "Found while writing the speed benches"). Its circuit is in
+# (doc/review.md, "Found while writing the speed benches"). Its circuit is in
 # cells/itrim_dff/itrim_dff.spice.
 #
-# Floorplan (x right, y up; docs/template.md has the template numbers):
+# Floorplan (x right, y up; doc/template.md has the template numbers):
 #   y 23.46-26.46  VCC rail (Metal1)
 #   y 20.0 -22.3   load resistors RL2 (QN, above XQ1) and RL1 (Q, above XQ2)
 #   y 17.4, 19.3   QN and Q buses (Metal2) over the upper band
@@ -29,7 +29,7 @@
 # 2 mA/um, Via1 0.4 mA a cut, rppd 1.2 mA/um): wires that carry the tail current, up to
 # 3.2 mA (3.63 V, 125 C), are 3.2 um of Metal1 or 1.6 um of Metal2 with nine Via1 cuts; the
 # followers' wires, up to 1.6 mA, are 1.6 um of Metal1 or 0.8 um of Metal2 with four cuts.
-# docs/template.md has the table.
+# doc/template.md has the table.
 source magic/draw_lib.tcl
 namespace import itrim::*
 

@@ -6,10 +6,10 @@
 * Devices: all npn13G2 Nx=1. Tail about 2.9 mA, each follower about 1.3 mA (tt).
 * RL rppd w=4.5u l=1.46u (about 100 ohm typ.), RE rppd w=2.8u l=1.77u (about 189 ohm typ.),
 * RF rppd w=1.5u l=9.66u (about 1.71 kohm typ.); values chosen in ngspice on the kit models
-* for the clock-to-Q of itrim_dff at ss (docs/review.md, "Found while writing the speed
+* for the clock-to-Q of itrim_dff at ss (doc/review.md, "Found while writing the speed
 * benches").
 * VBIAS = 1.50 V (the fixture in signoff/itrim.toml until itrim_bias exists).
-* Measured figures are in docs/template.md and docs/review.md, with the runs that made them.
+* Measured figures are in doc/template.md and doc/review.md, with the runs that made them.
 * All npn13G2 and resistor bulk terminals (bn) are on VEE. No ptap1 or ntap1 here.
 .subckt itrim_latch D DN CK CKN Q QN QE QEN VBIAS VCC VEE
 * collector loads

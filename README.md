@@ -12,11 +12,11 @@ The plan is the project's architecture document; what is built so far and what i
 `itrim_dff` (the master-slave retiming DFF: `itrim_latch_m`, the latch's core as its master,
 an `itrim_latch` as its slave, and the wiring between them). Their speed (the divider's
 toggle rate, clock-to-Q, swing and tail current at tt and ss, after extraction) is in
-`docs/speed.md`, from the benches `toggle`, `dff` and `latch`.
+`doc/speed.md`, from the benches `toggle`, `dff` and `latch`.
 The demonstrator's first slice (a divide-by-two trigger and four retiming DFFs) is placed and
-routed by OpenROAD and passes signoff's routed check (`docs/demo.md`). The
+routed by OpenROAD and passes signoff's routed check (`doc/demo.md`). The
 template (site, rails, bias track, pins, headroom per stack level) is fixed in
-`docs/template.md`; `docs/review.md` names the test or run that covers each review finding.
+`doc/template.md`; `doc/review.md` names the test or run that covers each review finding.
 
 ## Set-up and the two commands
 On a fresh machine of the project's kind (IHP SG13G2 under `$PDK_ROOT`; Magic, KLayout,
@@ -60,6 +60,6 @@ demo/           the demonstrator: netlists, OpenROAD placement and routing, Magi
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
-docs/           template, review table, speed, demonstrator
+doc/           template, review table, speed, demonstrator
 tests/          pytest; cases/ own inputs; fixtures/ files from elsewhere; faults/ patches
 ```

@@ -72,7 +72,7 @@ every abutment (signoff run: drc and abutment pass on `itrim_latch`).
    rppd_w2p8_l1p77 (RE, 189.0 ohm) and rppd_w1p5_l9p66 (RF, 1.71 kohm), and ptap1_1x1:
    a tail of 2.87 mA at tt and 2.79 mA at ss (signoff run, bench `dff`, `tail_ma`), two
    followers of about 1.3 mA. Resized in issue 8 from RL 153 ohm, RE 287 ohm, RF 2.28 kohm
-   (a 2.0 mA tail) for the clock-to-Q of `itrim_dff` at ss (docs/review.md, "Found while
+   (a 2.0 mA tail) for the clock-to-Q of `itrim_dff` at ss (doc/review.md, "Found while
    writing the speed benches"). `itrim_dff`'s master is `itrim_latch_m`
    (cells/itrim_latch_m, drawn by the latch's script): the same core with XQ6 an
    npn13G2_nx2 and no followers. At 3.63 V, 125 C the tail draws 3.19 mA (an operating
@@ -191,7 +191,7 @@ The bar is 1.4 V (npn13G2 BVCEO minimum); no emitter-base junction is ever rever
 The DFF's tail figure at 3.63 V, 125 C is its master's: the master's XQ6 (Nx = 2) holds with
 a VBE about VT ln 2 lower than the latch's, so its tail's collector stands that much higher
 (the master's tail at 1.3709 V, the latch's at 1.3194 V). With XQ6 at Nx = 4 it reached
-1.4199 V, over the bar (a signoff run of 2026-12-20 during issue 8); docs/review.md has the
+1.4199 V, over the bar (a signoff run of 2026-12-20 during issue 8); doc/review.md has the
 choice.
 
 Supply current and swing (Q - QN) at the operating point of state 5 (D = 1 after a rising

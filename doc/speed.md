@@ -88,9 +88,9 @@ CPU time a corner point (sim runs, user + system, on the 8-core machine): `toggl
 106 s (not part of `make test`).
 
 ## 5. What the benches changed in the cells
-docs/review.md, "Found while writing the speed benches", has each finding. In short: the
+doc/review.md, "Found while writing the speed benches", has each finding. In short: the
 cells as first sized gave 17.16 ps at ss, so the latch was resized (a 2.87 mA tail, RL
 99.8 ohm, followers of about 1.3 mA); the faster flip-flop then lost data at its falling
 clock edge with the logic check's 50 ps edges, so its master became `itrim_latch_m`, whose
 hold-side clock device is Nx = 2 (and which has no followers); the supply straps of the
-routed slice moved to a 30.24 um pitch for the larger current (docs/template.md, section 5).
+routed slice moved to a 30.24 um pitch for the larger current (doc/template.md, section 5).

@@ -62,7 +62,7 @@ the block's bottom and top edges. The core is 194.4 x 52.92 um; a 10.08 um margi
 every side holds the block pins and the outer rails' halves.
 
 Routing:
-1. Supply: TopMetal1 straps and via stacks as docs/template.md, section 5, item 6 gives.
+1. Supply: TopMetal1 straps and via stacks as doc/template.md, section 5, item 6 gives.
    The straps are the VCC and VEE pins, on the die's bottom and top edges. They stand
    30.24 um apart since issue 8 (40.32 um before), for the resized latch's current; the
    pair table and the wire lengths below came out the same.
@@ -72,7 +72,7 @@ Routing:
    router leaves alone): a Metal4 trunk from the block pins, a Metal5 branch pair in each
    row (P at cell height 7.77 um, N at 8.61 um, mirrored in row 1), and Metal4 drops to
    each load, all on adjacent tracks, P left. A DFF is landed by a Via3 on its Metal3
-   clock runs (docs/template.md, section 4, item 4), a latch by Via2 and Via3 stacked on
+   clock runs (doc/template.md, section 4, item 4), a latch by Via2 and Via3 stacked on
    a Metal3 patch on its Metal2 stripe. Left to the router, the pair's two trees came out
    19.4 um and 20.3 um apart in length (two strap offsets), and 92.8 um apart once the
    DFF's clock runs were pins (runs of 2026-12-20 during this work).
