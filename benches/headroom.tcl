@@ -1,71 +1,19 @@
 #!/usr/bin/env tclsh
-# headroom: breakdown headroom of every HBT of every drawn cell, as a signoff [[bench]] command.
-#
-# signoff runs it from the project's root once a corner point, with SIGNOFF_HEADER (models,
-# temperature, .param vdd), SIGNOFF_NETLIST (the extracted cells), SIGNOFF_VDD and SIGNOFF_DIR
-# (its run folder) set. Every subcircuit of the netlist that holds an npn13G2 is a cell under
-# test; no cell is named here. A cell's ports are wired by their names (the bench's
-# instance maps below), and each HBT's place in the stack (its role) is read from the cell's own wiring:
-#   tail      base on VBIAS
-#   follower  collector on VCC
-#   clock     emitter on the collector net of a tail
-#   hold      emitter on the collector net of a clock device, base on the collector of another
-#             device of the same emitter net (the cross-coupled pair)
-#   data      emitter on the collector net of a clock device, any other base
-# A device with none of these, a port with no kind, or a netlist with no HBT at all stops the
-# bench; a subcircuit with no HBT (a resistor cell), or without QE QEN (a subcell such as
-# itrim_latch_m, judged inside its cell), is named in a comment line and left out.
-#
-# The bench of one cell: the cell under test (xdut) drives a second copy (xslave, clocked in
-# antiphase: for a latch the slave of a master-slave flip-flop); both are judged. D DN are L1
-# sources; CK CKN come through bench emitter followers (npn13G2 with the latch's rppd
-# pull-down), so that L2 tracks VBE over temperature. QE QEN of each judged copy drive the
-# clock inputs of a load copy (not judged). Subcircuits that a cell places are read through,
-# so a hierarchical netlist is judged device by device too. ngspice runs, one thread each:
-#   CELL_tr.cir   a transient: phase A drives the DC states (D, CK) below, 100 ps each with
-#                 5 ps edges, so that each latch reaches its state through its own history;
-#                 phase B is the switching case, a 40 GHz clock (25 ps, the divider's top
-#                 rate) with D changing every period, for 20 periods. Every node voltage is
-#                 written on a 5 ps grid as well.
-#   CELL_sw.cir   phase B again, from the operating point of (D, CK) = (1, 0): a transient
-#                 keeps the self-heating of its first point, so this run starts the clock as
-#                 hot as a clock held low, where CELL_tr.cir starts it as hot as state 1.
-#   CELL_opK.cir  state K: its operating point with the storage nodes of every latch (the
-#                 collectors of the cross-coupled pairs) held (.ic) at the levels that the
-#                 transient reached 5 ps before the state's end (itrim/opstates.py), so that
-#                 the operating point is unique and keeps the stored value; every other node
-#                 and the npn13G2 self-heating node settle in it. A 50 ps transient then
-#                 releases the hold. A run that ends with any judged node more than half the
-#                 swing from the transient's sample has lost the state, and the bench stops.
-#                 (ngspice's .nodeset does not keep it: seeded with every net, a slave latch
-#                 in hold came out in its other state at 3.63 V, 125 C.)
-# The states visit, for a latch (transparent while CK is high) and for a master-slave DFF,
-# every input with every stored value. The figures are the worst over the operating points
-# and over the transients (phase A's edges and both switching runs).
-#
-# It prints the figures of itrim/headroom.py: vce_max_v, veb_rev_max_v and vce_<role>_v over
-# every cell, and CELL_vce_max_v, CELL_veb_rev_max_v and CELL_vce_<role>_v for each cell;
-# then CELL_i_ma and CELL_swing_mv, the supply current and output swing (Q - QN) of the cell
-# under test at the operating point of state 5 (D = 1, CK = 1, after a rising clock edge with
-# D = 1: Q = 1 for both kinds).
-#
-# ITRIM_HEADROOM_MODE: full (default), op (the operating points alone, seeded from phase A)
-# or hold (the form this bench had before: each state held 20 ns in a transient, for the
-# comparison in tests/test_headroom_bench.py). ITRIM_HEADROOM_STATES=N visits only the first
-# N states. Exit status is not 0 when anything is missing or a simulation fails.
 
 set bench headroom
-# die, vbias and swing, the environment (bench_env: header, netlist, dir, vdd and the kit's
-# .spiceinit), the netlist's subcircuits (read_netlist) and the ngspice runner (spice).
 source [file join [file dirname [info script]] lib.tcl]
 bench_env
+
+# The op mode runs the operating points alone, seeded from phase A. The hold mode is the
+# earlier form of the bench (each state held 20 ns), kept for tests/test_headroom_bench.py.
 set mode [expr {[info exists ::env(ITRIM_HEADROOM_MODE)] ? $::env(ITRIM_HEADROOM_MODE) : "full"}]
 if {$mode ni {full op hold}} { die "unknown ITRIM_HEADROOM_MODE $mode" }
 
-# The DC states, (D, CK), in order. See the header for what they visit.
+# DC STATES
+# Each pair is (D, CK). The order visits every input with every stored value, both for a
+# latch and for a master-slave DFF.
 set states {{1 1} {0 1} {0 0} {1 0} {1 1} {0 1} {0 0} {1 0} {1 1} {1 0} {0 0} {0 1} {1 1} {1 0} {0 0}}
-# The state whose current and swing are printed (1-based).
-set report_state 5
+set report_state 5 ;# D = 1 after a rising edge with D = 1, so Q = 1 in both kinds
 if {[info exists ::env(ITRIM_HEADROOM_STATES)]} {
     set n $::env(ITRIM_HEADROOM_STATES)
     if {![string is integer -strict $n] || $n < 1 || $n > [llength $states]} {
@@ -75,9 +23,8 @@ if {[info exists ::env(ITRIM_HEADROOM_STATES)]} {
     if {$report_state > $n} { set report_state 1 }
 }
 
-# --- Read the netlist: every subcircuit, its ports and its devices ------------------------
-# Each subcircuit: its ports, its npn13G2 instances and its instances of other subcircuits
-# (benches/lib.tcl, read_netlist). Names are lowered, as ngspice lowers them.
+# NETLIST
+# Every subcircuit with an npn13G2 and QE QEN is a cell under test, so no cell is named here.
 set subckts [read_netlist]
 set cells [dict keys $subckts]
 foreach c $cells {
@@ -85,8 +32,7 @@ foreach c $cells {
     dict set hbts $c [dict get $subckts $c hbts]
     dict set subs $c [dict get $subckts $c subs]
 }
-# Every npn13G2 of a cell, through the subcircuits it places: {name c b e}, where a net
-# inside a placed subcircuit is named inst.net, as ngspice names it.
+# Flatten npn13G2 through placed subcircuits
 proc flat {cell prefix binding depth} {
     global cells ports hbts subs
     if {$depth > 8} { die "subcircuits nested deeper than 8 levels under $cell" }
@@ -117,8 +63,8 @@ foreach c $cells {
     if {![llength [dict get $devices $c]]} {
         puts "# $c holds no npn13G2: nothing to judge"
     } elseif {"qe" ni [string tolower [dict get $ports $c]] || "qen" ni [string tolower [dict get $ports $c]]} {
-        # The bench clocks the load copies from QE QEN: a subcircuit without them (the
-        # master latch itrim_latch_m) is judged inside the cell that places it.
+        # Load copies are clocked from QE QEN, so a subcircuit without them (the master
+        # latch itrim_latch_m) is judged inside the cell that places it.
         puts "# $c has no QE QEN: judged inside the cells that place it"
     } else {
         lappend duts $c
@@ -126,7 +72,9 @@ foreach c $cells {
 }
 if {![llength $duts]} { die "no subcircuit with an npn13G2 in $netlist" }
 
-# --- Roles, from each cell's wiring ------------------------------------------------------
+# DEVICE ROLES
+# A hold device is a data device whose base is the collector of another device on the same
+# emitter net (the cross-coupled pair).
 proc roles {cell devs cellports} {
     foreach p {vbias vcc} { if {$p ni [string tolower $cellports]} { die "$cell has no port [string toupper $p]" } }
     set tails {}; set clocks {}
@@ -155,10 +103,9 @@ proc roles {cell devs cellports} {
     return $out
 }
 
-# --- Stimulus helpers -------------------------------------------------------------------
-# Level of an L1 source: 1 = vdd, 0 = vdd - swing.
+# STIMULUS
 proc lvl {x} { global vdd swing; return [expr {$x ? $vdd : $vdd - $swing}] }
-# A PWL source from a list of {time_ps level} changes; each change takes tr ps from its time.
+# PWL from time_ps level changes
 proc pwl {changes tr tstop_ps} {
     set v [lindex $changes 0 1]
     set pts [list 0 [lvl $v]]
@@ -176,8 +123,8 @@ proc invert {changes} {
     foreach c $changes { lappend out [list [lindex $c 0] [expr {1 - [lindex $c 1]}]] }
     return $out
 }
-# --- One cell ---------------------------------------------------------------------------
-# Nets of the bench for each instance's ports; dut and slave are judged.
+
+# BENCH
 proc conn {cell cellports map} {
     set nodes {}
     foreach p $cellports {
@@ -186,7 +133,7 @@ proc conn {cell cellports map} {
     }
     return $nodes
 }
-# The ngspice vector of a device node: a bench net where the node is a port of the cell.
+# Device node as an ngspice vector
 proc vec {inst map cellports node} {
     foreach p $cellports {
         if {[string tolower $p] eq $node} { return "v([dict get $map $p])" }
@@ -194,6 +141,8 @@ proc vec {inst map cellports node} {
     return "v($inst.$node)"
 }
 
+# xdut drives xslave, clocked in antiphase, and both are judged. The QE QEN of each drive
+# the clock pair of a load copy, which is not judged.
 set common {VBIAS vbias VCC vcc VEE vee}
 set dutmap   [dict merge $common {VCC vccd D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen}]
 set slavemap [dict merge $common {D q DN qn CK ckn CKN ck Q sq QN sqn QE sqe QEN sqen}]
@@ -201,7 +150,7 @@ set load1map [dict merge $common {D lh DN ll CK qe CKN qen Q l1q QN l1qn QE l1qe
 set load2map [dict merge $common {D lh DN ll CK sqe CKN sqen Q l2q QN l2qn QE l2qe QEN l2qen}]
 set instances [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2map]
 
-# The parts of a deck that every run of a cell shares.
+# Shared deck head
 proc deck_head {cell title} {
     global header netlist vdd vbias swing instances ports
     set p [dict get $ports $cell]
@@ -211,6 +160,7 @@ proc deck_head {cell title} {
     append t ".option rshunt=1e12\n"
     append t "Vvcc vcc 0 $vdd\nVvccd vccd 0 $vdd\nVvee vee 0 0\nVvbias vbias vee $vbias\n"
     append t "Vlh lh vee $vdd\nVll ll vee [expr {$vdd - $swing}]\n"
+    # The clock comes through emitter followers, so that L2 tracks VBE over temperature.
     append t "* bench clock followers: the latch's own follower and pull-down\n"
     append t "Xfck vcc ckl1 ck vee npn13G2 Nx=1\nXrck ck vee vee rppd w=1.5e-6 l=13e-6 b=0\n"
     append t "Xfckn vcc cknl1 ckn vee npn13G2 Nx=1\nXrckn ckn vee vee rppd w=1.5e-6 l=13e-6 b=0\n"
@@ -220,8 +170,7 @@ proc deck_head {cell title} {
     return $t
 }
 
-# The inputs, as PWL changes {time_ps level} of D and of CK.
-# The DC states, each held hold_ps from t = 0, every edge 5 ps.
+# D and CK changes for the states
 proc state_changes {hold_ps} {
     global states
     set dch {}; set cch {}; set t 0
@@ -231,8 +180,7 @@ proc state_changes {hold_ps} {
     }
     return [list $dch $cch]
 }
-# From t0: a 40 GHz clock (25 ps, the divider's top rate) with D changing every period at the
-# middle of CK low, for 20 periods.
+# 20 periods at 40 GHz, the top divider rate
 proc switching {t0} {
     set dch {}; set cch {}
     for {set i 0} {$i < 20} {incr i} {
@@ -242,33 +190,32 @@ proc switching {t0} {
     }
     return [list $dch $cch]
 }
-# Phase A, the states at state_ps each, then phase B, the switching case.
+# PHASES
+# Phase A holds each state for state_ps, so that every latch reaches it through its own
+# history. Phase B is the switching case.
 set state_ps 100
 lassign [state_changes $state_ps] dch cch
 set tB [expr {$state_ps * [llength $states]}]
 lassign [switching $tB] bd bc
 lappend dch {*}$bd; lappend cch {*}$bc
 set tstop_tr [expr {$tB + 500 + 25}]
-# The switching case again, from the operating point of (D, CK) = (1, 0): a transient keeps
-# the self-heating of its first point, so phase B after phase A starts as hot as state 1
-# (clock high); this run starts as hot as a clock held low. (The earlier bench's 40 GHz phase
-# followed 20 ns in (1, 0); its tail source peaked 5 mV higher at the first edges at 3.63 V,
-# 125 C than phase B after phase A did.)
+# Rerun the switching case from the (1, 0) operating point. A transient keeps the
+# self-heating of its first point, so phases A and B run as hot as state 1 (clock high) and
+# this run as hot as a clock held low. After a 20 ns hold in (1, 0), the tail source peaked
+# 5 mV higher at the first edges than in phase B (3.63 V, 125 C).
 lassign [switching 50] sw_dch sw_cch
 set sw_dch [linsert $sw_dch 0 {0 1}]; set sw_cch [linsert $sw_cch 0 {0 0}]
 set tstop_sw [expr {50 + 500 + 25}]
-# The transient's sample of each state: 5 ps before its plateau ends (a multiple of 5 ps,
-# the grid of the node dump).
+# Sample 5 ps before each plateau ends, on the 5 ps grid of the node dump
 set samples {}
 for {set k 0} {$k < [llength $states]} {incr k} {
     lappend samples [format %.4g [expr {(($k + 1) * $state_ps - 5) * 1e-12}]]
 }
-# Each state's run: its operating point with the storage nodes held, then released for
-# release_ps. A run that ends with a node further than depart_v from the transient's sample
-# has lost the state.
 set release_ps 50
+# A state is lost when a storage node ends further than depart_v from its sample
 set depart_v [expr {$swing / 2.0}]
 
+# D and CK sources, edges 5 ps
 proc sources {dch cch tstop} {
     set t "Vd d vee [pwl $dch 5 $tstop]\nVdn dn vee [pwl [invert $dch] 5 $tstop]\n"
     append t "Vck ckl1 vee [pwl $cch 5 $tstop]\nVckn cknl1 vee [pwl [invert $cch] 5 $tstop]\n"
@@ -279,12 +226,13 @@ proc python {args} {
     return $out
 }
 
+# RUNS PER CELL
 set cases {}
 set extra {}
 foreach cell $duts {
     set cellports [dict get $ports $cell]
     set rolemap [roles $cell [dict get $devices $cell] $cellports]
-    # Device list for itrim/headroom.py: instance role c b e, as ngspice names the vectors.
+    # Device list for itrim/headroom.py
     set devtext "# instance role collector base emitter (ngspice vectors)\n"
     set vecs {}
     foreach {inst map} [list xdut $dutmap xslave $slavemap] {
@@ -302,7 +250,7 @@ foreach cell $duts {
     foreach old [glob -nocomplain -directory $dir $cell.*.txt ${cell}_seed*.inc] { file delete $old }
 
     if {$mode eq "hold"} {
-        # Each state held 20 ns in a transient, every edge 5 ps (the bench's earlier form).
+        # States held 20 ns
         lassign [state_changes 20000] hd hc
         set t [expr {20000 * [llength $states]}]
         set d [deck_head $cell "states held 20 ns"][sources $hd $hc $t][control]
@@ -312,7 +260,7 @@ foreach cell $duts {
         continue
     }
 
-    # The transient: phase A reaches each state through its history; phase B switches.
+    # Phases A and B
     set tstop [expr {$mode eq "full" ? $tstop_tr : $tB}]
     set d [deck_head $cell "state sequence and switching at 40 GHz"][sources $dch $cch $tstop][control]
     append d "tran 5p ${tstop}p 0 1p\n"
@@ -327,11 +275,12 @@ foreach cell $duts {
         lappend data [file join $dir $cell.sw.txt]
     }
 
-    # One run a state: its operating point with the storage nodes held, then released.
+    # OPERATING POINTS
+    # Hold the storage nodes with .ic for the operating point, then release them for
+    # release_ps. A .nodeset does not keep the stored value (doc/design_review.rst, B3).
     set seeds {}
     for {set k 1} {$k <= [llength $states]} {incr k} { lappend seeds [file join $dir ${cell}_seed$k.inc] }
-    # The nodes held at the start of each state's run: the collectors of every cross-coupled
-    # (hold) pair, in every copy of the cell, as ngspice names them.
+    # Hold-pair collectors in every copy
     set holdfile [file join $dir $cell.hold_nodes.txt]
     set f [open $holdfile w]
     foreach {inst map} $instances {
@@ -358,6 +307,7 @@ foreach cell $duts {
         set log [spice ${cell}_op$k.cir $d]
         lappend opfiles [file join $dir $cell.op$k.txt]
         if {$k == $report_state} {
+            # Supply current and swing of xdut
             foreach name {i_ma swing_mv} {
                 if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
                     die "ngspice printed no $name for $cell"
@@ -371,6 +321,7 @@ foreach cell $duts {
     lappend cases --case $cell $devfile {*}$data {*}$opfiles
 }
 
+# FIGURES
 set out [python -m itrim.headroom {*}$cases]
 puts $out
 foreach line $extra { puts $line }

@@ -1,20 +1,10 @@
-# What the benches share (benches/headroom.tcl, toggle.tcl, speed.tcl): the bench levels,
-# the environment, the netlist's subcircuits, the deck options and the ngspice runner.
-#
-# A bench is a signoff [[bench]] command: signoff runs it from the project's root once a
-# corner point, with SIGNOFF_HEADER (models, temperature, .param vdd), SIGNOFF_NETLIST (the
-# extracted cells that the entry's `cell` names), SIGNOFF_VDD and SIGNOFF_DIR (its run
-# folder) set. Every procedure stops the bench (exit 1) when anything is missing or a
-# simulation fails; no figure is printed then.
-
 proc die {msg} { puts stderr "$::bench: $msg"; exit 1 }
 
-# VBIAS of the cells until itrim_bias exists: the value of the fixture in signoff/itrim.toml.
-set vbias 1.5
-# S, the nominal single-ended swing of the L1 sources (architecture, section 3.2).
-set swing 0.3
+# BENCH LEVELS
+set vbias 1.5 ;# fixture in signoff/itrim.toml until itrim_bias exists
+set swing 0.3 ;# nominal single-ended swing S (architecture, section 3.2)
 
-# Reads the environment; copies the kit's .spiceinit into the run folder.
+# ENVIRONMENT
 proc bench_env {} {
     foreach var {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD PDK_ROOT} {
         if {![info exists ::env($var)] || $::env($var) eq ""} { die "$var is not set" }
@@ -29,13 +19,14 @@ proc bench_env {} {
     set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $spiceinit]} { die "cannot read the kit's .spiceinit" }
     file copy -force $spiceinit [file join $::dir .spiceinit]
-    # The kit's .spiceinit finds its models through PDK (the machine's default names another kit).
+    # Set PDK explicitly, because the kit's .spiceinit finds the models through it and the
+    # inherited value names another kit.
     set ::env(PDK) ihp-sg13g2
 }
 
-# The netlist's subcircuits: a dict cell -> {ports {...} hbts {...} subs {...}}, where
-# hbts are its npn13G2 instances as {name c b e} and subs its instances of other
-# subcircuits as {name model {nodes}}; names and nets lowered, as ngspice lowers them.
+# NETLIST
+# Returns a dict of cells with ports, hbts (npn13G2 as name c b e) and subs (name model
+# nodes). Names and nets are lowered, as ngspice does.
 proc read_netlist {} {
     set f [open $::netlist]; set text [read $f]; close $f
     set lines {}
@@ -61,7 +52,7 @@ proc read_netlist {} {
         if {$cur eq ""} continue
         if {$head eq ".ends"} { set cur ""; continue }
         if {![string match x* $head]} continue
-        # The model is the last token before the first parameter (name=value).
+        # Model precedes the first name=value
         set n [llength $t]
         for {set i 1} {$i < $n} {incr i} { if {[string first = [lindex $t $i]] >= 0} break }
         set model [lindex $t [expr {$i - 1}]]
@@ -76,7 +67,7 @@ proc read_netlist {} {
     return $out
 }
 
-# One instance line: NAME, the nets of CELL's ports in its own order from MAP (port -> net).
+# Instance line in port order
 proc instance {name cell map} {
     if {![dict exists $::subckts $cell]} { die "the netlist has no subcircuit $cell" }
     set nodes {}
@@ -87,8 +78,7 @@ proc instance {name cell map} {
     return "$name [join $nodes { }] $cell\n"
 }
 
-# The ngspice vectors of the collector currents of the tail sources of CELL in instance INST,
-# through the subcircuits that CELL places (a flat extracted cell has them itself).
+# Tail collector current vectors
 proc tail_vectors {inst cell} {
     set out [tails_under $inst $cell 0]
     if {![llength $out]} { die "$cell has no npn13G2 with its base on VBIAS" }
@@ -108,14 +98,13 @@ proc tails_under {path cell depth} {
     return $out
 }
 
-# A differential trapezoid clock: sources NAME (P) and NAME_n (N) between LO and HI, period
-# PERIOD_PS, 20 to 80 % edge EDGE_PS, P rising first at DELAY_PS. A linear edge spends 0.6 of
-# its full time between 20 and 80 %, so the full edge is EDGE_PS / 0.6; two full edges must
-# fit in a period (EDGE_PS <= 0.3 PERIOD_PS), or the generator refuses.
+# SOURCES
+# EDGE_PS is the 20 to 80 % time. The full linear edge is EDGE_PS / 0.6, and two of them
+# must fit in a period, so EDGE_PS can be at most 0.3 PERIOD_PS.
 proc trapezoid {name p n lo hi edge_ps period_ps {delay_ps 0}} {
     foreach v [list $lo $hi $edge_ps $period_ps $delay_ps] {
-        # Tcl's doubles take Inf and NaN: a finite number is one that equals itself and
-        # stays under 1e30.
+        # Tcl doubles accept Inf and NaN, so a finite value must equal itself and stay
+        # under 1e30.
         if {![string is double -strict $v] || $v != $v || abs($v) > 1e30} {
             die "trapezoid $name: not a finite number: $v"
         }
@@ -132,21 +121,17 @@ proc trapezoid {name p n lo hi edge_ps period_ps {delay_ps 0}} {
     return "V$name $p vee PULSE($lo $hi ${d}p ${f}p ${f}p ${h}p ${t}p)\nV${name}_n $n vee PULSE($hi $lo ${d}p ${f}p ${f}p ${h}p ${t}p)\n"
 }
 
-# The simulator options of every deck. The kit's npn13G2 has self-heating on (selft = 1);
-# with ngspice's default reltol (1e-3) transients of the divider stopped with "Timestep too
-# small" after "The temperature limiting function received NaN" (5 of 5 decks tried, at 1 GHz
-# with 3 to 200 ps edges); with reltol = 1e-5 all five ran (doc/review.md, "Found while
-# writing the speed benches"). A tighter tolerance, not a looser one.
+# NGSPICE
+# Keep reltol at 1e-5. With the default 1e-3 and the npn13G2 self-heating on, divider
+# transients stopped with "Timestep too small" (doc/design_review.rst, S3).
 proc options {} { return ".option reltol=1e-5\n" }
 
-# The ngspice control lines that every run shares.
+# Shared control lines
 proc control {} { return ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n" }
 
-# The first line of ngspice's output TEXT that says a run failed, or "". A singular matrix
-# is a failure unless ngspice's gmin stepping then completed: with the kit's models it
-# appears while dynamic gmin stepping lowers gmin on nodes that only the models' thermal
-# branches hold (the rppd's dt, the npn13G2's substrate node), and true gmin stepping then
-# finds the operating point (doc/review.md, "Found while writing the speed benches").
+# A singular matrix is accepted when gmin stepping completes after it. Dynamic gmin
+# stepping hits it on nodes held only by the thermal branches of the models (rppd dt,
+# npn13G2 substrate), and true gmin stepping then converges (doc/design_review.rst, S7).
 proc spice_failure {text} {
     if {[regexp -line {^.*(Error|error:|Timestep too small|doAnalyses|no convergence|aborted).*$} $text m]} {
         return $m
@@ -158,8 +143,7 @@ proc spice_failure {text} {
     return ""
 }
 
-# Writes DECK (a file name in the run folder) with TEXT, runs ngspice on it there and returns
-# its output; stops the bench on a simulator error (spice_failure).
+# Write and run one deck
 proc spice {deck text} {
     set f [open [file join $::dir $deck] w]; puts -nonewline $f $text; close $f
     set here [pwd]
@@ -173,8 +157,7 @@ proc spice {deck text} {
     return $out
 }
 
-# The value printed as `NAME = value` in TEXT (ngspice's echo and meas output, or
-# itrim/speed.py's); stops the bench if there is none or it is not a number.
+# Parse NAME = value
 proc value {text name} {
     if {![regexp -line "^\\s*[string map {( \\( ) \\) \[ \\\[ \] \\\]} $name]\\s*=\\s*(\\S+)" $text -> v]
         || ![string is double -strict $v]} {
@@ -183,17 +166,15 @@ proc value {text name} {
     return $v
 }
 
-# python3 -m itrim.speed ARGS: its output, or the bench stops with its message.
+# Run itrim.speed
 proc speed {args} {
     if {[catch {exec python3 -m itrim.speed {*}$args} out]} { die "itrim.speed [lindex $args 0]: $out" }
     return $out
 }
 
-# The DC levels of CELL (itrim_latch or itrim_dff) at this corner: a short transient from a
-# clock held low (D = 1) through one rising clock edge, sampled 400 ps later. The clock here
-# is the nominal L2 (vdd - 0.9 V high, 300 mV swing); the levels it returns set every other
-# clock of the bench. Returns a dict: q_swing (|Q - QN|, the DC single-ended swing) and
-# l2_high (the higher of QE, QEN).
+# DC LEVELS
+# One rising edge of a nominal L2 clock with D = 1, sampled 400 ps later. The returned
+# l2_high (higher of QE and QEN) sets the clock levels of the benches, and q_swing is |Q - QN|.
 proc dc_levels {cell} {
     set map {D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen VBIAS vbias VCC vcc VEE vee}
     set hi [expr {$::vdd - 0.9}]; set lo [expr {$hi - 0.3}]

@@ -1,25 +1,13 @@
 #!/usr/bin/env tclsh
-# reset_share: how much of the clock pair's tail current a released reset device takes.
-#
-# Serves the second plan review's case "Released reset still takes most of the tail
-# current at every clock crossing" about the future itrim_dffr. Nothing of the cell exists
-# yet: the bench is three npn13G2 (Nx=1; CK, CKN and R devices) with emitters on one tail
-# node, an npn13G2 tail source (VBIAS 1.5 V, rppd w=2.5u l=2.5u degeneration) and 153 ohm
-# collector loads. The bases are ideal sources at the levels of the case, with VBE of an
-# npn13G2 at 1 mA measured first in the same deck:
-#   clock high = VCC - VBE - 0.2, clock low = VCC - VBE - 0.5, crossing = VCC - VBE - 0.35;
-#   R low (released) = VCC - VBE - 0.3 (itrim_sync2 at L2), R high = VCC - VBE.
-# The suggested fix: R low = crossing - 4.6 VT, R high = clock high + 4.6 VT (VT at the
-# corner's temperature). A DC sweep of the clock differential (CK - CKN, -0.3 V to 0.3 V)
-# gives the R device's share of the tail current at the crossing and its largest share;
-# with R high it gives the clock pair's share at the clock's two states. With R at the
-# crossing level the three devices are alike, so R takes a third (a check by symmetry).
-#
-# Usage: tclsh benches/reset_share.tcl [tt|ss]   (run folder build/study/reset_share/<corner>)
-# Prints "name = value" lines. Exit status is not 0 when ngspice fails or a figure is missing.
 
 proc die {msg} { puts stderr "reset_share: $msg"; exit 1 }
 
+# Reset share study for doc/design_review.rst, R1. itrim_dffr is not drawn yet, so the deck
+# is three npn13G2 (CK, CKN and R) on one tail source with 153 ohm collector loads. The fix
+# puts R low 4.6 VT below the clock crossing and R high 4.6 VT above the clock high, with VT
+# at the corner temperature. Run it from the project root with tt or ss.
+
+# CORNER
 set corner [expr {$argc ? [lindex $argv 0] : "tt"}]
 switch -- $corner {
     tt { set hbt hbt_typ; set res res_typ; set vcc 3.3;  set temp 25 }
@@ -30,12 +18,14 @@ if {![info exists ::env(PDK_ROOT)]} { die "PDK_ROOT is not set" }
 set vt [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
 set k46 [expr {4.6 * $vt}]
 
+# RUN FOLDER
 set dir [file join build study reset_share $corner]
 file mkdir $dir
 set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 if {![file readable $spiceinit]} { die "cannot read the kit's .spiceinit" }
 file copy -force $spiceinit [file join $dir .spiceinit]
 
+# DECK
 set vtmv [format %.3f [expr {1000 * $vt}]]
 set deck [string map [list @HBT@ $hbt @RES@ $res @VCC@ $vcc @TEMP@ $temp @VTMV@ $vtmv @K46@ $k46] {
 * reset_share: R device's share of the clock pair's tail (written by benches/reset_share.tcl)
@@ -107,9 +97,9 @@ quit
 .endc
 .end
 }]
-# The four sweeps: the released reset (R low) takes its share at the crossing (point 30)
-# and at worst; the active reset (R high) leaves the clock pair its share with the clock
-# high (point 60) and low (point 0).
+# SWEEP CASES
+# The released reset is read at the crossing (point 30) and at its worst. The active reset is
+# read with the clock high (point 60) and low (point 0).
 proc released {var name} {
     return [string map [list @V@ $var @N@ $name] {alter vr dc = $@V@
 dc vd -0.3 0.3 0.01
@@ -144,6 +134,7 @@ echo "ck_device_share_active_fixed_pct = $&c"}
 set deck [string map [list @CASES@ $cases] $deck]
 set f [open [file join $dir reset_share.cir] w]; puts -nonewline $f [string trimleft $deck]; close $f
 
+# RUN
 set ::env(PDK) ihp-sg13g2
 set here [pwd]
 cd $dir
@@ -154,6 +145,7 @@ if {$rc} { die "ngspice failed: [string range $err 0 400] (see $log)" }
 set f [open $log]; set text [read $f]; close $f
 if {[regexp -line {^.*(Error|error:|aborted|Timestep too small|no convergence).*$} $text m]} { die "ngspice: $m" }
 
+# FIGURES
 set names {vt_mv vbe_v ck_high_v ck_low_v ck_cross_v r_low_v r_high_v r_low_fixed_v r_high_fixed_v
     r_share_equal_pct vd_at_crossing_v tail_ma r_share_released_pct r_share_released_max_pct
     ck_share_active_ckhigh_pct ck_share_active_cklow_pct
@@ -169,6 +161,6 @@ foreach n $names {
 if {abs($val(vd_at_crossing_v)) > 1e-6} { die "sweep point 30 is not the crossing: $val(vd_at_crossing_v) V" }
 puts [format "r_swing_fixed_v = %.4g" [expr {$val(r_high_fixed_v) - $val(r_low_fixed_v)}]]
 puts [format "r_above_cross_mv = %.4g" [expr {1000 * ($val(r_low_v) - $val(ck_cross_v))}]]
-# The exponential law alone (no series resistance): R 50 mV above both clock inputs.
+# Exponential law alone, R 50 mV above both clock inputs
 set x [expr {exp(0.05 / $vt)}]
 puts [format "r_share_released_ideal_pct = %.4g" [expr {100 * $x / ($x + 2)}]]

@@ -1,42 +1,20 @@
 #!/usr/bin/env tclsh
-# toggle: the highest clock at which itrim_dff with inverted feedback divides by two, and the
-# slowest clock edge with which it still divides at 1 GHz. A signoff [[bench]] command (cell
-# itrim_dff); see benches/lib.tcl for what signoff gives it.
-#
-# The divider: xdut is itrim_dff with QN to D and Q to DN; its QE QEN drive the clock pair of
-# a second itrim_dff (xload, D DN held at L1), the load of one flip-flop clock input.
-# The clock: one differential trapezoid (benches/lib.tcl, trapezoid) at every frequency.
-#   levels  high at the L2 high of itrim_dff's own QE QEN at this corner (from a first run,
-#           lib.tcl dc_levels), low 300 mV below it (the architecture's nominal swing S)
-#   edge    20 to 80 % in edge_ps = 3 ps, at most 0.3 of the shortest period tried (10 ps at
-#           100 GHz); the generator refuses an edge that does not fit a period
-# A run: settle_periods clock periods to settle from the operating point, then
-# count_periods counted. The frequency divides when, over the counted window, the clock
-# crosses upward count_periods times, the output Q - QN crosses upward exactly half as
-# often, and the single-ended swing (max - min) of Q and of QN reaches swing_fraction of the
-# DC swing |Q - QN| of the first run (itrim/speed.py, divides).
-# The search: the frequencies of the list in rising order until the first that does not
-# divide, then bisect_steps bisections between it and the last that divided. fmax_ghz is the
-# highest frequency at and below which every tried frequency divides (itrim/speed.py,
-# highest): a miscount at a low frequency puts it below that frequency. 0 when the lowest
-# frequency, 1 GHz, does not divide.
-# The slow edge: at 1 GHz, the edges of slow_edges_ps in rising order until the first that
-# does not divide. slow_edge_ps is the slowest at and below which every tried edge divides.
-#
-# Prints fmax_ghz, slow_edge_ps, and each tried point as a comment line.
 
 set bench toggle
 source [file join [file dirname [info script]] lib.tcl]
 bench_env
 
+# SEARCH SETTINGS
 set freqs_ghz {1 2 5 10 20 30 40 50 60 70 80 90 100}
 set bisect_steps 4
-set edge_ps 3
+set edge_ps 3 ;# 20 to 80 %, 0.3 of the 10 ps period at 100 GHz
 set slow_edges_ps {3 10 20 50 100 200 300}
 set settle_periods 8
 set count_periods 16
-set swing_fraction 0.5
+set swing_fraction 0.5 ;# share of the DC swing that Q and QN must each reach
 
+# CLOCK LEVELS
+# The clock high is the L2 high of the DFF's own QE QEN at this corner.
 set subckts [read_netlist]
 set cell itrim_dff
 set dc [dc_levels $cell]
@@ -45,11 +23,13 @@ set cklo [format %.4f [expr {$ckhi - $swing}]]
 set dcswing [dict get $dc q_swing]
 puts "# clock levels $cklo to $ckhi V; DC swing of Q [format %.1f [expr {1000 * $dcswing}]] mV"
 
-# One run at F_GHZ with a 20 to 80 % edge of EDGE: 1 if it divides, else 0.
+# ONE DIVIDER RUN
+# Returns 1 when the DFF divides by two at F_GHZ with a 20 to 80 % edge of EDGE.
 proc run {f_ghz edge} {
     global cell ckhi cklo vdd vbias swing settle_periods count_periods dcswing swing_fraction header netlist
     set period_ps [expr {1000.0 / $f_ghz}]
     set name [format "toggle_%g_%g" $f_ghz $edge]
+    # Inverted feedback, with a second DFF on QE QEN as the clock load
     set dut  {D qn DN q CK ck CKN ckn Q q QN qn QE qe QEN qen VBIAS vbias VCC vcc VEE vee}
     set load {D lh DN ll CK qe CKN qen Q lq QN lqn QE lqe QEN lqen VBIAS vbias VCC vcc VEE vee}
     set d "* divide-by-two of $cell at $f_ghz GHz, edge $edge ps (written by benches/toggle.tcl)\n"
@@ -59,9 +39,8 @@ proc run {f_ghz edge} {
     append d [trapezoid ck ck ckn $cklo $ckhi $edge $period_ps]
     append d [instance xdut $cell $dut][instance xload $cell $load]
     set periods [expr {$settle_periods + $count_periods}]
-    # The run ends half an edge after the counted window: a stop time on one of the clock's
-    # corners (a whole number of periods) made ngspice stop with "Timestep too small" at
-    # that very time (61.25 GHz at ss, doc/review.md).
+    # Stop half an edge after the counted window. A stop time on a corner of the clock
+    # made ngspice fail with "Timestep too small" (doc/design_review.rst, S4).
     set tstop [expr {$periods * $period_ps + $edge / 0.6 / 2}]
     append d [control]
     set tmax [expr {$period_ps / 100.0}]
@@ -78,7 +57,10 @@ proc run {f_ghz edge} {
     return $ok
 }
 
-# The frequency search.
+# FREQUENCY SEARCH
+# Rising frequencies until the first failure, then bisection. fmax_ghz is the highest
+# frequency at and below which every tried one divides, so a miscount at a low rate pulls it
+# down.
 set tried {}
 set last ""
 set first_fail ""
@@ -100,7 +82,8 @@ if {$first_fail ne "" && $last ne ""} {
 if {$first_fail eq ""} { puts "# every frequency of the list divides: fmax_ghz is the list's highest" }
 set fmax [speed highest --name fmax_ghz {*}$tried]
 
-# The slowest edge at 1 GHz. The list's first edge at 1 GHz was the search's first run.
+# SLOWEST EDGE AT 1 GHZ
+# The first edge at 1 GHz was already run by the frequency search.
 set f0 [lindex $freqs_ghz 0]
 set etried {}
 foreach e $slow_edges_ps {

@@ -1,19 +1,4 @@
-# itrim_demo placement (OpenROAD Tcl): rows of itrim_site, instances tiled at positions that
-# this script computes from the cell list of demo/itrim_demo.v, block pins beside the cell
-# pins that they feed. Writes $OUT/1_place.def and $OUT/1_place.odb.
-#   openroad -exit -no_init demo/place.tcl      (env: PDK_ROOT; OUT, default build/demo)
-#
-# Rows (architecture, section 4; doc/demo.md):
-#   - Row r holds the retiming DFFs 2r and 2r+1 with trigger latch r between them, so that
-#     the two trigger latches stand one above the other and share the rail between the rows.
-#   - Row 0 is R0, row 1 is MX: the two rows share their VCC rail; VEE runs along the
-#     block's bottom and top edges.
-#   - No fill cell exists yet (itrim_fill), so every row must come out equally wide; the
-#     script stops if they do not.
-# Block pins: on Metal4, on the edge nearer the row of the cell pin they feed, at the cell
-# pin's own x (so P and N stand one Metal4 pitch apart, P first). CK CKN beside the trigger
-# latches' clock pins; VCC, VEE and VBIAS on the straps that demo/route.tcl draws.
-
+# INPUTS
 set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/demo"}]
 file mkdir $out
 if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
@@ -30,7 +15,7 @@ set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 proc um {v} { return [expr {round($v * $::dbu)}] }
 
-# --- The cell list, by master -------------------------------------------------------------
+# CELL LIST
 set dffs {}
 set trig {}
 foreach inst [$block getInsts] {
@@ -42,7 +27,7 @@ foreach inst [$block getInsts] {
     }
 }
 set dffs [lsort -dictionary $dffs]
-# The trigger latches in name order, one a row: u_trig_m (the master) in row 0.
+# One trigger latch a row, u_trig_m in row 0
 set trig [lsort -dictionary $trig]
 set nrows [llength $trig]
 if {$nrows < 2} { error "the slice needs the two trigger latches, one a row; found $nrows" }
@@ -50,9 +35,12 @@ if {[llength $dffs] % $nrows != 0} { error "[llength $dffs] DFFs do not fill $nr
 set per_row [expr {[llength $dffs] / $nrows}]
 set left [expr {$per_row / 2}]
 
+# ROWS
 set site_w [um 0.48]
 set row_h [um 26.46]
 set rows {}
+# Each row gets its share of the DFFs with a trigger latch in the middle, so the two trigger
+# latches stand one above the other and share the rail between the rows.
 for {set r 0} {$r < $nrows} {incr r} {
     set mine [lrange $dffs [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
     lappend rows [concat [lrange $mine 0 [expr {$left - 1}]] [list [lindex $trig $r]] \
@@ -68,20 +56,21 @@ foreach row $rows {
     lappend row_w $w
 }
 set core_w [lindex $row_w 0]
+# Rows must come out equally wide because no fill cell (itrim_fill) exists yet.
 foreach w $row_w {
     if {$w != $core_w} { error "rows differ in width ($row_w dbu) and no fill cell exists" }
 }
 if {$core_w % $site_w != 0} { error "row width $core_w dbu is not a whole number of sites" }
 
-# --- Floorplan ----------------------------------------------------------------------------
-# Margin: room for the block pins and the Metal4 runs from them, and for the rails' halves
-# that demo/route.tcl draws beyond the outer rows. 10.08 um = 21 Metal2 pitches, 24 Metal3.
+# FLOORPLAN
+# The margin holds the block pins, their Metal4 runs and the outer rails' halves that
+# route.tcl draws. 10.08 um is 21 Metal2 pitches and 24 Metal3 pitches.
 set margin [um 10.08]
 set core_h [expr {$nrows * $row_h}]
 set die_w [expr {$core_w + 2 * $margin}]
 set die_h [expr {$core_h + 2 * $margin}]
-# The rows are made here, not by initialize_floorplan, which snaps the core's corner to a
-# whole row height from the die's origin.
+# Rows are made here rather than by initialize_floorplan, which snaps the core corner to a
+# whole row height from the die origin (doc/design_review.rst, P6).
 $block setDieArea [odb::new_Rect 0 0 $die_w $die_h]
 $block setCoreArea [odb::new_Rect $margin $margin [expr {$margin + $core_w}] [expr {$margin + $core_h}]]
 set site NULL
@@ -94,7 +83,8 @@ for {set r 0} {$r < $nrows} {incr r} {
         [expr {$r % 2 ? "MX" : "R0"}] HORIZONTAL [expr {$core_w / $site_w}] $site_w
 }
 
-# Routing tracks on the cell pins' grid: Metal2 and Metal4 at x = (k + 0.5) 0.48 um from the
+# ROUTING TRACKS
+# Tracks follow the cells' pin grid. Metal2 and Metal4 sit at x = (k + 0.5) 0.48 um from the
 # core's left edge, Metal3 and Metal5 at y = (k + 0.5) 0.42 um from its bottom edge.
 set off48 [expr {($margin + [um 0.24]) % [um 0.48]}]
 set off42 [expr {($margin + [um 0.21]) % [um 0.42]}]
@@ -105,7 +95,7 @@ make_tracks Metal4 -x_offset [expr {$off48 / double($dbu)}] -x_pitch 0.48 -y_off
 make_tracks Metal5 -x_offset [expr {$off48 / double($dbu)}] -x_pitch 0.48 -y_offset [expr {$off42 / double($dbu)}] -y_pitch 0.42
 make_tracks TopMetal1 -x_offset 1.64 -x_pitch 3.28 -y_offset 1.64 -y_pitch 3.28
 
-# --- Instances ----------------------------------------------------------------------------
+# INSTANCES
 set r 0
 foreach row $rows {
     set x $margin
@@ -121,9 +111,8 @@ foreach row $rows {
     incr r
 }
 
-# --- Block pins ---------------------------------------------------------------------------
-# The centre x of an instance pin's Metal2 pin stripe (doc/template.md, section 4: one
-# stripe 0.21 um wide on a track; a pin's other Metal2 shapes are wider).
+# BLOCK PINS
+# Centre x of a pin's Metal2 stripe, its only 0.21 um wide Metal2 shape
 proc pin_x {inst_name pin} {
     set inst [$::block findInst $inst_name]
     set it [$inst findITerm $pin]
@@ -136,11 +125,11 @@ proc pin_x {inst_name pin} {
         }
     }
     if {[llength $found] != 1} { error "$inst_name/$pin has [llength $found] Metal2 pin stripes, not one" }
-    # Rows are R0 or MX only: both keep the master's x.
+    # R0 and MX both keep the master x
     if {[$inst getOrient] ni {R0 MX}} { error "$inst_name is [$inst getOrient]" }
     return [expr {[lindex [$inst getLocation] 0] + [lindex $found 0]}]
 }
-# The row of an instance, 0 at the bottom.
+# Row index, 0 at the bottom
 proc row_of {inst_name} {
     set y [[$::block findInst $inst_name] getLocation]
     return [expr {([lindex $y 1] - $::margin) / $::row_h}]
@@ -152,7 +141,8 @@ proc put_pin {name x edge} {
     place_pin -pin_name $name -layer Metal4 -location [list [expr {$x / double($::dbu)}] [expr {$y / double($::dbu)}]] \
         -pin_size [list [expr {$::pin_w / double($::dbu)}] [expr {$::pin_l / double($::dbu)}]] -placed_status
 }
-# Each net from a block pin to one instance pin: the pin sits on that instance's side.
+# A signal pin goes on Metal4 at the edge nearer its load's row and at the load pin's x, so
+# P and N start one track apart.
 proc pin_by_load {name} {
     set net [$::block findNet $name]
     set its [$net getITerms]
@@ -167,10 +157,10 @@ foreach bt [$block getBTerms] {
     if {$name in {CK CKN VBIAS VCC VEE}} continue
     pin_by_load $name
 }
-# The clock pair: on the bottom edge, CK then CKN on adjacent tracks, two tracks left of the
-# clock stripes of the trigger latch whose clock is straight (its CK pin on the block's CK).
-# demo/route.tcl runs the pair's trunk up from here; the two tracks keep it off the other
-# trigger latch's clock stripes, which stand in the same column.
+# Clock pair pins
+# CK and CKN go on the bottom edge on adjacent tracks, two tracks left of the clock stripes of
+# the trigger latch whose CK pin takes the block's CK. route.tcl runs the trunk up from here,
+# and the offset keeps it clear of the other trigger latch's clock stripes in the same column.
 set straight {}
 foreach t $trig {
     foreach i [[$block findNet CK] getITerms] {
@@ -182,7 +172,7 @@ if {$straight eq ""} { error "no trigger latch has its CK pin on the block's CK"
 set xck [expr {[pin_x $straight CK] - 2 * [um 0.48]}]
 put_pin CK $xck bottom
 put_pin CKN [expr {$xck + [um 0.48]}] bottom
-# VCC, VEE and VBIAS get their pins from demo/route.tcl, on the straps it draws.
+# VCC, VEE and VBIAS pins are made by route.tcl on its straps.
 
 write_def $out/1_place.def
 write_db $out/1_place.odb

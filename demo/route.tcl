@@ -1,26 +1,4 @@
-# itrim_demo routing (OpenROAD Tcl): supply straps, the VBIAS join, the clock pair, then the
-# other signals. Reads $OUT/1_place.odb (demo/place.tcl); writes $OUT/2_route.def and
-# $OUT/2_route.odb.
-#   openroad -exit -no_init demo/route.tcl      (env: OUT, default build/demo; JOBS threads)
-#
-# 1. VCC and VEE (doc/template.md, section 5): TopMetal1 straps, 2.2 um wide, a VEE strap
-#    and a VCC strap in every 30.24 um (63 sites), evenly interleaved (VEE centred 10.08 um
-#    + k 30.24 um from the core's left edge), from the die's bottom edge to its top edge,
-#    where they are the block's supply pins. Via stacks from Metal1 to TopMetal1 where a
-#    strap crosses a rail. The Metal1 rails that pdngen draws along the row edges are 6.0 um
-#    wide: where rows meet they cover the two cells' 3.0 um rails exactly, and at the
-#    block's bottom and top edges they reach 3.0 um past the row. A 2.2 x 6.0 um crossing
-#    gets 12 x 4 cuts of each of Via1 to Via4 (0.4 mA a cut) and 6 x 2 TopVia1 cuts (1.4 mA
-#    a cut in the technology LEF), against the 4.8 mA a rail of template section 5.
-# 2. VBIAS: the rows' Metal3 VBIAS tracks are joined by one Metal4 strap, 1.0 um wide,
-#    from the block's VBIAS pin on the bottom edge up across both tracks, with a 2 x 4
-#    array of Via3 on each track. The net is special: the router leaves it alone.
-# 3. The clock pair CK CKN: drawn by this script as a matched pair (section 3 below).
-# 4. The other signals, by OpenROAD: wires on Metal3 to Metal5, Via2 down onto the cells'
-#    Metal2 pin stripes. Each pair's two nets have their pins on adjacent tracks, P first, at
-#    block and cell alike (demo/place.tcl), and the same layer range; itrim/pairs.py
-#    measures how equal their lengths come out.
-
+# INPUTS
 set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/demo"}]
 if {![file exists $out/1_place.odb]} { error "missing $out/1_place.odb: run demo/place.tcl first" }
 read_db $out/1_place.odb
@@ -37,33 +15,39 @@ proc layer {name} {
 set core [$block getCoreArea]
 set die [$block getDieArea]
 
-# --- 1. Supply -----------------------------------------------------------------------------
+# 1. SUPPLY
 add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 global_connect
 set_voltage_domain -name CORE -power VCC -ground VEE
 define_pdn_grid -name grid -voltage_domains CORE -pins TopMetal1
+# The 6.0 um rails cover both cells' 3.0 um rails where rows meet and reach 3.0 um past
+# the outer rows.
 add_pdn_stripe -grid grid -layer Metal1 -width 6.0 -followpins
 set strap_w 2.2
 set pitch 30.24
 # VEE strap centres at 10.08 um + k 30.24 um from the core's left edge, VCC 15.12 um further.
+# The straps run from the die's bottom edge to its top edge and are the block's supply pins.
 add_pdn_stripe -grid grid -layer TopMetal1 -width $strap_w -pitch $pitch \
     -offset 10.08 -spacing [expr {$pitch / 2 - $strap_w}] \
     -starts_with GROUND -extend_to_boundary
+# Each 2.2 x 6.0 um crossing gets 12 x 4 cuts of Via1 to Via4 (0.4 mA a cut) and 6 x 2
+# TopVia1 cuts (1.4 mA a cut in the technology LEF), against 4.9 mA a rail.
 add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
 pdngen
 
-# --- 2. VBIAS ------------------------------------------------------------------------------
+# 2. VBIAS
 set vb [$block findNet VBIAS]
 if {$vb eq "NULL"} { error "no net VBIAS" }
+# Special, so the router leaves it alone
 $vb setSpecial
-# A bias line, not a logic signal: the pair measure (itrim/pairs.py) leaves ANALOG nets out.
+# ANALOG keeps the bias line out of the pair measure in itrim/pairs.py.
 $vb setSigType ANALOG
 set m3 [layer Metal3]
 set m4 [layer Metal4]
 set via3 [$tech findVia Via3_XX]
 if {$via3 eq "NULL"} { error "no via Via3_XX in the technology LEF" }
-# The VBIAS track of each row, from the instances' own VBIAS pin on Metal3.
+# Metal3 VBIAS track of each row
 set tracks {}
 foreach it [$vb getITerms] {
     foreach lr [$it getGeometries] {
@@ -77,12 +61,14 @@ set tracks [lsort -unique $tracks]
 if {[llength $tracks] != [llength [$block getRows]]} {
     error "VBIAS tracks [llength $tracks], rows [llength [$block getRows]]"
 }
+# One Metal4 strap, 1.0 um wide, up from the bottom edge across every track
 set strap_x [expr {[$core xMin] + [um 1.44]}]
 set half [um 0.5]
 set top 0
 foreach t $tracks { if {[lindex $t 1] > $top} { set top [lindex $t 1] } }
 set sw [odb::dbSWire_create $vb ROUTED]
 odb::dbSBox_create $sw $m4 [expr {$strap_x - $half}] [$die yMin] [expr {$strap_x + $half}] $top STRIPE
+# 2 x 4 Via3 on each track
 foreach t $tracks {
     set yc [expr {([lindex $t 0] + [lindex $t 1]) / 2}]
     foreach dx {-240 240} {
@@ -91,25 +77,17 @@ foreach t $tracks {
         }
     }
 }
+# Block pin at the strap's foot
 set bt [$block findBTerm VBIAS]
 set bp [odb::dbBPin_create $bt]
 odb::dbBox_create $bp $m4 [expr {$strap_x - $half}] [$die yMin] [expr {$strap_x + $half}] [expr {[$die yMin] + [um 1.0]}]
 $bp setPlacementStatus FIRM
 
-# --- 3. The clock pair, drawn here as a matched pair ------------------------------------------
-# The router routes net by net, and its trees for CK and CKN came out 19 to 93 um apart in
-# length (doc/demo.md). The pair is drawn by this script instead, as special wiring that
-# the router leaves alone, P and N on adjacent tracks everywhere:
-#   trunk   Metal4, from the block pins (CK, then CKN one track right) up to the top row;
-#   branch  Metal5, one pair a row, P at cell height 7.77 um and N at 8.61 um (mirrored in
-#           flipped rows), from the trunk to the farthest load, Via4 onto the trunk;
-#   drop    Metal4, from the branch down to the load, Via4 at the branch;
-#   landing on a Metal3 shape of the pin (itrim_dff's clock runs): Via3 onto it, P on the
-#           track nearest the middle of the two runs' common length and N one track right;
-#           on a Metal2 pin stripe alone (itrim_latch): Via2 and Via3 stacked at 0.6 um
-#           below the stripe's top, on a Metal3 patch 0.21 x 0.76 um (Metal3 area 0.144 um2).
-# A twisted clock (the trigger's master latch) needs nothing more: its drops are at its own
-# stripes, and Metal4 drops cross the other net's Metal5 branch without touching it.
+# 3. CLOCK PAIR
+# The pair is drawn here as special wiring, P and N on adjacent tracks throughout, because the
+# router built CK and CKN as two trees 19 to 93 um apart in length (doc/design_review.rst, P3).
+# A Metal4 trunk runs up from the block pins, a Metal5 branch pair in each row feeds Metal4
+# drops to the loads.
 set wire_w [um 0.2]
 set hw [expr {$wire_w / 2}]
 set m5 [layer Metal5]
@@ -122,12 +100,12 @@ set row_h [expr {[$row_h yMax] - [$row_h yMin]}]
 set x0 [$core xMin]
 set y0 [$core yMin]
 proc snap_x {x} {
-    # The nearest Metal4 track: x = core left + (k + 0.5) 0.48 um.
+    # Nearest Metal4 track, x = core left + (k + 0.5) 0.48 um
     set p [um 0.48]
     set k [expr {round(double($x - $::x0 - $p / 2) / $p)}]
     return [expr {$::x0 + $p / 2 + $k * $p}]
 }
-# A y given in the cell's frame, in the block, for an instance in an R0 or MX row.
+# Cell y to block y, R0 and MX rows
 proc abs_y {inst ycell} {
     set iy [lindex [$inst getLocation] 1]
     switch -- [$inst getOrient] {
@@ -136,7 +114,7 @@ proc abs_y {inst ycell} {
         default { error "[$inst getName] is [$inst getOrient]" }
     }
 }
-# The shapes on one layer of a master's pin, in the cell's frame.
+# Pin shapes on one layer, cell frame
 proc mterm_boxes {mterm layer} {
     set out {}
     foreach mpin [$mterm getMPins] {
@@ -149,20 +127,21 @@ proc mterm_boxes {mterm layer} {
     return $out
 }
 proc pin_boxes {iterm layer} { return [mterm_boxes [$iterm getMTerm] $layer] }
+# Clock nets, P then N
 set ck_nets [list [$block findNet CK] [$block findNet CKN]]
 foreach n $ck_nets {
     if {$n eq "NULL"} { error "no net CK or CKN" }
     $n setSpecial
     set ckw($n) [odb::dbSWire_create $n ROUTED]
 }
-# Each load instance: its two clock iterms, by net.
+# Clock iterms of each load, by net
 set loads {}
 foreach side {0 1} {
     foreach it [[lindex $ck_nets $side] getITerms] {
         dict lappend loads [[$it getInst] getName] $side $it
     }
 }
-# drops(row) = list of {side x y_land}; every landing's shapes are drawn as it is found.
+# Landings, drawn as found. drops(row) lists side, x and landing y of each.
 array set drops {}
 dict for {iname sides} $loads {
     set inst [$block findInst $iname]
@@ -172,7 +151,9 @@ dict for {iname sides} $loads {
     set its [list [dict get $sides 0] [dict get $sides 1]]
     set runs [list [pin_boxes [lindex $its 0] Metal3] [pin_boxes [lindex $its 1] Metal3]]
     if {[llength [lindex $runs 0]] == 1 && [llength [lindex $runs 1]] == 1} {
-        # Land on the two Metal3 runs. The cell's own CK pin takes the left track.
+        # DFF, Via3 onto its Metal3 clock runs
+        # The cell's CK pin takes the track nearest the middle of the runs' common length and
+        # CKN the next track right.
         lassign [lindex $runs 0 0] ax1 - ax2 -
         lassign [lindex $runs 1 0] bx1 - bx2 -
         set lo [expr {max($ax1, $bx1) + [um 0.5]}]
@@ -188,7 +169,8 @@ dict for {iname sides} $loads {
             lappend drops($row) [list $side $x $y]
         }
     } elseif {[llength [lindex $runs 0]] == 0 && [llength [lindex $runs 1]] == 0} {
-        # Land on the Metal2 stripes: Via2 and Via3 stacked on a Metal3 patch.
+        # Latch, Via2 and Via3 stacked 0.6 um below the stripe top
+        # The 0.21 x 0.76 um Metal3 patch meets the 0.144 um2 Metal3 minimum area.
         foreach side {0 1} {
             set it [lindex $its $side]
             set st [pin_boxes $it Metal2]
@@ -197,8 +179,8 @@ dict for {iname sides} $loads {
             set x [expr {$ix + ($sx1 + $sx2) / 2}]
             if {$x != [snap_x $x]} { error "$iname/[[$it getMTerm] getName] is off the Metal4 tracks" }
             set yc [expr {$sy2 - [um 0.6]}]
-            # The patch must stand clear of the cell's own Metal3 (its obstructions and its other
-            # pins' shapes) by 0.24 um, the spacing beside a wide Metal3 wire.
+            # Keep the patch 0.24 um from the cell's own Metal3 (obstructions and other pins),
+            # the spacing beside a wide Metal3 wire.
             set px1 [expr {($sx1 + $sx2) / 2 - [um 0.345]}]
             set px2 [expr {($sx1 + $sx2) / 2 + [um 0.345]}]
             set py1 [expr {$yc - [um 0.62]}]
@@ -231,8 +213,7 @@ dict for {iname sides} $loads {
         error "$iname: one clock pin has a Metal3 shape and the other not"
     }
 }
-# Branch heights of each row, in the block: P at cell height 7.77 um, N at 8.61 um, mirrored
-# in an MX row.
+# Branch y in the block, P at cell height 7.77 um and N at 8.61 um, mirrored in MX rows
 proc branch_y {row side} {
     set r [lindex [$::block getRows] $row]
     set ry [[$r getBBox] yMin]
@@ -243,7 +224,7 @@ proc branch_y {row side} {
         default { error "row [$r getName] is [$r getOrient]" }
     }
 }
-# The trunk, from the block pins.
+# Trunk x from the block pins
 foreach side {0 1} {
     set n [lindex $ck_nets $side]
     set bt [lindex [$n getBTerms] 0]
@@ -252,6 +233,9 @@ foreach side {0 1} {
     if {$xt($side) != [snap_x $xt($side)]} { error "block pin [$bt getName] is off the Metal4 tracks" }
 }
 if {$xt(1) - $xt(0) != [um 0.48]} { error "CK and CKN block pins are not on adjacent tracks, P first" }
+# Branches, drops and trunk
+# The twisted master latch needs no special case. Its drops land on its own stripes, and a
+# Metal4 drop crosses the other net's Metal5 branch without touching it.
 set rows_used [lsort -integer [array names drops]]
 foreach side {0 1} {
     set n [lindex $ck_nets $side]
@@ -259,7 +243,7 @@ foreach side {0 1} {
     foreach row $rows_used {
         set yb [branch_y $row $side]
         if {$yb > $top} { set top $yb }
-        # Branch: from the trunk to the farthest drop of this side.
+        # Branch to the farthest drop, Via4 onto the trunk
         set xs [list $xt($side)]
         foreach d $drops($row) { if {[lindex $d 0] == $side} { lappend xs [lindex $d 1] } }
         set xlo [tcl::mathfunc::min {*}$xs]
@@ -276,17 +260,17 @@ foreach side {0 1} {
     odb::dbSBox_create $ckw($n) $m4 [expr {$xt($side) - $hw}] [$die yMin] [expr {$xt($side) + $hw}] [expr {$top + $hw}] STRIPE
 }
 
-# --- 4. Signals ----------------------------------------------------------------------------
-# Wires on Metal3 to Metal5 only: Metal2 is the cells' pin stripes, which the router reaches
-# with a Via2 from Metal3. With Metal2 allowed too, the router laid 86 um of Metal2 jogs over
-# the cells, and seven of eleven pairs came out on different layers (doc/demo.md).
+# 4. SIGNALS
+# Keep signal wires on Metal3 to Metal5 and reach the Metal2 pin stripes by Via2. With Metal2
+# allowed, the router laid 86 um of Metal2 jogs over the cells and put seven of eleven pairs
+# on different layers (doc/design_review.rst, P4).
 set_routing_layers -signal Metal3-Metal5
 global_route -verbose
 detailed_route -output_drc $out/2_route.drc.rpt -or_seed 1 -verbose 1
 set n_drc [detailed_route_num_drvs]
 if {$n_drc != 0} { error "detailed_route left $n_drc violations ($out/2_route.drc.rpt)" }
 
-# Nothing unrouted: every signal net with two or more pins has wire.
+# Unrouted net check
 set open {}
 foreach net [$block getNets] {
     if {[$net isSpecial]} continue

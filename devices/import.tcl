@@ -1,27 +1,9 @@
-# import.tcl -- turn each device GDS into a read-only Magic cell.
-#
-# Run from the project root, after make_devices.py:
-#   PDK=ihp-sg13g2 magic -dnull -noconsole \
-#     -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#     devices/import.tcl </dev/null
-#
-# Folder: $ITRIM_DEVICES_DIR if set, else build/devices (relative to the
-# current directory).  For every <variant>.gds there it writes
-# <variant>.mag beside it.  The GDS is read with "gds readonly true", so
-# the .mag keeps GDS_FILE/GDS_START/GDS_END and Magic's GDS output copies
-# the kit PCell geometry byte for byte instead of regenerating it.
-#
-# GDS_FILE is the bare file name (the GDS is read from inside the folder).
-# Magic looks that name up in its cell search path when it writes GDS, so
-# every Magic run that writes GDS of a cell using these devices must do
-# "addpath build/devices" (or the folder's path from its own cwd).
-# Exit code: 0 on success, 1 on any error.
-
 proc import_die {msg} {
     puts stderr "import.tcl: $msg"
     exit 1
 }
 
+# Device folder, ITRIM_DEVICES_DIR or build/devices
 set devdir build/devices
 if {[info exists ::env(ITRIM_DEVICES_DIR)] && $::env(ITRIM_DEVICES_DIR) ne ""} {
     set devdir $::env(ITRIM_DEVICES_DIR)
@@ -29,6 +11,7 @@ if {[info exists ::env(ITRIM_DEVICES_DIR)] && $::env(ITRIM_DEVICES_DIR) ne ""} {
 if {![file isdirectory $devdir]} {
     import_die "no folder $devdir (run make_devices.py first)"
 }
+# Read from inside the folder, so that GDS_FILE is the bare file name
 set here [pwd]
 cd $devdir
 
@@ -37,6 +20,9 @@ if {[llength $gdsfiles] == 0} {
     import_die "no GDS files in $devdir"
 }
 
+# Read-only, so that the .mag keeps GDS_FILE, GDS_START and GDS_END and Magic's GDS output
+# copies the PCell geometry byte for byte. Magic looks GDS_FILE up in its search path when it
+# writes GDS, and every such run must addpath build/devices.
 gds readonly true
 
 foreach gfile $gdsfiles {
@@ -57,7 +43,7 @@ foreach gfile $gdsfiles {
     select top cell
     puts "import.tcl: $name.mag  bbox [box values] um  GDS_FILE [property GDS_FILE]"
 
-    # Check the written file: GDS_FILE relative, no absolute path anywhere.
+    # Written file: GDS_FILE relative, no absolute path
     set fh [open $name.mag r]
     set text [read $fh]
     close $fh

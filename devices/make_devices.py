@@ -1,26 +1,7 @@
-# make_devices.py -- write one GDS per device variant of the Itrim cell library.
-#
-# Each variant is one IHP SG13G2 PCell (library SG13_dev) with fixed
-# parameters.  The GDS top cell is named as the variant and holds the
-# flattened PCell geometry (no subcells), so that the files can be read
-# side by side into Magic without cell-name clashes.
-#
-# Run (KLayout batch mode, preferred):
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-#     klayout -zz -r devices/make_devices.py -rd out=build/devices
-# or with the klayout Python module:
-#   $PYTHON_EXE devices/make_devices.py build/devices
-#
-# Optional: -rd only=name1,name2 (or a 2nd command-line argument) builds a
-# subset of the table.
-
-# ---------------------------------------------------------------------------
-# Variant table.  name -> (PCell name in SG13_dev, {parameter: value}).
-# Values are strings as the PCell form takes them ('2u' = 2 um) or ints.
-# Parameters not given keep the PCell default.  A parameter name that the
-# PCell does not declare is an error (catches typos).
-# rsil has no 'b' (bends) parameter in this kit; it is always straight.
-# ---------------------------------------------------------------------------
+# DEVICE VARIANTS
+# Variant name to (SG13_dev PCell, parameters), with values as the PCell form takes them
+# ('2u' = 2 um). Unset parameters keep the PCell default, and a name the PCell does not
+# declare is an error.
 VARIANTS = {
     'npn13G2_nx1':  ('npn13G2', {'Nx': 1}),
     'npn13G2_nx2':  ('npn13G2', {'Nx': 2}),
@@ -30,16 +11,17 @@ VARIANTS = {
     'rppd_w1_l9':   ('rppd', {'w': '1u', 'l': '9u',   'b': 0}),
     'rppd_w1_l4p5': ('rppd', {'w': '1u', 'l': '4.5u', 'b': 0}),
     'rppd_w2_l0p5': ('rppd', {'w': '2u', 'l': '0.5u', 'b': 0}),
+    # rsil has no b (bends) parameter in this kit
     'rsil_w1_l10':  ('rsil', {'w': '1u', 'l': '10u'}),
-    # itrim_latch: load RL, tail degeneration RE, follower pull-down RF.
+    # itrim_latch RL, RE and RF
     'rppd_w4p5_l1p46': ('rppd', {'w': '4.5u', 'l': '1.46u', 'b': 0}),
     'rppd_w2p8_l1p77': ('rppd', {'w': '2.8u', 'l': '1.77u', 'b': 0}),
     'rppd_w1p5_l9p66': ('rppd', {'w': '1.5u', 'l': '9.66u', 'b': 0}),
-    # 0.78u is the kit's ptap1_minLW (sg13g2_tech.json).
+    # 0.78u is the kit's ptap1_minLW (sg13g2_tech.json)
     'ptap1_1x1':    ('ptap1', {'w': '0.78u', 'l': '0.78u'}),
-    # Taps whose Activ is as wide as the npn13G2 substrate ring (0.5 um),
-    # to be placed ON the ring so that its contacts tie the ring to VEE.
-    # _v sits on a left/right ring side, _h on a bottom/top side.
+    # Ring taps, with Activ as wide as the npn13G2 substrate ring (0.5 um). Placed on the
+    # ring, their contacts tie it to VEE. _v goes on a left or right side, _h on the bottom
+    # or top.
     'ptap1_ring_v': ('ptap1', {'w': '0.5u', 'l': '1u'}),
     'ptap1_ring_h': ('ptap1', {'w': '1u', 'l': '0.5u'}),
     'ntap1_1x1':    ('ntap1', {'w': '1u', 'l': '1u'}),
@@ -58,12 +40,11 @@ except ImportError:                 # plain Python with the klayout module
 
 
 def _load_library():
-    """Return the SG13_dev library, registering it first if needed."""
+    """SG13_dev, registered here if KLayout has not done so."""
     lib = pya.Library.library_by_name(LIBRARY)
     if lib is not None:
         return lib
-    # Outside KLayout's autorun (plain Python): import the kit's PyCell
-    # library from $KLAYOUT_PATH or $PDK_ROOT.
+    # Plain Python has no KLayout autorun, so the kit's PyCell library is imported here
     kpath = os.environ.get('KLAYOUT_PATH')
     if not kpath and os.environ.get('PDK_ROOT'):
         kpath = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
@@ -98,7 +79,9 @@ def make_variant(lib, name, pcell, params, out_dir):
     if dev is None:
         raise RuntimeError('%s: PCell %s could not be instantiated' % (name, pcell))
     top.insert(pya.CellInstArray(dev.cell_index(), pya.Trans()))
-    top.flatten(-1, True)           # all levels, prune the PCell/library cells
+    # Flat top cell named as the variant, so that Magic reads the files side by side with no
+    # cell-name clash
+    top.flatten(-1, True)           # all levels, PCell and library cells pruned
     for ci in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
         layout.delete_cell(ci)
     if top.bbox().empty():
@@ -129,7 +112,7 @@ def main(out_dir, only=None):
         make_variant(lib, name, pcell, params, out_dir)
 
 
-# 'out' / 'only' come from KLayout's -rd; otherwise from the command line.
+# out and only from KLayout's -rd, else from the command line
 _g = globals()
 if 'out' in _g:
     main(_g['out'], _g.get('only'))

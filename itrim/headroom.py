@@ -1,21 +1,4 @@
-"""Headroom figures of the HBTs of the cells, from ngspice runs.
-
-The bench (benches/headroom.tcl) writes, for each cell under test:
-  CELL.devices.tsv  one line a judged HBT: instance, role, collector, base and emitter
-                    vector names
-  data files        ngspice `wrdata` output with `wr_singlescale` and `wr_vecnames` set: a
-                    header line of vector names, then one row of numbers a point (the DC
-                    sweep's operating points, the transient's time points)
-
-This module picks the worst values over every device and every point of every data file,
-and prints them as `name = value` lines, the contract with signoff's spec rows:
-  vce_max_v        highest collector-emitter voltage of any device of any cell
-  veb_rev_max_v    largest reverse emitter-base voltage (emitter above base), 0 if none
-  vce_<role>_v     highest collector-emitter voltage of the devices of one role
-and the same for each cell alone, named CELL_vce_max_v, CELL_veb_rev_max_v and
-CELL_vce_<role>_v. Any missing or unreadable input raises HeadroomError; the command
-exits 1.
-"""
+"""Headroom figures of the HBTs of the cells, from ngspice runs."""
 import argparse
 import math
 import sys
@@ -35,7 +18,10 @@ class Device:
     e: str
 
 
+# INPUTS
+
 def parse_devices(text):
+    """Devices from lines of instance, role, collector, base and emitter vector names."""
     devices = []
     for n, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
@@ -53,7 +39,7 @@ def parse_devices(text):
 
 
 def parse_wrdata(text):
-    """Returns (names, columns): columns[name] is the list of values over time."""
+    """Vector names and columns of a wrdata file written with wr_vecnames set."""
     lines = [l for l in text.splitlines() if l.strip()]
     if len(lines) < 2:
         raise HeadroomError("simulator output has no data rows")
@@ -76,9 +62,10 @@ def parse_wrdata(text):
     return names, columns
 
 
+# FIGURES
+
 def figures(devices, columns):
-    """Worst values over devices and time. Returns (figures, worst) where figures maps the
-    printed names to values and worst maps each figure to the device that set it."""
+    """Worst figures over devices and points, with the device that set each."""
     def col(name):
         if name not in columns:
             raise HeadroomError(f"simulator output lacks vector {name}")
@@ -113,12 +100,12 @@ def merge(results):
 
 
 def cell_figures(devices, data_texts):
-    """Worst values of one cell's devices over all its data files."""
     if not data_texts:
         raise HeadroomError("no data file")
     return merge(figures(devices, parse_wrdata(text)[1]) for text in data_texts)
 
 
+# Signoff's limits read the figures by these names.
 def report(figs, worst, prefix=""):
     lines = []
     for key in ["vce_max_v", "veb_rev_max_v"] + sorted(k for k in figs if k not in ("vce_max_v", "veb_rev_max_v")):
@@ -128,7 +115,7 @@ def report(figs, worst, prefix=""):
 
 
 def run(cases):
-    """cases: a list of (cell, devices text, [data texts]). Returns the printed report."""
+    """Report over (cell, devices text, [data texts]) cases, all cells and then each."""
     if not cases:
         raise HeadroomError("no cell")
     cells = [c for c, _, _ in cases]
@@ -142,6 +129,8 @@ def run(cases):
     parts = [report(*total)] + [report(figs, worst, f"{cell}_") for cell, figs, worst in per_cell]
     return "\n".join(parts)
 
+
+# COMMAND LINE
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

@@ -1,24 +1,4 @@
-"""Operating points of a cell's DC states, held in their state from a transient
-(benches/headroom.tcl).
-
-A latch in hold has two stable operating points, and ngspice's operating point does not keep
-the one it is seeded near: with every net given by `.nodeset` from a transient, a slave latch
-in hold came out in the other state (signoff sim, tt models, 3.63 V, 125 C). So the bench
-drives the state sequence in a short transient first, which reaches each state through its
-own history, and writes every node voltage on a fixed time grid (ngspice `linearize`, then
-`wrdata ... all` with `wr_singlescale` and `wr_vecnames`). This module:
-  seed   writes, for each sample time, an `.ic` file that holds the latches' storage nodes
-         (the collectors of the cross-coupled pairs) at the transient's levels. The
-         operating point that starts each state's run is then unique, with every other node
-         and the npn13G2 self-heating nodes solved in DC; a short transient releases the hold;
-  check  compares the end of that run with the transient's sample on the storage nodes
-         that the run writes, and fails where one differs by more than the limit (half the
-         L1 swing): the state was lost, and the figures would not belong to it. Other nodes
-         are the operating point's own: a floating emitter node of a pair that is off (the
-         master's nd while it holds) settles there and not within the transient's state
-         (doc/review.md, "Found while writing the speed benches").
-Any missing or unreadable input fails (exit 1).
-"""
+"""Operating points of a cell's DC states, held in their state from a transient"""
 import argparse
 import math
 import sys
@@ -27,8 +7,9 @@ from itrim.headroom import HeadroomError, parse_wrdata
 
 
 def drop_repeated_scale(text):
-    """ngspice's `linearize` keeps the scale as a vector of the plot too, so `wrdata all`
-    with `wr_singlescale` names `time` twice. Drops the second column of that name."""
+    """Drops the second `time` column of a linearized node dump."""
+    # After `linearize`, ngspice also keeps the scale as a vector of the plot, and
+    # `wrdata all` with `wr_singlescale` then writes `time` twice.
     lines = text.splitlines()
     if not lines:
         return text
@@ -51,9 +32,7 @@ def drop_repeated_scale(text):
 
 
 def nodes_at(text, times, tol=1e-13):
-    """The node voltages of the rows at the given times: a list of {node: volts}.
-    Device-internal vectors (names with '#') and branch currents are left out; `v(x)` and
-    bare names are both read as node x."""
+    """Node voltages at each of the times, as {node: volts} rows."""
     names, cols = parse_wrdata(drop_repeated_scale(text))
     scale = names[0]
     if scale != "time":
@@ -64,6 +43,8 @@ def nodes_at(text, times, tol=1e-13):
         idx = min(range(len(t)), key=lambda i: abs(t[i] - want))
         if abs(t[idx] - want) > tol:
             raise HeadroomError(f"node dump: no row at {want:g} s (nearest {t[idx]:g} s)")
+
+        # node voltages only, v(x) or bare x
         row = {}
         for n in names[1:]:
             if "#" in n:
@@ -77,6 +58,12 @@ def nodes_at(text, times, tol=1e-13):
         out.append(row)
     return out
 
+
+# SEED
+# A latch in hold has two stable operating points, and `.nodeset` does not keep the
+# stored one (doc/design_review.rst, B3). The storage nodes, the collectors of the
+# cross-coupled pairs, are therefore held with `.ic` at the transient's levels, and every
+# other node is solved in DC.
 
 def held_rows(rows, nodes):
     """The rows cut to the nodes to hold, which must all be in the dump."""
@@ -101,12 +88,13 @@ def ic_text(row, per_line=6):
     return "\n".join(lines) + "\n"
 
 
+# CHECK
+# Only the storage nodes decide whether a state was kept. A floating node, such as the
+# emitter node of the master's data pair while it holds, settles at its own operating
+# point and not at the transient's level (doc/design_review.rst, S6).
+
 def departures(op_text, seed_row, limit, nodes=None):
-    """Nodes whose value at the end of a state's run (the last row of a wrdata file) lies
-    more than `limit` volts from the transient's sample: a list of (node, run volts, sample
-    volts), worst first. With `nodes`, only those of the run's nodes are judged (the
-    latches' storage nodes: a state is its stored values), and the run must hold one or
-    more of them."""
+    """(node, run volts, sample volts) more than `limit` apart at the run's end, worst first."""
     names, cols = parse_wrdata(op_text)
     wanted = None if nodes is None else {n.lower() for n in nodes}
     out = []
@@ -127,6 +115,8 @@ def departures(op_text, seed_row, limit, nodes=None):
     return out
 
 
+# COMMAND LINE
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -145,6 +135,8 @@ def main(argv=None):
     try:
         with open(args.dump) as f:
             dump = f.read()
+
+        # one .ic file a sample time
         if args.cmd == "seed":
             if len(args.out) != len(args.at):
                 raise HeadroomError("want one output file a sample time")
@@ -154,6 +146,8 @@ def main(argv=None):
                 with open(path, "w") as f:
                     f.write(ic_text(row))
             return 0
+
+        # each state's run against its sample
         if not (math.isfinite(args.limit) and args.limit > 0):
             raise HeadroomError(f"limit must be a positive number: {args.limit}")
         if len(args.op) != len(args.at):

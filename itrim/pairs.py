@@ -1,21 +1,4 @@
-"""Wire length of each differential pair of a routed block, from its DEF.
-
-Every signal of a CML block is one half of a differential pair. Nets pair by name: the
-N net of P is P's stem, then 'N' (or 'n' after a lower-case stem), then P's trailing
-digits: CK and CKN, D0 and DN0, QE3 and QEN3, tm and tmn. A routed net that has no
-partner is an error, as is a net that could be P of one pair and N of another.
-
-For each net the length is the sum of its routed segments (centre line, from point to
-point of each ROUTED, FIXED or NEW statement, in NETS and in SPECIALNETS alike; vias and
-patches add none), in um. A pair's figure is P - N. The bound (um) is the largest
-|P - N| allowed; a pair past it is listed and the command exits 1. Nets of USE POWER,
-GROUND or ANALOG (VCC, VEE, VBIAS) are not signals and are left out.
-
-    python3 -m itrim.pairs build/demo/2_route.def --bound 20 [--table pairs.md]
-
-Any input that cannot be read (no UNITS, no NETS, an unknown token, a net with pins and
-no wire, a diagonal segment) raises PairsError; the command exits 2.
-"""
+"""Wire length of each differential pair of a routed block, from its DEF."""
 import argparse
 import re
 import sys
@@ -36,8 +19,10 @@ class Net:
     use: str = ""
 
 
+# DEF PARSING
+
 def _tokens(text):
-    # DEF comments run from '#' to the end of the line.
+    # drop DEF comments
     text = re.sub(r"#[^\n]*", "", text)
     return re.findall(r"\(|\)|;|[^\s();]+", text)
 
@@ -63,22 +48,20 @@ def _units(tokens):
     raise PairsError("no UNITS DISTANCE MICRONS")
 
 
-# Keywords of a net statement that take no routing; each with how many tokens follow it.
+# tokens after each option keyword
 _NET_OPTIONS = {"SOURCE": 1, "WEIGHT": 1, "NONDEFAULTRULE": 1, "PATTERN": 1,
                 "ESTCAP": 1, "FIXEDBUMP": 0, "FREQUENCY": 1, "ORIGINAL": 1, "VOLTAGE": 1}
-# Special wiring: after the layer comes a width, then these options, each with its '+'.
+# special wiring gives a width after the layer, then these with their '+'
 _SPECIAL_OPTIONS = {"SHAPE": 1, "STYLE": 1, "MASK": 1}
-# Keywords inside a routing statement: how many tokens follow each.
 _WIRE_OPTIONS = {"TAPER": 0, "TAPERRULE": 1, "STYLE": 1, "SHAPE": 1, "MASK": 1}
 
 
 def _parse_net(toks, special=False):
-    """toks: one net's tokens, from its name to before its ';'. special: a SPECIALNETS net,
-    whose wiring gives a width after each layer."""
+    """One net from its name up to its ';', special for SPECIALNETS."""
     net = Net(toks[0])
     i = 1
     n = len(toks)
-    # Connections: ( inst pin ) or ( PIN name ), with an optional + SYNTHESIZED.
+    # connections, ( inst pin ) or ( PIN name )
     while i < n and toks[i] == "(":
         if i + 3 >= n or toks[i + 3] != ")":
             raise PairsError(f"net {net.name}: a connection is not '( inst pin )'")
@@ -86,6 +69,8 @@ def _parse_net(toks, special=False):
         i += 4
         if i + 1 < n and toks[i] == "+" and toks[i + 1] == "SYNTHESIZED":
             i += 2
+
+    # options and wiring
     while i < n:
         if toks[i] != "+":
             raise PairsError(f"net {net.name}: unexpected {toks[i]!r}")
@@ -108,7 +93,7 @@ def _parse_net(toks, special=False):
 
 
 def _point(net, toks, i, last):
-    """Reads '( x y [ext] )' at toks[i]; '*' repeats last's coordinate."""
+    """Reads '( x y [ext] )' at toks[i], '*' repeating the last point's coordinate."""
     if toks[i] != "(":
         raise PairsError(f"net {net.name}: want '(' , got {toks[i]!r}")
     try:
@@ -133,6 +118,7 @@ def _point(net, toks, i, last):
 
 
 def _parse_wiring(net, toks, i, special=False):
+    """Adds the centre-line length of each segment, per layer. Vias and patches add none."""
     n = len(toks)
     while i < n:
         layer = toks[i]
@@ -161,7 +147,7 @@ def _parse_wiring(net, toks, i, special=False):
                 net.wired = True
                 last = p
             elif t == "RECT":
-                # A patch: ( dx1 dy1 dx2 dy2 ) around the last point; no length.
+                # patch around the last point
                 if i + 6 > n or toks[i + 1] != "(" or toks[i + 6] != ")":
                     raise PairsError(f"net {net.name}: a RECT is not '( a b c d )'")
                 net.wired = True
@@ -172,7 +158,7 @@ def _parse_wiring(net, toks, i, special=False):
             elif t == "MASK":
                 i += 2
             elif re.fullmatch(r"[A-Za-z_][\w.\-\[\]]*", t):
-                # A via at the last point.
+                # via at the last point
                 if last is None:
                     raise PairsError(f"net {net.name}: via {t} with no point")
                 net.wired = True
@@ -214,18 +200,19 @@ def _parse_section(tokens, name, special):
     return nets
 
 
-# Nets that are not logic signals: supplies and bias lines.
+# supplies and bias (VCC, VEE, VBIAS)
 NOT_SIGNALS = ("POWER", "GROUND", "ANALOG")
 
 
 def parse_def(text):
-    """Returns (dbu per um, {name: Net}) of the signal nets of a DEF. A net's pins are
-    counted from NETS; its wiring is that of NETS and SPECIALNETS together."""
+    """(dbu per um, {name: Net}) of a DEF's signal nets, wired from NETS and SPECIALNETS."""
     tokens = _tokens(text)
     dbu = _units(tokens)
     nets = _parse_section(tokens, "NETS", False)
     if nets is None:
         raise PairsError("no NETS section")
+
+    # add special wiring to the nets
     special = _parse_section(tokens, "SPECIALNETS", True) or {}
     for name, sp in special.items():
         net = nets.get(name)
@@ -240,6 +227,8 @@ def parse_def(text):
         for layer, v in sp.layers.items():
             net.layers[layer] = net.layers.get(layer, 0) + v
         net.wired = net.wired or sp.wired
+
+    # signals of two pins or more
     signals = {}
     for name, net in nets.items():
         if net.use in NOT_SIGNALS:
@@ -251,7 +240,10 @@ def parse_def(text):
     return dbu, signals
 
 
+# PAIRS
+
 def partner(name):
+    """P's stem, N (n after a lower-case stem), P's digits (CK CKN, D0 DN0, tm tmn)."""
     m = re.fullmatch(r"(.*?)(\d*)", name)
     stem, idx = m.group(1), m.group(2)
     if not stem:
@@ -297,7 +289,7 @@ def figures(dbu, signals):
 
 
 def within(f, bound_um):
-    # A pair is past the bound when |P - N| exceeds it by more than rounding of the dbu.
+    # 1e-9 um allows for rounding of the dbu
     return abs(f.diff_um) <= bound_um + 1e-9
 
 
@@ -315,6 +307,8 @@ def table(figs, bound_um):
                      f"{' '.join(f.p_layers)} | {' '.join(f.n_layers)} | {ok} |")
     return "\n".join(lines) + "\n"
 
+
+# COMMAND LINE
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])

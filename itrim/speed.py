@@ -1,23 +1,4 @@
-"""Speed figures of the cells from ngspice transients: delays, swing, currents and the divider.
-
-The speed benches (benches/toggle.tcl, benches/speed.tcl) write ngspice `wrdata` files with
-`wr_singlescale` and `wr_vecnames` set: a header line of vector names (time first), then one
-row of numbers a time point. This module reads them and prints figures as `name = value`
-lines, the contract with signoff's spec rows. Times on the command line are in seconds.
-
-  delay    from each crossing of a reference pair (P - N through 0) to the next crossing of
-           each output pair; the worst (greatest) delay of each output and sense, and of all
-  level    a vector sampled a set time before each crossing of a reference pair: the swing
-           between its least high sample and its greatest low sample (split at the mean)
-  mean     the mean of vectors over a window, scaled; the greatest of them under a name
-  divides  whether a divider's output has one period for every two clock periods over a
-           window, and whether its single-ended swing reaches a fraction of the DC swing
-  highest  from a table of tried values and verdicts: the highest value at and below which
-           every tried value passed (fmax_ghz from frequencies, slow_edge_ps from edge times)
-
-Any missing, garbled or undecidable input raises SpeedError; the command exits 1 and prints
-no figure.
-"""
+"""Speed figures of the cells from ngspice transients: delays, swing, currents and the divider."""
 import argparse
 import math
 import sys
@@ -30,9 +11,7 @@ class SpeedError(Exception):
 
 
 def parse_wrdata(text):
-    """Returns a dict of columns, name -> list of floats; the first column is named time.
-    The numbers are read by itrim/headroom.py's parser; this adds what a transient needs:
-    time first, two rows or more, time never running backwards."""
+    """Columns of a transient's wrdata file, time first and never running backwards."""
     lines = [l for l in text.splitlines() if l.strip()]
     if len(lines) < 3:
         raise SpeedError("simulator output has fewer than two data rows")
@@ -42,12 +21,12 @@ def parse_wrdata(text):
         _, columns = parse_table(text)
     except HeadroomError as err:
         raise SpeedError(str(err)) from None
-    # ngspice may write two points at one printed time (steps of a few 1e-18 s at a
-    # breakpoint, printed to nine digits): the later one is kept. Time running backwards
-    # is an error.
     t = columns["time"]
     if any(b < a for a, b in zip(t, t[1:])):
         raise SpeedError("simulator output's time runs backwards")
+
+    # ngspice can write two points at one printed time (steps of a few 1e-18 s at a
+    # breakpoint, printed to nine digits). The later one is kept.
     keep = [i for i in range(len(t)) if i + 1 == len(t) or t[i + 1] != t[i]]
     if len(keep) < len(t):
         columns = {name: [col[i] for i in keep] for name, col in columns.items()}
@@ -63,9 +42,7 @@ def column(columns, name):
 
 
 def crossings(t, p, n, t0, t1):
-    """Times in [t0, t1) where p - n crosses zero, by linear interpolation, each with its
-    sense: +1 where p rises above n, -1 where it falls below. A point exactly at zero counts
-    once, with the sense of the points around it."""
+    """(time, sense) of each zero crossing of p - n in [t0, t1), sense +1 where p rises."""
     if t1 <= t0:
         raise SpeedError(f"empty window {t0:g} to {t1:g} s")
     if t0 < t[0] or t1 > t[-1]:
@@ -77,6 +54,7 @@ def crossings(t, p, n, t0, t1):
         if d[i] == 0:
             continue
         if j is not None and (d[i] > 0) != (d[j] > 0):
+            # points exactly at zero count once, with the sense around them
             if i - j > 1:
                 tc = t[j + 1]  # the first of the points at zero between them
             else:
@@ -88,12 +66,7 @@ def crossings(t, p, n, t0, t1):
 
 
 def delays(t, ref, out, t0, t1, sense):
-    """From each crossing of the reference pair in [t0, t1) with the given sense (+1, -1 or
-    0 for both) to the first crossing of the output pair after it. Every reference crossing
-    must be followed by an output crossing before the next reference crossing of that sense
-    (or, for the last one, before the simulation's end): an output that does not switch is
-    no delay. The window must lie inside the simulated time.
-    Returns a list of (reference time, delay, output sense)."""
+    """(reference time, delay, output sense) from each reference crossing in [t0, t1)."""
     if t1 <= t0:
         raise SpeedError(f"empty window {t0:g} to {t1:g} s")
     if t0 < t[0] or t1 > t[-1]:
@@ -103,6 +76,9 @@ def delays(t, ref, out, t0, t1, sense):
     inside = [r for r in refs if r[0] < t1]
     if not inside:
         raise SpeedError(f"no reference crossing between {t0:g} and {t1:g} s")
+
+    # The output must cross before the next reference crossing of that sense, or before
+    # the end of the run for the last one. An output that does not switch is an error.
     result = []
     for k, (tr, _) in enumerate(inside):
         nxt = refs[k + 1][0] if k + 1 < len(refs) else t[-1]
@@ -115,7 +91,7 @@ def delays(t, ref, out, t0, t1, sense):
 
 
 def worst(values):
-    """The greatest of (name, value) pairs: (name, value). Ties keep the first."""
+    """The (name, value) pair of greatest value, the first on a tie."""
     values = list(values)
     if not values:
         raise SpeedError("nothing to pick a worst from")
@@ -127,8 +103,7 @@ def worst(values):
 
 
 def delay_figures(t, ref, outs, t0, t1, sense, worst_name):
-    """outs: a list of (name, (p, n)). Returns figures in seconds: NAME_rise, NAME_fall for
-    each output (the worst delay of that output sense) and worst_name, the worst of all."""
+    """NAME_rise and NAME_fall of each (name, (p, n)) output, and worst_name, in seconds."""
     figs = {}
     for name, pair in outs:
         ds = delays(t, ref, pair, t0, t1, sense)
@@ -142,9 +117,7 @@ def delay_figures(t, ref, outs, t0, t1, sense, worst_name):
 
 
 def level_swing(t, v, ref, t0, t1, sense, before):
-    """A vector sampled `before` seconds ahead of each crossing of the reference pair in
-    [t0, t1) with the given sense (+1, -1 or 0 for both): the least sample of the high group
-    less the greatest of the low group (groups split at the samples' mean)."""
+    """Swing of v sampled `before` seconds ahead of each reference crossing in [t0, t1)."""
     if before < 0:
         raise SpeedError(f"a sample must lie before its crossing: {before:g} s")
     samples = []
@@ -153,6 +126,8 @@ def level_swing(t, v, ref, t0, t1, sense, before):
             samples.append(interpolate(t, v, tc - before))
     if len(samples) < 2:
         raise SpeedError("fewer than two samples for a swing")
+
+    # least high sample less greatest low sample, split at the mean
     mid = sum(samples) / len(samples)
     high = [s for s in samples if s > mid]
     low = [s for s in samples if s <= mid]
@@ -177,7 +152,7 @@ def interpolate(t, v, tc):
 
 
 def mean(t, v, t0, t1):
-    """The time average of v over [t0, t1] (trapezoidal, on the simulator's own points)."""
+    """Time average of v over [t0, t1], trapezoidal on the simulator's points."""
     if t1 <= t0:
         raise SpeedError(f"empty window {t0:g} to {t1:g} s")
     if t0 < t[0] or t1 > t[-1]:
@@ -190,10 +165,7 @@ def mean(t, v, t0, t1):
 
 
 def divides(t, clock, out, single, t0, period, periods, dc_swing, fraction):
-    """Whether a divide-by-two divides over [t0, t0 + periods * period): the clock pair
-    crosses upward `periods` times, the output pair crosses upward exactly periods / 2 times,
-    and the single-ended swing (max - min) of each vector in `single` reaches `fraction` of
-    `dc_swing`. Returns (verdict, clock periods, output periods, least single-ended swing)."""
+    """(verdict, clock periods, output periods, least single-ended swing) of a divider."""
     if periods < 2 or periods % 2:
         raise SpeedError(f"the counted window must hold an even number of clock periods: {periods}")
     if not 0 < fraction <= 1:
@@ -204,6 +176,8 @@ def divides(t, clock, out, single, t0, period, periods, dc_swing, fraction):
     n_clock = sum(1 for _, s in crossings(t, *clock, t0, t1) if s > 0)
     if n_clock != periods:
         raise SpeedError(f"the clock crosses upward {n_clock} times in a window of {periods} periods")
+
+    # one output period for two clock periods, and enough single-ended swing
     n_out = sum(1 for _, s in crossings(t, *out, t0, t1) if s > 0)
     swings = []
     for v in single:
@@ -217,9 +191,7 @@ def divides(t, clock, out, single, t0, period, periods, dc_swing, fraction):
 
 
 def highest(tried):
-    """tried: (value, passed) pairs. The highest tried value at and below which every tried
-    value passed; None when the lowest tried value failed. A value tried twice with two
-    verdicts is an error."""
+    """Highest tried value at and below which every (value, passed) pair passed, or None."""
     seen = {}
     for value, passed in tried:
         if value in seen and seen[value] != passed:
@@ -235,7 +207,8 @@ def highest(tried):
     return best
 
 
-# --- Command line ---------------------------------------------------------------------------
+# COMMAND LINE
+# Signoff's limits read the printed figures by name.
 
 def load(path):
     try:
@@ -309,6 +282,8 @@ def cmd_highest(a):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
+
+    # file and window, times in seconds
     window = argparse.ArgumentParser(add_help=False)
     window.add_argument("file")
     window.add_argument("--from", dest="t0", type=float, required=True)

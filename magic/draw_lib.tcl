@@ -1,8 +1,5 @@
-# Drawing helpers for the Itrim cells' draw scripts (cells/*/draw.tcl), run by Magic in
-# batch mode from the project's root. All coordinates are in um, in the cell's own frame:
-# x = 0 at the left edge, y = 0 at the bottom (VEE) edge. See doc/template.md.
 source magic/template.tcl
-# Device variants are read-only cells copied from their GDS (make devices).
+# Read-only device cells (make devices)
 gds readonly true
 addpath build/devices
 
@@ -12,16 +9,16 @@ namespace eval itrim {
     variable width 0
 }
 
+# Coordinates are in um from the cell's lower-left corner (VEE edge)
 proc itrim::um {v} { return [format %.3fum $v] }
 
-# A rectangle of one Magic layer type.
+# Rectangle on one layer
 proc itrim::rect {layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
-# A wire of width w from (x1, y1) to (x2, y2), horizontal or vertical: the rectangle runs
-# exactly from one point to the other and reaches w/2 to either side of the line.
+# Horizontal or vertical wire, not extended past its end points
 proc itrim::seg {layer w x1 y1 x2 y2} {
     set h [expr {$w / 2.0}]
     if {$y1 == $y2} {
@@ -33,8 +30,7 @@ proc itrim::seg {layer w x1 y1 x2 y2} {
     }
 }
 
-# Via1 (Metal1 to Metal2) centred at (x, y): a 0.2 um via area, Metal1 0.05 um around it,
-# Metal2 0.05 um above and below it and m2x um to each side (0.05, or 0.005 on a pin stripe).
+# Single Via1, Metal2 m2x beyond it at the sides (0.005 on a pin stripe)
 proc itrim::via1 {x y {m2x 0.05}} {
     rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     set h [expr {0.1 + $m2x}]
@@ -42,10 +38,9 @@ proc itrim::via1 {x y {m2x 0.05}} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# An array of nx by ny Via1 cuts centred at (x, y), for a current above one cut's 0.4 mA
-# (SG13G2 Process Specification, section 2.15). Magic cuts a via area into 0.19 um squares
-# 0.22 um apart, so n cuts need 0.41 n - 0.21 um; both metals reach 0.05 um beyond it.
-# Neither count may pass 3 where the other does too (V1.b1 wants 0.29 um in larger arrays).
+# Via1 array of nx by ny cuts, 0.4 mA a cut (SG13G2 Process Specification, section 2.15)
+# Magic cuts a via area into 0.19 um squares 0.22 um apart, so n cuts need 0.41 n - 0.21 um.
+# Both counts above 3 are refused because V1.b1 then asks 0.29 um between cuts.
 proc itrim::via1_array {x y nx ny} {
     if {$nx > 3 && $ny > 3} { error "via1_array $nx x $ny: larger than 3 x 3" }
     set hx [expr {(0.41 * $nx - 0.21) / 2.0}]
@@ -56,29 +51,27 @@ proc itrim::via1_array {x y nx ny} {
     rect via1 [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
 }
 
-# Via2 (Metal2 to Metal3) centred at (x, y); pads 0.3 x 0.5 um, so that a lone pad keeps the
-# minimum area of Metal2 and Metal3 (M2.d, M3.d: 0.144 um2).
+# Single Via2
+# The pads are 0.3 x 0.5 um so that a lone pad meets M2.d and M3.d (0.144 um2).
 proc itrim::via2 {x y} {
     rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Via2 onto a Metal2 pin stripe (0.21 um wide) centred at (x, y): the stripe itself encloses
-# the 0.2 um via area by 0.005 um at its sides and runs on past it; Metal3 reaches 0.05 um
-# beyond the via area on all sides.
+# Via2 onto a pin stripe, which is its Metal2
 proc itrim::via2_stripe {x y} {
     rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# The port shapes of a drawn library cell (cells/CELL/CELL.mag), in that cell's own frame:
-# a dict of port name to {x1 y1 x2 y2} in um. Call it before `begin`, which loads the new cell.
+# Port boxes of a drawn library cell, in its own frame
+# Call it before begin, which loads the new cell.
 proc itrim::port_boxes {cell ports} {
     addpath cells/$cell
     load $cell -silent
     if {[cellname list self] ne $cell} { error "could not load $cell" }
-    # findlabel moves the box, which needs a box in the cell first.
+    # findlabel moves the box, so the cell needs a box first
     select top cell
     set out [dict create]
     foreach p $ports {
@@ -89,7 +82,7 @@ proc itrim::port_boxes {cell ports} {
     return $out
 }
 
-# A drawn library cell (cells/CELL/CELL.mag) named INST, unflipped, with its origin at (x, y).
+# Library cell instance, unflipped
 proc itrim::place_cell {subcell inst x y} {
     variable cell
     addpath cells/$subcell
@@ -99,7 +92,7 @@ proc itrim::place_cell {subcell inst x y} {
     if {[lsearch [cellname list children $cell] $subcell] < 0} { error "could not place $subcell as $inst" }
 }
 
-# A device variant (build/devices/VARIANT.mag) named INST, as drawn, with its origin at (x, y).
+# Device variant instance, as drawn
 proc itrim::place {variant inst x y} {
     variable cell
     if {![file exists build/devices/$variant.mag]} { error "no device variant $variant: run make devices" }
@@ -109,7 +102,7 @@ proc itrim::place {variant inst x y} {
     if {[lsearch [cellname list children $cell] $variant] < 0} { error "could not place $variant as $inst" }
 }
 
-# A port: paint the shape, label it on that layer, and make it a port.
+# Port shape, label and properties
 proc itrim::pin {name layer x1 y1 x2 y2 use class} {
     rect $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]
@@ -121,7 +114,7 @@ proc itrim::pin {name layer x1 y1 x2 y2 use class} {
     select clear
 }
 
-# A signal pin on Metal2 track k, from y1 to y2: a vertical stripe pin_w wide.
+# Signal pin stripe on Metal2 track k
 proc itrim::pin_stripe {name k y1 y2 class} {
     variable pin_w
     set x [track $k]
@@ -130,16 +123,15 @@ proc itrim::pin_stripe {name k y1 y2 class} {
     return $x
 }
 
-# The centre x of Metal2 track k (tracks are one site apart, half a site from the edge).
+# Centre x of Metal2 track k
 proc itrim::track {k} {
     variable site_w
     return [expr {($k + 0.5) * $site_w}]
 }
 
-# Starts cell NAME, WIDTH um wide (a whole number of sites), with the template's parts:
-# the VEE and VCC rails (Metal1, ports), the VBIAS track (Metal3, port; every cell has it,
-# so that abutment joins it), and, where TIES is 1, a ptap1 under the VEE rail at most
-# ptap_pitch apart. A cell made of library cells (TIES 0) has their ties and draws none.
+# New cell with rails, VBIAS track and ties
+# Every cell carries the VBIAS track so that abutment joins it. A cell built from library
+# cells passes ties 0 and relies on their ptap1 ties.
 proc itrim::begin {name w {ties 1}} {
     variable cell $name
     variable site_w
@@ -154,7 +146,7 @@ proc itrim::begin {name w {ties 1}} {
     if {abs($n * $site_w - $width) > 1e-6} { error "width $width is not a whole number of sites" }
     load $name -silent
     select top cell
-    # Start from an empty cell: the draw script is the whole layout.
+    # Clear the cell, as the draw script is the whole layout
     box [um -100] [um -100] [um [expr {$width + 100}]] [um [expr {$site_h + 100}]]
     erase *
     select area
@@ -163,7 +155,7 @@ proc itrim::begin {name w {ties 1}} {
     pin VCC metal1 0 [expr {$site_h - $rail_w}] $width $site_h power inout
     pin VBIAS metal3 0 $vbias_y $width [expr {$vbias_y + $vbias_w}] signal input
     if {!$ties} return
-    # Substrate ties under the VEE rail.
+    # Substrate ties under the VEE rail
     set count [expr {int(ceil(($width - 2.0) / $ptap_pitch)) + 1}]
     for {set i 0} {$i < $count} {incr i} {
         set x [expr {$count == 1 ? $width / 2.0 : 1.0 + $i * ($width - 2.0) / ($count - 1)}]
@@ -171,31 +163,30 @@ proc itrim::begin {name w {ties 1}} {
     }
 }
 
-# Finishes the cell: its abutment box, LEF properties, and saves cells/NAME/NAME.mag with a
-# first comment line that names the generator.
+# Abutment box, LEF properties, save
 proc itrim::finish {} {
     variable cell
     variable width
     variable site_h
     box [um 0] [um 0] [um $width] [um $site_h]
-    # The property command reads its values in the current units (um, set by the kit's magicrc).
+    # property reads its values in the current units (um, set by the kit's magicrc)
     property FIXED_BBOX "0 0 $width $site_h"
     property LEFclass CORE
     property LEFsite itrim_site
     property LEFsymmetry "X Y"
     select top cell
     save cells/$cell/$cell.mag
-    # Magic keeps no comment of its own: put one after the first line.
+    # Generator line after Magic's first line
     set path cells/$cell/$cell.mag
     set f [open $path]; set text [read $f]; close $f
     set lines {}
     foreach line [split $text \n] {
-        # Magic names the device folder relative to the project's root; name it relative to
-        # the cell's own folder, where Magic looks first.
+        # Magic names the device folder from the project's root. It is rewritten relative to
+        # the cell's folder, where Magic looks first.
         if {[regexp {^use (\S+) +(\S+) build/devices$} $line -> dev inst]} {
             set line "use $dev  $inst ../../build/devices"
         }
-        # A library cell (cells/SUB/SUB.mag): named relative to the cell's own folder too.
+        # Library cells likewise
         if {[regexp {^use (\S+) +(\S+) \S+$} $line -> sub inst] && [file exists cells/$sub/$sub.mag]} {
             set line "use $sub  $inst ../$sub"
         }

@@ -1,8 +1,9 @@
-# Extracts cells/CELL/CELL.mag with parasitic capacitance to build/ext/CELL.spice (ngspice).
 source magic/common.tcl
 file mkdir build/ext/$cell
 extract path build/ext/$cell
 extract all
+
+# ngspice netlist, every parasitic capacitance kept
 ext2spice format ngspice
 ext2spice cthresh 0
 ext2spice hierarchy off

@@ -1,6 +1,3 @@
-"""The sign-off configuration's lists that must agree: signoff hands the headroom bench the
-netlists of the cells that its `cell` key names, and no others (doc/review.md, "Found while
-building itrim_dff")."""
 import tomllib
 from pathlib import Path
 
@@ -13,6 +10,8 @@ def config():
 
 
 def test_headroom_bench_names_every_library_cell():
+    # signoff passes a bench only the netlists of the cells its `cell` key names, so a cell
+    # left out of the list is never judged (doc/design_review.rst, B4).
     cfg = config()
     bench = [b for b in cfg["bench"] if b["name"] == "headroom"]
     assert len(bench) == 1
@@ -32,8 +31,7 @@ def test_every_library_cell_has_its_cell_entry_and_files():
 
 
 def test_speed_benches_name_the_cells_they_place():
-    # The dff bench loads itrim_dff with eight itrim_latch; signoff hands a command bench
-    # only the cells of its `cell` key.
+    # The dff bench loads itrim_dff with eight itrim_latch, so it must name both cells.
     benches = {b["name"]: b for b in config()["bench"]}
     assert benches["toggle"]["cell"] == ["itrim_dff"]
     assert sorted(benches["dff"]["cell"]) == ["itrim_dff", "itrim_latch"]

@@ -1,4 +1,3 @@
-"""The decoder model over all 16 codes, and the skew bench's code sequence (review R2)."""
 import pytest
 
 from itrim import decoder as dec
@@ -12,7 +11,7 @@ def test_corrected_equation_gives_the_thermometer_code(code):
 
 
 def test_printed_equation_is_wrong_for_every_output():
-    # Design review D3: each of the 15 outputs is wrong for at least one code.
+    # doc/design_review.rst, D3
     wrong = {k for code in range(16)
              for k, (a, b) in enumerate(zip(dec.decode(code, printed=True), dec.thermometer(code)), 1)
              if a != b}
@@ -31,7 +30,7 @@ def test_bench_sequence_covers_every_code_and_edge():
 
 
 def test_swapped_columns_pass_0_15_0_but_not_the_bench_sequence():
-    # Review R2: C[1] and C[3] swapped in the netlist. Codes 0 and 15 cannot show it.
+    # C[1] and C[3] swapped in the netlist (doc/design_review.rst, R2)
     short = [0, 15, 0]
     words = [dec.decode(c, SWAP_C1_C3) for c in short]
     assert dec.decode_errors(short, words) == 0

@@ -1,10 +1,3 @@
-"""demo/route.tcl lands the clock pair only where the cell leaves room for it.
-
-The planted case tests/faults/dff_clock_runs_unpinned.patch makes itrim_dff's clock runs
-obstruction again (the LEF before the routed slice): the script must then stop, since a
-Metal3 landing on the DFF's slave clock stripes would touch the runs. The same copy without
-the patch must place and route with no violation. Runs OpenROAD (about ten seconds).
-"""
 import os
 import shutil
 import subprocess
@@ -40,6 +33,8 @@ def openroad():
 
 
 def test_route_refuses_a_dff_whose_clock_runs_are_not_pins(tmp_path, openroad):
+    # With the clock runs as obstruction, a Metal3 landing on the DFF's slave clock stripes
+    # would touch them, so route.tcl must stop (doc/design_review.rst, P2).
     copy_project(tmp_path)
     patch = ROOT / "tests" / "faults" / "dff_clock_runs_unpinned.patch"
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)

@@ -1,11 +1,3 @@
-"""The demonstrator's two netlists, each written from the cell list, state the same circuit.
-
-demo/itrim_demo.v feeds OpenROAD; demo/itrim_demo.spice is the LVS reference for the
-demonstrator's own LVS later. Each is written from the cell list, so this test reads both
-and compares every instance's connections (VCC and VEE, which the Verilog leaves to the
-rails, are checked in the SPICE alone). Unconnected Verilog pins match SPICE nets that
-nothing else uses.
-"""
 import re
 from collections import Counter
 from pathlib import Path
@@ -65,16 +57,18 @@ def test_same_instances_and_connections():
     ports, sinst = spice_instances(stext)
     assert set(vinst) == set(sinst)
     assert len(vinst) == 6
-    # Net use counts over the SPICE, to recognise nets that only one pin touches.
+    # Net use counts in the SPICE
     uses = Counter(net for _, pins in sinst.values() for net in pins.values())
     for name, (cell, vpins) in vinst.items():
         scell, spins = sinst[name]
         assert cell == scell, name
         for pin, snet in spins.items():
+            # The Verilog leaves VCC and VEE to the rails.
             if pin in ("VCC", "VEE"):
                 assert snet == pin, (name, pin)
                 continue
             vnet = vpins[pin]
+            # An unconnected Verilog pin must be a SPICE net that only this pin touches.
             if vnet == "":
                 assert uses[snet] == 1 and snet not in ports, (name, pin, snet)
             else:
@@ -89,6 +83,6 @@ def test_divider_feedback_is_inverting():
     s = sinst["u_trig_s"][1]
     assert (m["D"], m["DN"]) == (s["QN"], s["Q"])
     assert (s["D"], s["DN"]) == (m["Q"], m["QN"])
-    # Opposite transparency: the master's clock pins twisted, the slave's straight.
+    # Master clocked twisted, slave straight
     assert (m["CK"], m["CKN"]) == ("CKN", "CK")
     assert (s["CK"], s["CKN"]) == ("CK", "CKN")

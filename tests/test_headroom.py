@@ -1,4 +1,3 @@
-"""Tests of the worst-value picking of itrim/headroom.py (the headroom bench's figures)."""
 import pytest
 
 from itrim import headroom as h
@@ -20,7 +19,7 @@ def run(devices_text, data_text):
 
 
 def test_just_past_the_bar_is_reported_past_it():
-    # xq2 reaches 1.4005 V for one time point: the printed figure must not round to 1.4.
+    # xq2 reaches 1.4005 V at one time point. The report must not round it to 1.4.
     figs, worst = run(DEVICES, data([[0, 3.3, 3.0, 2.2, 1.5, 1.2, 0.3],
                                      [1e-12, 3.3, 3.0, 2.2, 1.7005, 1.2, 0.3]]))
     assert figs["vce_max_v"] == pytest.approx(1.4005)
@@ -32,7 +31,7 @@ def test_just_past_the_bar_is_reported_past_it():
 def test_unequal_devices_in_both_orders(order):
     lines = DEVICES.splitlines()[1:]
     text = "\n".join(lines if order == 0 else lines[::-1]) + "\n"
-    # xq1: VCE 1.1 V; xq2: VCE 1.25 V.
+    # VCE 1.1 V on xq1, 1.25 V on xq2
     figs, worst = run(text, data([[0, 3.3, 3.0, 2.2, 1.55, 1.2, 0.3]]))
     assert figs["vce_max_v"] == pytest.approx(1.25)
     assert worst["vce_max_v"] == "xq2"
@@ -48,7 +47,7 @@ def test_worst_time_point_in_both_orders(order):
 
 
 def test_reverse_emitter_base_is_emitter_above_base():
-    # xq1: emitter 0.9 V above its base at one point; xq2 forward throughout.
+    # xq1 emitter 0.9 V above its base, xq2 forward
     figs, worst = run(DEVICES, data([[0, 3.3, 2.0, 2.9, 1.5, 1.2, 0.3]]))
     assert figs["veb_rev_max_v"] == pytest.approx(0.9)
     assert worst["veb_rev_max_v"] == "xq1"
@@ -108,14 +107,14 @@ def test_command_prints_figures(tmp_path, capsys):
     assert "c1_vce_max_v = 1.2000" in out and "c1_vce_tail_v = 1.2000" in out
 
 
-# Two data files of one cell (an operating point and a transient), and two cells.
+# SEVERAL DATA FILES AND CELLS
 OP = data([[3.3, 3.3, 3.0, 2.2, 1.5, 1.2, 0.3]], names="vcc v(c1) v(b1) v(e1) v(c2) v(b2) v(e2)")
 TRAN = data([[0, 3.3, 3.0, 2.0, 1.5, 1.2, 0.3], [1e-12, 3.3, 3.0, 2.2, 1.5, 1.2, 0.4]])
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_over_data_files_in_both_orders(order):
-    # OP: xq1 VCE 1.1, xq2 1.2. TRAN: xq1 reaches 1.3, xq2 at most 1.2.
+    # VCE of xq1 and xq2 is 1.1 and 1.2 V in OP, at most 1.3 and 1.2 V in TRAN
     texts = [OP, TRAN] if order == 0 else [TRAN, OP]
     figs, worst = h.cell_figures(h.parse_devices(DEVICES), texts)
     assert figs["vce_data_v"] == pytest.approx(1.3)
@@ -125,7 +124,7 @@ def test_worst_over_data_files_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_cell_in_both_orders(order):
-    # Cell a: highest VCE 1.2 (xq2); cell b: 1.3 (xq1, in TRAN).
+    # Highest VCE 1.2 V in cell a (xq2), 1.3 V in cell b (xq1)
     cases = [("a", DEVICES, [OP]), ("b", DEVICES, [TRAN])]
     text = h.run(cases if order == 0 else cases[::-1])
     assert "vce_max_v = 1.3000" in text.splitlines()[0]

@@ -1,9 +1,3 @@
-"""The headroom bench (benches/headroom.tcl) on the cells' schematic netlists at tt.
-
-The tail source's VCE is compared with a hand calculation; a state's operating point with
-the state held 20 ns in a transient (the bench's earlier form); the states that the
-operating points reach with models of a latch and a flip-flop. Missing or garbled inputs
-must make the bench fail."""
 import os
 import re
 import stat
@@ -64,12 +58,10 @@ def state1(tmp_path_factory):
 
 
 def test_tail_vce_against_hand_calculation(state1):
-    # State 1, D = 1, CK = 1, at its operating point. The tail's collector is one clock-pair
-    # VBE below CK, which is one follower VBE below VCC; its emitter sits at VBIAS less its
-    # own VBE:
+    # State 1 (D = 1, CK = 1) at its operating point. The tail's collector is a clock-pair VBE
+    # below CK, and CK a follower VBE below VCC. The tail's emitter is a VBE below VBIAS.
     #   VCE = VCC - VBE(follower, 1 mA) - VBE(clock, 2 mA) - (VBIAS - VBE(tail, 2 mA))
-    # VBE at 1 mA, 27 C: 0.89 V (architecture, kit facts); at 25 C about 0.894 V;
-    # at 2 mA, VT ln 2 = 18 mV more.
+    # VBE is 0.89 V at 1 mA and 27 C, about 0.894 V at 25 C, and VT ln 2 (18 mV) more at 2 mA.
     vbe1 = 0.894
     vbe2 = vbe1 + 0.0257 * 0.693
     hand = 3.3 - vbe1 - vbe2 - (1.5 - vbe2)
@@ -78,7 +70,7 @@ def test_tail_vce_against_hand_calculation(state1):
 
 
 def test_tail_vce_is_its_collector_less_its_emitter(state1):
-    # The same figure from the state's own run, by node names, at its last point.
+    # tail nodes at the last point of the state's run
     tmp, figs = state1
     names, cols = h.parse_wrdata((tmp / "run/itrim_latch.op1.txt").read_text())
     assert figs["vce_tail_v"] == pytest.approx(cols["v(xdut.nt)"][-1] - cols["v(xdut.ne)"][-1], abs=2e-3)
@@ -91,15 +83,15 @@ def test_every_role_is_reported_overall_and_for_the_cell(state1):
         assert key in figs and f"itrim_latch_{key}" in figs
     assert figs["vce_max_v"] == max(v for k, v in figs.items()
                                      if k.startswith("vce_") and k != "vce_max_v")
-    # Tail about 2.86 mA and two followers of about 1.3 mA (itrim_latch.spice).
+    # tail about 2.86 mA, two followers about 1.3 mA
     assert figs["itrim_latch_i_ma"] == pytest.approx(5.5, abs=0.3)
 
 
 def test_operating_point_agrees_with_a_20_ns_hold(tmp_path):
-    # State 2 (D = 0, CK = 1), reached from state 1: its operating point against the same
-    # state held 20 ns in a transient (the npn13G2 thermal time constant is about 4.9 ns:
-    # rth 11.3 kK/W, cth 0.43 pJ/K for Nx = 1 in the kit's model card). The issue's bound on
-    # the highest VCE is 5 mV.
+    # State 2 (D = 0, CK = 1), reached from state 1, as an operating point and as a 20 ns hold
+    # in a transient (the bench's earlier form). The npn13G2 thermal time constant is about
+    # 4.9 ns (rth 11.3 kK/W, cth 0.43 pJ/K at Nx = 1 in the kit's model card), so 20 ns
+    # settles it. The highest VCE must agree within 5 mV.
     op = run_bench(tmp_path / "op", LATCH, mode="op", states=2)
     hold = run_bench(tmp_path / "hold", LATCH, mode="hold", states=2)
     assert op.returncode == 0, op.stderr
@@ -120,7 +112,7 @@ def test_operating_point_agrees_with_a_20_ns_hold(tmp_path):
 
 
 def latch_model(states, q0):
-    """Q of a latch transparent while its clock input is high, state by state."""
+    """Latch Q per state, transparent while the clock is high."""
     out, q = [], q0
     for d, ck in states:
         if ck:
@@ -130,7 +122,7 @@ def latch_model(states, q0):
 
 
 def dff_model(states, q0, inverted_clock=False):
-    """Q of a master-slave DFF that takes D on the rising edge of its clock input."""
+    """Master-slave DFF Q per state, taking D on the rising clock edge."""
     out, m, q, prev = [], None, q0, None
     for d, ck in states:
         ck = 1 - ck if inverted_clock else ck
@@ -149,14 +141,13 @@ def test_the_state_sequence_visits_every_input_with_every_stored_value():
     assert seen == {(d, 0, s) for d in (0, 1) for s in (0, 1)}
     q = dff_model(STATES, None)
     seen = {(d, ck, q[k]) for k, (d, ck) in enumerate(STATES) if q[k] is not None}
-    # CK low: the slave holds Q; CK high: Q shows what the master holds.
+    # every (D, Q) pair with CK low and with CK high
     for clock in (0, 1):
         assert {(d, s) for d, ck, s in seen if ck == clock} == {(d, s) for d in (0, 1) for s in (0, 1)}
 
 
 def test_operating_points_hold_the_states_of_a_latch_and_a_dff(tmp_path):
-    # Both cells from the schematic netlists (the DFF places itrim_latch_m and itrim_latch),
-    # every state.
+    # both netlists, because the DFF places itrim_latch_m and itrim_latch
     proc = run_bench(tmp_path, both_cells(tmp_path))
     assert proc.returncode == 0, proc.stderr
     run = tmp_path / "run"
@@ -171,17 +162,17 @@ def test_operating_points_hold_the_states_of_a_latch_and_a_dff(tmp_path):
     def agree(got, want):
         return all(w is None or g == w for g, w in zip(got, want))
 
-    # The cell under test: Q from the models, where the model knows it.
+    # cell Q against the models
     assert agree(logic("itrim_latch", "q", "qn"), latch_model(STATES, None))
     assert agree(logic("itrim_dff", "q", "qn"), dff_model(STATES, None))
-    # Its slave copy, clocked in antiphase, takes the cell's Q.
+    # antiphase slave copy takes the cell's Q
     dut_latch = logic("itrim_latch", "q", "qn")
     slave_states = [(q, 1 - ck) for q, (d, ck) in zip(dut_latch, STATES)]
     assert agree(logic("itrim_latch", "sq", "sqn"), latch_model(slave_states, None))
     dut_dff = logic("itrim_dff", "q", "qn")
     slave_states = [(q, ck) for q, (d, ck) in zip(dut_dff, STATES)]
     assert agree(logic("itrim_dff", "sq", "sqn"), dff_model(slave_states, None, inverted_clock=True))
-    # The models know most states: a check that knew none would pass on anything.
+    # The models must know most states, or agree() would pass on anything.
     assert sum(x is not None for x in dff_model(STATES, None)) >= 10
 
 
@@ -190,7 +181,7 @@ def test_roles_of_the_dff_through_its_latches(tmp_path):
     assert proc.returncode == 0, proc.stderr
     devs = h.parse_devices((tmp_path / "run/itrim_dff.devices.tsv").read_text())
     roles = [d.role for d in devs if d.name.startswith("xdut.")]
-    # The master (itrim_latch_m) has no followers; the slave has two.
+    # master itrim_latch_m has no followers
     assert {r: roles.count(r) for r in set(roles)} == {"data": 4, "hold": 4, "clock": 4,
                                                       "tail": 2, "follower": 2}
     assert "xdut.xmaster.xq1 data v(xdut.mqn) v(d) v(xdut.xmaster.nd)" in \
@@ -200,7 +191,7 @@ def test_roles_of_the_dff_through_its_latches(tmp_path):
 def test_vbias_equals_the_fixture_of_every_cell():
     with open(ROOT / "signoff/itrim.toml", "rb") as f:
         cfg = tomllib.load(f)
-    # Every bench takes VBIAS from benches/lib.tcl.
+    # VBIAS set only in benches/lib.tcl
     lib = (ROOT / "benches/lib.tcl").read_text()
     vb_bench = float(re.search(r"^set vbias (\S+)$", lib, re.M)[1])
     for bench in ("headroom", "toggle", "speed"):
@@ -218,7 +209,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_device_without_a_role_fails(tmp_path):
-    # The clock device XQ5 with its emitter off the tail's collector.
+    # clock device XQ5 off the tail's collector
     bad = tmp_path / "bad.spice"
     bad.write_text(LATCH.read_text().replace("XQ5 nd CK nt VEE", "XQ5 nd CK nx VEE"))
     proc = run_bench(tmp_path, bad, states=1)
@@ -252,8 +243,8 @@ def fake_ngspice(tmp_path, body):
 
 
 @pytest.mark.parametrize("body", [
-    "exit 0",                                                    # no output file at all
-    "exit 1",                                                    # the simulator fails
+    "exit 0",                                                    # no output file
+    "exit 1",                                                    # simulator fails
     "printf 'time v(vcc)\\n0 3.3\\n' > itrim_latch.tr.txt",      # vectors missing
     "printf 'time v(vcc)\\n0 abc\\n' > itrim_latch.tr.txt",      # garbled number
 ])

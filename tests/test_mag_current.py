@@ -1,5 +1,3 @@
-"""Each committed cells/CELL/CELL.mag is what its draw script writes now (make mag), but for
-the top cell's timestamp. Needs the device variants (make devices)."""
 import os
 import re
 import shutil
@@ -23,6 +21,7 @@ def without_top_timestamp(text):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_committed_layout_is_the_draw_scripts(tmp_path, cell):
+    # make mag rewrites a stale committed .mag
     assert (ROOT / "build/devices/.stamp").exists(), "run make devices first"
     for d in ("magic", "cells"):
         shutil.copytree(ROOT / d, tmp_path / d)

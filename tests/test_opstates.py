@@ -1,11 +1,10 @@
-"""Tests of itrim/opstates.py: the node dump of the headroom bench's transient, the held
-nodes of each state's operating point, and the check that a state's run kept its state."""
 import pytest
 
 from itrim import opstates as o
 from itrim.headroom import HeadroomError
 
-# A node dump as ngspice writes it after `linearize`: time twice, a device-internal vector.
+# After `linearize` ngspice writes the time column twice and includes device-internal
+# vectors.
 DUMP = """\
  time  time  q  qn  xdut.nd  q.xdut.xq1.qnpn13g2#collCI  xdut.xq1.t
  0.0e+00  0.0e+00  3.30  3.00  2.40  3.10  20.0
@@ -64,7 +63,7 @@ def test_long_ic_lines_are_continued():
 
 
 def op_run(q, qn):
-    # One state's run: ngspice writes the first vector as a scale column.
+    # ngspice writes the first vector (vcc) as the scale column.
     return f" vcc  v(q)  v(qn)\n 3.3  3.3  3.0\n 3.3  {q}  {qn}\n"
 
 
@@ -84,14 +83,14 @@ def test_departures_are_worst_first_in_both_orders(order):
 
 
 def test_the_last_row_of_a_run_is_judged():
-    # The run starts away from the sample and ends at it.
+    # Starts away from the sample, ends at it
     seed = {"q": 3.3, "qn": 3.0}
     assert o.departures(op_run(3.3, 3.0), seed, 0.15) == []
 
 
 def test_only_the_storage_nodes_are_judged():
     # A floating emitter node (nd) settles in the operating point away from the transient's
-    # unsettled sample: not a lost state. The storage nodes q, qn decide.
+    # unsettled sample. That is not a lost state, so only q and qn are judged.
     seed = {"q": 3.3, "qn": 3.0, "nd": 2.85}
     text = " vcc  v(q)  v(qn)  v(nd)\n 3.3  3.3  3.0  3.01\n"
     assert [b[0] for b in o.departures(text, seed, 0.15)] == ["nd"]
@@ -109,8 +108,7 @@ GOOD_RUN = " vcc  v(q)  v(qn)\n 3.3  3.30  3.00\n"
 
 
 def check(tmp_path, runs, hold, at=("0",), limit="0.15"):
-    """`opstates check` on the node dump DUMP, with the state runs RUNS (texts, or None for a
-    file that is missing) and the storage nodes HOLD; returns its exit status."""
+    """Exit status of `opstates check` on DUMP (a run of None is a missing file)."""
     dump = tmp_path / "nodes.txt"
     dump.write_text(DUMP)
     hold_file = tmp_path / "hold.txt"

@@ -1,4 +1,3 @@
-"""Tests of itrim/pairs.py: the differential pairs' wire lengths of the routed slice."""
 from pathlib import Path
 
 import pytest
@@ -14,11 +13,12 @@ def figs_of(text):
 
 
 def test_hand_measurement_of_tm_tmn():
-    # Read off the excerpt's segments (dbu, 1000 a um):
-    #   tm:  Metal3 93840 -> 114960 at y 36330: 21.12 um; Metal4 36330 -> 50610 at x 93840:
-    #        14.28 um; Metal2 31290 -> 36330 at x 114960: 5.04 um. Sum 40.44 um.
-    #   tmn: Metal3 94320 -> 115440 at y 51030: 21.12 um; Metal4 27930 -> 51030 at x 115440:
-    #        23.10 um. Sum 44.22 um.
+    # Segments read off the excerpt (1000 dbu per um):
+    #   tm   Metal3 93840 to 114960 at y 36330     21.12 um
+    #        Metal4 36330 to 50610 at x 93840      14.28 um
+    #        Metal2 31290 to 36330 at x 114960      5.04 um, total 40.44 um
+    #   tmn  Metal3 94320 to 115440 at y 51030     21.12 um
+    #        Metal4 27930 to 51030 at x 115440     23.10 um, total 44.22 um
     f = figs_of(CASE.read_text())["tm"]
     assert f.n == "tmn"
     assert f.p_um == pytest.approx(21.12 + 14.28 + 5.04)
@@ -29,14 +29,13 @@ def test_hand_measurement_of_tm_tmn():
 
 
 def test_d0_pair_from_the_run():
-    # D0: Metal4 630 -> 21630 (21.00 um); DN0: Metal4 630 -> 22050 (21.42 um). Vias and the
-    # RECT patches add no length.
+    # D0 has 21.00 um and DN0 21.42 um of Metal4. Vias and RECT patches add no length.
     f = figs_of(CASE.read_text())["D0"]
     assert (f.p_um, f.n_um) == (pytest.approx(21.0), pytest.approx(21.42))
 
 
 def def_text(p_len, n_len, p="A0", n="AN0", extra=""):
-    """A two-net DEF: P runs p_len dbu on Metal3, N n_len dbu on Metal4."""
+    """Two-net DEF with P on Metal3 and N on Metal4, lengths in dbu."""
     return f"""VERSION 5.8 ;
 DESIGN t ;
 UNITS DISTANCE MICRONS 1000 ;
@@ -51,7 +50,7 @@ END DESIGN
 
 
 def test_just_past_the_bound_fails_and_at_it_passes(tmp_path):
-    # Bound 20 um: 20.001 um apart is past it, 20.000 um is not.
+    # 20.001 um apart is past a 20 um bound, 20.000 um is not
     past = tmp_path / "past.def"
     past.write_text(def_text(50001, 30000))
     at = tmp_path / "at.def"
@@ -80,7 +79,7 @@ def test_the_table_names_the_pair_past_the_bound():
 
 
 def test_a_missing_net_fails(tmp_path):
-    # DN0 taken out of the excerpt: D0 has no partner.
+    # Excerpt without DN0
     text = CASE.read_text()
     start = text.index("    - DN0 (")
     end = text.index(";", start) + 1
@@ -123,7 +122,7 @@ def test_partner_names():
     assert pairs.partner("D0") == "DN0"
     assert pairs.partner("QE3") == "QEN3"
     assert pairs.partner("tm") == "tmn"
-    # A net that is P of one pair and N of another is refused.
+    # XN would be both P and N
     with pytest.raises(pairs.PairsError, match="P of one pair and N of another"):
         pairs.pair_up(["X", "XN", "XNN"])
 
@@ -139,8 +138,8 @@ def test_analog_and_supply_nets_are_left_out():
 
 
 def test_special_wiring_counts_with_its_net():
-    # The clock pair is special wiring (demo/route.tcl): A0 gets 2.0 um of Metal5 and a via
-    # from SPECIALNETS on top of its 50.0 um of Metal3 in NETS.
+    # demo/route.tcl writes the clock pair as special wiring. Here A0 has 2.0 um of Metal5
+    # and a via in SPECIALNETS on top of its 50.0 um of Metal3 in NETS.
     text = def_text(50000, 30000).replace(
         "NETS 2 ;",
         "SPECIALNETS 1 ;\n    - A0 ( PIN A0 ) + USE SIGNAL\n"

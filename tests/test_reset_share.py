@@ -1,5 +1,3 @@
-"""The reset-level study (benches/reset_share.tcl) at tt: a check by symmetry, and broken
-runs that must fail."""
 import re
 import stat
 import subprocess
@@ -31,7 +29,8 @@ def tt():
 
 
 def test_equal_levels_share_the_tail_in_three(tt):
-    # R at the crossing level equals both clock inputs there: three alike devices, a third each.
+    # With R at the clock crossing level the three devices are alike, so each takes a third
+    # of the tail.
     assert tt["r_share_equal_pct"] == pytest.approx(100 / 3, abs=1.5)
 
 

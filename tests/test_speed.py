@@ -1,10 +1,3 @@
-"""Tests of itrim/speed.py (the speed benches' measurements) and of the clock generator
-`trapezoid` in benches/lib.tcl.
-
-The waveforms are synthetic. The Python functions take any time unit: the tests of them use
-ps on a 1 ps grid, so that every crossing and delay below is exact in binary. The command-line
-tests write wrdata files in seconds, as the benches do. The trapezoid tests run tclsh from the
-project root."""
 import re
 import subprocess
 import sys
@@ -17,29 +10,24 @@ from itrim.speed import SpeedError
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# 0 to 100 ps in 1 ps steps.
+# Time in ps on a 1 ps grid from 0 to 100 ps. Edges are placed at half ps, so every
+# interpolated crossing and delay below is exact in binary.
 GRID = [float(x) for x in range(101)]
 
 
 def pair(toggles, first=-1):
-    """A differential pair on GRID: 2.25 V common mode, P - N = +-0.25 V. It starts at the sign
-    `first` and changes sign at each time of `toggles` (all at half ps). No grid point lies
-    at a toggle: P - N goes from -0.25 V to +0.25 V (or back) over the 1 ps around it, so
-    linear interpolation puts the crossing exactly at the toggle."""
+    """Differential pair on GRID (2.25 V common mode, P - N of +-0.25 V) flipping at toggles."""
     s = [first * (-1) ** sum(1 for c in toggles if c < x) for x in GRID]
     return [2.25 + 0.125 * v for v in s], [2.25 - 0.125 * v for v in s]
 
 
-# The clock: a 10 ps period, upward crossings at 10.5, 20.5, ..., 90.5 ps, downward crossings
-# 5 ps after each (15.5 to 95.5 ps).
+# 10 ps clock, up at 10.5 to 90.5 ps, down 5 ps later
 CLOCK_UP = [10.5 + 10 * k for k in range(9)]
 CLOCK = pair(sorted(CLOCK_UP + [u + 5 for u in CLOCK_UP]))
 
 
 def follower(rise, fall, skip=()):
-    """An output that starts low and changes after each upward clock crossing: `rise` ps
-    after the 1st, 3rd, ... (it rises), `fall` ps after the 2nd, 4th, ... (it falls).
-    Clock crossings whose index is in `skip` get no output change."""
+    """Q rising `rise` ps and falling `fall` ps after alternate upward clock crossings."""
     toggles, k = [], 0
     for i, u in enumerate(CLOCK_UP):
         if i in skip:
@@ -49,21 +37,19 @@ def follower(rise, fall, skip=()):
     return pair(toggles)
 
 
-# --- 1. crossings ---------------------------------------------------------------------------
+# CROSSINGS
 
 def test_linear_ramp_pair_crosses_where_interpolation_puts_it():
-    # 10 to 14 ps: P 2.25 -> 2.5 V, N 2.5 -> 2.25 V. P - N goes -0.25 -> +0.25 V: zero at
-    # the middle, 12 ps.
+    # P - N from -0.25 to +0.25 V over 10 to 14 ps
     t = [10.0, 14.0]
     p, n = [2.25, 2.5], [2.5, 2.25]
     assert speed.crossings(t, p, n, 10.0, 14.0) == [(12.0, 1)]
-    # Swapped, the same crossing falls.
+    # swapped pair
     assert speed.crossings(t, n, p, 10.0, 14.0) == [(12.0, -1)]
 
 
 def test_unequal_ramp_crossing():
-    # 0 to 4 ps: P 2.0 -> 2.5 V, N 2.125 V. P - N goes -0.125 -> +0.375 V: zero at
-    # 4 ps * 0.125 / 0.5 = 1.0 ps.
+    # zero at 4 ps x 0.125 / 0.5
     t = [0.0, 4.0]
     p, n = [2.0, 2.5], [2.125, 2.125]
     assert speed.crossings(t, p, n, 0.0, 4.0) == [(1.0, 1)]
@@ -71,8 +57,8 @@ def test_unequal_ramp_crossing():
 
 
 @pytest.mark.parametrize("d, expected", [
-    ([-1.0, 0.0, 1.0], [(1.0, 1)]),          # through zero at the point at 1 ps: once, upward
-    ([1.0, 0.0, -1.0], [(1.0, -1)]),         # the same, downward
+    ([-1.0, 0.0, 1.0], [(1.0, 1)]),          # upward through 1 ps
+    ([1.0, 0.0, -1.0], [(1.0, -1)]),         # downward
 ])
 def test_point_exactly_at_zero_counts_once(d, expected):
     t = [0.0, 1.0, 2.0]
@@ -80,7 +66,7 @@ def test_point_exactly_at_zero_counts_once(d, expected):
 
 
 def test_run_of_zeros_crosses_at_its_first_point():
-    # P - N: -1, 0, 0, +1 V at 0, 1, 2, 3 ps: one upward crossing at 1 ps.
+    # -1, 0, 0, +1 V at 0 to 3 ps
     t = [0.0, 1.0, 2.0, 3.0]
     assert speed.crossings(t, [-1.0, 0.0, 0.0, 1.0], [0.0] * 4, 0.0, 3.0) == [(1.0, 1)]
 
@@ -92,12 +78,12 @@ def test_touch_to_zero_and_back_is_no_crossing(d):
 
 
 def test_window_includes_its_start_and_excludes_its_end():
-    # The ramp pair above crosses at 12 ps.
+    # ramp pair crossing at 12 ps
     t = [10.0, 14.0]
     p, n = [2.25, 2.5], [2.5, 2.25]
     assert speed.crossings(t, p, n, 12.0, 14.0) == [(12.0, 1)]
     assert speed.crossings(t, p, n, 10.0, 12.0) == []
-    # The same through a point exactly at zero (1 ps).
+    # point exactly at zero
     t3, d3, z3 = [0.0, 1.0, 2.0], [-1.0, 0.0, 1.0], [0.0] * 3
     assert speed.crossings(t3, d3, z3, 1.0, 2.0) == [(1.0, 1)]
     assert speed.crossings(t3, d3, z3, 0.0, 1.0) == []
@@ -106,61 +92,57 @@ def test_window_includes_its_start_and_excludes_its_end():
 @pytest.mark.parametrize("t0, t1", [(-1.0, 50.0), (50.0, 101.0), (-5.0, 105.0), (50.0, 50.0),
                                     (60.0, 50.0)])
 def test_window_outside_the_simulated_time_or_empty_raises(t0, t1):
-    # GRID runs 0 to 100 ps.
     with pytest.raises(SpeedError):
         speed.crossings(GRID, *CLOCK, t0, t1)
 
 
 def test_clock_crossings_on_the_grid():
-    # 5 to 30 ps: up at 10.5 and 20.5 ps, down at 15.5 and 25.5 ps.
     assert speed.crossings(GRID, *CLOCK, 5.0, 30.0) == [(10.5, 1), (15.5, -1), (20.5, 1),
                                                         (25.5, -1)]
 
 
-# --- 2. delays, delay_figures, worst ----------------------------------------------------------
+# DELAYS AND WORST CASE
 
 def test_delays_from_each_upward_clock_crossing():
-    # Window 5 to 55 ps: clock up at 10.5, 20.5, 30.5, 40.5, 50.5 ps. Q rises 3 ps after the
-    # 1st, 3rd, 5th and falls 2 ps after the 2nd, 4th: at 13.5, 22.5, 33.5, 42.5, 53.5 ps.
+    # five upward edges in 5 to 55 ps
     q = follower(rise=3, fall=2)
     assert speed.delays(GRID, CLOCK, q, 5.0, 55.0, 1) == [
         (10.5, 3.0, 1), (20.5, 2.0, -1), (30.5, 3.0, 1), (40.5, 2.0, -1), (50.5, 3.0, 1)]
 
 
 def test_delays_from_both_senses():
-    # Window 5 to 30 ps: clock crossings at 10.5, 15.5, 20.5, 25.5 ps. An output that changes
-    # 1 ps after each: 11.5 (up), 16.5 (down), 21.5 (up), 26.5 (down), ...
+    # output follows every clock crossing by 1 ps
     out = pair([c + 1 for c in sorted(CLOCK_UP + [u + 5 for u in CLOCK_UP])])
     assert speed.delays(GRID, CLOCK, out, 5.0, 30.0, 0) == [
         (10.5, 1.0, 1), (15.5, 1.0, -1), (20.5, 1.0, 1), (25.5, 1.0, -1)]
 
 
 def test_output_that_does_not_cross_after_one_clock_edge_raises():
-    # No output change after the clock crossing at 30.5 ps (the 3rd): nothing in 30.5 to 40.5 ps.
+    # no output change after the edge at 30.5 ps
     q = follower(rise=3, fall=2, skip={2})
     with pytest.raises(SpeedError, match="30.5"):
         speed.delays(GRID, CLOCK, q, 5.0, 55.0, 1)
 
 
 def test_no_reference_crossing_in_the_window_raises():
-    # 1 to 10 ps holds no clock crossing (the first is at 10.5 ps).
+    # first clock crossing at 10.5 ps
     with pytest.raises(SpeedError):
         speed.delays(GRID, CLOCK, follower(3, 3), 1.0, 10.0, 1)
 
 
 def test_delay_window_past_the_simulated_end_raises():
-    # GRID ends at 100 ps; the window asks for 5 to 200 ps. Like crossings(), level_swing(),
-    # mean() and divides(), delays() refuses it rather than measure the 9 edges up to 90.5 ps.
+    # GRID ends at 100 ps. delays() must refuse the window, as the other measurements do,
+    # rather than measure the 9 edges up to 90.5 ps.
     with pytest.raises(SpeedError):
         speed.delays(GRID, CLOCK, follower(3, 2), 5.0, 200.0, 1)
 
 
 @pytest.mark.parametrize("q_rise, q_fall, qe_rise, qe_fall, worst", [
-    (3, 2, 1, 1, 3),   # Q rise slower than Q fall: the worst is Q rise, 3 ps
-    (2, 3, 1, 1, 3),   # Q fall slower than Q rise: the worst is Q fall, 3 ps
-    (1, 1, 4, 2, 4),   # QE slower than Q: QE rise, 4 ps
-    (4, 2, 1, 1, 4),   # Q slower than QE: Q rise, 4 ps
-    (1, 2, 2, 4, 4),   # QE fall slowest: 4 ps
+    (3, 2, 1, 1, 3),   # Q rise worst
+    (2, 3, 1, 1, 3),   # Q fall worst
+    (1, 1, 4, 2, 4),   # QE rise worst
+    (4, 2, 1, 1, 4),   # Q rise worst, QE faster
+    (1, 2, 2, 4, 4),   # QE fall worst
 ])
 def test_delay_figures_worst_in_either_order(q_rise, q_fall, qe_rise, qe_fall, worst):
     outs = [("q", follower(q_rise, q_fall)), ("qe", follower(qe_rise, qe_fall))]
@@ -170,7 +152,7 @@ def test_delay_figures_worst_in_either_order(q_rise, q_fall, qe_rise, qe_fall, w
 
 
 def test_delay_figures_need_both_output_senses():
-    # Window 5 to 15 ps: one clock crossing (10.5 ps), one output change (a rise): no fall.
+    # one edge in 5 to 15 ps, so Q only rises
     with pytest.raises(SpeedError, match="fall"):
         speed.delay_figures(GRID, CLOCK, [("q", follower(3, 2))], 5.0, 15.0, 1, "clk_q")
 
@@ -192,30 +174,26 @@ def test_worst_of_nothing_raises():
         speed.worst([])
 
 
-# --- 3. level_swing ---------------------------------------------------------------------------
+# LEVEL SWING
 
-# A single-ended vector that holds S[k] V from k * 10 ps to k * 10 + 9 ps (and the ramp to
-# S[k + 1] over the next 1 ps).
+# single-ended level S[k] from k x 10 to k x 10 + 9 ps, 1 ps ramps between
 S = [2.375, 2.25, 2.4375, 2.3125, 2.5, 2.25, 2.5, 2.25, 2.5, 2.25, 2.5]
 V = [S[int(x // 10)] for x in GRID]
 
 
 def test_level_swing_samples_before_upward_crossings():
-    # Window 5 to 45 ps: clock up at 10.5, 20.5, 30.5, 40.5 ps. 2 ps before: 8.5, 18.5,
-    # 28.5, 38.5 ps, which read S[0..3] = 2.375, 2.25, 2.4375, 2.3125 V. Mean 2.34375 V:
-    # high 2.375, 2.4375; low 2.25, 2.3125. Swing 2.375 - 2.3125 = 0.0625 V.
+    # Samples at 8.5 to 38.5 ps read S[0..3] around a mean of 2.34375 V. The swing is the
+    # lowest high level less the highest low level (2.375 - 2.3125 V).
     assert speed.level_swing(GRID, V, CLOCK, 5.0, 45.0, 1, 2.0) == 0.0625
 
 
 def test_level_swing_at_the_crossing_itself():
-    # before = 0: samples at 10.5, 20.5, 30.5, 40.5 ps read S[1..4] = 2.25, 2.4375, 2.3125,
-    # 2.5 V. Mean 2.375 V: high 2.4375, 2.5; low 2.25, 2.3125. Swing 0.125 V.
+    # S[1..4] around 2.375 V, swing 2.4375 - 2.3125 V
     assert speed.level_swing(GRID, V, CLOCK, 5.0, 45.0, 1, 0.0) == 0.125
 
 
 def test_level_swing_samples_before_downward_crossings():
-    # Clock down at 15.5, 25.5, 35.5 ps; 2 ps before: 13.5, 23.5, 33.5 ps read S[1..3] =
-    # 2.25, 2.4375, 2.3125 V. Mean 2.3333 V: high 2.4375; low 2.25, 2.3125. Swing 0.125 V.
+    # S[1..3] around 2.3333 V, swing 2.4375 - 2.3125 V
     assert speed.level_swing(GRID, V, CLOCK, 5.0, 45.0, -1, 2.0) == 0.125
 
 
@@ -230,27 +208,25 @@ def test_level_swing_with_a_negative_before_raises():
 
 
 def test_level_swing_with_one_sample_raises():
-    # 5 to 15 ps: one upward crossing (10.5 ps).
+    # one upward edge in 5 to 15 ps
     with pytest.raises(SpeedError):
         speed.level_swing(GRID, V, CLOCK, 5.0, 15.0, 1, 2.0)
 
 
-# --- 4. mean ----------------------------------------------------------------------------------
+# MEAN
 
 def test_mean_of_a_constant():
     assert speed.mean(GRID, [2.5] * len(GRID), 10.25, 70.75) == 2.5
 
 
 def test_mean_of_a_ramp_over_a_window_between_points():
-    # v = 2t + 1 on the grid. 10.25 to 20.75 ps: mean = 2 * (10.25 + 20.75) / 2 + 1 = 32.
+    # v = 2t + 1, mean 2 x (10.25 + 20.75) / 2 + 1
     v = [2 * x + 1 for x in GRID]
     assert speed.mean(GRID, v, 10.25, 20.75) == 32.0
 
 
 def test_mean_of_a_ramp_then_flat():
-    # v = min(t, 20) over 10.5 to 30.5 ps: the ramp part (10.5 to 20 ps) has area
-    # (20^2 - 10.5^2) / 2 = 144.875, the flat part 10.5 * 20 = 210. Mean 354.875 / 20 =
-    # 17.74375.
+    # ramp area 144.875 plus flat area 210, over 20 ps
     v = [min(x, 20.0) for x in GRID]
     assert speed.mean(GRID, v, 10.5, 30.5) == pytest.approx(17.74375, rel=1e-15)
 
@@ -261,12 +237,10 @@ def test_mean_window_outside_or_empty_raises(t0, t1):
         speed.mean(GRID, V, t0, t1)
 
 
-# --- 5. divides -------------------------------------------------------------------------------
+# DIVIDE-BY-TWO CHECK
 
 def divider(extra=(), swing=0.125):
-    """Q - QN toggling 3 ps after each upward clock crossing (13.5, 23.5, ... ps; upward at
-    13.5, 33.5, 53.5, 73.5 ps), with extra toggles. Single-ended Q and QN between 2.25 V and
-    2.25 V + swing."""
+    """Q and QN toggling 3 ps after each upward clock crossing, plus `extra` toggles."""
     toggles = sorted([u + 3 for u in CLOCK_UP] + list(extra))
     s = [-1 * (-1) ** sum(1 for c in toggles if c < x) for x in GRID]
     q = [2.25 + swing * (v + 1) / 2 for v in s]
@@ -275,22 +249,21 @@ def divider(extra=(), swing=0.125):
 
 
 def test_divide_by_two_over_an_even_window_divides():
-    # 10 to 50 ps (4 periods of 10 ps): clock up at 10.5, 20.5, 30.5, 40.5 ps; output up at
-    # 13.5, 33.5 ps. Swing 2.375 - 2.25 = 0.125 V >= 0.5 * 0.25 V.
+    # 10 to 50 ps, output up at 13.5 and 33.5 ps
     out, single = divider()
     assert speed.divides(GRID, CLOCK, out, single, 10.0, 10.0, 4, 0.25, 0.5) == (True, 4, 2, 0.125)
-    # 10 to 90 ps (8 periods): 8 clock, 4 output periods.
+    # 10 to 90 ps
     assert speed.divides(GRID, CLOCK, out, single, 10.0, 10.0, 8, 0.25, 0.5) == (True, 8, 4, 0.125)
 
 
 def test_one_extra_output_toggle_does_not_divide():
-    # An extra toggle at 45.5 ps (after the fall at 43.5 ps): output up at 13.5, 33.5, 45.5 ps.
+    # extra output rise at 45.5 ps
     out, single = divider(extra=[45.5])
     assert speed.divides(GRID, CLOCK, out, single, 10.0, 10.0, 4, 0.25, 0.5) == (False, 4, 3, 0.125)
 
 
 def test_swing_just_below_the_fraction_does_not_divide():
-    # 2.374 - 2.25 = 0.124 V (0.12399999999999989 in binary) < 0.5 * 0.25 V = 0.125 V.
+    # 0.124 V (0.12399999999999989 in binary) against 0.125 V
     out, single = divider(swing=0.124)
     ok, n_clock, n_out, swing = speed.divides(GRID, CLOCK, out, single, 10.0, 10.0, 4, 0.25, 0.5)
     assert (ok, n_clock, n_out) == (False, 4, 2)
@@ -298,27 +271,27 @@ def test_swing_just_below_the_fraction_does_not_divide():
 
 
 def test_swing_exactly_at_the_fraction_divides():
-    # 2.375 - 2.25 = 0.125 V = 0.5 * 0.25 V, exact in binary.
+    # 0.125 V, exact in binary
     out, single = divider(swing=0.125)
     assert speed.divides(GRID, CLOCK, out, single, 10.0, 10.0, 4, 0.25, 0.5)[0] is True
 
 
 def test_fraction_of_one_is_inside_the_range():
-    # Fraction 1 (the top of (0, 1]) with a DC swing of 0.125 V: the 0.125 V swing reaches it.
+    # fraction 1 of a 0.125 V DC swing
     out, single = divider(swing=0.125)
     assert speed.divides(GRID, CLOCK, out, single, 10.0, 10.0, 4, 0.125, 1.0)[0] is True
 
 
 @pytest.mark.parametrize("period, periods, dc_swing, fraction", [
-    (10.0, 3, 0.25, 0.5),     # an odd number of periods
+    (10.0, 3, 0.25, 0.5),     # odd period count
     (10.0, 0, 0.25, 0.5),     # no period
     (10.0, 4, 0.25, 0.0),     # fraction outside (0, 1]
     (10.0, 4, 0.25, 1.5),
     (10.0, 4, 0.25, float("nan")),
-    (10.0, 4, 0.0, 0.5),      # a non-positive DC swing
+    (10.0, 4, 0.0, 0.5),      # DC swing not positive
     (10.0, 4, -0.25, 0.5),
-    (12.0, 4, 0.25, 0.5),     # 10 to 58 ps: the clock crosses upward 5 times, not 4
-    (10.0, 10, 0.25, 0.5),    # 10 to 110 ps: past the simulated 100 ps
+    (12.0, 4, 0.25, 0.5),     # 5 upward edges in 10 to 58 ps
+    (10.0, 10, 0.25, 0.5),    # past the simulated 100 ps
 ])
 def test_divides_refuses_bad_inputs(period, periods, dc_swing, fraction):
     out, single = divider()
@@ -326,18 +299,18 @@ def test_divides_refuses_bad_inputs(period, periods, dc_swing, fraction):
         speed.divides(GRID, CLOCK, out, single, 10.0, period, periods, dc_swing, fraction)
 
 
-# --- 6. highest -------------------------------------------------------------------------------
+# HIGHEST PASSING VALUE
 
 @pytest.mark.parametrize("tried, expected", [
-    ([(10, True), (20, True), (30, True)], 30),                 # all pass: the top
-    ([(10, True), (20, True), (30, False), (40, False)], 20),   # first failure in the middle
-    ([(10, False), (20, True), (30, True)], None),              # the lowest fails
-    ([(10, True), (20, False), (30, True), (40, True)], 10),    # a miss with passes above it
-    ([(10, True), (10, True), (20, False)], 10),                # tried twice, one verdict
+    ([(10, True), (20, True), (30, True)], 30),                 # all pass
+    ([(10, True), (20, True), (30, False), (40, False)], 20),   # failure midway
+    ([(10, False), (20, True), (30, True)], None),              # lowest fails
+    ([(10, True), (20, False), (30, True), (40, True)], 10),    # passes above a miss
+    ([(10, True), (10, True), (20, False)], 10),                # tried twice, same verdict
 ])
 def test_highest(tried, expected):
     assert speed.highest(tried) == expected
-    # The same table in another order: reversed and one fixed shuffle.
+    # reversed and shuffled
     assert speed.highest(tried[::-1]) == expected
     shuffled = tried[1::2] + tried[0::2]
     assert speed.highest(shuffled) == expected
@@ -353,10 +326,10 @@ def test_highest_of_nothing_raises():
         speed.highest([])
 
 
-# --- 7. parse_wrdata and the command line -----------------------------------------------------
+# WRDATA AND COMMAND LINE
 
 def wrdata(columns):
-    """wrdata text: a header of names, time first, then a row a time point."""
+    """wrdata text from columns, time first."""
     names = list(columns)
     rows = zip(*columns.values())
     return " ".join(names) + "\n" + "".join(" ".join(repr(x) for x in r) + "\n" for r in rows)
@@ -382,7 +355,7 @@ MEAN = ["--from", "0", "--to", "1e-12", "--vec", "v(a)", "--name", "tail_ma"]
 
 
 def test_mean_on_the_command_line(tmp_path, capsys):
-    # The control for the refusals below: the same command on a good file prints 2.5.
+    # control case for the refusals below
     f = tmp_path / "good.txt"
     f.write_text(GOOD)
     rc, out, _ = run(capsys, ["mean", str(f), *MEAN])
@@ -391,17 +364,17 @@ def test_mean_on_the_command_line(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, vec, message", [
-    (None, "v(a)", "cannot read"),                                  # a missing file
-    ("time v(a)\n0 2.5\n1e-12 2.5x\n", "v(a)", "not a number"),    # a garbled number
-    (GOOD, "v(b)", "lacks vector v(b)"),                            # a missing vector
-    ("time v(a)\n0 2.5\n1e-12 nan\n", "v(a)", "is nan"),           # a NaN
-    ("time v(a)\n0 2.5\n1e-12 -inf\n", "v(a)", "is -inf"),         # an infinity
+    (None, "v(a)", "cannot read"),                                  # missing file
+    ("time v(a)\n0 2.5\n1e-12 2.5x\n", "v(a)", "not a number"),    # garbled number
+    (GOOD, "v(b)", "lacks vector v(b)"),                            # missing vector
+    ("time v(a)\n0 2.5\n1e-12 nan\n", "v(a)", "is nan"),           # NaN
+    ("time v(a)\n0 2.5\n1e-12 -inf\n", "v(a)", "is -inf"),         # infinity
     ("v(a) time\n2.5 0\n2.5 1e-12\n", "v(a)", "time column"),      # time not first
     ("time v(a)\n0 2.5\n0 2.5\n", "v(a)", "two distinct times"),   # one time, twice
     ("time v(a)\n1e-12 2.5\n0 2.5\n", "v(a)", "runs backwards"),    # time decreasing
     ("time v(a)\n0 2.5\n", "v(a)", "fewer than two"),              # one row
     ("time v(a)\n", "v(a)", "fewer than two"),                     # no row
-    ("time v(a)\n0 2.5\n1e-12\n", "v(a)", "1 values for 2 names"), # a short row
+    ("time v(a)\n0 2.5\n1e-12\n", "v(a)", "1 values for 2 names"), # short row
 ])
 def test_bad_input_exits_1_without_a_figure(tmp_path, capsys, text, vec, message):
     f = tmp_path / "data.txt"
@@ -415,15 +388,15 @@ def test_bad_input_exits_1_without_a_figure(tmp_path, capsys, text, vec, message
 
 
 def test_a_time_written_twice_keeps_the_later_point():
-    # ngspice can write two points at one printed time at a breakpoint: the later is kept,
-    # so 0, 1, 1, 2 ps with 0, 1, 3, 3 V reads as 0, 1, 2 ps with 0, 3, 3 V.
+    # ngspice can write two points at one printed time at a breakpoint. The later point
+    # must be kept.
     cols = speed.parse_wrdata("time v(a)\n0 0\n1e-12 1\n1e-12 3\n2e-12 3\n")
     assert cols["time"] == [0.0, 1e-12, 2e-12]
     assert cols["v(a)"] == [0.0, 3.0, 3.0]
 
 
 def test_bad_input_exit_status_from_python_m(tmp_path):
-    # The benches run `python3 -m itrim.speed`: the process itself must exit 1.
+    # exit status of `python3 -m itrim.speed`, as the benches run it
     proc = subprocess.run([sys.executable, "-m", "itrim.speed", "mean", str(tmp_path / "none.txt"),
                            *MEAN], cwd=ROOT, capture_output=True, text=True, timeout=30)
     assert proc.returncode == 1
@@ -432,7 +405,7 @@ def test_bad_input_exit_status_from_python_m(tmp_path):
 
 
 def seconds_file(tmp_path, columns):
-    """A wrdata file of pairs on GRID with time in seconds (1 ps = 1e-12 s)."""
+    """wrdata file on GRID with time in seconds, as the benches write it."""
     cols = {"time": [x * 1e-12 for x in GRID]}
     cols.update(columns)
     f = tmp_path / "data.txt"
@@ -441,7 +414,7 @@ def seconds_file(tmp_path, columns):
 
 
 def test_delay_on_the_command_line(tmp_path, capsys):
-    # Q: rise 3 ps, fall 2 ps; QE: rise 1 ps, fall 4 ps. Window 5 to 55 ps.
+    # Q 3 and 2 ps, QE 1 and 4 ps (rise, fall)
     (ck, ckn), (q, qn), (qe, qen) = CLOCK, follower(3, 2), follower(1, 4)
     f = seconds_file(tmp_path, {"v(ck)": ck, "v(ckn)": ckn, "v(q)": q, "v(qn)": qn,
                                 "v(qe)": qe, "v(qen)": qen})
@@ -455,7 +428,7 @@ def test_delay_on_the_command_line(tmp_path, capsys):
 
 
 def test_mean_names_the_greatest_vector(tmp_path, capsys):
-    # v(a) 1.5 mA and v(b) 2 mA throughout (scale 1000): tail_ma = 2, set by v(b).
+    # 1.5 and 2 mA, scaled to mA
     f = seconds_file(tmp_path, {"v(a)": [1.5e-3] * len(GRID), "v(b)": [2e-3] * len(GRID)})
     rc, out, _ = run(capsys, ["mean", f, "--from", "10e-12", "--to", "90e-12", "--vec", "v(a)",
                               "v(b)", "--scale", "1000", "--name", "tail_ma"])
@@ -465,7 +438,7 @@ def test_mean_names_the_greatest_vector(tmp_path, capsys):
 
 
 def test_divides_on_the_command_line(tmp_path, capsys):
-    # The divider above over 10 to 50 ps: 4 clock periods, 2 output periods, swing 125 mV.
+    # divider over 10 to 50 ps
     (ck, ckn), ((q, qn), _) = CLOCK, divider()
     f = seconds_file(tmp_path, {"v(ck)": ck, "v(ckn)": ckn, "v(q)": q, "v(qn)": qn})
     rc, out, _ = run(capsys, ["divides", f, "--from", "10e-12", "--period", "10e-12", "--periods",
@@ -509,7 +482,7 @@ def test_highest_two_verdicts_exits_1(capsys):
     assert figures(out) == {}
 
 
-# --- 8. trapezoid (benches/lib.tcl) -----------------------------------------------------------
+# TRAPEZOID CLOCK
 
 PULSE = re.compile(r"^(\S+) (\S+) vee PULSE\((\S+) (\S+) (\S+)p (\S+)p (\S+)p (\S+)p (\S+)p\)$")
 
@@ -523,15 +496,12 @@ def trapezoid(tmp_path, edge, period, lo="2.1", hi="2.4"):
 
 
 @pytest.mark.parametrize("edge, period, full, high", [
-    # Exactly 0.3 of the period: full edge 3 / 0.6 = 5 ps, high 10 / 2 - 5 = 0 ps.
-    ("3", "10", "5", "0"),
-    # 0.3 of 7 ps is 2.1 ps: 2.1 / 0.6 is 3.5000000000000004 in binary, high -4.4e-16 ps,
-    # within the generator's 1e-9 ps allowance and written as 0.
+    ("3", "10", "5", "0"),                  # exactly 0.3 of the period
+    # 2.1 / 0.6 is 3.5000000000000004 in binary, which leaves -4.4e-16 ps high. This is
+    # within the generator's 1e-9 ps allowance and is written as 0.
     ("2.1", "7", "3.5", "0"),
-    # Below the limit: full 1.5 / 0.6 = 2.5 ps, high 5 - 2.5 = 2.5 ps.
-    ("1.5", "10", "2.5", "2.5"),
-    # benches/speed.tcl's clock: 14 ps at 200 ps: full 23.3333 ps, high 76.6667 ps.
-    ("14", "200", "23.3333", "76.6667"),
+    ("1.5", "10", "2.5", "2.5"),            # below the limit
+    ("14", "200", "23.3333", "76.6667"),    # clock of benches/speed.tcl
 ])
 def test_trapezoid_accepts_an_edge_up_to_0_3_of_the_period(tmp_path, edge, period, full, high):
     proc = trapezoid(tmp_path, edge, period)
@@ -539,18 +509,17 @@ def test_trapezoid_accepts_an_edge_up_to_0_3_of_the_period(tmp_path, edge, perio
     lines = proc.stdout.split("\n")
     p, n = PULSE.match(lines[0]), PULSE.match(lines[1])
     assert p and n, proc.stdout
-    # P: 2.1 -> 2.4 V; N: 2.4 -> 2.1 V, with the same times (antiphase).
+    # antiphase, same times
     assert p.groups() == ("Vck", "ck", "2.1", "2.4", "0", full, full, high, period)
     assert n.groups() == ("Vck_n", "ckn", "2.4", "2.1", "0", full, full, high, period)
-    # The numbers agree with full = edge / 0.6 and high = period / 2 - full (to the %.6g
-    # that the generator writes).
+    # full = edge / 0.6, high = period / 2 - full, to the %.6g written
     assert float(full) == pytest.approx(float(edge) / 0.6, rel=1e-5)
     assert float(high) == pytest.approx(max(0.0, float(period) / 2 - float(full)), abs=1e-3)
 
 
 @pytest.mark.parametrize("edge, period", [("3.001", "10"), ("30.01", "100"), ("5", "10")])
 def test_trapezoid_refuses_an_edge_past_0_3_of_the_period(tmp_path, edge, period):
-    # 3.001 ps at 10 ps: full 5.00167 ps, high -0.00167 ps.
+    # 3.001 ps at 10 ps leaves -0.00167 ps high
     proc = trapezoid(tmp_path, edge, period)
     assert proc.returncode == 1
     assert proc.stdout == ""
@@ -576,7 +545,7 @@ def test_trapezoid_refuses_a_non_positive_edge_or_period(tmp_path, edge, period)
 
 
 def test_trapezoid_refuses_nan(tmp_path):
-    # Tcl's `string is double` takes NaN; the generator refuses it with its own message.
+    # Tcl's `string is double` accepts NaN, so the generator must check for it.
     proc = trapezoid(tmp_path, "NaN", "10")
     assert proc.returncode == 1
     assert proc.stdout == ""
@@ -584,25 +553,25 @@ def test_trapezoid_refuses_nan(tmp_path):
 
 
 def test_trapezoid_refuses_an_infinite_period(tmp_path):
-    # Tcl's doubles take Inf; the generator must not write PULSE(... Infp).
+    # Tcl's doubles accept Inf, which would be written as PULSE(... Infp).
     proc = trapezoid(tmp_path, "3", "Inf")
     assert proc.returncode == 1
     assert proc.stdout == ""
     assert "not a finite number" in proc.stderr
 
 
-# --- Which ngspice output is a failed run (benches/lib.tcl, spice_failure) -----------------
+# NGSPICE FAILURE DETECTION
 
 @pytest.mark.parametrize("log, failed", [
     ("Note: Simulation executed from .control section\n", False),
     ("doAnalyses: TRAN:  Timestep too small; time = 4.08e-10\n", True),
     ("Error: measure  qe20  when(WHEN) : no such vector\n", True),
     ("tran simulation(s) aborted\n", True),
-    # A singular matrix while dynamic gmin stepping lowers gmin, then true gmin stepping
-    # completes: the operating point is found.
+    # A singular matrix during dynamic gmin stepping is no failure once true gmin stepping
+    # completes and finds the operating point.
     ("Warning: singular matrix:  check node x.dt\nWarning: Dynamic gmin stepping failed\n"
      "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n", False),
-    # One with no completed gmin stepping after it, or only before it, is a failure.
+    # no completed gmin stepping after it
     ("Warning: singular matrix:  check node x.dt\n", True),
     ("Note: True gmin stepping completed\nWarning: singular matrix:  check node x.dt\n", True),
 ])

@@ -1,13 +1,3 @@
-"""The speed benches (benches/toggle.tcl, benches/speed.tcl) against hand calculations and
-second simulations, at tt on the netlists of `signoff extract` (build/extracted, made by
-`make extracted`), and their refusals of missing or garbled inputs.
-
-1. swing_mv against tail_ma times the load resistance, the rppd formula of the kit.
-2. tail_ma against (VBIAS - VBE) / RE, VBE from a one-device operating point.
-3. clk_q against a second deck written apart (tests/cases/dff_clkq.cir), at one point.
-4. fmax_ghz against plain transients written here: the divider divides at fmax_ghz and
-   miscounts one refinement step above it.
-"""
 import math
 import os
 import re
@@ -61,7 +51,7 @@ def clock_levels(out):
 
 
 def spice(tmp, name, text):
-    """Runs ngspice on TEXT in TMP (with the kit's .spiceinit); returns its output."""
+    """Run ngspice in batch in `tmp` with the kit's .spiceinit and return its output."""
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", tmp / ".spiceinit")
     (tmp / name).write_text(text)
     proc = subprocess.run(["ngspice", "-b", name], cwd=tmp, capture_output=True, text=True,
@@ -72,8 +62,8 @@ def spice(tmp, name, text):
 
 
 def rppd_ohm(line):
-    """The typical resistance of an rppd instance line: the kit's model (resistors_mod.lib,
-    rppd): rsh l / (w + 6 nm) plus two heads of 35e-6 ohm m / w, rsh 260 ohm/sq at typ."""
+    """Typical rppd resistance of an instance line, as the kit's resistors_mod.lib models it."""
+    # rsh l / (w + 6 nm) plus two heads of 35e-6 ohm m / w, rsh 260 ohm/sq
     w = float(re.search(r"\bw=(\S+)", line)[1])
     l = float(re.search(r"\bl=(\S+)", line)[1])
     return 260 * l / (w + 6e-9) + 2 * 35e-6 / w
@@ -93,22 +83,20 @@ def dff(tmp_path_factory):
 
 
 def test_swing_against_tail_current_times_load(dff):
-    # RL rppd w = 4.5 um, l = 1.46 um: 260 x 1.46 / 4.506 + 2 x 35e-6 / 4.5e-6 = 99.8 ohm.
-    # The slave's Q swings by its tail current through RL: 2.86 mA x 99.8 ohm = 285 mV; the
-    # bench samples the settled levels, less the base currents of the loads through RL.
+    # The slave's Q swings by its tail current through RL (2.86 mA x 99.8 ohm = 285 mV). The
+    # settled levels that the bench samples are reduced by the load base currents through RL.
     _, _, figs = dff
     rl = rppd_ohm(schematic_line("XRL1"))
-    assert rl == pytest.approx(99.8, abs=0.1)
+    assert rl == pytest.approx(99.8, abs=0.1)    # w 4.5 um, l 1.46 um
     assert figs["swing_mv"] == pytest.approx(figs["tail_ma"] * rl, rel=0.05)
 
 
 def test_tail_current_against_vbias_less_vbe_over_re(dff, tmp_path):
-    # RE rppd w = 2.8 um, l = 1.77 um: 260 x 1.77 / 2.806 + 2 x 35e-6 / 2.8e-6 = 189.0 ohm.
-    # VBE of one npn13G2 (Nx = 1) at the bench's tail current, collector and base at 0 V
-    # (VCE about 0.9 V, as the tail's), from its own operating point.
+    # VBE of one npn13G2 (Nx = 1) at the tail current, from its own operating point. Collector
+    # and base are held at 0 V to give the tail's VCE of about 0.9 V.
     _, _, figs = dff
     re_ohm = rppd_ohm(schematic_line("XRE"))
-    assert re_ohm == pytest.approx(189.0, abs=0.2)
+    assert re_ohm == pytest.approx(189.0, abs=0.2)    # w 2.8 um, l 1.77 um
     i_a = figs["tail_ma"] * 1e-3
     out = spice(tmp_path, "vbe.cir", f"* VBE of one npn13G2 at {i_a:g} A\n"
                 f".include {header(tmp_path)}\nVc c 0 0\nVb b 0 0\nIe e 0 {i_a:g}\n"
@@ -120,8 +108,7 @@ def test_tail_current_against_vbias_less_vbe_over_re(dff, tmp_path):
 
 
 def test_clk_q_against_a_second_deck(dff, tmp_path):
-    # tests/cases/dff_clkq.cir builds the same circuit and stimulus with PWL sources and
-    # measures with ngspice's meas; the bench's worst delays of each edge must agree.
+    # second deck tests/cases/dff_clkq.cir, with PWL sources and ngspice meas
     tmp, out, figs = dff
     lo, hi = clock_levels(out)
     deck = string.Template((ROOT / "tests/cases/dff_clkq.cir").read_text()).substitute(
@@ -142,13 +129,12 @@ def toggle(tmp_path_factory):
 
 
 def plain_divider(tmp, f_ghz, lo, hi):
-    """A plain transient of the divider at F_GHZ, written here: 8 settling and 16 counted
-    periods, a 3 ps (20 to 80 %) edge, ending half an edge after the window (a stop on a
-    corner of the clock can stop ngspice: doc/review.md, S4). Returns (rising output
-    crossings in the counted window, least single-ended swing there in V), counted by this
-    function's own loop."""
+    """Rising output crossings and least single-ended swing of a plain divider transient."""
     period = 1e-9 / f_ghz
-    full = 3e-12 / 0.6
+    full = 3e-12 / 0.6    # 3 ps from 20 to 80 %
+
+    # The run stops half an edge after the counted window, because a stop on a corner of the
+    # clock can stop ngspice (doc/design_review.rst, S4).
     deck = (f"* plain divide-by-two at {f_ghz} GHz\n.include {header(tmp)}\n"
             f".include {EXTRACTED[1]}\n.option reltol=1e-5\n"
             "Vcc vcc 0 3.3\nVee vee 0 0\nVb vbias vee 1.5\nVh lh vee 3.3\nVl ll vee 3.0\n"
@@ -179,8 +165,7 @@ def test_fmax_against_plain_transients(toggle, tmp_path):
     fmax = figs["fmax_ghz"]
     lo, hi = clock_levels(out)
     dc = float(re.search(r"DC swing of Q (\S+) mV", out)[1]) * 1e-3
-    # The frequencies tried, and the list's spacing where the search stopped: the last
-    # bisection step is that spacing over 2 ** bisect_steps.
+    # last bisection step, the list spacing over 2 ** bisect_steps
     tried = {float(m[1]): m[2] == "divides" for m in re.finditer(r"^# (\S+) GHz, edge 3 ps: (divides|does not)", out, re.M)}
     steps = int(re.search(r"^set bisect_steps (\d+)", TOGGLE, re.M)[1])
     freqs = [float(x) for x in re.search(r"^set freqs_ghz \{(.*)\}", TOGGLE, re.M)[1].split()]
@@ -202,7 +187,7 @@ def test_slow_edge_is_printed_and_on_the_list(toggle):
     assert figs["slow_edge_ps"] in edges
 
 
-# --- Refusals --------------------------------------------------------------------------------
+# REFUSALS
 
 def fake_ngspice(tmp, body):
     d = tmp / "bin"
@@ -215,10 +200,10 @@ def fake_ngspice(tmp, body):
 
 @pytest.mark.parametrize("args", [["benches/toggle.tcl"], ["benches/speed.tcl", "itrim_dff"]])
 @pytest.mark.parametrize("body", [
-    "exit 1",                                          # the simulator fails
-    "echo 'Error: no such vector' ; exit 0",           # it reports an error and exits 0
+    "exit 1",                                          # simulator fails
+    "echo 'Error: no such vector' ; exit 0",           # error reported, exit 0
     "echo 'q = 3.3x' ; exit 0",                        # garbled output
-    "exit 0",                                          # no output at all
+    "exit 0",                                          # no output
 ])
 def test_bench_stops_on_a_failing_or_garbled_simulator(tmp_path, args, body):
     proc = bench(tmp_path, args, netlist(tmp_path), path=fake_ngspice(tmp_path, body))

@@ -1,11 +1,9 @@
-// itrim_dff: behavioural model of the master-slave retiming DFF (two itrim_latch).
-// Q takes D on the rising edge of CK. D/DN and CK/CKN are differential pairs (P then N);
-// Q/QN are the slave's collector outputs (L1), QE/QEN the same logic one emitter follower
-// lower (L2). VBIAS, VCC and VEE are not modelled.
+// Behavioural model of itrim_dff, a master-slave DFF that takes D on the rising CK edge.
 `timescale 1ps/1ps
+// VBIAS, VCC and VEE are not modelled
 module itrim_dff (D, DN, CK, CKN, Q, QN, QE, QEN);
-  input D, DN, CK, CKN;
-  output Q, QN, QE, QEN;
+  input D, DN, CK, CKN;    // DN and CKN unused, P side decides
+  output Q, QN, QE, QEN;   // QE QEN are the slave's follower copies (L2)
   reg q;
   always @(posedge CK)
     q <= D;

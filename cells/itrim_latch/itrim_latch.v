@@ -1,11 +1,9 @@
-// itrim_latch: behavioural model of the ECL D-latch with emitter-follower outputs.
-// Transparent while CK is high: Q follows D; while CK is low Q holds.
-// D/DN and CK/CKN are differential pairs (P then N); Q/QN are the collector outputs (L1),
-// QE/QEN the same logic one emitter follower lower (L2). VBIAS, VCC and VEE are not modelled.
+// Behavioural model of itrim_latch, an ECL D-latch transparent while CK is high.
 `timescale 1ps/1ps
+// VBIAS, VCC and VEE are not modelled
 module itrim_latch (D, DN, CK, CKN, Q, QN, QE, QEN);
-  input D, DN, CK, CKN;
-  output Q, QN, QE, QEN;
+  input D, DN, CK, CKN;    // DN and CKN unused, P side decides
+  output Q, QN, QE, QEN;   // QE QEN are the follower copies (L2)
   reg q;
   always @(D or CK)
     if (CK) q = D;

@@ -1,11 +1,6 @@
-* Second deck: clock-to-Q of itrim_dff with a fanout-of-four load, written apart from
-* benches/speed.tcl. tests/test_speed_bench.py fills the fields header, netlist, cklo and
-* ckhi, and compares.
-* The same circuit and stimulus as that bench, written out by other means: PWL sources
-* repeated with r=0, loads listed one by one, and ngspice's own meas in place of
-* itrim/speed.py. Clock: period 200 ps, 20 to 80 % edge 14 ps (full edge 23.333 ps), L2
-* levels ${cklo} to ${ckhi} V. D: L1 levels, period 400 ps, changing 150 ps after a
-* clock period starts (the middle of clock low).
+* itrim_dff clock-to-Q, fanout of four, second deck for benches/speed.tcl
+* The fields in braces are filled in by Python's string.Template, so no other dollar sign
+* may appear in this deck.
 .include ${header}
 .include ${netlist}
 .option reltol=1e-5
@@ -15,18 +10,20 @@ Vee vee 0 0
 Vbias vbias vee 1.5
 Vh lh vee 3.3
 Vl ll vee 3.0
+* Clock at L2 levels, 200 ps period, 14 ps from 20 to 80 % (23.333 ps full edge)
 Vck ck vee PWL(0 ${cklo} 23.333p ${ckhi} 100p ${ckhi} 123.333p ${cklo} 200p ${cklo} r=0)
 Vckn ckn vee PWL(0 ${ckhi} 23.333p ${cklo} 100p ${cklo} 123.333p ${ckhi} 200p ${ckhi} r=0)
+* D at L1 levels, 400 ps period, changing in the middle of clock low
 Vd d vee PWL(0 3.0 150p 3.0 173.333p 3.3 350p 3.3 373.333p 3.0 400p 3.0 r=0)
 Vdn dn vee PWL(0 3.3 150p 3.3 173.333p 3.0 350p 3.0 373.333p 3.3 400p 3.3 r=0)
 * itrim_dff: D DN CK CKN Q QN QE QEN VBIAS VCC VEE
 Xdut d dn ck ckn q qn qe qen vbias vccd vee itrim_dff
-* Q QN drive the data pairs of four latches clocked twisted.
+* Q QN load, four latch data pairs clocked twisted
 Xa1 q qn ckn ck a1q a1qn a1qe a1qen vbias vcc vee itrim_latch
 Xa2 q qn ckn ck a2q a2qn a2qe a2qen vbias vcc vee itrim_latch
 Xa3 q qn ckn ck a3q a3qn a3qe a3qen vbias vcc vee itrim_latch
 Xa4 q qn ckn ck a4q a4qn a4qe a4qen vbias vcc vee itrim_latch
-* QE QEN drive the clock pairs of four latches with D DN held.
+* QE QEN load, four latch clock pairs with D DN held
 Xb1 lh ll qe qen b1q b1qn b1qe b1qen vbias vcc vee itrim_latch
 Xb2 lh ll qe qen b2q b2qn b2qe b2qen vbias vcc vee itrim_latch
 Xb3 lh ll qe qen b3q b3qn b3qe b3qen vbias vcc vee itrim_latch
@@ -37,8 +34,8 @@ tran 0.125p 2000p 0 0.5p
 let ckd = v(ck) - v(ckn)
 let qd = v(q) - v(qn)
 let qed = v(qe) - v(qen)
-* The clock rises through zero at 11.667 ps + k 200 ps. D is high for the edges at
-* 1011.667 ps and low for the one at 1211.667 ps.
+* clock rises through zero at 11.667 ps + k x 200 ps
+* D high at the edge at 1011.667 ps, low at 1211.667 ps
 meas tran tck1 when ckd=0 rise=1 td=1000p
 meas tran tq1 when qd=0 rise=1 td=1000p
 meas tran tqe1 when qed=0 rise=1 td=1000p

@@ -1,6 +1,4 @@
-# Excerpt of the routed DEF that demo/route.tcl (OpenROAD) wrote for itrim_demo (make demo,
-# 2026-12-20): the header, and from NETS only the nets D0 DN0 tm tmn, as written. Test input
-# of tests/test_pairs.py; regenerate by copying those lines from build/demo/2_route.def.
+# Excerpt of the routed DEF that demo/route.tcl writes (make demo), nets D0 DN0 tm tmn
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,0 +1,258 @@
+=============
+Design review
+=============
+
+Each row is one finding: the case that failed, how bad it is, what we changed (or why
+nothing), and the test or run that covers it now. D, E and R rows come from the plan's
+design review. L, B, P and S rows were found while sizing the latch, building the DFF,
+routing the slice and writing the speed benches. "signoff run" is
+``signoff run signoff/itrim.toml`` as ``make test`` runs it. Open rows name their line in
+``signoff/pending``. The measured detail is in the documents named in the table.
+
+Severity:
+
+- **high**: a cell, the block or a check is wrong while sign-off stays clean (a device over
+  breakdown, a wrong function, a check blind to a fault, a binding row missed).
+- **medium**: a figure, a budget or a run cannot be trusted or fails, and the failure shows.
+- **low**: flow, run time or convenience, with no figure at stake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - A device spanning two levels sees VCE of 1.78 to 1.97 V when off, over the 1.4 V
+       BVCEO.
+     - high
+     - One-level rule in every cell: bypass through a fixed-base device, rppd follower
+       pull-downs, rppd above a short stack's tail (template.md, section 6).
+     - ``headroom`` bench, rows ``vce_max`` and ``veb_reverse`` at tt and ss, stretch
+       ``vce_max_stress`` (signoff run).
+   * - D2
+     - A reset pair under the clock pair saturates, beside it the tail splits 50/50, and
+       one level lower the tail source keeps 0.30 V (tt) and 0.13 V (ss).
+     - high
+     - Clock L2 high lowered 0.2 V and R from a follower of VCC, 4.6 VT below the crossing
+       (template.md, section 7).
+     - ``benches/reset_share.tcl`` (``make study``). Open until ``itrim_dffr`` is drawn
+       (``unbuilt:cells:itrim_dffr``).
+   * - D3
+     - Equation 5.1 as printed gives the wrong thermometer code on 15 of 15 outputs.
+     - high
+     - Q[i,j] = R[i] C[j] + R[i+1] is built (demo.md, decoder equation).
+     - ``tests/test_decoder.py`` over all 16 codes.
+   * - D4
+     - ``itrim_latch`` has no instance in the routed block, and per-row VBIAS nets break
+       LVS.
+     - medium
+     - Trigger divider of two ``itrim_latch``, one VBIAS net with the rows' tracks joined by
+       a Metal4 strap.
+     - Routed check, 124 devices matched (signoff run).
+   * - D5
+     - The locked faults name datasheet rows that the plan never creates.
+     - medium
+     - Rows ``<short>_<figure>_<corner>`` with ``corners``, written by
+       ``make datasheet-rows``.
+     - Open (``itrim:faults:clk_q_half``, ``itrim:faults:term_half_length``,
+       ``unbuilt:datasheets``).
+   * - D6
+     - A patch cannot change a readonly device, so a device fault never reaches the GDS.
+     - high
+     - A device change is a change of the variant a cell uses; ``devices/`` builds every
+       variant.
+     - Fault ``emitter_nx`` caught by lvs (signoff run).
+   * - D7
+     - Without levels the logic check reads CML lows as ones and reverses emitter junctions.
+     - high
+     - ``levels`` on every pin, VBIAS from a fixture.
+     - Logic check, 17 of 17 at tt and ss (signoff run).
+   * - D8
+     - Work that fills 8 cores for 45 minutes takes up to 180 minutes on 2.
+     - medium
+     - The budget is wall time on 2 cores, 60 minutes.
+     - ``.ci/run`` timed on 2 cores at every landing: 13 min 02 s at 4513265.
+   * - D9
+     - The VBIAS track's drop was not budgeted (17 mV on a 0.5 um track).
+     - medium
+     - 2.1 um Metal3 track, a bias cell every 250 um or less: 1.56 mV with the VEE drop
+       (template.md, section 5).
+     - Hand calculation. To be measured on the demonstrator (``unbuilt:demo:bias``).
+   * - D10
+     - A 2 ps skew target judged on a netlist without wire resistance.
+     - medium
+     - Skew netlist with wire resistance, clock pairs drawn as matched pairs.
+     - Open (``demo:spec:*``). Pair lengths by ``itrim/pairs.py`` in ``make demo``
+       (``tests/test_pairs.py``).
+   * - R1
+     - A released reset still takes 62.3 % (tt) and 54.6 % (ss) of the tail at the clock
+       crossing.
+     - high
+     - R low 4.6 VT below the crossing: 1.1 % (tt) and 1.2 % (ss) (template.md,
+       section 7).
+     - ``benches/reset_share.tcl`` (``make study``, ``tests/test_reset_share.py``). Open
+       until ``itrim_dffr`` is drawn.
+   * - R2
+     - The decoder check passes with zero errors after codes 0 and 15 only.
+     - medium
+     - A code sequence in which every output rises and falls (demo.md, skew bench code
+       sequence).
+     - ``tests/test_decoder.py`` (C[1] and C[3] swapped). The skew bench is open
+       (``demo:spec:*``).
+   * - E1
+     - A termination on the slice's L2 clock input pulls it to L1, and the tail source
+       sees 1.80 V.
+     - high
+     - The termination goes on an L1 pair of the slice, and on the clock input once the
+       ``itrim_buf`` tree exists.
+     - Open (``unbuilt:cells:itrim_term``, ``unbuilt:demo:clock_tree``).
+   * - E2
+     - A sine or slow clock caps ``fmax_ghz`` far below 40 GHz.
+     - medium
+     - One trapezoid with a fixed 3 ps edge at every rate; the generator refuses an edge
+       over 0.3 of the period.
+     - ``toggle`` bench: 91.25 GHz (tt), 65 GHz (ss) (signoff run); ``tests/test_speed.py``.
+   * - E3
+     - The half-length rppd variant opens the termination instead of halving it.
+     - high
+     - The variant keeps its contact bars where the full one has them; tolerance under
+       30 %.
+     - Open (``itrim:faults:term_half_length``, ``unbuilt:cells:itrim_term``).
+   * - E4
+     - The headroom bench's 20 ns DC states do not fit the CI budget.
+     - medium
+     - DC states as operating points and one 2 ns transient: 63 s of CPU a corner point,
+       189 s before (template.md, section 6).
+     - ``tests/test_headroom_bench.py``: an operating point against a 20 ns hold,
+       1.1774 V and 1.1776 V.
+   * - E5
+     - The DFF, bias and termination issues were each several issues of work.
+     - low
+     - Split into smaller issues.
+     - The issue list.
+   * - L1
+     - A latch-pair divider clocked by a 300 mV sine miscounts below 4 GHz (tt) and 5 GHz
+       (ss).
+     - medium
+     - Trapezoid clock swept from low to high rates (E2) (speed.md, section 2).
+     - ``toggle`` bench (signoff run).
+   * - B1
+     - Under ``make -j`` two Magic runs meet Magic's file lock and the second stops with
+       "could not load".
+     - low
+     - ``magic/common.tcl`` turns locking off, since its scripts only read.
+     - ``make -j4 views`` (template.md, section 8).
+   * - B2
+     - A DC sweep of the headroom states loses stored values (5 of 15 states wrong for the
+       latch's copy, 4 for the DFF).
+     - high
+     - Not used. Each state is its own operating point.
+     - ``tests/test_headroom_bench.py``.
+   * - B3
+     - ``.nodeset`` does not keep a stored value: a held slave latch comes out in its other
+       state.
+     - high
+     - Storage nodes held by ``.ic``, released in a 50 ps transient; a node that ends more
+       than half the swing off fails the bench.
+     - ``tests/test_opstates.py``, ``tests/test_headroom_bench.py``.
+   * - B4
+     - A ``command`` bench gets only the netlists of the cells it names, so the latch went
+       unjudged.
+     - high
+     - The bench names every cell of the library.
+     - ``tests/test_config.py`` holds the two lists equal.
+   * - B5
+     - The switching case ran 80 periods after 120 ns of DC states.
+     - low
+     - It starts from the transient's own operating point and runs 20 periods;
+       ``vce_max`` at tt moved from 1.2667 V to 1.2679 V.
+     - Row ``vce_max`` (signoff run).
+   * - P1
+     - With every connected shape in the LEF pins, the slice's routing spent 8 min 16 s in
+       pin access.
+     - medium
+     - Pins written as the labelled shapes only (``lef write -pinonly``): 2.9 s.
+     - ``make demo`` step times, routed check (signoff run).
+   * - P2
+     - ``itrim_dff``'s slave clock stripes cannot be reached on Metal3, so the router jogged
+       Metal2 into the rail zone.
+     - medium
+     - The DFF's Metal3 clock runs are shapes of its CK and CKN pins.
+     - Fault ``dff_clock_runs_unpinned`` refused by ``demo/route.tcl``
+       (``tests/test_demo_flow.py``).
+   * - P3
+     - The router's CK and CKN trees came out 19.4, 20.3 and 92.8 um apart in length.
+     - high
+     - ``demo/route.tcl`` draws the clock pair itself: 1.60 um apart in 304 um.
+     - ``itrim/pairs.py`` with its 20 um bound in ``make demo`` (``tests/test_pairs.py``).
+   * - P4
+     - With Metal2 wires allowed, 86 um of jogs over the cells and 7 of 11 router-made pairs
+       on different layers.
+     - medium
+     - Router wires on Metal3 to Metal5, Via2 onto the pin stripes.
+     - Pair table of ``make demo`` (demo.md, pair lengths).
+   * - P5
+     - Pairs whose stripes stand at different heights (Q QN, QE QEN) differ by 2.9 to
+       5.7 um.
+     - low
+     - None for the drawn cells: within the 20 um bound. A later cell that wants a matched
+       output pair keeps both stripes at one height.
+     - ``itrim/pairs.py`` bound in ``make demo``.
+   * - P6
+     - OpenROAD's ``initialize_floorplan`` snaps the core's corner to a whole row height.
+     - low
+     - ``demo/place.tcl`` makes the rows itself (10.08 um margin).
+     - ``make demo`` (place.tcl stops on unequal rows).
+   * - S1
+     - ``itrim_dff`` as first sized: clock-to-Q 17.16 ps at ss against 15 ps.
+     - high
+     - Tail 2.86 mA, RL 100 ohm, followers 1.3 mA, wires sized for 3.19 mA (speed.md,
+       section 5).
+     - Row ``dff_clk_q``: 14.649 ps (ss), 11.326 ps (tt) (signoff run). The margin is
+       0.35 ps.
+   * - S2
+     - The faster DFF lost data at its falling clock edge under the logic check's ramps.
+     - high
+     - Master ``itrim_latch_m`` with its hold-side clock device at Nx = 2. Clock edges up to
+       57 ps (ss) and 65 ps (tt) store correctly.
+     - Logic check, 17 of 17 (signoff run).
+   * - S3
+     - The npn13G2 self-heating stopped divider transients with "Timestep too small".
+     - medium
+     - ``.option reltol=1e-5`` in every speed deck.
+     - Every bench of the signoff run. Not proven for new decks.
+   * - S4
+     - A transient stopping on a corner of a PULSE source stops with "Timestep too small".
+     - medium
+     - Benches stop half an edge after the measured window.
+     - ``toggle`` and ``dff`` benches (signoff run).
+   * - S5
+     - signoff's lef check failed the antenna ratio of Q and QN with RL 3.5 x 1.08 um.
+     - low
+     - RL drawn 4.5 x 1.46 um, same resistance. No own check, since the counting is
+       signoff's (template.md, section 3, item 7).
+     - lef check (signoff run).
+   * - S6
+     - The headroom state check failed on a floating emitter node with no state lost.
+     - medium
+     - Only storage nodes decide (``itrim/opstates.py check --hold``).
+     - ``tests/test_opstates.py``; stretch row at four points (signoff run).
+   * - S7
+     - A singular matrix in dynamic gmin stepping stopped the headroom bench at ss.
+     - medium
+     - A run fails on it unless true gmin stepping completes after it.
+     - ``tests/test_speed.py`` (both orders).
+   * - S8
+     - The resized latch puts 3.24 mA in a rail between straps 40.32 um apart, over 3.0 mA.
+     - medium
+     - Straps every 30.24 um: 2.43 mA (template.md, section 5).
+     - Hand calculation; routed check (signoff run).
+   * - S9
+     - RE 0.2 um from the cell edge breaks pSD.b, EXTB.b and Sal.b in abutment.
+     - high
+     - RE placed 0.44 um from the edge.
+     - Abutment check (signoff run).

@@ -1,57 +1,70 @@
 # Itrim
 
-Itrim is a SiGe HBT retiming kit for IHP SG13G2: a small library of current-mode (ECL/CML)
-cells with layout, extracted netlists, LEF, Liberty, Verilog and datasheets, and a
-demonstrator block that uses every cell. It reproduces the retiming path of *Design of
-Multi-GHz Data Converter Components*, chapter 5: a row/column thermometer decoder whose
-outputs an array of retiming D flip-flops realigns to the clock, with the bias and
-termination cells that path needs. Its first user is a converter group's DAC test chip.
+Itrim is a SiGe HBT retiming cell library for IHP SG13G2. It is a small library of
+current-mode (ECL/CML) cells with layout, extracted netlists, LEF, Liberty, Verilog and
+datasheets, and a demonstrator block that uses every cell. The demonstrator reproduces the
+retiming path of *Design of Multi-GHz Data Converter Components*, chapter 5, in which an
+array of retiming D flip-flops realigns the outputs of a row/column thermometer decoder to
+the clock. The bias and termination cells that path needs belong to the library as well.
+The first user is a converter group's DAC test chip.
 
-The plan is the project's architecture document; what is built so far and what is not is in
-`signoff/pending`. Now drawn: `itrim_latch` (ECL D-latch with emitter-follower outputs) and
-`itrim_dff` (the master-slave retiming DFF: `itrim_latch_m`, the latch's core as its master,
-an `itrim_latch` as its slave, and the wiring between them). Their speed (the divider's
-toggle rate, clock-to-Q, swing and tail current at tt and ss, after extraction) is in
-`doc/speed.md`, from the benches `toggle`, `dff` and `latch`.
-The demonstrator's first slice (a divide-by-two trigger and four retiming DFFs) is placed and
-routed by OpenROAD and passes signoff's routed check (`doc/demo.md`). The
-template (site, rails, bias track, pins, headroom per stack level) is fixed in
-`doc/template.md`; `doc/review.md` names the test or run that covers each review finding.
+## Status
+What exists now:
+- `itrim_latch`, an ECL D-latch with emitter-follower outputs, drawn and signed off.
+- `itrim_dff`, the master-slave retiming DFF, drawn and signed off. Its slave is an
+  `itrim_latch`, and its master is `itrim_latch_m`, the latch's core drawn as a subcell of
+  the DFF (not a library cell).
+- The headroom bench, and the speed benches `toggle`, `dff` and `latch` on the extracted
+  netlists (doc/template.md, section 6, and doc/speed.md).
+- The routed slice of the demonstrator, a divide-by-two trigger and four retiming DFFs,
+  placed and routed by OpenROAD and passing signoff's routed check (doc/demo.md).
 
-## Set-up and the two commands
-On a fresh machine of the project's kind (IHP SG13G2 under `$PDK_ROOT`; Magic, KLayout,
-ngspice, Netgen, OpenROAD and `signoff` on PATH), `bash .ci/run` installs the rest and runs the tests.
-After that:
+There is no Liberty yet, and the datasheets come with a later issue. The other cells and the
+rest of the demonstrator are listed in `signoff/pending`. The cell template (site, rails,
+bias track, pins, headroom per stack level) is fixed in doc/template.md.
+doc/design_review.rst names the test or run that covers each review finding. The notes in
+doc/ cite its rows by id (for example "design review S2").
 
-- `make` builds every view of every drawn cell under `build/`: the device variants from the
-  kit's PCells (`make devices`), GDS, Magic's own extraction with parasitic capacitance
-  (`make ext`; Magic alone misreads the npn13G2 emitters), the netlist that the benches and
-  `signoff` simulate (`make extracted`, through `signoff extract`), and LEF. It runs the
-  template's study (`make study`), builds the routed slice of the demonstrator (`make demo`:
-  placement, routing and GDS in `build/demo/`, and the table of pair lengths), and lists
-  what is not built yet.
-- `make test` runs pytest (with the extracted netlists: the speed benches' tests simulate
+## Set-up
+On a fresh machine of the project's kind, with IHP SG13G2 under `$PDK_ROOT` and Magic,
+KLayout, ngspice, Netgen, OpenROAD and `signoff` on PATH, the whole set-up is two commands,
+`make` and `make test`. The CI entry point `.ci/run` installs make, Tcl, tcllib and pytest
+and then runs `make test`.
+
+- `make` builds every view of every drawn cell under `build/`. That covers the device
+  variants from the kit's PCells (`make devices`), GDS, Magic's own extraction with
+  parasitic capacitance (`make ext`), the netlist that the benches and `signoff` simulate
+  (`make extracted`, through `signoff extract`) and LEF. Note that Magic alone misreads the
+  npn13G2 emitters, so the benches use the netlist of `signoff extract`. `make` also runs
+  the template's study (`make study`), builds the routed slice of the demonstrator
+  (`make demo`: placement, routing and GDS in `build/demo/`, and the table of pair lengths),
+  and lists what is not built yet.
+- `make test` runs pytest with the extracted netlists (the speed benches' tests simulate
   them), builds the routed slice, then runs `signoff run signoff/itrim.toml` and prints
-  `signoff/pending`. The speed benches are signoff's `[[bench]]` entries; `signoff sim
-  signoff/itrim.toml latch --corner tt` prints a bench's figures while designing.
+  `signoff/pending`.
 
-Other targets: `make mag` rewrites the committed `cells/*/*.mag` from their draw scripts;
-`make lef` rebuilds the LEF that `lef/` holds (signoff's rebuilt check compares them).
+The speed benches are signoff's `[[bench]]` entries. While designing,
+`signoff sim signoff/itrim.toml latch --corner tt` prints one bench's figures.
+
+Two more targets are not part of `make`. `make mag` rewrites the committed `cells/*/*.mag` from
+their draw scripts, and `make lef` rebuilds the LEF that `lef/` holds (signoff's rebuilt
+check compares them).
 
 ## Sign-off
-`signoff` is a tool the project needs; it is installed on the machine, not in this
-repository. It judges DRC (the kit's KLayout deck), abutment, LVS, extraction, LEF, the
-specification's rows and the planted faults. Only a run whose last line is `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
-`signoff/pending`, which `make test` prints.
+`signoff` is a tool the project needs. It is installed on the machine and is not part of
+this repository. It judges DRC (the kit's KLayout deck), abutment, LVS, extraction, LEF, the
+specification's rows and the planted faults.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list `signoff/pending`, which `make test` prints.
 
 `signoff/*.limits.toml` and `signoff/pending` are locked copies of the specification's
-files; the project only drops or narrows pending rows, or adds rows whose reason starts
+files. The project may only drop or narrow pending rows, or add rows whose reason starts
 with `tool:`.
 
-## Layout of the repository
+## Repository layout
 ```
-cells/<cell>/   <cell>.mag (written by draw.tcl)  <cell>.spice (LVS reference)  <cell>.v
+cells/<cell>/   <cell>.mag (written by draw.tcl), <cell>.spice (LVS reference), <cell>.v
                 (cells/itrim_latch_m: a subcell of itrim_dff, its .mag and draw.tcl only)
 devices/        KLayout Python: one GDS a device variant from the kit's PCells
 magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
@@ -60,6 +73,6 @@ demo/           the demonstrator: netlists, OpenROAD placement and routing, Magi
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
-doc/           template, review table, speed, demonstrator
-tests/          pytest; cases/ own inputs; fixtures/ files from elsewhere; faults/ patches
+doc/            template.md, speed.md, demo.md, design_review.rst
+tests/          pytest, with cases/ (own inputs) and faults/ (planted fault patches)
 ```

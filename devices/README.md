@@ -1,12 +1,12 @@
-# devices/
+# Device variants
 
-Device variants for the Itrim cells. Each variant is one IHP SG13G2 KLayout
-PCell (library `SG13_dev`) with fixed parameters. Magic uses them as
-read-only subcells.
+Every device in an Itrim cell is a variant: one IHP SG13G2 KLayout PCell (library
+`SG13_dev`) with fixed parameters. Magic places the variants as read-only subcells, so the
+cells' GDS carries the kit's own PCell geometry.
 
 ## Build
 
-From the project root (`make devices` does both steps):
+`make devices` runs both steps from the project's root:
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
       klayout -zz -r devices/make_devices.py -rd out=build/devices
@@ -14,33 +14,26 @@ From the project root (`make devices` does both steps):
       -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
       devices/import.tcl </dev/null
 
-1. `make_devices.py` writes `build/devices/<variant>.gds`. The top cell has
-   the variant's name and holds the flattened PCell (no subcells).
-   `$PYTHON_EXE devices/make_devices.py build/devices` (with `PDK_ROOT` set)
-   gives byte-identical files. `-rd only=a,b` builds a subset.
-2. `import.tcl` writes `build/devices/<variant>.mag` with
-   `gds readonly true`. `GDS_FILE` is the bare file name (relative).
-3. Magic finds that GDS file through its search path. Every Magic run that
-   writes GDS of a cell using these devices must `addpath build/devices`.
-   Without it, `gds write` stops with `Calma output error: Can't find GDS
-   file`.
+`make_devices.py` writes `build/devices/<variant>.gds`, whose top cell has the variant's
+name and holds the flattened PCell with no subcells. Run with the klayout Python module
+(`$PYTHON_EXE devices/make_devices.py build/devices`, `PDK_ROOT` set), it gives
+byte-identical files. `-rd only=a,b` builds a subset.
 
-To add a variant, add one line to `VARIANTS` at the top of
-`make_devices.py`. A parameter the PCell does not declare is an error.
-`rsil` has no `b` (bends) parameter in this kit. `rppd` variants set `b=0`.
+`import.tcl` then writes `build/devices/<variant>.mag` with `gds readonly true`, and
+`GDS_FILE` holds the bare file name. Magic finds that file through its search path, so every
+Magic run that writes GDS of a cell using these devices must `addpath build/devices`.
+Without it, `gds write` stops with `Calma output error: Can't find GDS file`.
 
-## Variants and terminals
+We add a variant with one line in `VARIANTS` at the top of `make_devices.py`. A parameter
+the PCell does not declare is an error. `rsil` has no `b` (bends) parameter in this kit,
+and every `rppd` variant sets `b=0`.
 
-All numbers are in um, in the variant's own coordinates (origin 0,0).
-"Magic bbox" is what Magic reports for the cell (`box values` after `select
-top cell`). It is the bbox of Magic's own layers. "GDS extent" is the bbox of
-all GDS layers (pSD, SalBlock, EXTBlock reach further). Keep other shapes
-clear of the GDS extent where the rules say so.
+## Variants
 
-The terminal rectangles come from the PCell GDS (KLayout, merged shapes). Magic's
-own view has the same geometry: a GDS written by Magic from its layers
-(with the GDS_* properties removed) XORs to nothing against the PCell GDS on
-Metal1, Metal2, Via1, Cont, Activ, pSD and GatPoly, for every variant.
+Numbers are in um, in the variant's own coordinates (origin 0,0). "Magic bbox" is what
+Magic reports for the cell (`box values` after `select top cell`), the bbox of Magic's own
+layers. "GDS extent" is the bbox of all GDS layers, as pSD, SalBlock and EXTBlock reach
+further. Other shapes must stay clear of the GDS extent where the rules say so.
 
 | variant | PCell, parameters | Magic bbox (x1,y1)-(x2,y2) | GDS extent |
 |---|---|---|---|
@@ -58,10 +51,17 @@ Metal1, Metal2, Via1, Cont, Activ, pSD and GatPoly, for every variant.
 | ptap1_ring_h | ptap1 w=1u l=0.5u | (-0.13,-0.13)-(1.13,0.63) | (-0.03,-0.03)-(1.03,0.53) |
 | ntap1_1x1 | ntap1 w=l=1u | (-0.24,-0.24)-(1.24,1.24) | (-0.24,-0.24)-(1.24,1.24) |
 
-Magic's bbox for the taps and the npn includes Magic's `pwell` type, which
-extends 0.13 um beyond the p+ Activ.
+For the taps and the npn, Magic's bbox includes its `pwell` type, which extends 0.13 um
+beyond the p+ Activ.
 
-### npn13G2 (s = 1.85*(Nx-1): 0, 1.85, 5.55)
+The terminal rectangles below come from the PCell GDS (KLayout, merged shapes). Magic's own
+view has the same geometry. A GDS that Magic writes from its layers (with the `GDS_*`
+properties removed) XORs to nothing against the PCell GDS on Metal1, Metal2, Via1, Cont,
+Activ, pSD and GatPoly, for every variant.
+
+### npn13G2
+
+The table uses s = 1.85 (Nx - 1), which is 0, 1.85 and 5.55 for Nx = 1, 2 and 4.
 
 | terminal | layer | rectangle |
 |---|---|---|
@@ -70,40 +70,49 @@ extends 0.13 um beyond the p+ Activ.
 | B | Metal1 | (-0.975,-1.260)-(0.975+s,-1.020) |
 | E | Metal2 | (-0.925,-0.785)-(0.925+s,0.770) |
 | E fingers (under Via1) | Metal1 | (1.85*i-0.35,-0.785)-(1.85*i+0.35,0.770), i=0..Nx-1 |
-| substrate ring | Activ+pSD, no Cont, no Metal1 | outer (-3.15,-3.13)-(3.15+s,3.58), inner (-2.65,-2.63)-(2.65+s,3.08): sides 0.50 wide |
+| substrate ring | Activ+pSD, no Cont, no Metal1 | outer (-3.15,-3.13)-(3.15+s,3.58), inner (-2.65,-2.63)-(2.65+s,3.08), sides 0.50 wide |
 
 The Metal1 pins (GDS 8/2) equal the C and B bars. The E pin is on Metal2 (10/2),
-(-0.745,-0.785)-(0.745+s,0.770). TRANS is (-2.45,-2.43)-(2.45+s,2.88).
-Magic types: C contact `ndiffc`, B contact `pbasec`, emitter `gemitterc`,
-ring `psubdiff`.
+(-0.745,-0.785)-(0.745+s,0.770). TRANS is (-2.45,-2.43)-(2.45+s,2.88). In Magic the C
+contact is `ndiffc`, the B contact `pbasec`, the emitter `gemitterc` and the ring
+`psubdiff`.
 
 ### Tying the npn13G2 ring to VEE
 
-The ring has no contact of its own. Two placements pass the KLayout deck with
-no rule hit except global density (flat run):
+The ring has no contact of its own. Two placements pass the KLayout deck (flat run) with
+no rule hit except global density.
 
-1. Recommended: put `ptap1_ring_v` ON a left or right side of the ring, origin
-   at x = -3.15 (left) or x = 2.65+s (right), with y from -3.13 to 2.58.
-   Or put `ptap1_ring_h` on the bottom or top side, with y = -3.13 (bottom) or
-   y = 3.08 (top), and x from -3.15 to 2.15+s. Its contacts then sit on the
-   ring Activ. Tested at: nx1 left (-3.15,-0.5), (-3.15,-3.13), (-3.15,2.58);
-   nx2 right (4.50,-0.5); nx4 right (8.20,-3.13), (8.20,2.58); nx4 bottom
-   (2.0,-3.13); nx1 bottom (-3.15,-3.13); nx1 top (-0.5,3.08); nx2 top
-   (4.00,3.08).
-   Magic DRC reports one "Can't overlap those layers" error per tap here
-   (`ptapdiff` over `psubdiff` in two subcells). Only Magic reports it.
-2. `ptap1_1x1` outside the ring, Activ at least 0.21 um (Act.b) from the ring
-   Activ, e.g. origin (-4.14,-0.39). Both KLayout and Magic are clean. The ring
-   is then tied through the substrate only. Magic's connect section joins
-   `pwell`, `*psd` and `*ptap`. The kit LVS connects `npn_sub` to `pwell`
+1. Preferred: a ring tap on the ring, so that its contacts sit on the ring Activ.
+   `ptap1_ring_v` goes on the left side (origin x = -3.15) or the right side
+   (x = 2.65+s), with y from -3.13 to 2.58. `ptap1_ring_h` goes on the bottom
+   (y = -3.13) or the top (y = 3.08), with x from -3.15 to 2.15+s. Magic DRC reports one
+   "Can't overlap those layers" error per tap here (`ptapdiff` over `psubdiff` in two
+   subcells). Only Magic reports it.
+2. `ptap1_1x1` outside the ring, its Activ at least 0.21 um (Act.b) from the ring Activ,
+   for example at origin (-4.14,-0.39). KLayout and Magic are both clean. The ring is then
+   tied through the substrate only. Magic's connect section joins `pwell`, `*psd` and
+   `*ptap`, and the kit LVS connects `npn_sub` to `pwell`
    (lvs/rule_decks/bjt_connections.lvs).
 
-Do not overlap a `ptap1_1x1` (0.78 um Activ) with the ring. The merged Activ
-then sticks out of the ring's pSD and hits npnG2.c ("pSD enclosure of Activ
-inside NPN Substrate-Tie = 0.20", sg13g2_maximal.drc). An Activ gap of
-0.20 um hits Act.b.
+Ring tap origins tested:
 
-### Resistors: the two contact ends, Metal1
+| device | side | origins |
+|---|---|---|
+| nx1 | left | (-3.15,-0.5), (-3.15,-3.13), (-3.15,2.58) |
+| nx2 | right | (4.50,-0.5) |
+| nx4 | right | (8.20,-3.13), (8.20,2.58) |
+| nx1 | bottom | (-3.15,-3.13) |
+| nx4 | bottom | (2.0,-3.13) |
+| nx1 | top | (-0.5,3.08) |
+| nx2 | top | (4.00,3.08) |
+
+A `ptap1_1x1` (0.78 um Activ) must not overlap the ring. The merged Activ then sticks out
+of the ring's pSD and hits npnG2.c ("pSD enclosure of Activ inside NPN Substrate-Tie =
+0.20", sg13g2_maximal.drc). An Activ gap of 0.20 um hits Act.b.
+
+### Resistors
+
+Contact ends on Metal1:
 
 | variant | end 1 (bottom) | end 2 (top) |
 |---|---|---|
@@ -114,11 +123,11 @@ inside NPN Substrate-Tie = 0.20", sg13g2_maximal.drc). An Activ gap of
 | rppd_w2_l0p5 | (0.02,-0.43)-(1.98,-0.13) | (0.02,0.63)-(1.98,0.93) |
 | rsil_w1_l10 | (0.02,-0.33)-(0.98,-0.07) | (0.02,10.07)-(0.98,10.33) |
 
-General rule: rppd ends are (0.02,-0.43)-(w-0.02,-0.13) and
-(0.02,l+0.13)-(w-0.02,l+0.43). The body (PolyRes) is (0,0)-(w,l). The contacts
-are contact bars (Magic `polycont`).
+In general an rppd has its ends at (0.02,-0.43)-(w-0.02,-0.13) and
+(0.02,l+0.13)-(w-0.02,l+0.43) and its body (PolyRes) at (0,0)-(w,l). The contacts are
+contact bars (Magic `polycont`).
 
-### Taps: Metal1
+### Taps
 
 | variant | Metal1 | Activ |
 |---|---|---|
@@ -127,7 +136,9 @@ are contact bars (Magic `polycont`).
 | ptap1_ring_h | (0.08,0.12)-(0.92,0.38) | (0,0)-(1.0,0.5) |
 | ntap1_1x1 | (0.08,0.03)-(0.92,0.97) | (0,0)-(1,1), NWell = nBuLay = (-0.24,-0.24)-(1.24,1.24) |
 
-## Magic layer names (ihp-sg13g2.tech, `types` and `contact` sections)
+## Magic layer names
+
+From the `types` and `contact` sections of ihp-sg13g2.tech:
 
 | kit layer (GDS) | Magic type (aliases) |
 |---|---|
@@ -138,20 +149,19 @@ are contact bars (Magic `polycont`).
 | Via2 (29/0) | `via2` (m3contact, m3cut, m3c, v2) |
 | Cont (6/0) | No single type. One contact type per lower layer: `pc`/`polycont` (poly), `ndc`, `pdc`, `nsc`, `psc`, `ptapc`/`ptapdiffcont`, `ntapc`/`ntapdiffcont`, `ndic`, `pdic`, `nec` and the `hv*` forms |
 
-Magic draws a via or contact as an area. GDS output fills it with cuts
-(ihp-sg13g2-cifout.tech): Via1/Via2 `squares-grid 5 190 220`, which gives
-0.19 um cuts, a 0.005 um border and 0.22 um between cuts (0.29 um in arrays
-of 4x4 or more). Cont uses `squares-grid 0 160 180`.
+Magic draws a via or contact as an area, and GDS output fills it with cuts
+(ihp-sg13g2-cifout.tech). Via1 and Via2 use `squares-grid 5 190 220`, which gives 0.19 um
+cuts with a 0.005 um border and 0.22 um between cuts (0.29 um in arrays of 4x4 or more).
+Cont uses `squares-grid 0 160 180`.
 
 ## Wiring rules (um)
 
-Magic values are from `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-drc.tech`
-(line numbers given). Units were checked: Magic reports 0.15 um Metal1 as
-M1.a < 0.16, and two Metal2 wires 0.21 um apart as clean, 0.20 um apart as
-M2.b. KLayout values are from
-`libs.tech/klayout/tech/drc/rule_decks/` (the values come from
-`python/sg13g2_pycell_lib/sg13g2_tech_mod.json`, key `drc_rules`) and
-`sg13g2_maximal.drc` (line numbers given).
+Magic values are from `$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-drc.tech`, with
+line numbers. The units were checked: Magic reports 0.15 um Metal1 as M1.a < 0.16, and two
+Metal2 wires 0.21 um apart as clean but 0.20 um apart as M2.b. KLayout values are from
+`libs.tech/klayout/tech/drc/rule_decks/` (which take them from
+`python/sg13g2_pycell_lib/sg13g2_tech_mod.json`, key `drc_rules`) and from
+`sg13g2_maximal.drc`, with line numbers.
 
 | rule | Magic (drc.tech) | KLayout deck |
 |---|---|---|
@@ -172,16 +182,15 @@ M2.b. KLayout values are from
 | Via2 size / space | area >= 0.20 / 0.21 (l.478, 480) | 0.19 exact / 0.22 (beol/5_20_vian.drc, Vn_a, Vn_b) |
 | Metal2 / Metal3 enclosure of Via2 | 0.045 in one direction each (l.482-485) | V2.c 0.005 (Vn_c), V2.c1 0.05 (maximal l.2475); M3.c 0.005, M3.c1 0.05 (l.2342, 2348) |
 
-A via stack that passes both Magic DRC and the KLayout deck: `via1` area
-(0,0)-(0.2,0.2), `metal1` (-1,-0.045)-(0.205,0.245) and `metal2`
-(-0.045,-0.005)-(0.245,1.5). GDS output: Via1 cut (0.005,0.005)-(0.195,0.195).
-The same pattern works for via2 with metal2 and metal3.
+This Via1 stack passes both Magic DRC and the KLayout deck: `via1` area (0,0)-(0.2,0.2),
+`metal1` (-1,-0.045)-(0.205,0.245) and `metal2` (-0.045,-0.005)-(0.245,1.5). Its GDS
+output has the Via1 cut at (0.005,0.005)-(0.195,0.195). The same pattern works for `via2`
+with `metal2` and `metal3`.
 
 ## Known messages
 
-- Loading an npn or resistor .mag prints "Mask-hint property number of
-  values is not divisible by four. Truncated." The stored MASKHINTS_CONTBAR
-  values read back correctly (4 or 8 values). GDS output copies the PCell
-  GDS, so the hint is not used.
-- A lone device in the KLayout deck hits only the global density rules
-  (AFil.g/g1, GFil.g, M1.j to M5.j, TM1.c, TM2.c). They apply to a full chip.
+- Loading an npn or resistor .mag prints "Mask-hint property number of values is not
+  divisible by four. Truncated." The stored MASKHINTS_CONTBAR values read back correctly
+  (4 or 8 values). GDS output copies the PCell GDS, so the hint is not used.
+- A lone device in the KLayout deck hits only the global density rules (AFil.g/g1, GFil.g,
+  M1.j to M5.j, TM1.c, TM2.c), which apply to a full chip.

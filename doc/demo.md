@@ -1,102 +1,119 @@
 # Demonstrator `itrim_demo` (first slice routed)
 
 The demonstrator is the retiming path of *Design of Multi-GHz Data Converter Components*,
-chapter 5, in Itrim cells: a 4-bit input register, the row/column thermometer decoder, 15
-retiming DFFs, the clock tree, a divide-by-two trigger output, bias and reset. Its first
-slice, the trigger and four retiming DFFs, is placed, routed and signed off by the routed
-check (section "Routed slice" below). The rest is not built yet (`signoff/pending`, rows
-`demo:*` and `unbuilt:demo:*`).
+chapter 5, built from Itrim cells. It contains a 4-bit input register, the row/column
+thermometer decoder, 15 retiming DFFs, the clock tree, a divide-by-two trigger output, bias
+and reset. Its first slice, the trigger and four retiming DFFs, is placed and routed and
+passes signoff's routed check (section "Routed slice"). The rest is not built yet
+(`signoff/pending`, rows `demo:*` and `unbuilt:demo:*`).
 
 ## Decoder equation
 With the row code r = (B3 B2) and the column code c = (B1 B0), R[i] = 1 when r >= i and
-C[j] = 1 when c >= j (equations 5.2 and 5.3; R[0] = C[0] = 1, R[4] = 0). Output k = 4 i + j
-(k = 1 to 15) is
+C[j] = 1 when c >= j (equations 5.2 and 5.3, with R[0] = C[0] = 1 and R[4] = 0). Output
+k = 4 i + j (k = 1 to 15) is
 
     Q[i,j] = R[i] C[j] + R[i+1]
 
-Equation 5.1 as printed, R[i] C[j] + R[i-1], reduces to R[i-1], because R[i] implies R[i-1].
-Itrim builds the corrected form. `itrim/decoder.py` is the logic model;
-`tests/test_decoder.py` checks it against the thermometer code for all 16 codes, and shows
-that the printed form is wrong for each of the 15 outputs.
+Equation 5.1 as printed, R[i] C[j] + R[i-1], reduces to R[i-1] because R[i] implies R[i-1].
+We build the corrected form (design review D3). `itrim/decoder.py` is the logic model, and
+`tests/test_decoder.py` checks it against the thermometer code for all 16 codes and shows
+that the printed form is wrong for each of the 15 outputs. The decoder of the
+demonstrator's netlist, which the slice does not contain yet, is to be written from that
+model's equation.
 
 ## Skew bench code sequence
-Requirements of the `skew` bench (architecture section 4), in priority order:
+Requirements of the `skew` bench (architecture, section 4), in priority order:
 1. The code sequence visits all 16 codes, and every one of the 15 outputs rises and falls at
    least once. `itrim.decoder.bench_sequence()` gives such a sequence (0, 15, 1, 14, ... 7,
-   8, 0); `check_sequence()` refuses one that misses a code or an edge.
+   8, 0), and `check_sequence()` refuses one that misses a code or an edge.
 2. Each retimed word is compared with the thermometer code of the code applied at the
    block's input (`decode_errors()`), and the count is the figure `skew.errors`.
 3. Skew is the worst spread over outputs, both edges and all codes of the sequence.
 
-Why (second plan review, case 2): a netlist that swaps C[1] and C[3] gives the right word
-for codes 0 and 15, so a sequence 0, 15, 0 counts no error, while code 1 sets output 3
-instead of output 1. LVS cannot see it, since the layout follows the same netlist.
-`tests/test_decoder.py` holds that case: 0 errors on 0, 15, 0, and errors on
-`bench_sequence()`; every swap of two column signals is caught the same way.
+The reason is case 2 of the second plan review (design review R2). A netlist that swaps C[1]
+and C[3] gives the right word for codes 0 and 15, so a sequence 0, 15, 0 counts no error,
+while code 1 sets output 3 instead of output 1. LVS cannot see it, since the layout follows
+the same netlist. `tests/test_decoder.py` holds that case (0 errors on 0, 15, 0, and errors
+on `bench_sequence()`), and every swap of two column signals is caught the same way.
 
 ## Routed slice
-`make demo` builds it from source in `build/demo/`: `demo/place.tcl` and `demo/route.tcl`
-(OpenROAD), `demo/gds.tcl` (Magic), then `python3 -m itrim.pairs` on the routed DEF.
-signoff's routed check judges the ODB and the GDS (`[routed]` in signoff/itrim.toml).
+`make demo` builds the slice from source in `build/demo/`. `demo/place.tcl` and
+`demo/route.tcl` run in OpenROAD and `demo/gds.tcl` in Magic, then `python3 -m itrim.pairs`
+measures the routed DEF. signoff's routed check judges the ODB and the GDS (`[routed]` in
+signoff/itrim.toml).
 
-Contents (`demo/itrim_demo.v`; the LVS reference `demo/itrim_demo.spice` is written from the
-same cell list, never from the layout):
-1. Trigger: a divide-by-two of two `itrim_latch`. `u_trig_m` has its clock pins twisted
-   (transparent while CK is low) and takes the slave's inverted output; `u_trig_s` toggles
-   on every rising edge of CK. Its QE QEN are the block pins TQE TQEN.
-2. Four retiming `itrim_dff`, `u_rt0` to `u_rt3`: D DN from block pins D0 DN0 to D3 DN3,
-   CK CKN from the block's clock pins, QE QEN to block pins QE0 QEN0 to QE3 QEN3.
-3. VBIAS is one net, fed from a block pin until `itrim_bias` exists; VCC and VEE reach
-   every cell by its rails.
-The retiming DFFs' Q QN and the master latch's QE QEN load nothing. No termination is
-placed yet: `itrim_term` is not drawn (review E1 says where it goes).
+The netlist is `demo/itrim_demo.v`. The LVS reference `demo/itrim_demo.spice` is written from
+the same cell list, never from the layout. The slice contains:
+1. The trigger, a divide-by-two of two `itrim_latch`. `u_trig_m` has its clock pins twisted
+   (transparent while CK is low) and takes the slave's inverted output. `u_trig_s` toggles
+   on every rising edge of CK, and its QE QEN are the block pins TQE TQEN.
+2. Four retiming `itrim_dff`, `u_rt0` to `u_rt3`. D DN come from block pins D0 DN0 to
+   D3 DN3, CK CKN from the block's clock pins, and QE QEN go to block pins QE0 QEN0 to
+   QE3 QEN3.
+3. VBIAS is one net, fed from a block pin until `itrim_bias` exists (design review D4). VCC
+   and VEE reach every cell by its rails.
+
+The retiming DFFs' Q QN and the master latch's QE QEN load nothing. No termination is placed
+yet because `itrim_term` is not drawn. A termination on the slice's clock input would pull
+an L2 net to VCC (design review E1). When the cell is drawn (step 5) it goes on an L1 pair
+of the slice, a retiming DFF's D DN from block pins, and it moves to the clock input with
+the `itrim_buf` tree (step 8).
 
 Floorplan (place.tcl computes it from the cell list):
 
     row 1 (MX):  u_rt2 itrim_dff | u_trig_s itrim_latch | u_rt3 itrim_dff
     row 0 (R0):  u_rt0 itrim_dff | u_trig_m itrim_latch | u_rt1 itrim_dff
 
-Each row is 194.4 um of `itrim_site` (405 sites), filled: no fill cell exists yet, so
-place.tcl stops when rows come out unequal. The rows share their VCC rail; VEE runs along
-the block's bottom and top edges. The core is 194.4 x 52.92 um; a 10.08 um margin on
-every side holds the block pins and the outer rails' halves.
+Each row is 194.4 um of `itrim_site` (405 sites) and is filled. No fill cell exists yet, so
+place.tcl stops when rows come out unequal. The rows share their VCC rail, and VEE runs
+along the block's bottom and top edges. The core is 194.4 x 52.92 um, and a 10.08 um margin
+on every side holds the block pins and the outer rails' halves. place.tcl makes the rows
+itself, because OpenROAD's initialize_floorplan snaps the core's corner to a whole row
+height (26.46 um) from the die's origin and would not keep that margin (design review P6).
 
 Routing:
-1. Supply: TopMetal1 straps and via stacks as doc/template.md, section 5, item 6 gives.
-   The straps are the VCC and VEE pins, on the die's bottom and top edges. They stand
-   30.24 um apart since issue 8 (40.32 um before), for the resized latch's current; the
-   pair table and the wire lengths below came out the same.
-2. VBIAS: one Metal4 strap, 1.0 um wide, 1.44 um inside the core's left edge, from the
+1. Supply. TopMetal1 straps and via stacks are as the cell template gives them
+   (doc/template.md, section 5, item 6). The straps are the VCC and VEE pins, on the die's
+   bottom and top edges. They stand 30.24 um apart since issue 8 (40.32 um before), for the
+   resized latch's current, and the pair table and the wire lengths below came out the
+   same.
+2. VBIAS. One Metal4 strap, 1.0 um wide, runs 1.44 um inside the core's left edge from the
    VBIAS pin on the bottom edge across both rows' Metal3 tracks, with 2 x 4 Via3 on each.
-3. The clock pair CK CKN is drawn by route.tcl as a matched pair (special wiring, which the
-   router leaves alone): a Metal4 trunk from the block pins, a Metal5 branch pair in each
-   row (P at cell height 7.77 um, N at 8.61 um, mirrored in row 1), and Metal4 drops to
-   each load, all on adjacent tracks, P left. A DFF is landed by a Via3 on its Metal3
-   clock runs (doc/template.md, section 4, item 4), a latch by Via2 and Via3 stacked on
-   a Metal3 patch on its Metal2 stripe. Left to the router, the pair's two trees came out
-   19.4 um and 20.3 um apart in length (two strap offsets), and 92.8 um apart once the
-   DFF's clock runs were pins (runs of 2026-12-20 during this work).
-4. The other 20 signal nets: OpenROAD's global and detailed router, wires on Metal3 to
-   Metal5 and Via2 onto the cells' Metal2 pin stripes (detailed_route, seed 1), with no
-   violation left. Block pins are Metal4 on the bottom
-   edge (row 0's loads) or the top edge (row 1's), at the x of the cell pin they feed, so
-   P and N start one track apart.
+3. Clock pair. route.tcl draws CK CKN as a matched pair in special wiring, which the router
+   leaves alone (design review P3, D10). A Metal4 trunk runs from the block pins, a Metal5
+   branch pair runs in each row (P at cell height 7.77 um, N at 8.61 um, mirrored in
+   row 1), and Metal4 drops go to each load. All of it is on adjacent tracks with P left. A
+   DFF is landed by a Via3 on its Metal3 clock runs (doc/template.md, section 4, item 4),
+   and a latch by Via2 and Via3 stacked on a Metal3 patch on its Metal2 stripe. The router
+   routes each net alone. Left to it, the pair's two trees came out 19.4 um and 20.3 um
+   apart in length (two strap offsets), and 92.8 um apart once the DFF's clock runs were
+   pins (runs of 2026-12-20).
+4. The other 20 signal nets. OpenROAD's global and detailed router lays them with wires on
+   Metal3 to Metal5 and Via2 onto the cells' Metal2 pin stripes (detailed_route, seed 1),
+   with no violation left. Block pins are Metal4 on the bottom edge (row 0's loads) or the
+   top edge (row 1's), at the x of the cell pin they feed, so P and N start one track
+   apart.
+
+Two changes to the cells came from routing. Pin access was slow while every connected shape
+was part of a LEF pin (design review P1), and the DFF's slave clock stripes could not be
+reached on Metal3 (design review P2). Both are described in doc/template.md, section 4,
+items 3 and 4.
 
 ### Pair lengths
 Requirements of the pair measure (`itrim/pairs.py`), in priority order:
 1. Every signal net of the block is half of a pair, P and N named as the cells name them
-   (CK and CKN, D0 and DN0, tm and tmn); a net without partner fails.
-2. A net's length is the sum of its routed segments, from NETS and SPECIALNETS alike;
-   vias and patches add none. Nets of USE POWER, GROUND and ANALOG (VBIAS) are left out.
+   (CK and CKN, D0 and DN0, tm and tmn). A net without a partner fails.
+2. A net's length is the sum of its routed segments, from NETS and SPECIALNETS alike. Vias
+   and patches add none. Nets of USE POWER, GROUND and ANALOG (VBIAS) are left out.
 3. A pair whose |P - N| exceeds the bound fails `make demo`.
 
-The bound is 20 um. The design review puts a 450 um Metal4 branch at 93 ohm and 42 fF,
-about 2 ps of RC delay (0.5 R C). That delay grows as the length squared, so at 450 um it
-grows by 2 x 1.95 ps / 450 um = 8.7 fs a um: 20 um is 0.17 ps, under a tenth of the 2 ps
-skew target.
+The bound is 20 um. The design review puts a 450 um Metal4 branch at 93 ohm and 42 fF, about
+2 ps of RC delay (0.5 R C). That delay grows as the length squared, so at 450 um it grows by
+2 x 1.95 ps / 450 um = 8.7 fs a um. 20 um is then 0.17 ps, under a tenth of the 2 ps skew
+target.
 
-Pair lengths of the routed slice (`make demo`, 2026-12-20, the run of this issue's
-closing note; table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
+Pair lengths of the routed slice (`make demo`, 2026-12-20, the run of this issue's closing
+note, table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
 
 | pair | P (um) | N (um) | P - N (um) | P layers | N layers | within 20 um |
 |---|---|---|---|---|---|---|
@@ -113,35 +130,37 @@ closing note; table written by `python3 -m itrim.pairs build/demo/2_route.def --
 | tm tmn | 41.28 | 44.22 | -2.94 | Metal3 Metal4 | Metal3 Metal4 | yes |
 | ts tsn | 40.38 | 46.08 | -5.70 | Metal3 Metal4 | Metal3 Metal4 | yes |
 
-What "routed as a pair" means here: the clock pair is drawn as a pair; the router routes
-every other net alone, but from pins one track apart and on the same layers (Metal3 to
-Metal5 wires, Via2 onto the Metal2 pin stripes), and every pair above came out on the same
-layers. With Metal2 wires allowed as well, the router laid 86 um of Metal2 jogs over the
-cells and seven of the eleven pairs differed in layers (earlier run of 2026-12-20). The
-QE QEN pairs differ by 3.36 um because the cells' QE and QEN stripes stand at different
-heights (13.2 to 15.2 um and 10.0 to 12.0 um), and tm tmn, ts tsn by 2.94 and 5.70 um for
-the same reason (Q and QN stripes); no routing takes that out.
+Only the clock pair is drawn as a pair. The router routes every other net alone, but from
+pins one track apart and on the same layers (Metal3 to Metal5 wires, Via2 onto the Metal2
+pin stripes), and every pair above came out on the same layers. With Metal2 wires allowed
+as well, the router laid 86 um of Metal2 jogs over the cells and seven of the eleven
+router-made pairs differed in layers (an earlier run of 2026-12-20, design review P4).
+
+The QE QEN pairs differ by 3.36 um because the cells' QE and QEN stripes stand at different
+heights (13.2 to 15.2 um and 10.0 to 12.0 um). tm tmn and ts tsn differ by 2.94 and 5.70 um
+for the same reason (Q and QN stripes), and no routing takes that out (design review P5). A
+later cell that needs a matched output pair must keep its two stripes at one height.
 
 Hand measurement (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
 (tests/cases/route_excerpt.def), tm's segments sum to 21.12 + 14.28 + 5.04 = 40.44 um and
-tmn's to 21.12 + 23.10 = 44.22 um from their coordinates; the measure gives the same. In the
-run above, the router-made nets add up to 554.16 um by the measure, and OpenROAD reports
+tmn's to 21.12 + 23.10 = 44.22 um from their coordinates, and the measure gives the same. In
+the run above the router-made nets add up to 554.16 um by the measure, and OpenROAD reports
 554 um of wire for them.
 
 ### Area, wire length and run time
-From the same `make demo` run (8 cores; `build/demo/times.txt`); the 2-core times are from
-`.ci/run` on a clean clone under `taskset -c 0,1` (2026-12-20):
+The figures come from the same `make demo` run (8 cores, `build/demo/times.txt`). The 2-core
+times are from `.ci/run` on a clean clone under `taskset -c 0,1` (2026-12-20).
 
 | figure | value |
 |---|---|
 | die | 214.56 x 73.08 um = 15,680 um2 |
 | core (two rows) | 194.4 x 52.92 um = 10,288 um2, all of it cells |
-| signal wire, router-made (20 nets) | 554 um (OpenROAD's report): 86 um Metal3, 467 um Metal4 |
-| signal wire, clock pair (script-made) | 605.9 um (the measure: 302.15 + 303.75) |
-| placement (demo/place.tcl) | 0.28 s; 0.31 s on 2 cores |
-| routing (demo/route.tcl: supply, VBIAS, clock pair, router) | 3.63 s on 8 threads; 4.78 s on 2 |
-| GDS (demo/gds.tcl) | 0.71 s; 0.84 s on 2 cores |
+| signal wire, router-made (20 nets) | 554 um (OpenROAD's report), of which 86 um Metal3 and 467 um Metal4 |
+| signal wire, clock pair (script-made) | 605.9 um (the measure, 302.15 + 303.75) |
+| placement (demo/place.tcl) | 0.28 s, 0.31 s on 2 cores |
+| routing (demo/route.tcl: supply, VBIAS, clock pair, router) | 3.63 s on 8 threads, 4.78 s on 2 |
+| GDS (demo/gds.tcl) | 0.71 s, 0.84 s on 2 cores |
 
-The signoff run of the closing note judges the GDS: DRC clean in the kit's KLayout deck,
-LVS 124 devices matched, every row cell used as drawn (routed check; 140 before issue 8
-took the followers out of `itrim_dff`'s master).
+The signoff run of the closing note judges the GDS in the routed check. It is DRC clean in
+the kit's KLayout deck, LVS matches 124 devices (140 before issue 8 took the followers out
+of `itrim_dff`'s master), and every row cell is used as drawn (design review D4).

@@ -1,58 +1,67 @@
 # Speed of `itrim_latch` and `itrim_dff`
 
-Requirement 2 (architecture, section 3.6; review E2): the divider's highest toggle rate, and
-the clock-to-Q, swing and tail current of the latch and the DFF, at tt and ss, on the
-netlists of `signoff extract`. These figures go into the datasheets of the next step. Runs
-named below:
+We measure the divider's highest toggle rate, and the clock-to-Q, swing and tail current of
+the latch and the DFF, at tt and ss on the netlists of `signoff extract` (architecture,
+section 3.6, requirement 2, and design review E2). These figures go into the datasheets of
+the next step.
 
-- **signoff run**: `signoff run signoff/itrim.toml` of 2026-12-20 (issue 8), benches
-  `toggle` and `dff`; each prints its figures into
-  `build/signoff/itrim/spec/<bench>/<corner>/command.log`.
-- **sim runs**: `signoff sim signoff/itrim.toml <bench> --corner <tt|ss>` of the same day,
-  for the `latch` bench (no spec row reads it, so `signoff run` leaves it out) and for the
-  CPU times below.
-- **check runs**: the comparisons of tests/test_speed_bench.py, run with its functions on
-  the same extracted netlists (2026-12-20); the test file asserts them in every `make test`.
+The figures come from these runs:
+
+| run | what was run |
+|---|---|
+| signoff run | `signoff run signoff/itrim.toml` of 2026-12-20 (issue 8), benches `toggle` and `dff`. Each bench prints its figures into `build/signoff/itrim/spec/<bench>/<corner>/command.log`. |
+| sim runs | `signoff sim signoff/itrim.toml <bench> --corner <tt\|ss>` of the same day, for the `latch` bench and for the CPU times of section 4. No spec row reads the `latch` bench, so `signoff run` leaves it out. |
+| check runs | The comparisons of tests/test_speed_bench.py, run with its functions on the same extracted netlists (2026-12-20). The test file asserts them in every `make test`. |
 
 ## 1. Benches
-All three are `[[bench]]` commands of signoff/itrim.toml, written in Tcl (`benches/`), one
-ngspice thread a run, fixed counts and no time limits. `benches/lib.tcl` holds what they
-share with each other and with the headroom bench: VBIAS and S, the environment, the netlist
-reader, the ngspice runner and what counts as a failed run; and the trapezoid generator and
-the deck options. The measurements are `itrim/speed.py` (tests/test_speed.py).
+The three benches are `[[bench]]` commands of signoff/itrim.toml, written in Tcl under
+`benches/`. Each run uses one ngspice thread, with fixed counts and no time limit.
+`benches/lib.tcl` holds what they share with each other and with the headroom bench:
+- VBIAS and S, the environment and the netlist reader,
+- the ngspice runner and the rule for a failed run,
+- the trapezoid generator and the deck options.
 
-1. `toggle` (benches/toggle.tcl, cell `itrim_dff`): `itrim_dff` with QN to D and Q to DN;
-   its QE QEN clock a second `itrim_dff`. The clock is one differential trapezoid at every
-   frequency: high at the DFF's own QE high at the corner (a first run), 300 mV swing, a
-   20 to 80 % edge of 3 ps (0.3 of the 10 ps period at 100 GHz, the list's top; the
-   generator refuses an edge over 0.3 of its period). Frequencies: 1, 2, 5, 10, 20, 30,
-   40, 50, 60, 70, 80, 90, 100 GHz in turn until one does not divide, then four bisections.
-   A run is 8 settling and 16 counted periods; a frequency divides when the clock crosses
-   upward 16 times in the window, Q - QN exactly 8 times, and the swing of Q and of QN
-   reaches half the DC swing. `fmax_ghz` is the highest frequency at and below which every
-   tried one divides. `slow_edge_ps`: at 1 GHz, edges of 3, 10, 20, 50, 100, 200, 300 ps
-   in turn; the slowest at and below which every edge divides.
+The measurements are in `itrim/speed.py` (tests/test_speed.py).
+
+1. `toggle` (benches/toggle.tcl, cell `itrim_dff`). An `itrim_dff` with QN to D and Q to DN
+   divides the clock by two, and its QE QEN clock a second `itrim_dff`.
+   - The clock is one differential trapezoid at every frequency. Its high level is the
+     DFF's own QE high at the corner (taken from a first run), its swing is 300 mV and its
+     20 to 80 % edge is 3 ps. That edge is 0.3 of the 10 ps period at 100 GHz, the top of
+     the list, and the generator refuses an edge over 0.3 of its period.
+   - The frequencies 1, 2, 5, 10, 20, 30, 40, 50, 60, 70, 80, 90 and 100 GHz are tried in
+     turn until one does not divide, followed by four bisections.
+   - A run is 8 settling and 16 counted periods. A frequency divides when the clock crosses
+     upward 16 times in the window, Q - QN exactly 8 times, and the swing of Q and of QN
+     reaches half the DC swing.
+   - `fmax_ghz` is the highest frequency at and below which every tried frequency divides.
+   - `slow_edge_ps` is found at 1 GHz with edges of 3, 10, 20, 50, 100, 200 and 300 ps in
+     turn. It is the slowest edge at and below which every edge divides.
 2. `dff` (benches/speed.tcl itrim_dff, cells `itrim_dff` and `itrim_latch`) and `latch`
-   (benches/speed.tcl itrim_latch): the cell under test with a fanout-of-four load, Q QN
-   on the data pairs of four `itrim_latch` (clocked as the masters of following
-   flip-flops), QE QEN on the clock pairs of four. Clock 5 GHz (200 ps), L2 levels as
-   above; D DN at L1, changing in the middle of clock low; every edge 14 ps (20 to 80 %),
-   about the edge that QE QEN make into that load (`qe_edge_ps`, below). 4 settling and 8
-   measured periods. `clk_q_ps` is the worst of Q rising, Q falling, QE rising and QE
-   falling, each from the CK - CKN crossing to the output pair's crossing. `swing_mv`:
-   Q sampled 20 ps before each rising clock crossing, the least high less the greatest
-   low. `tail_ma`: the mean collector current of each tail source (the greater of the
-   DFF's two). `supply_ma`: the cell's own supply source. The latch bench adds a second
-   copy held transparent for `d_q_ps` (from each D - DN crossing).
+   (benches/speed.tcl itrim_latch). The cell under test drives a fanout-of-four load. Q QN
+   go to the data pairs of four `itrim_latch` (clocked as the masters of following
+   flip-flops), and QE QEN to the clock pairs of four more.
+   - The clock is 5 GHz (200 ps) at the L2 levels given above. D DN are at L1 and change in
+     the middle of clock low. Every edge is 14 ps (20 to 80 %), about the edge that QE QEN
+     make into that load (`qe_edge_ps`, below).
+   - A run is 4 settling and 8 measured periods.
+   - `clk_q_ps` is the worst of Q rising, Q falling, QE rising and QE falling, each from
+     the CK - CKN crossing to the output pair's crossing.
+   - `swing_mv` is taken from Q sampled 20 ps before each rising clock crossing, as the
+     least high less the greatest low.
+   - `tail_ma` is the mean collector current of each tail source (the greater of the DFF's
+     two). `supply_ma` is the current of the cell's own supply source.
+   - The latch bench adds a second copy, held transparent, for `d_q_ps` (from each D - DN
+     crossing).
 
 ## 2. Figures
-Extracted netlists; signoff run (`toggle`, `dff`) and sim runs (`latch`).
+Extracted netlists, signoff run (`toggle`, `dff`) and sim runs (`latch`):
 
 | bench | figure | tt | ss | specification |
 |---|---|---|---|---|
-| toggle | `fmax_ghz` | 91.25 | 65 | at least 40 (`toggle`); at least 80 at tt (`toggle_stretch`): met |
+| toggle | `fmax_ghz` | 91.25 | 65 | at least 40 (`toggle`), at least 80 at tt (`toggle_stretch`): met |
 | toggle | `slow_edge_ps` | 50 | 50 | none yet (a datasheet line, next step) |
-| dff | `clk_q_ps` | 11.326 | 14.649 | at most 15 (`dff_clk_q`); at most 8 at tt (`dff_clk_q_stretch`): missed |
+| dff | `clk_q_ps` | 11.326 | 14.649 | at most 15 (`dff_clk_q`), at most 8 at tt (`dff_clk_q_stretch`): missed |
 | dff | Q rising / falling (ps) | 8.320 / 8.315 | 10.453 / 10.314 | |
 | dff | QE rising / falling (ps) | 11.168 / 11.326 | 14.649 / 14.646 | |
 | dff | `swing_mv` | 279.8 | 280.6 | 250 to 450 (`dff_swing`) |
@@ -65,12 +74,23 @@ Extracted netlists; signoff run (`toggle`, `dff`) and sim runs (`latch`).
 | latch | `tail_ma` | 2.865 | 2.791 | |
 | latch | `supply_ma` | 5.545 | 4.972 | |
 
-The signoff run's spec rows, worst corner as signoff prints it: `toggle` 65 GHz at ss
-(at least 40), `dff_clk_q` 14.649 ps at ss (at most 15: a margin of 0.35 ps, 2.3 %),
-`dff_swing` 279.788 mV at tt (250 to 450). The DFF's worst output is QE, whose follower drives the four
-clock pairs; the latch is within 0.11 ps of it. At 1 GHz the divider miscounts with 100 ps
-edges (24 output periods for 16 clock periods at both corners): its two latches are both
-half open through a slow edge and it runs at its own rate (review E2).
+In the signoff run the spec rows, at the worst corner as signoff prints it, are:
+- `toggle` 65 GHz at ss (at least 40),
+- `dff_clk_q` 14.649 ps at ss (at most 15, a margin of 0.35 ps or 2.3 %),
+- `dff_swing` 279.788 mV at tt (250 to 450).
+
+The DFF's worst output is QE, whose follower drives the four clock pairs. The latch is
+within 0.11 ps of it.
+
+Slow clock edges make the divider miscount. At 1 GHz it gives 24 output periods for 16
+clock periods with 100 ps edges, at both corners, because its two latches are both half open
+through a slow edge and it runs at its own rate (design review E2). The same was seen while
+sizing `itrim_latch` (design review L1). A master-slave divider of two latches, clocked by a
+300 mV sine through bench followers, miscounted at low clock rates (below 4 GHz at tt and
+5 GHz at ss), and it divided at the same rates with 10 ps trapezoid edges. Those were the
+schematic-level sizing runs of 2026-12-19, which are not in the repository. This is why the
+`toggle` bench sweeps the clock rate from low to high with a fixed trapezoid edge. For the
+same reason the edge rate of the clock buffers (`itrim_buf`, step 8) is specified.
 
 ## 3. Checks against hand calculations and second simulations
 tests/test_speed_bench.py, at tt (check runs):
@@ -78,19 +98,96 @@ tests/test_speed_bench.py, at tt (check runs):
 | figure | bench | other way | difference | test bound |
 |---|---|---|---|---|
 | `swing_mv` (dff) | 279.8 mV | `tail_ma` x RL: 2.865 mA x 99.8 ohm (rppd formula of the kit, 260 ohm/sq and 35e-6 ohm m a head) = 286.0 mV | -2.2 % | 5 % |
-| `tail_ma` (dff) | 2.865 mA | (VBIAS - VBE) / RE: VBE 0.9565 V from one npn13G2's operating point at that current, RE 189.0 ohm: 2.876 mA | -0.4 % | 3 % |
+| `tail_ma` (dff) | 2.865 mA | (VBIAS - VBE) / RE, with VBE 0.9565 V from one npn13G2's operating point at that current and RE 189.0 ohm: 2.876 mA | -0.4 % | 3 % |
 | `clk_q_ps` (dff) | Q 8.320 / 8.315, QE 11.168 / 11.326 ps | tests/cases/dff_clkq.cir, PWL sources and ngspice's meas: Q 8.319 / 8.289, QE 11.167 / 11.298 ps | 0.03 ps at most | 0.3 ps |
 | `fmax_ghz` | 91.25 GHz | plain transients written in the test, crossings counted by the test: 8 output periods for 16 at 91.25 GHz (swing 213 mV), 6 at 91.875 GHz (one bisection step above) | | divides at, not above |
 
 ## 4. Run time
-CPU time a corner point (sim runs, user + system, on the 8-core machine): `toggle` 165 s
-(tt) and 163 s (ss), 22 and 19 ngspice runs (the signoff run's logs); `dff` 46 s and 50 s; `latch` 83 s and
-106 s (not part of `make test`).
+CPU time a corner point (sim runs, user + system, on the 8-core machine):
+
+| bench | tt | ss | ngspice runs (tt / ss, signoff run's logs) |
+|---|---|---|---|
+| `toggle` | 165 s | 163 s | 22 / 19 |
+| `dff` | 46 s | 50 s | |
+| `latch` (not part of `make test`) | 83 s | 106 s | |
 
 ## 5. What the benches changed in the cells
-doc/review.md, "Found while writing the speed benches", has each finding. In short: the
-cells as first sized gave 17.16 ps at ss, so the latch was resized (a 2.87 mA tail, RL
-99.8 ohm, followers of about 1.3 mA); the faster flip-flop then lost data at its falling
-clock edge with the logic check's 50 ps edges, so its master became `itrim_latch_m`, whose
-hold-side clock device is Nx = 2 (and which has no followers); the supply straps of the
-routed slice moved to a 30.24 um pitch for the larger current (doc/template.md, section 5).
+The cells as first sized (tail 2.0 mA, RL 153 ohm, followers 1.0 mA) missed the DFF's
+clock-to-Q at ss. The main changes that the benches made to the cells are:
+- the latch was resized to a 2.87 mA tail, RL 99.8 ohm and followers of about 1.3 mA,
+- the DFF's master became `itrim_latch_m`, whose hold-side clock device is Nx = 2 and which
+  has no followers,
+- the supply straps of the routed slice moved to a 30.24 um pitch for the larger current
+  (doc/template.md, section 5, item 1, design review S8).
+
+RL's antenna area (S5) and RE's clearance in abutment (S9) concern the template, and the
+headroom bench's state check (S6) concerns that bench. They are given in doc/template.md,
+sections 3, 2 and 8. The simulator stops at the end of this section changed the benches
+only.
+
+### Resizing the latch (design review S1)
+- As first sized, `itrim_dff` had a clock-to-Q of 17.16 ps at ss against 15 ps, on the QE
+  output with its fanout-of-four clock load (13.18 ps at tt).
+- The schematic netlist gave 13.05 ps at ss. The extracted wiring adds about 4 ps, spread
+  over Q and QN (1.6 ps), the inner nodes, QE and CK.
+- Sizing runs on the extracted netlist with its resistors changed (outside the repository)
+  gave 14.58 ps with a 2.86 mA tail, RL 100 ohm and 1.3 mA followers.
+- The latch is drawn so (RL rppd 4.5 x 1.46 um, RE 2.8 x 1.77 um, RF 1.5 x 9.66 um), with
+  the wire classes of doc/template.md, section 4, item 5, sized for the 3.19 mA tail at
+  3.63 V, 125 C.
+
+The signoff run gives 14.649 ps at ss and 11.326 ps at tt. The margin is thin (0.35 ps).
+Against the sizing run's 14.21 ps (resistors changed in the first layout's netlist), the
+drawn wire classes cost 0.37 ps and the wider RL of S5 0.07 ps. The stretch row of 8 ps at
+tt is missed.
+
+### The falling-edge race and `itrim_latch_m` (design review S2)
+The resized flip-flop lost data at its falling clock edge under the logic check's ramps
+(83 ps full, 50 ps from 20 to 80 %). The master opened while the slave was still partly
+open, and the new D reached Q (2 of 48 steps wrong at tt, 3 at ss). A sweep of tail current
+(2.4 to 2.6 mA) and swing (290 to 330 mV) on the extracted netlist found no sizing that met
+15 ps and stored correctly with 57 ps edges at both corners.
+
+The master is therefore `itrim_latch_m`, the latch's core with its hold-side clock device
+XQ6 at Nx = 2. It opens only once CK is VT ln 2 (18 mV at 25 C) below CKN, after the slave
+has closed. The slave is unchanged, and so is the clock-to-Q (14.58 ps in the sizing run
+either way). The master has no followers because they loaded nothing, so the DFF draws
+8.40 mA at tt instead of 11.0 mA.
+
+The logic check's vector sequence was rerun with slower ramps (its deck, with the edges
+rewritten):
+
+| master's XQ6 | correct up to (clock edge) | master's tail VCE at 3.63 V, 125 C |
+|---|---|---|
+| Nx = 1, cells as first sized | 65 ps at tt and ss | |
+| Nx = 2 (drawn) | 65 ps at tt, 57 ps at ss (60 ps fails at ss) | 1.3709 V (signoff run) |
+| Nx = 3 | 57 ps | 1.3995 V |
+| Nx = 4 | 80 ps | 1.4199 V, over the 1.4 V bar |
+
+The signoff run's logic check, which judges the cells with the `levels` of
+signoff/itrim.toml and VBIAS from a 1.5 V fixture, passes at tt and ss (17 of 17 items,
+design review D7). `vce_max_stress` is met with the master's tail at 1.3709 V
+(doc/template.md, section 6). Note that the DFF tolerates slow clock edges less well than
+before (57 ps against 65 ps at ss). The datasheet of the next step must state the clock
+edge it is specified for.
+
+### Simulator stops
+- Self-heating NaN (design review S3). With the kit's npn13G2 self-heating (selft = 1),
+  ngspice stopped transients of the divider with "Timestep too small" after "The
+  temperature limiting function received NaN". This happened in 5 of 5 decks at 1 GHz with
+  3 to 200 ps edges, at the default reltol of 1e-3. With selft = 0 in a copy of the model
+  card all five ran, but that was a diagnosis only and the benches keep the kit's models.
+  The kit's issue tracker reports the same symptom (IHP-Open-PDK issue 674). Every speed
+  deck sets `.option reltol=1e-5` (benches/lib.tcl, `options`), with which all five ran.
+  That holds for the runs of the signoff run but is not proven for other decks. A new
+  convergence stop fails the bench.
+- Stop time on a PULSE corner (design review S4). A transient whose stop time falls on a
+  corner of a PULSE source (a whole number of clock periods) stopped with "Timestep too
+  small" at that very time (toggle at 61.25 GHz, ss). No set of options helped (ten were
+  tried). benches/toggle.tcl and speed.tcl stop half an edge after the measured window.
+- Singular matrix in gmin stepping (design review S7). A singular matrix appears in
+  ngspice's dynamic gmin stepping on nodes that only the models' thermal branches hold (an
+  rppd's dt, an npn13G2's substrate node), and true gmin stepping then completes. The
+  headroom bench stopped on it at ss. `spice_failure` in benches/lib.tcl, used by every
+  bench, fails a run on a singular matrix only when gmin stepping does not complete after
+  it. tests/test_speed.py has both orders.
