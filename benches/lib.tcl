@@ -1,8 +1,10 @@
 proc die {msg} { puts stderr "$::bench: $msg"; exit 1 }
 
 # BENCH LEVELS
-set vbias 1.5 ;# fixture in signoff/itrim.toml until itrim_bias exists
-set swing 0.3 ;# nominal single-ended swing S (architecture, section 3.2)
+# VBIAS, the fixture in signoff/itrim.toml until itrim_bias exists
+set vbias 1.5
+# S, the nominal single-ended swing
+set swing 0.3
 
 # ENVIRONMENT
 proc bench_env {} {
