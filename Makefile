@@ -22,11 +22,12 @@ EXT   := $(CELLS:%=build/ext/%.spice)
 LEF   := $(CELLS:%=build/lef/%.lef) build/lef/itrim_site.lef
 DEVICES_STAMP := build/devices/.stamp
 
-.PHONY: all devices views gds ext lef extracted study demo mag test pytest signoff pending clean
+.PHONY: all devices views gds ext lef extracted study demo mag datasheet-rows test pytest template signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
 all: views extracted study demo
+	@for d in $(DATASHEETS); do echo "== $$d"; cat $$d; echo; done
 	@echo "Views are in build/. Not built yet (signoff/pending lists them):"
 	@grep -E '^unbuilt:' signoff/pending | sed 's/^/  /'
 
@@ -96,13 +97,26 @@ mag: $(DEVICES_STAMP)
 	    || { tail -20 build/$$c.draw.log; exit 1; }; \
 	done
 
-test: pytest signoff pending
+# DATASHEET ROWS
+# signoff/datasheet.toml is committed. The copy in build/ is what signoff's rebuilt check
+# compares it with.
+DATASHEETS := $(CELLS:%=doc/datasheet/%.md)
+datasheet-rows:
+	tclsh char/datasheet_rows.tcl signoff/datasheet.toml $(DATASHEETS)
+build/datasheet/datasheet.toml: char/datasheet_rows.tcl $(DATASHEETS) signoff/itrim.toml signoff/itrim.limits.toml
+	tclsh char/datasheet_rows.tcl $@ $(DATASHEETS)
+
+test: pytest template signoff pending
 
 # The speed bench tests simulate the extracted netlists.
 pytest: devices extracted
 	$(PYTHON) -m pytest -q tests
 
-signoff: devices views demo
+# Template numbers of magic/template.tcl on every drawn layout
+template:
+	$(PYTHON) -m itrim.template $(MAGS)
+
+signoff: devices views demo build/datasheet/datasheet.toml
 	signoff run signoff/itrim.toml -j $(JOBS)
 
 pending:

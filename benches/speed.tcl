@@ -87,5 +87,7 @@ if {$cell eq "itrim_latch"} {
 puts [speed level $data {*}$win --ref v(ck) v(ckn) --sense rise --before [expr {0.1 * $period_ps * 1e-12}] \
           --vec v(q) --scale 1000 --name swing_mv]
 puts [speed mean $data {*}$win --vec {*}$tails --scale 1000 --name tail_ma]
-puts [speed mean $data {*}$win --vec i(vvccd) --scale -1000 --name supply_ma]
+set supply [speed mean $data {*}$win --vec i(vvccd) --scale -1000 --name supply_ma]
+puts $supply
+puts "power_mw = [format %.4f [expr {[value $supply supply_ma] * $vdd}]]"
 puts "# qe_edge_ps [value $log qe_edge_ps] (QE - QEN rising, 20 to 80 % of 2 S, fanout-of-four load)"

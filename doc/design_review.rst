@@ -5,7 +5,8 @@ Design review
 Each row is one finding: the case that failed, how bad it is, what we changed (or why
 nothing), and the test or run that covers it now. D, E and R rows come from the plan's
 design review. L, B, P and S rows were found while sizing the latch, building the DFF,
-routing the slice and writing the speed benches. "signoff run" is
+routing the slice and writing the speed benches, C rows while restyling the repository and
+T rows while writing the datasheets and the template check. "signoff run" is
 ``signoff run signoff/itrim.toml`` as ``make test`` runs it. Open rows name their line in
 ``signoff/pending``. The measured detail is in the documents named in the table.
 
@@ -256,3 +257,32 @@ Severity:
      - high
      - RE placed 0.44 um from the edge.
      - Abutment check (signoff run).
+   * - C1
+     - A comment moved onto the end of ``set vbias 1.5`` in ``benches/lib.tcl`` broke the
+       test that reads VBIAS from that line, and a comparison with comments stripped did not
+       see it.
+     - low
+     - The line stands alone again. A restyle is judged by the full test run, not by the
+       comparison alone.
+     - ``tests/test_headroom_bench.py`` (``.ci/run``).
+   * - C2
+     - The documents disagreed with the build: straps every 40.32 um and 2.34 mA a rail in
+       the template's table against 30.24 um and 2.43 mA drawn, 4.8 mA against 4.9 mA in
+       ``demo/route.tcl``, 129.4 fF against 127.7 fF of DFF wiring.
+     - low
+     - Corrected to the build and the signoff run.
+     - None beyond reading: no test reads the documents.
+   * - T1
+     - ``itrim_latch`` with one of its five ptap1 ties removed (18.44 um between ties
+       against 10 um) passed drc, lvs, logic and lef.
+     - high
+     - ``make template`` checks the template's numbers on every drawn layout: ties, rails,
+       VBIAS track, pin grid (template.md, section 2).
+     - ``tests/test_template.py`` (``tests/cases/itrim_latch_ptap_gap.mag``), ``make template``
+       in ``make test``.
+   * - T2
+     - ``itrim/pairs.py`` stopped with an IndexError (a traceback, exit 1, the code of a pair
+       past its bound) on a RECT cut short at the end of a net.
+     - medium
+     - The bound test reads the closing token's index, so the DEF is refused (exit 2).
+     - ``tests/test_pairs.py``, garbled DEF cases.

@@ -148,7 +148,7 @@ def _parse_wiring(net, toks, i, special=False):
                 last = p
             elif t == "RECT":
                 # patch around the last point
-                if i + 6 > n or toks[i + 1] != "(" or toks[i + 6] != ")":
+                if i + 6 >= n or toks[i + 1] != "(" or toks[i + 6] != ")":
                     raise PairsError(f"net {net.name}: a RECT is not '( a b c d )'")
                 net.wired = True
                 i += 7

@@ -103,6 +103,7 @@ def test_a_missing_net_fails(tmp_path):
      "unknown keyword"),
     (lambda t: t[: t.index("NETS 2")], "no NETS"),
     (lambda t: t.replace("( * 30000 ) ;", "( * 30000 ;"), "no '\\)'"),
+    (lambda t: t.replace("( * 30000 ) ;", "( * 30000 ) RECT ( 0 0 10 10 ;"), "RECT"),
 ])
 def test_garbled_def_fails(mangle, msg, tmp_path):
     text = mangle(def_text(50000, 30000))

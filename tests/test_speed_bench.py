@@ -120,6 +120,24 @@ def test_clk_q_against_a_second_deck(dff, tmp_path):
     assert figs["clk_q_ps"] == pytest.approx(max(second.values()), abs=0.3)
 
 
+def datasheet_figures(bench_name):
+    proc = subprocess.run(["tclsh", "char/datasheet_rows.tcl", "--figures", bench_name], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert proc.returncode == 0, proc.stderr
+    return proc.stdout.split()
+
+
+def test_dff_prints_every_figure_the_datasheets_read(dff):
+    _, _, figs = dff
+    assert set(datasheet_figures("dff")) <= set(figs)
+
+
+def test_power_is_supply_current_times_vdd(dff):
+    _, _, figs = dff
+    assert figs["power_mw"] == pytest.approx(figs["supply_ma"] * 3.3, abs=1e-3)
+    assert 20 < figs["power_mw"] < 35    # about 8.4 mA from 3.3 V
+
+
 @pytest.fixture(scope="module")
 def toggle(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("toggle")
@@ -227,3 +245,8 @@ def test_bench_stops_on_a_missing_netlist(tmp_path):
     proc = bench(tmp_path, ["benches/toggle.tcl"], tmp_path / "none.spice")
     assert proc.returncode == 1
     assert "cannot read" in proc.stderr
+
+
+def test_toggle_prints_every_figure_the_datasheets_read(toggle):
+    _, _, figs = toggle
+    assert set(datasheet_figures("toggle")) <= set(figs)

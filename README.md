@@ -19,8 +19,11 @@ What exists now:
 - The routed slice of the demonstrator, a divide-by-two trigger and four retiming DFFs,
   placed and routed by OpenROAD and passing signoff's routed check (doc/demo.md).
 
-There is no Liberty yet, and the datasheets come with a later issue. The other cells and the
-rest of the demonstrator are listed in `signoff/pending`. The cell template (site, rails,
+The datasheets of `itrim_latch` and `itrim_dff` are in doc/datasheet/, measured after
+extraction at tt and ss. Each figure is a row of `signoff/datasheet.toml`, which
+`make datasheet-rows` writes from the datasheet tables, so every `make test` compares it with
+a fresh simulation. There is no Liberty yet. The other cells and the rest of the
+demonstrator are listed in `signoff/pending`. The cell template (site, rails,
 bias track, pins, headroom per stack level) is fixed in doc/template.md.
 doc/design_review.rst names the test or run that covers each review finding. The notes in
 doc/ cite its rows by id (for example "design review S2").
@@ -38,17 +41,18 @@ and then runs `make test`.
   npn13G2 emitters, so the benches use the netlist of `signoff extract`. `make` also runs
   the template's study (`make study`), builds the routed slice of the demonstrator
   (`make demo`: placement, routing and GDS in `build/demo/`, and the table of pair lengths),
-  and lists what is not built yet.
+  prints the datasheets and lists what is not built yet.
 - `make test` runs pytest with the extracted netlists (the speed benches' tests simulate
-  them), builds the routed slice, then runs `signoff run signoff/itrim.toml` and prints
-  `signoff/pending`.
+  them), checks the template's numbers on every drawn layout (`make template`), builds the
+  routed slice, then runs `signoff run signoff/itrim.toml` and prints `signoff/pending`.
 
 The speed benches are signoff's `[[bench]]` entries. While designing,
 `signoff sim signoff/itrim.toml latch --corner tt` prints one bench's figures.
 
-Two more targets are not part of `make`. `make mag` rewrites the committed `cells/*/*.mag` from
-their draw scripts, and `make lef` rebuilds the LEF that `lef/` holds (signoff's rebuilt
-check compares them).
+Three more targets are not part of `make`. `make mag` rewrites the committed `cells/*/*.mag`
+from their draw scripts, `make lef` rebuilds the LEF that `lef/` holds, and
+`make datasheet-rows` rewrites `signoff/datasheet.toml` after a datasheet changes (signoff's
+rebuilt check compares both with fresh copies).
 
 ## Sign-off
 `signoff` is a tool the project needs. It is installed on the machine and is not part of
@@ -73,6 +77,7 @@ demo/           the demonstrator: netlists, OpenROAD placement and routing, Magi
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
-doc/            template.md, speed.md, demo.md, design_review.rst
+doc/            template.md, speed.md, demo.md, design_review.rst, datasheet/<cell>.md
+char/           datasheet rows (make datasheet-rows)
 tests/          pytest, with cases/ (own inputs) and faults/ (planted fault patches)
 ```

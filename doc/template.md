@@ -44,6 +44,21 @@ The measured figures on this page come from these runs:
 Each cell draws its rails wholly inside its own outline, so a cell is clean alone and in
 every abutment (signoff run: drc and abutment pass on `itrim_latch`).
 
+signoff does not judge these numbers, so `make template` (itrim/template.py, part of
+`make test`) reads them from `magic/template.tcl` and checks every drawn layout, subcells
+flattened:
+- the outline (`FIXED_BBOX`) is a whole number of sites wide and 26.46 um high,
+- Metal1 covers both rails and Metal3 the VBIAS track from edge to edge, each with its port
+  label on exactly that shape (contacts count with the metals they carry, as the kit's Magic
+  tech file gives them),
+- every ptap1 tie lies under the VEE rail with its Activ at y = 1.2 um, adjacent ties are at
+  most 10 um apart, and each edge is at most 5 um from the nearest tie, so that two abutted
+  cells keep the 10 um in either flip,
+- every Metal2 pin label is 0.21 um wide on a track centre, P and N on adjacent tracks.
+
+All three drawn layouts pass, with ties 9.22 um apart and 1.0 um from each edge. The latch
+with its middle tie removed fails at 18.44 um (tests/test_template.py, design review T1).
+
 RE is placed 0.44 um from the cell's edge. At 0.2 um its pSD, EXTBlock and SalBlock came too
 close to a neighbour's in abutment (pSD.b and EXTB.b), and at 0.36 um Sal.b still failed
 (design review S9). With 0.44 um the abutment check passes (signoff run).
@@ -67,7 +82,7 @@ close to a neighbour's in abutment (pSD.b and EXTB.b), and at 0.36 um Sal.b stil
      times the kit's sg13g2_dfrbp_1 (52.6 um2). Its wiring adds 65.4 fF (figure
      `itrim_latch.wiring_fF`).
    - `itrim_dff` is two latches side by side, 77.76 x 26.46 um = 2057.5 um2 (figure
-     `itrim_dff.area_um2`, wiring 129.4 fF), 39.1 times sg13g2_dfrbp_1. That is inside the
+     `itrim_dff.area_um2`, wiring 127.7 fF), 39.1 times sg13g2_dfrbp_1. That is inside the
      plan's 20 to 40 times (architecture, section 5).
    - `itrim_dff` adds no device and no tie of its own. The latches' rails, VBIAS track and
      ptap1 ties abut, and its own wiring is four Metal3 runs with Via2 onto the latches'

@@ -1,0 +1,108 @@
+# itrim_dff
+
+Master-slave ECL D flip-flop, the retiming flip-flop of the library. It samples D on the
+rising edge of CK. The master is `itrim_latch_m`, the latch's core without followers and with
+its hold-side clock device at Nx = 2, so that it opens only after the slave has closed
+(design review S2). The slave is an `itrim_latch`, which gives the outputs both levels. The
+cell is two latches side by side, 77.76 x 26.46 um on the Itrim template (162 sites).
+
+## Pins
+
+Levels are for VCC = vdd and VEE = 0 V. L1 is the collector level and L2 one follower VBE
+below it. The bounds are those of the logic check (`levels` in signoff/itrim.toml), and the
+measured levels come from the first run of the `toggle` bench (doc/template.md, section 6).
+
+| pin | direction | level | bound | measured, tt | measured, ss |
+|---|---|---|---|---|---|
+| D, DN | input | L1 | vdd - 0.3 V to vdd | | |
+| CK, CKN | input | L2 | vdd - 1.2 V to vdd - 0.9 V | | |
+| Q, QN | output | L1 | low under vdd - 0.25 V, high over vdd - 0.05 V | low vdd - 0.284 V | low vdd - 0.294 V |
+| QE, QEN | output | L2 | low under vdd - 1.04 V, high over vdd - 0.93 V | high 2.400 V (vdd - 0.900 V) | high 2.143 V (vdd - 0.827 V) |
+| VBIAS | input | tail bias | 1.5 V above VEE until `itrim_bias` exists | | |
+| VCC, VEE | supply | | 3.3 V (tt), 2.97 V (ss), 0 V | | |
+
+A pair is P then N on adjacent Metal2 tracks, and a pin is logic 1 when P is above N. CK and
+CKN also have the cell's two Metal3 clock runs as pin shapes (doc/template.md, section 4).
+
+## Figures
+
+Every figure is taken on the netlist of `signoff extract` (Magic extraction with parasitic
+capacitance) and is a row of `signoff/datasheet.toml`, so each `make test` checks it
+against a fresh ngspice run.
+
+| figure | signoff figure | corner | value | tolerance | run |
+|---|---|---|---|---|---|
+| swing of Q, single-ended | `dff.swing_mv` | tt | 279.79 mV | 5 % | sim run |
+| swing of Q, single-ended | `dff.swing_mv` | ss | 280.65 mV | 5 % | sim run |
+| tail current, greater of the two latches | `dff.tail_ma` | tt | 2.8654 mA | 3 % | sim run |
+| tail current, greater of the two latches | `dff.tail_ma` | ss | 2.792 mA | 3 % | sim run |
+| supply current | `dff.supply_ma` | tt | 8.4041 mA | 3 % | sim run |
+| supply current | `dff.supply_ma` | ss | 7.7471 mA | 3 % | sim run |
+| power | `dff.power_mw` | tt | 27.733 mW | 3 % | sim run |
+| power | `dff.power_mw` | ss | 23.009 mW | 3 % | sim run |
+| clock-to-Q, worst of Q and QE edges | `dff.clk_q_ps` | tt | 11.326 ps | 5 % | sim run |
+| clock-to-Q, worst of Q and QE edges | `dff.clk_q_ps` | ss | 14.649 ps | 5 % | sim run |
+| maximum toggle rate, divide-by-two | `toggle.fmax_ghz` | tt | 91.25 GHz | 10 % | signoff run |
+| maximum toggle rate, divide-by-two | `toggle.fmax_ghz` | ss | 65 GHz | 10 % | signoff run |
+| slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | tt | 50 ps | 25 % | signoff run |
+| slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | ss | 50 ps | 25 % | signoff run |
+| area | `itrim_dff.area_um2` | tt | 2057.53 um2 | 1 % | layout |
+| area | `itrim_dff.area_um2` | ss | 2057.53 um2 | 1 % | layout |
+
+Runs:
+- sim run: `signoff sim signoff/itrim.toml dff` of 2026-12-20, bench `dff`
+  (benches/speed.tcl itrim_dff), on the cells of issue 8.
+- signoff run: `signoff run signoff/itrim.toml` of 2026-12-20 at commit 4513265, bench
+  `toggle` (benches/toggle.tcl).
+- layout: signoff's own area figure, the cell's outline.
+
+The edges of the clock-to-Q, at each corner:
+
+| edge | tt | ss |
+|---|---|---|
+| CK to Q rising, falling | 8.320, 8.315 ps | 10.453, 10.314 ps |
+| CK to QE rising, falling | 11.168, 11.326 ps | 14.649, 14.646 ps |
+
+The toggle rate is searched over 1, 2, 5, 10, 20 to 100 GHz in steps of 10 GHz and then four
+bisections, so it is known to 0.625 GHz. The slowest edge is one of 3, 10, 20, 50, 100, 200
+and 300 ps, so a 25 % tolerance fails on both neighbours of 50 ps.
+
+## Conditions
+
+- Load: fanout of four. Q QN drive the data pairs of four `itrim_latch`, and QE QEN drive
+  the clock pairs of four more.
+- Clock for the delays and currents: 5 GHz, a differential trapezoid at the L2 levels, 300 mV
+  swing, 14 ps from 20 to 80 %. D DN change in the middle of clock low with the same edge.
+- Clock for the toggle rate: a differential trapezoid at the DFF's own QE levels, 300 mV
+  swing, 3 ps from 20 to 80 %. The flip-flop divides with QN to D and Q to DN, and its QE QEN
+  clock a second `itrim_dff`.
+- Delays run from the crossing of the input pair to the crossing of the output pair. The
+  swing is Q sampled 20 ps before each rising clock crossing, and the currents are means over
+  8 clock periods.
+- VBIAS is 1.5 V from an ideal source.
+
+## Choosing the cell
+
+- The flip-flop is specified for clock edges up to 50 ps (20 to 80 %). With the logic check's
+  vectors it stores correctly up to 57 ps at ss and 65 ps at tt, and fails at 60 ps at ss
+  (design review S2). Drive CK from QE QEN of another Itrim cell or from a clock buffer with
+  edges inside that.
+- Take outputs to other cells' clock pairs from QE QEN, and to data pairs from Q QN. QE is
+  about 3 ps slower than Q because of the follower.
+- The clock-to-Q at ss is 14.649 ps against the 15 ps the library is held to, so a load
+  heavier than fanout of four on QE QEN, or a slower clock edge, will take it past.
+- The cell draws its current whether it switches or not, so its power is the supply current
+  times VCC at any clock rate.
+
+Compared with the kit's sg13g2_dfrbp_1, at its Liberty's typical corner
+(`sg13g2_stdcell_typ_1p20V_25C`):
+
+| | itrim_dff (tt) | sg13g2_dfrbp_1 | ratio |
+|---|---|---|---|
+| area | 2057.5 um2 | 52.6 um2 | 39.1 |
+| clock-to-Q | 11.3 ps (fanout of four, 14 ps clock edge) | 189.9 ps rising, 172.3 ps falling (1 fF, 18.6 ps clock edge) | 1/16.8 |
+| power at rest | 27.7 mW | 567 pW leakage | 4.9e7 |
+| energy of a Q transition | 2.8 pJ a cycle at 10 GHz, the static power | about 0.030 pJ (internal power of Q at 1 fF) | 92 |
+
+The CMOS flip-flop's own clock-to-Q of about 0.19 ns already takes two periods of a 10 GHz
+clock, so it cannot retime at the rates this cell is built for.
