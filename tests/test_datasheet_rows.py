@@ -58,7 +58,7 @@ def test_committed_rows_have_the_locked_fault_row():
         assert row["min"] > middle / 2 and row["max"] < middle * 2, row["name"]
 
 
-# ONE ROW BY HAND
+# ONE ROW AGAINST A HAND CALCULATION
 
 def test_row_from_value_and_tolerance(tmp_path):
     # 11.326 ps +- 5 %: 10.7597 to 11.8923 ps
