@@ -55,24 +55,11 @@ The measurements are in `itrim/speed.py` (tests/test_speed.py).
      crossing).
 
 ## 2. Figures
-Extracted netlists, signoff run (`toggle`, `dff`) and sim runs (`latch`):
-
-| bench | figure | tt | ss | specification |
-|---|---|---|---|---|
-| toggle | `fmax_ghz` | 91.25 | 65 | at least 40 (`toggle`), at least 80 at tt (`toggle_stretch`): met |
-| toggle | `slow_edge_ps` | 50 | 50 | none yet (a datasheet line, next step) |
-| dff | `clk_q_ps` | 11.326 | 14.649 | at most 15 (`dff_clk_q`), at most 8 at tt (`dff_clk_q_stretch`): missed |
-| dff | Q rising / falling (ps) | 8.320 / 8.315 | 10.453 / 10.314 | |
-| dff | QE rising / falling (ps) | 11.168 / 11.326 | 14.649 / 14.646 | |
-| dff | `swing_mv` | 279.8 | 280.6 | 250 to 450 (`dff_swing`) |
-| dff | `tail_ma` | 2.865 | 2.792 | |
-| dff | `supply_ma` | 8.404 | 7.747 | |
-| dff | `qe_edge_ps` (comment line) | 13.1 | 16.9 | |
-| latch | `clk_q_ps` | 11.234 | 14.539 | |
-| latch | `d_q_ps` | 10.419 | 13.404 | |
-| latch | `swing_mv` | 279.3 | 278.2 | |
-| latch | `tail_ma` | 2.865 | 2.791 | |
-| latch | `supply_ma` | 5.545 | 4.972 | |
+The figures of each bench at tt and ss, with their tolerances and runs, are the datasheets'
+(doc/datasheet/itrim_latch.md and doc/datasheet/itrim_dff.md), and every `make test` checks
+them against a fresh simulation. One more figure is only printed as a comment line of the
+`dff` bench: `qe_edge_ps`, the 20 to 80 % edge of QE - QEN into its fanout-of-four clock load,
+13.1 ps at tt and 16.9 ps at ss (signoff run). The benches' 14 ps clock edge is chosen from it.
 
 In the signoff run the spec rows, at the worst corner as signoff prints it, are:
 - `toggle` 65 GHz at ss (at least 40),
