@@ -24,8 +24,10 @@ if {[info exists ::env(ITRIM_HEADROOM_STATES)]} {
 }
 
 # NETLIST
-# Every subcircuit with an npn13G2 and QE QEN is a cell under test, so no cell is named here.
+# Every subcircuit with an npn13G2 and QE QEN is a cell under test, so no such cell is named
+# here. itrim_bias is the bench's own bias instance.
 set subckts [read_netlist]
+set biasline [bias_cell]
 set cells [dict keys $subckts]
 foreach c $cells {
     dict set ports $c [dict get $subckts $c ports]
@@ -57,6 +59,7 @@ proc flat {cell prefix binding depth} {
 }
 set duts {}
 foreach c $cells {
+    if {$c eq "itrim_bias"} continue
     set own {}
     foreach p [dict get $ports $c] { set p [string tolower $p]; dict set own $p $p }
     dict set devices $c [flat $c "" $own 0]
@@ -71,6 +74,9 @@ foreach c $cells {
     }
 }
 if {![llength $duts]} { die "no subcircuit with an npn13G2 in $netlist" }
+# Bias devices as instance xbias of the bench
+set biasdevs [flat itrim_bias xbias. {vbias vbias vcc vcc vee vee} 0]
+if {![llength $biasdevs]} { die "itrim_bias holds no npn13G2" }
 
 # DEVICE ROLES
 # A hold device is a data device whose base is the collector of another device on the same
@@ -152,13 +158,13 @@ set instances [list xdut $dutmap xslave $slavemap xload1 $load1map xload2 $load2
 
 # Shared deck head
 proc deck_head {cell title} {
-    global header netlist vdd vbias swing instances ports
+    global header netlist vdd swing instances ports biasline
     set p [dict get $ports $cell]
     set t "* $title of $cell (written by benches/headroom.tcl)\n"
     append t ".include [file normalize $header]\n"
     append t ".include [file normalize $netlist]\n"
     append t ".option rshunt=1e12\n"
-    append t "Vvcc vcc 0 $vdd\nVvccd vccd 0 $vdd\nVvee vee 0 0\nVvbias vbias vee $vbias\n"
+    append t "Vvcc vcc 0 $vdd\nVvccd vccd 0 $vdd\nVvee vee 0 0\n$biasline"
     append t "Vlh lh vee $vdd\nVll ll vee [expr {$vdd - $swing}]\n"
     # The clock comes through emitter followers, so that L2 tracks VBE over temperature.
     append t "* bench clock followers: the latch's own follower and pull-down\n"
@@ -226,8 +232,21 @@ proc python {args} {
     return $out
 }
 
+# BIAS DEVICE LIST
+set biasfile [file join $dir itrim_bias.devices.tsv]
+set biastext "# instance role collector base emitter (ngspice vectors)\n"
+set biasvecs {}
+foreach h $biasdevs {
+    set nodes {}
+    foreach n [lrange $h 1 3] { lappend nodes "v($n)" }
+    append biastext "[lindex $h 0] bias [join $nodes { }]\n"
+    foreach v $nodes { if {$v ni $biasvecs} { lappend biasvecs $v } }
+}
+set f [open $biasfile w]; puts -nonewline $f $biastext; close $f
+
 # RUNS PER CELL
 set cases {}
+set biasdata {}
 set extra {}
 foreach cell $duts {
     set cellports [dict get $ports $cell]
@@ -243,7 +262,7 @@ foreach cell $duts {
             foreach v [list $vc $vb $ve] { if {$v ni $vecs} { lappend vecs $v } }
         }
     }
-    foreach v {v(q) v(qn) v(sq) v(sqn)} { if {$v ni $vecs} { lappend vecs $v } }
+    foreach v [list v(q) v(qn) v(sq) v(sqn) {*}$biasvecs] { if {$v ni $vecs} { lappend vecs $v } }
     set devfile [file join $dir $cell.devices.tsv]
     set f [open $devfile w]; puts -nonewline $f $devtext; close $f
     set data {}
@@ -257,6 +276,7 @@ foreach cell $duts {
         append d "tran 1p ${t}p\nwrdata $cell.hold.txt [join $vecs { }]\nquit\n.endc\n.end\n"
         spice ${cell}_hold.cir $d
         lappend cases --case $cell $devfile [file join $dir $cell.hold.txt]
+        lappend biasdata [file join $dir $cell.hold.txt]
         continue
     }
 
@@ -319,7 +339,10 @@ foreach cell $duts {
     python -m itrim.opstates check [file join $dir $cell.nodes.txt] --at {*}$samples \
         --op {*}$opfiles --limit $depart_v --hold $holdfile
     lappend cases --case $cell $devfile {*}$data {*}$opfiles
+    lappend biasdata {*}$data {*}$opfiles
 }
+# The bias cell is judged over every run of every cell.
+lappend cases --case itrim_bias $biasfile {*}$biasdata
 
 # FIGURES
 set out [python -m itrim.headroom {*}$cases]

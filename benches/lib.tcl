@@ -1,8 +1,6 @@
 proc die {msg} { puts stderr "$::bench: $msg"; exit 1 }
 
 # BENCH LEVELS
-# VBIAS, the fixture in signoff/itrim.toml until itrim_bias exists
-set vbias 1.5
 # S, the nominal single-ended swing
 set swing 0.3
 
@@ -27,8 +25,9 @@ proc bench_env {} {
 }
 
 # NETLIST
-# Returns a dict of cells with ports, hbts (npn13G2 as name c b e) and subs (name model
-# nodes). Names and nets are lowered, as ngspice does.
+# Returns a dict of cells with ports, hbts (npn13G2 as name c b e), subs (name model
+# nodes) and body (the lines, to compare copies). Names and nets are lowered, as ngspice
+# does.
 proc read_netlist {} {
     set f [open $::netlist]; set text [read $f]; close $f
     set lines {}
@@ -47,12 +46,26 @@ proc read_netlist {} {
         set head [lindex $t 0]
         if {$head eq ".subckt"} {
             set cur [lindex $t 1]
-            if {[dict exists $out $cur]} { die "subcircuit $cur is defined twice" }
-            dict set out $cur [dict create ports [lrange [regexp -all -inline {\S+} $line] 2 end] hbts {} subs {}]
+            if {[dict exists $out $cur]} {
+                set first [dict get $out $cur]
+                set cur "$cur again"
+            }
+            dict set out $cur [dict create ports [lrange [regexp -all -inline {\S+} $line] 2 end] hbts {} subs {} body {}]
             continue
         }
         if {$cur eq ""} continue
-        if {$head eq ".ends"} { set cur ""; continue }
+        if {$head eq ".ends"} {
+            # With --schematic, signoff gives the latch twice, once under the DFF that places
+            # it. ngspice keeps the first copy without a word, so a second copy must match it.
+            if {[string match "* again" $cur]} {
+                set name [lindex $cur 0]
+                if {[dict get $out $cur] ne $first} { die "subcircuit $name is defined twice, differently" }
+                dict unset out $cur
+            }
+            set cur ""
+            continue
+        }
+        if {![string match {\**} $head]} { dict with out $cur { lappend body $t } }
         if {![string match x* $head]} continue
         # Model precedes the first name=value
         set n [llength $t]
@@ -78,6 +91,13 @@ proc instance {name cell map} {
         lappend nodes [dict get $map $p]
     }
     return "$name [join $nodes { }] $cell\n"
+}
+
+# The library's bias cell on the bench's vbias net. VCC must be the bench supply, not a
+# DUT's measuring source, so that the DUT's supply current stays its own.
+proc bias_cell {} {
+    if {![dict exists $::subckts itrim_bias]} { die "the netlist has no itrim_bias, the bias cell" }
+    return [instance xbias itrim_bias {VBIAS vbias VCC vcc VEE vee}]
 }
 
 # Tail collector current vectors
@@ -165,6 +185,8 @@ proc value {text name} {
         || ![string is double -strict $v]} {
         die "no value of $name"
     }
+    # Tcl doubles accept nan and inf, which ngspice prints for a failed measure.
+    if {$v != $v || abs($v) > 1e30} { die "$name is not finite: $v" }
     return $v
 }
 
@@ -181,7 +203,7 @@ proc dc_levels {cell} {
     set map {D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen VBIAS vbias VCC vcc VEE vee}
     set hi [expr {$::vdd - 0.9}]; set lo [expr {$hi - 0.3}]
     set d "* DC levels of $cell (written by [info script])\n.include $::header\n.include $::netlist\n[options]"
-    append d "Vvcc vcc 0 $::vdd\nVvee vee 0 0\nVvbias vbias vee $::vbias\n"
+    append d "Vvcc vcc 0 $::vdd\nVvee vee 0 0\n[bias_cell]"
     append d "Vd d vee $::vdd\nVdn dn vee [expr {$::vdd - 0.3}]\n"
     append d "Vck ck vee PULSE($lo $hi 100p 5p 5p 1n 2n)\nVckn ckn vee PULSE($hi $lo 100p 5p 5p 1n 2n)\n"
     append d [instance xdut $cell $map]

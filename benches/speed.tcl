@@ -28,7 +28,7 @@ puts "# clock levels $cklo to $ckhi V, edge $edge_ps ps, period $period_ps ps"
 # DECK
 set d "* clock-to-Q of $cell, fanout-of-four load (written by benches/speed.tcl)\n"
 append d ".include $header\n.include $netlist\n[options]"
-append d "Vvcc vcc 0 $vdd\nVvccd vccd 0 $vdd\nVvee vee 0 0\nVvbias vbias vee $vbias\n"
+append d "Vvcc vcc 0 $vdd\nVvccd vccd 0 $vdd\nVvee vee 0 0\n[bias_cell]"
 append d "Vlh lh vee $l1hi\nVll ll vee $l1lo\nVckh ckh vee $ckhi\nVckl ckl vee $cklo\n"
 append d [trapezoid ck ck ckn $cklo $ckhi $edge_ps $period_ps]
 # D changes in the middle of clock low, so Q toggles at every rising clock edge
@@ -50,7 +50,7 @@ proc loads {suffix q qn qe qen} {
 # xdut has its own supply source, vvccd
 append d [instance xdut $cell [dict merge $common {VCC vccd D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen}]]
 append d [loads "" q qn qe qen]
-set vecs {v(ck) v(ckn) v(d) v(dn) v(q) v(qn) v(qe) v(qen) i(vvccd)}
+set vecs {v(ck) v(ckn) v(d) v(dn) v(q) v(qn) v(qe) v(qen) v(vbias) i(vvccd)}
 if {$cell eq "itrim_latch"} {
     # Transparent copy for D-to-Q
     append d [instance xdutd $cell [dict merge $common {D d DN dn CK ckh CKN ckl Q q2 QN qn2 QE qe2 QEN qen2}]]
@@ -87,6 +87,8 @@ if {$cell eq "itrim_latch"} {
 puts [speed level $data {*}$win --ref v(ck) v(ckn) --sense rise --before [expr {0.1 * $period_ps * 1e-12}] \
           --vec v(q) --scale 1000 --name swing_mv]
 puts [speed mean $data {*}$win --vec {*}$tails --scale 1000 --name tail_ma]
+set bias [speed mean $data {*}$win --vec v(vbias) --name vbias_v]
+puts "# VBIAS [value $bias vbias_v] V from itrim_bias, mean over the counted periods"
 set supply [speed mean $data {*}$win --vec i(vvccd) --scale -1000 --name supply_ma]
 puts $supply
 puts "power_mw = [format %.4f [expr {[value $supply supply_ma] * $vdd}]]"

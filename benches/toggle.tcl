@@ -26,7 +26,7 @@ puts "# clock levels $cklo to $ckhi V; DC swing of Q [format %.1f [expr {1000 * 
 # ONE DIVIDER RUN
 # Returns 1 when the DFF divides by two at F_GHZ with a 20 to 80 % edge of EDGE.
 proc run {f_ghz edge} {
-    global cell ckhi cklo vdd vbias swing settle_periods count_periods dcswing swing_fraction header netlist
+    global cell ckhi cklo vdd swing settle_periods count_periods dcswing swing_fraction header netlist
     set period_ps [expr {1000.0 / $f_ghz}]
     set name [format "toggle_%g_%g" $f_ghz $edge]
     # Inverted feedback, with a second DFF on QE QEN as the clock load
@@ -34,7 +34,7 @@ proc run {f_ghz edge} {
     set load {D lh DN ll CK qe CKN qen Q lq QN lqn QE lqe QEN lqen VBIAS vbias VCC vcc VEE vee}
     set d "* divide-by-two of $cell at $f_ghz GHz, edge $edge ps (written by benches/toggle.tcl)\n"
     append d ".include $header\n.include $netlist\n[options]"
-    append d "Vvcc vcc 0 $vdd\nVvee vee 0 0\nVvbias vbias vee $vbias\n"
+    append d "Vvcc vcc 0 $vdd\nVvee vee 0 0\n[bias_cell]"
     append d "Vlh lh vee $vdd\nVll ll vee [expr {$vdd - $swing}]\n"
     append d [trapezoid ck ck ckn $cklo $ckhi $edge $period_ps]
     append d [instance xdut $cell $dut][instance xload $cell $load]

@@ -8,8 +8,13 @@ set printed {
     dff    {clk_q_ps swing_mv tail_ma supply_ma power_mw}
     latch  {clk_q_ps d_q_ps swing_mv tail_ma supply_ma power_mw}
     toggle {fmax_ghz slow_edge_ps}
+    bias   {tail_ma vbias_v tail_nx2_ratio tail_nx4_ratio tail_load_pct ibase_ua vbias_load_mv
+            tail_min_ma tail_max_ma tail_supply_pct tail_temp_pct tail_spread_pct swing_mv
+            swing_min_mv swing_max_mv swing_spread_pct vbias_drop_mv tail_far_pct supply_ma
+            power_mw}
 }
-set units {ps ps mv mV ma mA mw mW ghz GHz um2 um2}
+# A ratio has no unit, so its value is a bare number.
+set units {ps ps mv mV ma mA mw mW ghz GHz um2 um2 v V ua uA pct % ratio {}}
 set columns {figure {signoff figure} corner value tolerance run}
 set max_tolerance 50.0 ;# percent, so that half a value always fails
 
@@ -85,10 +90,16 @@ proc spec_rows {path cell benches corners} {
         if {![dict exists $::units $suffix]} { die "$where: unknown unit suffix _$suffix" }
         set unit [dict get $::units $suffix]
         if {$corner ni $corners} { die "$where: corner '$corner' is not one of [join $corners {, }]" }
-        if {![regexp {^(\S+) (\S+)$} $value -> number given] || ![plain $number] || $number <= 0} {
-            die "$where: value '$value' is not a positive number and a unit"
+        if {$unit eq ""} {
+            if {![regexp {^(\S+)$} $value -> number] || ![plain $number] || $number <= 0} {
+                die "$where: value '$value' is not a positive bare number, as a ratio is"
+            }
+        } else {
+            if {![regexp {^(\S+) (\S+)$} $value -> number given] || ![plain $number] || $number <= 0} {
+                die "$where: value '$value' is not a positive number and a unit"
+            }
+            if {$given ne $unit} { die "$where: value '$value' is not in $unit" }
         }
-        if {$given ne $unit} { die "$where: value '$value' is not in $unit" }
         if {![regexp {^(\S+) %$} $tolerance -> percent] || ![plain $percent]
             || $percent <= 0 || $percent >= $::max_tolerance} {
             die "$where: tolerance '$tolerance' is not a percentage above 0 and under $::max_tolerance"
@@ -132,10 +143,11 @@ foreach sheet $sheets {
         append text "figure = [toml_string $figure]\n"
         append text "min = [format %.9g $lo]\n"
         append text "max = [format %.9g $hi]\n"
-        append text "unit = [toml_string $unit]\n"
+        if {$unit ne ""} { append text "unit = [toml_string $unit]\n" }
         append text "corners = \[[toml_string $corner]\]\n"
         append text "reason = [toml_string "datasheet figure of $cell at $corner"]\n"
-        append text "about = [toml_string "$about: $number $unit +- $percent %"]\n"
+        set shown [expr {$unit eq "" ? $number : "$number $unit"}]
+        append text "about = [toml_string "$about: $shown +- $percent %"]\n"
     }
 }
 

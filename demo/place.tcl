@@ -3,11 +3,11 @@ set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/demo"}]
 file mkdir $out
 if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-foreach f [list $tech_lef lef/itrim_site.lef lef/itrim_latch.lef lef/itrim_dff.lef demo/itrim_demo.v] {
+foreach f [list $tech_lef lef/itrim_site.lef lef/itrim_latch.lef lef/itrim_dff.lef lef/itrim_bias.lef demo/itrim_demo.v] {
     if {![file exists $f]} { error "missing input $f" }
 }
 read_lef $tech_lef
-foreach f {lef/itrim_site.lef lef/itrim_latch.lef lef/itrim_dff.lef} { read_lef $f }
+foreach f {lef/itrim_site.lef lef/itrim_latch.lef lef/itrim_dff.lef lef/itrim_bias.lef} { read_lef $f }
 read_verilog demo/itrim_demo.v
 link_design itrim_demo
 
@@ -18,11 +18,13 @@ proc um {v} { return [expr {round($v * $::dbu)}] }
 # CELL LIST
 set dffs {}
 set trig {}
+set bias {}
 foreach inst [$block getInsts] {
     set m [[$inst getMaster] getName]
     switch -- $m {
         itrim_dff   { lappend dffs [$inst getName] }
         itrim_latch { lappend trig [$inst getName] }
+        itrim_bias  { lappend bias [$inst getName] }
         default     { error "no place for cell $m ([$inst getName])" }
     }
 }
@@ -31,6 +33,7 @@ set dffs [lsort -dictionary $dffs]
 set trig [lsort -dictionary $trig]
 set nrows [llength $trig]
 if {$nrows < 2} { error "the slice needs the two trigger latches, one a row; found $nrows" }
+if {[llength $bias] != $nrows} { error "the slice needs one itrim_bias a row; found [llength $bias] for $nrows rows" }
 if {[llength $dffs] % $nrows != 0} { error "[llength $dffs] DFFs do not fill $nrows rows equally" }
 set per_row [expr {[llength $dffs] / $nrows}]
 set left [expr {$per_row / 2}]
@@ -38,13 +41,28 @@ set left [expr {$per_row / 2}]
 # ROWS
 set site_w [um 0.48]
 set row_h [um 26.46]
+proc vbias_of {name} {
+    set net [[[$::block findInst $name] findITerm VBIAS] getNet]
+    if {$net eq "NULL"} { error "$name/VBIAS is not connected" }
+    return [$net getName]
+}
 set rows {}
-# Each row gets its share of the DFFs with a trigger latch in the middle, so the two trigger
-# latches stand one above the other and share the rail between the rows.
+# Each row gets its share of the DFFs with a trigger latch between them, so the two trigger
+# latches stand one above the other and share the rail between the rows. The row's bias cell
+# takes the left end, and the row's cells must all be on its VBIAS net, which the abutting
+# cells' Metal3 tracks carry along the row.
 for {set r 0} {$r < $nrows} {incr r} {
+    set latch [lindex $trig $r]
+    set net [vbias_of $latch]
+    set feed {}
+    foreach b $bias { if {[vbias_of $b] eq $net} { lappend feed $b } }
+    if {[llength $feed] != 1} { error "VBIAS net $net of row $r has [llength $feed] bias cells, not one" }
     set mine [lrange $dffs [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
-    lappend rows [concat [lrange $mine 0 [expr {$left - 1}]] [list [lindex $trig $r]] \
-                      [lrange $mine $left end]]
+    set row [concat $feed [lrange $mine 0 [expr {$left - 1}]] [list $latch] [lrange $mine $left end]]
+    foreach name $row {
+        if {[vbias_of $name] ne $net} { error "$name is in row $r but not on its VBIAS net $net" }
+    }
+    lappend rows $row
 }
 proc width_of {name} {
     return [[[$::block findInst $name] getMaster] getWidth]
@@ -154,7 +172,7 @@ proc pin_by_load {name} {
 }
 foreach bt [$block getBTerms] {
     set name [$bt getName]
-    if {$name in {CK CKN VBIAS VCC VEE}} continue
+    if {$name in {CK CKN VCC VEE}} continue
     pin_by_load $name
 }
 # Clock pair pins
@@ -172,7 +190,7 @@ if {$straight eq ""} { error "no trigger latch has its CK pin on the block's CK"
 set xck [expr {[pin_x $straight CK] - 2 * [um 0.48]}]
 put_pin CK $xck bottom
 put_pin CKN [expr {$xck + [um 0.48]}] bottom
-# VCC, VEE and VBIAS pins are made by route.tcl on its straps.
+# VCC and VEE pins are made by route.tcl on its straps.
 
 write_def $out/1_place.def
 write_db $out/1_place.odb

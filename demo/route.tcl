@@ -37,51 +37,19 @@ add_pdn_connect -grid grid -layers {Metal1 TopMetal1}
 pdngen
 
 # 2. VBIAS
-set vb [$block findNet VBIAS]
-if {$vb eq "NULL"} { error "no net VBIAS" }
-# Special, so the router leaves it alone
-$vb setSpecial
-# ANALOG keeps the bias line out of the pair measure in itrim/pairs.py.
-$vb setSigType ANALOG
-set m3 [layer Metal3]
-set m4 [layer Metal4]
-set via3 [$tech findVia Via3_XX]
-if {$via3 eq "NULL"} { error "no via Via3_XX in the technology LEF" }
-# Metal3 VBIAS track of each row
-set tracks {}
-foreach it [$vb getITerms] {
-    foreach lr [$it getGeometries] {
-        lassign $lr l box
-        if {[$l getName] eq "Metal3"} {
-            lappend tracks [list [$box yMin] [$box yMax]]
-        }
+# Each row's bias cell drives the row's own VBIAS net, and the abutting cells' Metal3 tracks
+# carry it with no wire. Keep the rows' nets apart, because two bias cells on one net do not
+# share the load and the idle one's beta helper would go over the 1.4 V VCE bar.
+foreach net [$block getNets] {
+    foreach it [$net getITerms] {
+        if {[[$it getMTerm] getName] ne "VBIAS"} continue
+        # Special, so the router leaves it alone
+        $net setSpecial
+        # ANALOG keeps the bias line out of the pair measure in itrim/pairs.py.
+        $net setSigType ANALOG
+        break
     }
 }
-set tracks [lsort -unique $tracks]
-if {[llength $tracks] != [llength [$block getRows]]} {
-    error "VBIAS tracks [llength $tracks], rows [llength [$block getRows]]"
-}
-# One Metal4 strap, 1.0 um wide, up from the bottom edge across every track
-set strap_x [expr {[$core xMin] + [um 1.44]}]
-set half [um 0.5]
-set top 0
-foreach t $tracks { if {[lindex $t 1] > $top} { set top [lindex $t 1] } }
-set sw [odb::dbSWire_create $vb ROUTED]
-odb::dbSBox_create $sw $m4 [expr {$strap_x - $half}] [$die yMin] [expr {$strap_x + $half}] $top STRIPE
-# 2 x 4 Via3 on each track
-foreach t $tracks {
-    set yc [expr {([lindex $t 0] + [lindex $t 1]) / 2}]
-    foreach dx {-240 240} {
-        foreach dy {-720 -240 240 720} {
-            odb::dbSBox_create $sw $via3 [expr {$strap_x + $dx}] [expr {$yc + $dy}] STRIPE
-        }
-    }
-}
-# Block pin at the strap's foot
-set bt [$block findBTerm VBIAS]
-set bp [odb::dbBPin_create $bt]
-odb::dbBox_create $bp $m4 [expr {$strap_x - $half}] [$die yMin] [expr {$strap_x + $half}] [expr {[$die yMin] + [um 1.0]}]
-$bp setPlacementStatus FIRM
 
 # 3. CLOCK PAIR
 # The pair is drawn here as special wiring, P and N on adjacent tracks throughout, because the
@@ -90,6 +58,8 @@ $bp setPlacementStatus FIRM
 # drops to the loads.
 set wire_w [um 0.2]
 set hw [expr {$wire_w / 2}]
+set m3 [layer Metal3]
+set m4 [layer Metal4]
 set m5 [layer Metal5]
 foreach v {Via2_YY Via3_YY Via3_XY Via4_YX} {
     set via($v) [$tech findVia $v]

@@ -17,6 +17,15 @@ VARIANTS = {
     'rppd_w4p5_l1p46': ('rppd', {'w': '4.5u', 'l': '1.46u', 'b': 0}),
     'rppd_w2p8_l1p77': ('rppd', {'w': '2.8u', 'l': '1.77u', 'b': 0}),
     'rppd_w1p5_l9p66': ('rppd', {'w': '1.5u', 'l': '9.66u', 'b': 0}),
+    # itrim_bias: Q2 of the reference pair, R2 (two rsil and a short rppd), R1, and the
+    # bias resistors
+    'npn13G2_nx8':  ('npn13G2', {'Nx': 8}),
+    'rsil_w1_l10p35':  ('rsil', {'w': '1u', 'l': '10.35u'}),
+    'rppd_w6_l0p5':    ('rppd', {'w': '6u', 'l': '0.5u', 'b': 0}),
+    'rppd_w1_l3p95':   ('rppd', {'w': '1u', 'l': '3.95u', 'b': 0}),
+    'rppd_w0p5_l10':   ('rppd', {'w': '0.5u', 'l': '10u', 'b': 0}),
+    'rppd_w0p5_l5p5':  ('rppd', {'w': '0.5u', 'l': '5.5u', 'b': 0}),
+    'rppd_w0p5_l6p5':  ('rppd', {'w': '0.5u', 'l': '6.5u', 'b': 0}),
     # 0.78u is the kit's ptap1_minLW (sg13g2_tech.json)
     'ptap1_1x1':    ('ptap1', {'w': '0.78u', 'l': '0.78u'}),
     # Ring taps, with Activ as wide as the npn13G2 substrate ring (0.5 um). Placed on the

@@ -5,8 +5,9 @@ Design review
 Each row is one finding: the case that failed, how bad it is, what we changed (or why
 nothing), and the test or run that covers it now. D, E and R rows come from the plan's
 design review. L, B, P and S rows were found while sizing the latch, building the DFF,
-routing the slice and writing the speed benches, C rows while restyling the repository and
-T rows while writing the datasheets and the template check. "signoff run" is
+routing the slice and writing the speed benches, C rows while restyling the repository, T
+rows while writing the datasheets and the template check, and V rows while designing the
+bias cell (doc/bias.md). "signoff run" is
 ``signoff run signoff/itrim.toml`` as ``make test`` runs it. Open rows name their line in
 ``signoff/pending``. The measured detail is in the documents named in the table.
 
@@ -51,9 +52,10 @@ Severity:
      - ``itrim_latch`` has no instance in the routed block, and per-row VBIAS nets break
        LVS.
      - medium
-     - Trigger divider of two ``itrim_latch``, one VBIAS net with the rows' tracks joined by
-       a Metal4 strap.
-     - Routed check, 124 devices matched (signoff run).
+     - Trigger divider of two ``itrim_latch``. Since issue 10 each row has its own VBIAS net
+       and its own ``itrim_bias`` (V5), before that one net with the rows' tracks joined by a
+       Metal4 strap.
+     - Routed check, 170 devices matched (124 before the bias cells; signoff run).
    * - D5
      - The locked faults name datasheet rows that the plan never creates.
      - medium
@@ -82,7 +84,9 @@ Severity:
      - medium
      - 2.1 um Metal3 track, a bias cell every 250 um or less: 1.56 mV with the VEE drop
        (template.md, section 5).
-     - Hand calculation. To be measured on the demonstrator (``unbuilt:demo:bias``).
+     - Hand calculation, and rows ``bias_vbias_drop_tt`` and ``_ss`` of the ``bias`` bench:
+       0.42 mV (tt) and 1.07 mV (ss) to the farthest of 7 tails on 272 um of track (signoff
+       run).
    * - D10
      - A 2 ps skew target judged on a netlist without wire resistance.
      - medium
@@ -286,3 +290,70 @@ Severity:
      - medium
      - The bound test reads the closing token's index, so the DEF is refused (exit 2).
      - ``tests/test_pairs.py``, garbled DEF cases.
+   * - V1
+     - Every tail was biased by an ideal 1.5 V source, and no cell of the library set VBIAS.
+       On it the latch's DC swing moved from 265.8 to 311.7 mV over -40 to 125 C, 16 % of
+       its 284.0 mV (typical models, 3.3 V, a throw-away schematic run).
+     - high
+     - ``itrim_bias`` holds the voltage across RE, and every cell's fixture and every bench
+       use it. The latch's swing spreads 8.6 % (tt) and 6.5 % (ss) over 2.97 to 3.63 V by
+       -40 to 125 C (bias.md).
+     - ``bias`` bench and its datasheet rows, fixtures of every cell (signoff run).
+   * - V2
+     - A resistor from VCC into a replica of the tail has 1.8 V across it, so the supply's
+       10 % moves the tail by 18 % and ss's 2.97 V takes the swing under 250 mV.
+     - medium
+     - A dVBE reference, which depends on the supply only through the tails' own VCE.
+     - Hand calculation. Rows ``bias_tail_supply_tt`` and ``_ss`` (signoff run).
+   * - V3
+     - A reference pair at the tails' density (3 mA in Nx = 1) has no operating point: its
+       ohmic drops hide dVBE, and the two currents did not cross between VBIAS 1.0 and
+       2.0 V (a throw-away schematic run).
+     - medium
+     - The pair runs at 0.32 mA, and R1 carries the difference of densities.
+     - ``tests/test_bias_bench.py``: the reference current against dVBE over R2 by hand.
+   * - V4
+     - An rppd pull-down on VBIAS failed signoff's lef check: signoff counted its body as
+       5 um2 of gate, Magic's ANTENNAGATEAREA was 53.6 um2 (the npn13G2 bases as well).
+     - low
+     - The pull-down is the diode XQP with its resistor on the emitter side, so no poly is
+       on the pin's net. Neither count is a gate oxide, and no rule was changed.
+     - lef check (signoff run).
+   * - V5
+     - Two bias cells on one VBIAS net do not share the load. The idle cell's helper XQH
+       turns off and sees up to 1.73 V (wcs, 3.63 V, 125 C), and XQB's collector on a
+       resistor to VCC went over the bar as well (throw-away schematic runs).
+     - high
+     - XQB's collector on n1, so its VCE is RA's 1 V drop on or off. One bias cell a VBIAS
+       net, written in the datasheet, and each row of the slice has its own net.
+     - ``tests/test_demo_flow.py``: place.tcl refuses a net with no bias cell or two.
+   * - V6
+     - A trial harness hung its tails' collectors on VCC. At 3 V across them they broke
+       down and sourced 43 uA into VBIAS, which made a latched bias look alive.
+     - medium
+     - The ``bias`` bench holds a tail's collector at vdd - 1.85 V, where the latch's clock
+       pair puts it.
+     - ``benches/bias.tcl``, ``tests/test_bias_bench.py``.
+   * - V7
+     - The benches' ``value`` in ``benches/lib.tcl`` took ``nan`` and ``inf`` as numbers,
+       because Tcl doubles accept them.
+     - medium
+     - ``value`` refuses a figure that is not finite.
+     - ``tests/test_speed_bench.py``.
+   * - V8
+     - In 8 of the ``bias`` bench's 10 ss operating points dynamic gmin stepping fails and
+       true gmin stepping completes, as in S7.
+     - low
+     - None. Two points agree with separately written decks within 1e-4.
+     - ``tests/test_bias_bench.py``.
+   * - V9
+     - The stretch row ``vce_max_stress`` misses at 3.63 V and 125 C with typical models:
+       the bias cell's helper XQH reaches 1.411 V in the switching case, where VBIAS dips by
+       9 to 13 mV. In DC XQH and XQ1 are both at 1.39 V there.
+     - medium
+     - None. Their VCE follows the supply one for one (XQH's collector and the cascode
+       bases hang from VCC, VBIAS does not), and at 2.97 V and -40 C XQH keeps only 0.51 V.
+       A 133 ohm rppd in XQH's collector moved the worst device by 5.5 mV only, XQ1 then
+       being as high (a schematic run of the headroom bench, not kept). The binding rows
+       keep 0.44 V (tt) and 0.45 V (ss) on the cell.
+     - ``headroom`` bench, stretch row ``vce_max_stress`` (signoff run).

@@ -4,7 +4,7 @@ gds readonly true
 addpath build/devices
 
 namespace eval itrim {
-    namespace export rect seg via1 via1_array via2 via2_stripe place place_cell port_boxes pin pin_stripe track begin finish
+    namespace export rect seg via1 via1_array via2 via2_stripe place place_cell port_boxes pin pin_stripe port_class track begin finish
     variable cell ""
     variable width 0
 }
@@ -110,6 +110,15 @@ proc itrim::pin {name layer x1 y1 x2 y2 use class} {
     select area label
     port make
     port use $use
+    port class $class
+    select clear
+}
+
+# Direction of a port that begin made
+proc itrim::port_class {name class} {
+    select top cell
+    if {[catch {findlabel $name}]} { error "no label $name" }
+    select area label
     port class $class
     select clear
 }

@@ -31,8 +31,9 @@ def test_every_library_cell_has_its_cell_entry_and_files():
 
 
 def test_speed_benches_name_the_cells_they_place():
-    # The dff bench loads itrim_dff with eight itrim_latch, so it must name both cells.
+    # Every speed bench places itrim_bias, and the dff bench loads itrim_dff with eight
+    # itrim_latch.
     benches = {b["name"]: b for b in config()["bench"]}
-    assert benches["toggle"]["cell"] == ["itrim_dff"]
-    assert sorted(benches["dff"]["cell"]) == ["itrim_dff", "itrim_latch"]
-    assert benches["latch"]["cell"] == ["itrim_latch"]
+    assert sorted(benches["toggle"]["cell"]) == ["itrim_bias", "itrim_dff"]
+    assert sorted(benches["dff"]["cell"]) == ["itrim_bias", "itrim_dff", "itrim_latch"]
+    assert sorted(benches["latch"]["cell"]) == ["itrim_bias", "itrim_latch"]

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "char/datasheet_rows.tcl"
-SHEETS = ["doc/datasheet/itrim_latch.md", "doc/datasheet/itrim_dff.md"]
+SHEETS = ["doc/datasheet/itrim_latch.md", "doc/datasheet/itrim_dff.md", "doc/datasheet/itrim_bias.md"]
 HEAD = "| figure | signoff figure | corner | value | tolerance | run |\n|---|---|---|---|---|---|\n"
 CLK_Q = "| clock-to-Q | `dff.clk_q_ps` | tt | 11.326 ps | 5 % | signoff run |\n"
 
@@ -86,6 +86,35 @@ def test_latch_rows_take_the_latch_name(tmp_path):
     proc, out = rows(tmp_path, sheet(tmp_path, body, name="itrim_latch.md"))
     assert proc.returncode == 0, proc.stderr
     assert list(specs(out)) == ["latch_d_q_ss"]
+
+
+def test_bias_rows_in_volts_percent_and_ratio(tmp_path):
+    body = ("| VBIAS | `bias.vbias_v` | tt | 1.533 V | 2 % | sim run |\n"
+            "| spread | `bias.tail_spread_pct` | ss | 6.5 % | 20 % | sim run |\n"
+            "| Nx = 2 tail | `bias.tail_nx2_ratio` | tt | 0.998 | 1 % | sim run |\n")
+    proc, out = rows(tmp_path, sheet(tmp_path, body, name="itrim_bias.md"))
+    assert proc.returncode == 0, proc.stderr
+    got = specs(out)
+    assert got["bias_vbias_tt"]["unit"] == "V"
+    assert got["bias_vbias_tt"]["min"] == pytest.approx(1.50234)
+    assert got["bias_tail_spread_ss"]["unit"] == "%"
+    assert got["bias_tail_spread_ss"]["max"] == pytest.approx(7.8)
+    # a ratio carries no unit key at all
+    assert "unit" not in got["bias_tail_nx2_tt"]
+    assert got["bias_tail_nx2_tt"]["min"] == pytest.approx(0.98802)
+    assert got["bias_tail_nx2_tt"]["about"].endswith(": 0.998 +- 1 %")
+
+
+@pytest.mark.parametrize("value, message", [("0.998 x", "bare number"), ("0.998 %", "bare number"),
+                                            ("-0.998", "bare number"), ("0", "bare number")])
+def test_ratio_with_a_unit_or_no_positive_value(tmp_path, value, message):
+    body = f"| Nx = 2 tail | `bias.tail_nx2_ratio` | tt | {value} | 1 % | sim run |\n"
+    refused(tmp_path, body, message, name="itrim_bias.md")
+
+
+def test_figure_with_a_unit_given_as_a_bare_number(tmp_path):
+    refused(tmp_path, "| VBIAS | `bias.vbias_v` | tt | 1.533 | 2 % | sim run |\n",
+            "not a positive number and a unit", name="itrim_bias.md")
 
 
 # TOLERANCE LIMITS

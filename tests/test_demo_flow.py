@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -26,6 +27,26 @@ def run_flow(cwd):
     return 0, out
 
 
+def def_components(text):
+    return {name: (cell, int(x), int(y)) for name, cell, x, y in
+            re.findall(r"^\s*- (\w+) (\w+) \+ \w+ \( (-?\d+) (-?\d+) \)", text, re.M)}
+
+
+def def_pins(text):
+    section = text[text.index("\nPINS"):text.index("END PINS")]
+    return re.findall(r"^\s*- (\w+) \+ NET", section, re.M)
+
+
+def vbias_nets(text):
+    # Net name and the instances whose VBIAS pin it reaches
+    nets = {}
+    for name, body in re.findall(r"^\s*- (\w+) ((?:\( \w+ \w+ \) ?)+)", text, re.M):
+        insts = re.findall(r"\( (\w+) VBIAS \)", body)
+        if insts:
+            nets[name] = set(insts)
+    return nets
+
+
 @pytest.fixture(scope="module")
 def openroad():
     if shutil.which("openroad") is None:
@@ -50,3 +71,53 @@ def test_the_same_copy_unpatched_routes(tmp_path, openroad):
     assert rc == 0, out[-2000:]
     assert "itrim_demo routed" in out and "no violation" in out
     assert (tmp_path / "out" / "2_route.def").exists()
+    text = (tmp_path / "out" / "2_route.def").read_text()
+    assert "VBIAS" not in def_pins(text)
+    comps = def_components(text)
+    nets = vbias_nets(text)
+    assert len(nets) == 2
+    for insts in nets.values():
+        # One bias cell a net, at the left end of a row that holds the whole net
+        bias = [i for i in insts if comps[i][0] == "itrim_bias"]
+        assert len(bias) == 1, insts
+        assert len({comps[i][2] for i in insts}) == 1, insts
+        row = [c for c in comps.values() if c[2] == comps[bias[0]][2]]
+        assert len(row) == len(insts)
+        assert comps[bias[0]][1] == min(c[1] for c in row)
+    assert {comps["u_bias0"][2], comps["u_bias1"][2]} == {comps["u_trig_m"][2], comps["u_trig_s"][2]}
+    assert comps["u_bias0"][2] == comps["u_trig_m"][2]
+
+
+# Netlist edits that place.tcl must refuse, with the message it gives
+BIAS_FAULTS = {
+    "bias_cells_share_a_net": (
+        "itrim_bias u_bias1 (.VBIAS(vbias1));", "itrim_bias u_bias1 (.VBIAS(vbias0));",
+        "VBIAS net vbias0 of row 0 has 2 bias cells, not one"),
+    "row_without_bias_cell": (
+        "  itrim_bias u_bias1 (.VBIAS(vbias1));\n", "",
+        "the slice needs one itrim_bias a row; found 1 for 2 rows"),
+    "third_bias_cell": (
+        "  itrim_bias u_bias1 (.VBIAS(vbias1));\n",
+        "  itrim_bias u_bias1 (.VBIAS(vbias1));\n  itrim_bias u_bias2 (.VBIAS(vbias1));\n",
+        "the slice needs one itrim_bias a row; found 3 for 2 rows"),
+    "dff_on_other_row_net": (
+        ".QE(QE1), .QEN(QEN1), .VBIAS(vbias0));", ".QE(QE1), .QEN(QEN1), .VBIAS(vbias1));",
+        "u_rt1 is in row 0 but not on its VBIAS net vbias0"),
+    "dff_vbias_open": (
+        ".QE(QE1), .QEN(QEN1), .VBIAS(vbias0));", ".QE(QE1), .QEN(QEN1), .VBIAS());",
+        "u_rt1/VBIAS is not connected"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(BIAS_FAULTS))
+def test_place_refuses_a_wrong_bias_netlist(tmp_path, openroad, fault):
+    old, new, message = BIAS_FAULTS[fault]
+    copy_project(tmp_path)
+    netlist = tmp_path / "demo" / "itrim_demo.v"
+    text = netlist.read_text()
+    assert text.count(old) == 1
+    netlist.write_text(text.replace(old, new))
+    rc, out = run_flow(tmp_path)
+    assert rc != 0
+    assert message in out
+    assert not (tmp_path / "out" / "1_place.odb").exists()

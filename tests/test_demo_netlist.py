@@ -56,7 +56,7 @@ def test_same_instances_and_connections():
     vinst = verilog_instances(vtext)
     ports, sinst = spice_instances(stext)
     assert set(vinst) == set(sinst)
-    assert len(vinst) == 6
+    assert len(vinst) == 8
     # Net use counts in the SPICE
     uses = Counter(net for _, pins in sinst.values() for net in pins.values())
     for name, (cell, vpins) in vinst.items():
@@ -86,3 +86,19 @@ def test_divider_feedback_is_inverting():
     # Master clocked twisted, slave straight
     assert (m["CK"], m["CKN"]) == ("CKN", "CK")
     assert (s["CK"], s["CKN"]) == ("CK", "CKN")
+
+
+def test_each_row_net_has_one_bias_cell_and_no_vbias_port():
+    vtext = (ROOT / "demo" / "itrim_demo.v").read_text()
+    ports, sinst = spice_instances((ROOT / "demo" / "itrim_demo.spice").read_text())
+    assert "VBIAS" not in ports and "VBIAS" not in verilog_ports(vtext)
+    nets = {}
+    for name, (cell, pins) in sinst.items():
+        nets.setdefault(pins["VBIAS"], []).append(cell)
+    assert len(nets) == 2
+    for net, cells in nets.items():
+        assert net not in ports, net
+        assert cells.count("itrim_bias") == 1, (net, cells)
+        assert sorted(cells) == ["itrim_bias", "itrim_dff", "itrim_dff", "itrim_latch"], (net, cells)
+    # The trigger's two latches are in different rows.
+    assert sinst["u_trig_m"][1]["VBIAS"] != sinst["u_trig_s"][1]["VBIAS"]

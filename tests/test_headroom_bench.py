@@ -12,6 +12,7 @@ from itrim import headroom as h
 ROOT = Path(__file__).resolve().parents[1]
 LATCH = ROOT / "cells/itrim_latch/itrim_latch.spice"
 DFF = ROOT / "cells/itrim_dff/itrim_dff.spice"
+BIAS = ROOT / "cells/itrim_bias/itrim_bias.spice"
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 BENCH = (ROOT / "benches/headroom.tcl").read_text()
 STATES = [tuple(int(x) for x in s.split())
@@ -43,16 +44,21 @@ def figures(out):
     return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
 
 
-def both_cells(tmp_path):
+def cells(tmp_path, *texts, bias=True):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     path = tmp_path / "cells.spice"
-    path.write_text(LATCH.read_text() + DFF.read_text())
+    path.write_text("".join(texts) + (BIAS.read_text() if bias else ""))
     return path
+
+
+def both_cells(tmp_path):
+    return cells(tmp_path, LATCH.read_text(), DFF.read_text())
 
 
 @pytest.fixture(scope="module")
 def state1(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("state1")
-    proc = run_bench(tmp, LATCH, states=1)
+    proc = run_bench(tmp, cells(tmp, LATCH.read_text()), states=1)
     assert proc.returncode == 0, proc.stderr
     return tmp, figures(proc.stdout)
 
@@ -62,10 +68,14 @@ def test_tail_vce_against_hand_calculation(state1):
     # below CK, and CK a follower VBE below VCC. The tail's emitter is a VBE below VBIAS.
     #   VCE = VCC - VBE(follower, 1 mA) - VBE(clock, 2 mA) - (VBIAS - VBE(tail, 2 mA))
     # VBE is 0.89 V at 1 mA and 27 C, about 0.894 V at 25 C, and VT ln 2 (18 mV) more at 2 mA.
+    # VBIAS is the bias cell's, read from the same run.
+    tmp, figs = state1
+    _, cols = h.parse_wrdata((tmp / "run/itrim_latch.op1.txt").read_text())
+    vbias = cols["v(vbias)"][-1]
+    assert 1.3 < vbias < 1.7
     vbe1 = 0.894
     vbe2 = vbe1 + 0.0257 * 0.693
-    hand = 3.3 - vbe1 - vbe2 - (1.5 - vbe2)
-    _, figs = state1
+    hand = 3.3 - vbe1 - vbe2 - (vbias - vbe2)
     assert figs["vce_tail_v"] == pytest.approx(hand, abs=0.04)
 
 
@@ -81,10 +91,41 @@ def test_every_role_is_reported_overall_and_for_the_cell(state1):
     for key in ["vce_max_v", "veb_rev_max_v", "vce_data_v", "vce_hold_v", "vce_clock_v",
                 "vce_tail_v", "vce_follower_v"]:
         assert key in figs and f"itrim_latch_{key}" in figs
+    for key in ["vce_max_v", "veb_rev_max_v", "vce_bias_v"]:
+        assert f"itrim_bias_{key}" in figs
+    assert "vce_bias_v" in figs and "itrim_latch_vce_bias_v" not in figs
     assert figs["vce_max_v"] == max(v for k, v in figs.items()
                                      if k.startswith("vce_") and k != "vce_max_v")
-    # tail about 2.86 mA, two followers about 1.3 mA
-    assert figs["itrim_latch_i_ma"] == pytest.approx(5.5, abs=0.3)
+    # tail about 3.0 mA, two followers about 1.3 mA
+    assert figs["itrim_latch_i_ma"] == pytest.approx(5.6, abs=0.3)
+
+
+def highest_vce(devices, paths):
+    out = []
+    for path in paths:
+        _, cols = h.parse_wrdata(path.read_text())
+        out.append(max(max(c - e for c, e in zip(cols[d.c], cols[d.e])) for d in devices))
+    return max(out)
+
+
+def test_bias_cell_is_judged_in_the_states_and_the_switching_case(tmp_path):
+    proc = run_bench(tmp_path, cells(tmp_path, LATCH.read_text()), mode="full", states=1)
+    assert proc.returncode == 0, proc.stderr
+    figs = figures(proc.stdout)
+    run = tmp_path / "run"
+    devs = h.parse_devices((run / "itrim_bias.devices.tsv").read_text())
+    # every npn13G2 of the bias cell, as instance xbias of the bench
+    hbts = re.findall(r"^(X\w+) .* npn13G2 ", BIAS.read_text(), re.M)
+    assert hbts
+    assert sorted(d.name for d in devs) == sorted(f"xbias.{q.lower()}" for q in hbts)
+    assert {d.role for d in devs} == {"bias"}
+    # The transients must count, and here they set the figure.
+    op = highest_vce(devs, [run / "itrim_latch.op1.txt"])
+    switching = highest_vce(devs, [run / "itrim_latch.tr.txt", run / "itrim_latch.sw.txt"])
+    assert switching > op
+    assert figs["itrim_bias_vce_bias_v"] == pytest.approx(switching, abs=1e-4)
+    assert figs["itrim_bias_vce_max_v"] == figs["itrim_bias_vce_bias_v"] == figs["vce_bias_v"]
+    assert figs["vce_max_v"] >= figs["vce_bias_v"]
 
 
 def test_operating_point_agrees_with_a_20_ns_hold(tmp_path):
@@ -92,8 +133,9 @@ def test_operating_point_agrees_with_a_20_ns_hold(tmp_path):
     # in a transient (the bench's earlier form). The npn13G2 thermal time constant is about
     # 4.9 ns (rth 11.3 kK/W, cth 0.43 pJ/K at Nx = 1 in the kit's model card), so 20 ns
     # settles it. The highest VCE must agree within 5 mV.
-    op = run_bench(tmp_path / "op", LATCH, mode="op", states=2)
-    hold = run_bench(tmp_path / "hold", LATCH, mode="hold", states=2)
+    latch = LATCH.read_text()
+    op = run_bench(tmp_path / "op", cells(tmp_path / "op", latch), mode="op", states=2)
+    hold = run_bench(tmp_path / "hold", cells(tmp_path / "hold", latch), mode="hold", states=2)
     assert op.returncode == 0, op.stderr
     assert hold.returncode == 0, hold.stderr
     devs = h.parse_devices((tmp_path / "op/run/itrim_latch.devices.tsv").read_text())
@@ -188,19 +230,57 @@ def test_roles_of_the_dff_through_its_latches(tmp_path):
         (tmp_path / "run/itrim_dff.devices.tsv").read_text()
 
 
-def test_vbias_equals_the_fixture_of_every_cell():
+def test_itrim_bias_is_the_fixture_of_every_cell_and_of_the_benches():
     with open(ROOT / "signoff/itrim.toml", "rb") as f:
         cfg = tomllib.load(f)
-    # VBIAS set only in benches/lib.tcl
-    lib = (ROOT / "benches/lib.tcl").read_text()
-    vb_bench = float(re.search(r"^set vbias (\S+)$", lib, re.M)[1])
-    for bench in ("headroom", "toggle", "speed"):
-        assert not re.search(r"^\s*set vbias ", (ROOT / f"benches/{bench}.tcl").read_text(), re.M), bench
+    ports = re.search(r"^\.subckt itrim_bias (.*)$", BIAS.read_text(), re.M)[1].split()
+    assert ports == ["VBIAS", "VCC", "VEE"]
     fixtures = {c["name"]: c.get("fixture", cfg["library"]["fixture"]) for c in cfg["cell"]}
     assert set(fixtures) == set(cfg["library"]["cells"])
+    assert fixtures.pop("itrim_bias") == ""
+    assert fixtures
     for cell, fixture in fixtures.items():
-        assert re.fullmatch(r"\S+ VBIAS VEE (\S+)", fixture), cell
-        assert float(fixture.split()[-1]) == vb_bench, cell
+        assert re.fullmatch(r"X\S+ VBIAS VCC VEE itrim_bias", fixture), cell
+
+    # The benches place it through bias_cell in benches/lib.tcl, and no VBIAS source is left.
+    lib = (ROOT / "benches/lib.tcl").read_text()
+    assert re.search(r"^\s*return \[instance xbias itrim_bias \{VBIAS vbias VCC vcc VEE vee\}\]$", lib, re.M)
+    for bench in ("lib", "headroom", "toggle", "speed"):
+        text = (ROOT / f"benches/{bench}.tcl").read_text()
+        assert not re.search(r"^\s*set vbias ", text, re.M), bench
+        assert not re.search(r'(?:^|\\n|")V\w* vbias ', text, re.M), bench
+        if bench != "lib":
+            assert "[bias_cell]" in text, bench
+
+
+def test_deck_biases_every_copy_from_one_itrim_bias_on_vcc(state1):
+    tmp, _ = state1
+    deck = (tmp / "run/itrim_latch_op1.cir").read_text().lower()
+    assert re.findall(r"^x\S+ .* itrim_bias$", deck, re.M) == ["xbias vbias vcc vee itrim_bias"]
+    assert not re.search(r"^v\S* vbias ", deck, re.M)
+    copies = re.findall(r"^(x\S+) (.*) itrim_latch$", deck, re.M)
+    assert [name for name, _ in copies] == ["xdut", "xslave", "xload1", "xload2"]
+    # VBIAS is the ninth port of itrim_latch
+    assert {nodes.split()[8] for _, nodes in copies} == {"vbias"}
+
+
+def test_netlist_without_itrim_bias_fails(tmp_path):
+    proc = run_bench(tmp_path, cells(tmp_path, LATCH.read_text(), bias=False), states=1)
+    assert proc.returncode != 0
+    assert "no itrim_bias" in proc.stderr and figures(proc.stdout) == {}
+
+
+def test_second_copy_of_a_subcircuit_must_match_the_first(tmp_path):
+    # an equal copy, as signoff gives the latch with the DFF, is taken
+    latch = LATCH.read_text()
+    same = run_bench(tmp_path / "same", cells(tmp_path / "same", latch, latch), states=1)
+    assert same.returncode == 0, same.stderr
+    assert "itrim_latch_vce_max_v" in figures(same.stdout)
+    # a copy with another RE is refused
+    other = latch.replace("XRE ne VEE VEE rppd w=2.8e-6", "XRE ne VEE VEE rppd w=1.4e-6")
+    assert other != latch
+    proc = run_bench(tmp_path / "other", cells(tmp_path / "other", latch, other), states=1)
+    assert proc.returncode != 0 and "defined twice" in proc.stderr
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -210,15 +290,13 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_device_without_a_role_fails(tmp_path):
     # clock device XQ5 off the tail's collector
-    bad = tmp_path / "bad.spice"
-    bad.write_text(LATCH.read_text().replace("XQ5 nd CK nt VEE", "XQ5 nd CK nx VEE"))
+    bad = cells(tmp_path, LATCH.read_text().replace("XQ5 nd CK nt VEE", "XQ5 nd CK nx VEE"))
     proc = run_bench(tmp_path, bad, states=1)
     assert proc.returncode != 0 and "no role" in proc.stderr
 
 
 def test_port_the_bench_cannot_wire_fails(tmp_path):
-    bad = tmp_path / "bad.spice"
-    bad.write_text(LATCH.read_text().replace("QE QEN VBIAS VCC VEE\n", "QE QEN VBIAS VCC VEE Z\n", 1))
+    bad = cells(tmp_path, LATCH.read_text().replace("QE QEN VBIAS VCC VEE\n", "QE QEN VBIAS VCC VEE Z\n", 1))
     proc = run_bench(tmp_path, bad, states=1)
     assert proc.returncode != 0 and "port Z" in proc.stderr
 
@@ -226,7 +304,8 @@ def test_port_the_bench_cannot_wire_fails(tmp_path):
 @pytest.mark.parametrize("env", [{"ITRIM_HEADROOM_MODE": "nokit"}, {"ITRIM_HEADROOM_STATES": "0"},
                                  {"ITRIM_HEADROOM_STATES": "16"}, {"SIGNOFF_VDD": "high"}])
 def test_bad_settings_fail(tmp_path, env):
-    base = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path)), SIGNOFF_NETLIST=str(LATCH),
+    base = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path)),
+                SIGNOFF_NETLIST=str(cells(tmp_path, LATCH.read_text())),
                 SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="3.3")
     proc = subprocess.run(["tclsh", "benches/headroom.tcl"], cwd=ROOT, env={**base, **env},
                           capture_output=True, text=True, timeout=300)
@@ -249,5 +328,6 @@ def fake_ngspice(tmp_path, body):
     "printf 'time v(vcc)\\n0 abc\\n' > itrim_latch.tr.txt",      # garbled number
 ])
 def test_missing_or_garbled_simulator_output_fails(tmp_path, body):
-    proc = run_bench(tmp_path, LATCH, mode="full", states=1, path=fake_ngspice(tmp_path, body))
+    proc = run_bench(tmp_path, cells(tmp_path, LATCH.read_text()), mode="full", states=1,
+                     path=fake_ngspice(tmp_path, body))
     assert proc.returncode != 0 and "vce_max_v" not in proc.stdout

@@ -4,6 +4,7 @@ import re
 import shutil
 import string
 import subprocess
+import warnings
 from pathlib import Path
 
 import pytest
@@ -11,7 +12,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 EXTRACTED = [ROOT / "build/extracted/itrim_latch.spice", ROOT / "build/extracted/itrim_dff.spice"]
+BIAS = ROOT / "build/extracted/itrim_bias.spice"
+BIAS_SCHEMATIC = ROOT / "cells/itrim_bias/itrim_bias.spice"
 TOGGLE = (ROOT / "benches/toggle.tcl").read_text()
+SPEED = (ROOT / "benches/speed.tcl").read_text()
 
 
 def header(tmp):
@@ -22,11 +26,19 @@ def header(tmp):
     return path
 
 
-def netlist(tmp, cells=EXTRACTED):
+def bias_netlist():
+    # itrim_bias is new, so its schematic stands in until make extracted has run on it.
+    if BIAS.is_file():
+        return BIAS
+    warnings.warn(f"{BIAS.relative_to(ROOT)} is missing: the itrim_bias schematic biases the benches")
+    return BIAS_SCHEMATIC
+
+
+def netlist(tmp, cells=EXTRACTED, bias=True):
     for f in cells:
         assert f.is_file(), f"{f.relative_to(ROOT)} is missing: run make extracted"
     path = tmp / "cells.spice"
-    path.write_text("".join(f.read_text() for f in cells))
+    path.write_text("".join(f.read_text() for f in cells) + (bias_netlist().read_text() if bias else ""))
     return path
 
 
@@ -83,7 +95,7 @@ def dff(tmp_path_factory):
 
 
 def test_swing_against_tail_current_times_load(dff):
-    # The slave's Q swings by its tail current through RL (2.86 mA x 99.8 ohm = 285 mV). The
+    # The slave's Q swings by its tail current through RL (3.01 mA x 99.8 ohm = 300 mV). The
     # settled levels that the bench samples are reduced by the load base currents through RL.
     _, _, figs = dff
     rl = rppd_ohm(schematic_line("XRL1"))
@@ -91,10 +103,30 @@ def test_swing_against_tail_current_times_load(dff):
     assert figs["swing_mv"] == pytest.approx(figs["tail_ma"] * rl, rel=0.05)
 
 
+def setting(name):
+    return float(re.search(rf"^set {name} (\S+)", SPEED, re.M)[1])
+
+
+def counted_mean(tmp, vector):
+    """Mean of a vector of the dff bench over its counted periods, by plain sample average."""
+    period = setting("period_ps") * 1e-12
+    t0 = setting("settle_periods") * period
+    t1 = t0 + setting("count_periods") * period
+    rows = (tmp / "run/itrim_dff.speed.txt").read_text().splitlines()
+    names = rows[0].split()
+    values = [float(r.split()[names.index(vector)]) for r in rows[1:]
+              if r.strip() and t0 <= float(r.split()[0]) < t1]
+    assert len(values) > 100
+    return sum(values) / len(values)
+
+
 def test_tail_current_against_vbias_less_vbe_over_re(dff, tmp_path):
     # VBE of one npn13G2 (Nx = 1) at the tail current, from its own operating point. Collector
-    # and base are held at 0 V to give the tail's VCE of about 0.9 V.
-    _, _, figs = dff
+    # and base are held at 0 V to give the tail's VCE of about 0.9 V. VBIAS is the bias
+    # cell's, from the same run.
+    tmp, _, figs = dff
+    vbias = counted_mean(tmp, "v(vbias)")
+    assert 1.3 < vbias < 1.7
     re_ohm = rppd_ohm(schematic_line("XRE"))
     assert re_ohm == pytest.approx(189.0, abs=0.2)    # w 2.8 um, l 1.77 um
     i_a = figs["tail_ma"] * 1e-3
@@ -103,7 +135,7 @@ def test_tail_current_against_vbias_less_vbe_over_re(dff, tmp_path):
                 "Xq c b e 0 npn13G2 Nx=1\n.control\nop\nprint v(e)\n.endc\n.end\n")
     vbe = -float(re.search(r"^v\(e\) = (\S+)", out, re.M)[1])
     assert 0.85 < vbe < 1.0
-    hand_ma = (1.5 - vbe) / re_ohm * 1e3
+    hand_ma = (vbias - vbe) / re_ohm * 1e3
     assert figs["tail_ma"] == pytest.approx(hand_ma, rel=0.03)
 
 
@@ -135,7 +167,22 @@ def test_dff_prints_every_figure_the_datasheets_read(dff):
 def test_power_is_supply_current_times_vdd(dff):
     _, _, figs = dff
     assert figs["power_mw"] == pytest.approx(figs["supply_ma"] * 3.3, abs=1e-3)
-    assert 20 < figs["power_mw"] < 35    # about 8.4 mA from 3.3 V
+    assert 20 < figs["power_mw"] < 35    # about 8.7 mA from 3.3 V
+
+
+def test_dff_deck_feeds_every_tail_from_one_itrim_bias(dff):
+    # The bias cell hangs on vcc, so the DUT's own source vvccd measures the DUT alone.
+    tmp, out, _ = dff
+    deck = (tmp / "run/itrim_dff_speed.cir").read_text().lower()
+    assert re.findall(r"^x\S+ .* itrim_bias$", deck, re.M) == ["xbias vbias vcc vee itrim_bias"]
+    assert not re.search(r"^v\S* vbias ", deck, re.M)
+    placed = re.findall(r"^(x\S+) (.*) (itrim_dff|itrim_latch)$", deck, re.M)
+    assert len(placed) == 9
+    # VBIAS and VCC are the ninth and tenth ports of both cells
+    assert {nodes.split()[8] for _, nodes, _ in placed} == {"vbias"}
+    supplies = [(name, nodes.split()[9]) for name, nodes, _ in placed]
+    assert [s for s in supplies if s[1] != "vcc"] == [("xdut", "vccd")]
+    assert re.search(r"^# VBIAS \S+ V from itrim_bias", out, re.M)
 
 
 @pytest.fixture(scope="module")
@@ -154,8 +201,8 @@ def plain_divider(tmp, f_ghz, lo, hi):
     # The run stops half an edge after the counted window, because a stop on a corner of the
     # clock can stop ngspice (doc/design_review.rst, S4).
     deck = (f"* plain divide-by-two at {f_ghz} GHz\n.include {header(tmp)}\n"
-            f".include {EXTRACTED[1]}\n.option reltol=1e-5\n"
-            "Vcc vcc 0 3.3\nVee vee 0 0\nVb vbias vee 1.5\nVh lh vee 3.3\nVl ll vee 3.0\n"
+            f".include {EXTRACTED[1]}\n.include {bias_netlist()}\n.option reltol=1e-5\n"
+            "Vcc vcc 0 3.3\nVee vee 0 0\nXb vbias vcc vee itrim_bias\nVh lh vee 3.3\nVl ll vee 3.0\n"
             f"Vp ck vee PULSE({lo} {hi} 0 {full:.6g} {full:.6g} {period / 2 - full:.6g} {period:.6g})\n"
             f"Vn ckn vee PULSE({hi} {lo} 0 {full:.6g} {full:.6g} {period / 2 - full:.6g} {period:.6g})\n"
             "Xd qn q ck ckn q qn qe qen vbias vcc vee itrim_dff\n"
@@ -229,6 +276,15 @@ def test_bench_stops_on_a_failing_or_garbled_simulator(tmp_path, args, body):
     assert figures(proc.stdout) == {}
 
 
+@pytest.mark.parametrize("args", [["benches/toggle.tcl"], ["benches/speed.tcl", "itrim_dff"],
+                                  ["benches/speed.tcl", "itrim_latch"]])
+def test_bench_stops_without_the_bias_cell(tmp_path, args):
+    proc = bench(tmp_path, args, netlist(tmp_path, bias=False))
+    assert proc.returncode == 1
+    assert "no itrim_bias" in proc.stderr and figures(proc.stdout) == {}
+    assert not list((tmp_path / "run").glob("*.log"))
+
+
 def test_dff_bench_stops_without_its_load_cell(tmp_path):
     proc = bench(tmp_path, ["benches/speed.tcl", "itrim_dff"], netlist(tmp_path, EXTRACTED[1:]))
     assert proc.returncode == 1
@@ -250,3 +306,27 @@ def test_bench_stops_on_a_missing_netlist(tmp_path):
 def test_toggle_prints_every_figure_the_datasheets_read(toggle):
     _, _, figs = toggle
     assert set(datasheet_figures("toggle")) <= set(figs)
+
+
+# FIGURE PARSING
+
+def lib_value(text):
+    script = f"set bench value\nsource benches/lib.tcl\nputs [value {{{text}}} a]\n"
+    return subprocess.run(["tclsh"], input=script, cwd=ROOT, capture_output=True, text=True,
+                          timeout=60)
+
+
+@pytest.mark.parametrize("text", ["a = nan", "a = inf", "a = -inf", "a = 1.01e30", "a = NaN",
+                                  "a = fast", "b = 1.5", ""])
+def test_value_refuses_what_is_not_a_finite_number(text):
+    proc = lib_value(text)
+    assert proc.returncode == 1, proc.stdout
+    assert proc.stderr.startswith("value: ")
+
+
+@pytest.mark.parametrize("text, number", [("a = 1.5", 1.5), ("a = -2e-3", -2e-3),
+                                          ("a = 0.99e30", 0.99e30)])
+def test_value_takes_a_finite_number(text, number):
+    proc = lib_value(text)
+    assert proc.returncode == 0, proc.stderr
+    assert float(proc.stdout) == pytest.approx(number)

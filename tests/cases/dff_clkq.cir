@@ -7,7 +7,7 @@
 Vcc vcc 0 3.3
 Vccd vccd 0 3.3
 Vee vee 0 0
-Vbias vbias vee 1.5
+Xbias vbias vcc vee itrim_bias
 Vh lh vee 3.3
 Vl ll vee 3.0
 * Clock at L2 levels, 200 ps period, 14 ps from 20 to 80 % (23.333 ps full edge)

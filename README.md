@@ -14,13 +14,16 @@ What exists now:
 - `itrim_dff`, the master-slave retiming DFF, drawn and signed off. Its slave is an
   `itrim_latch`, and its master is `itrim_latch_m`, the latch's core drawn as a subcell of
   the DFF (not a library cell).
-- The headroom bench, and the speed benches `toggle`, `dff` and `latch` on the extracted
-  netlists (doc/template.md, section 6, and doc/speed.md).
-- The routed slice of the demonstrator, a divide-by-two trigger and four retiming DFFs,
-  placed and routed by OpenROAD and passing signoff's routed check (doc/demo.md).
+- `itrim_bias`, the tail-current bias cell that drives a row's VBIAS track, drawn and
+  signed off (doc/bias.md). Every cell is biased by it in sign-off and in every bench.
+- The headroom bench, the speed benches `toggle`, `dff` and `latch`, and the `bias` bench,
+  all on the extracted netlists (doc/template.md, section 6, doc/speed.md, doc/bias.md).
+- The routed slice of the demonstrator, a divide-by-two trigger, four retiming DFFs and a
+  bias cell in each row, placed and routed by OpenROAD and passing signoff's routed check
+  (doc/demo.md).
 
-The datasheets of `itrim_latch` and `itrim_dff` are in doc/datasheet/, measured after
-extraction at tt and ss. Each figure is a row of `signoff/datasheet.toml`, which
+The datasheets of `itrim_latch`, `itrim_dff` and `itrim_bias` are in doc/datasheet/,
+measured after extraction at tt and ss. Each figure is a row of `signoff/datasheet.toml`, which
 `make datasheet-rows` writes from the datasheet tables, so every `make test` compares it with
 a fresh simulation. There is no Liberty yet. The other cells and the rest of the
 demonstrator are listed in `signoff/pending`. The cell template (site, rails,
@@ -72,12 +75,12 @@ cells/<cell>/   <cell>.mag (written by draw.tcl), <cell>.spice (LVS reference), 
                 (cells/itrim_latch_m: a subcell of itrim_dff, its .mag and draw.tcl only)
 devices/        KLayout Python: one GDS a device variant from the kit's PCells
 magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
-benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), studies
+benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), bias, studies
 demo/           the demonstrator: netlists, OpenROAD placement and routing, Magic GDS
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
-doc/            template.md, speed.md, demo.md, design_review.rst, datasheet/<cell>.md
+doc/            template.md, speed.md, bias.md, demo.md, design_review.rst, datasheet/<cell>.md
 char/           datasheet rows (make datasheet-rows)
 tests/          pytest, with cases/ (own inputs) and faults/ (planted fault patches)
 ```

@@ -3,8 +3,8 @@
 The demonstrator is the retiming path of *Design of Multi-GHz Data Converter Components*,
 chapter 5, built from Itrim cells. It contains a 4-bit input register, the row/column
 thermometer decoder, 15 retiming DFFs, the clock tree, a divide-by-two trigger output, bias
-and reset. Its first slice, the trigger and four retiming DFFs, is placed and routed and
-passes signoff's routed check (section "Routed slice"). The rest is not built yet
+and reset. Its first slice, the trigger and four retiming DFFs with their bias cells, is
+placed and routed for signoff's routed check (section "Routed slice"). The rest is not built yet
 (`signoff/pending`, rows `demo:*` and `unbuilt:demo:*`).
 
 ## Decoder equation
@@ -50,8 +50,10 @@ the same cell list, never from the layout. The slice contains:
 2. Four retiming `itrim_dff`, `u_rt0` to `u_rt3`. D DN come from block pins D0 DN0 to
    D3 DN3, CK CKN from the block's clock pins, and QE QEN go to block pins QE0 QEN0 to
    QE3 QEN3.
-3. VBIAS is one net, fed from a block pin until `itrim_bias` exists (design review D4). VCC
-   and VEE reach every cell by its rails.
+3. Two `itrim_bias`, `u_bias0` and `u_bias1`, one a row. Each drives its own row's VBIAS
+   net (`vbias0`, `vbias1`), which the abutting cells' Metal3 tracks carry along the row, so
+   the slice takes no bias from outside (section "Bias"). VCC and VEE reach every cell by its
+   rails.
 
 The retiming DFFs' Q QN and the master latch's QE QEN load nothing. No termination is placed
 yet because `itrim_term` is not drawn. A termination on the slice's clock input would pull
@@ -61,12 +63,12 @@ the `itrim_buf` tree (step 8).
 
 Floorplan (place.tcl computes it from the cell list):
 
-    row 1 (MX):  u_rt2 itrim_dff | u_trig_s itrim_latch | u_rt3 itrim_dff
-    row 0 (R0):  u_rt0 itrim_dff | u_trig_m itrim_latch | u_rt1 itrim_dff
+    row 1 (MX):  u_bias1 itrim_bias | u_rt2 itrim_dff | u_trig_s itrim_latch | u_rt3 itrim_dff
+    row 0 (R0):  u_bias0 itrim_bias | u_rt0 itrim_dff | u_trig_m itrim_latch | u_rt1 itrim_dff
 
-Each row is 194.4 um of `itrim_site` (405 sites) and is filled. No fill cell exists yet, so
+Each row is 252.0 um of `itrim_site` (525 sites) and is filled. No fill cell exists yet, so
 place.tcl stops when rows come out unequal. The rows share their VCC rail, and VEE runs
-along the block's bottom and top edges. The core is 194.4 x 52.92 um, and a 10.08 um margin
+along the block's bottom and top edges. The core is 252.0 x 52.92 um, and a 10.08 um margin
 on every side holds the block pins and the outer rails' halves. place.tcl makes the rows
 itself, because OpenROAD's initialize_floorplan snaps the core's corner to a whole row
 height (26.46 um) from the die's origin and would not keep that margin (design review P6).
@@ -75,10 +77,9 @@ Routing:
 1. Supply. TopMetal1 straps and via stacks are as the cell template gives them
    (doc/template.md, section 5, item 6). The straps are the VCC and VEE pins, on the die's
    bottom and top edges. They stand 30.24 um apart since issue 8 (40.32 um before), for the
-   resized latch's current, and the pair table and the wire lengths below came out the
-   same.
-2. VBIAS. One Metal4 strap, 1.0 um wide, runs 1.44 um inside the core's left edge from the
-   VBIAS pin on the bottom edge across both rows' Metal3 tracks, with 2 x 4 Via3 on each.
+   resized latch's current.
+2. VBIAS. No wire. route.tcl marks `vbias0` and `vbias1` special with USE ANALOG, so the
+   router leaves them alone and the pair measure skips them.
 3. Clock pair. route.tcl draws CK CKN as a matched pair in special wiring, which the router
    leaves alone (design review P3, D10). A Metal4 trunk runs from the block pins, a Metal5
    branch pair runs in each row (P at cell height 7.77 um, N at 8.61 um, mirrored in
@@ -99,12 +100,44 @@ was part of a LEF pin (design review P1), and the DFF's slave clock stripes coul
 reached on Metal3 (design review P2). Both are described in doc/template.md, section 4,
 items 3 and 4.
 
+### Bias
+Each row is biased by its own `itrim_bias` at the row's left end:
+- The tails it feeds (two in each DFF and one in the latch) lie in the 194.4 um to its right,
+  and every cell of the row is within 252 um of it. That is inside the 250 um run that one
+  bias cell feeds from one end (architecture, section 5), which the `bias` bench measures.
+  A bias cell between the DFFs and the latch would shorten the farthest run to 116.6 um, but
+  the track's drop over 250 um is already 0.73 mV (doc/template.md, section 5, item 4). At the
+  end the DFF, latch, DFF order stays and the trigger latches still stand one above the other.
+- The two rows have separate VBIAS nets. The slice needs no wire for them, and each bias cell
+  runs alone, as its bench measures it. Before the bias cells, one net joined
+  both rows' tracks through a Metal4 strap to a block pin (design review D4). The strap and
+  the VBIAS block pin are gone.
+- place.tcl stops when a row's VBIAS net has no bias cell or two, or when a cell of the row is
+  on another net (tests/test_demo_flow.py).
+
+One net with the strap kept would have been the smaller change, but two bias cells on one net
+do not share the load. We checked this with ngspice operating points of two `itrim_bias`
+schematics on one net with the slice's ten latch tails, and a 5 mV source in series with one
+cell's XQ1 base, of either sign. The cell that asks the higher VBIAS takes the whole load,
+and the other's beta helper XQH turns off. Its collector then rises towards VCC at no
+current and it goes over the 1.4 V bar (design review V5):
+
+| models, supply, temperature | helper currents (mA) | highest VCE, idle cell | highest VCE, driving cell |
+|---|---|---|---|
+| typical, 3.3 V, 25 C | 0.57 to 0.62 and 0 | 1.35 to 1.42 V (XQH) | 0.93 to 0.99 V |
+| wcs, 3.63 V, 125 C | 0.70 to 0.75 and 0 | 1.68 to 1.73 V (XQH) | 1.33 to 1.38 V |
+| wcs, 2.97 V, -40 C | 0.49 to 0.58 and 0 | 0.90 to 1.01 V | 1.28 to 1.48 V (XQA) |
+
+These decks are throw-away runs, not a bench of the repository. An earlier version of the
+cell, with XQB's collector on a resistor to VCC, also put XQB over the bar in the idle cell.
+XQB's collector now sits on n1, which holds its VCE at RA's drop of 1 V.
+
 ### Pair lengths
 Requirements of the pair measure (`itrim/pairs.py`), in priority order:
 1. Every signal net of the block is half of a pair, P and N named as the cells name them
    (CK and CKN, D0 and DN0, tm and tmn). A net without a partner fails.
 2. A net's length is the sum of its routed segments, from NETS and SPECIALNETS alike. Vias
-   and patches add none. Nets of USE POWER, GROUND and ANALOG (VBIAS) are left out.
+   and patches add none. Nets of USE POWER, GROUND and ANALOG (`vbias0`, `vbias1`) are left out.
 3. A pair whose |P - N| exceeds the bound fails `make demo`.
 
 The bound is 20 um. The design review puts a 450 um Metal4 branch at 93 ohm and 42 fF, about
@@ -112,8 +145,8 @@ The bound is 20 um. The design review puts a 450 um Metal4 branch at 93 ohm and 
 2 x 1.95 ps / 450 um = 8.7 fs a um. 20 um is then 0.17 ps, under a tenth of the 2 ps skew
 target.
 
-Pair lengths of the routed slice (`make demo`, 2026-12-20, the run of this issue's closing
-note, table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
+Pair lengths of the routed slice with its bias cells (`make demo`, 2026-12-20, table written
+by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
 
 | pair | P (um) | N (um) | P - N (um) | P layers | N layers | within 20 um |
 |---|---|---|---|---|---|---|
@@ -127,8 +160,8 @@ note, table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20
 | QE2 QEN2 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
 | QE3 QEN3 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
 | TQE TQEN | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
-| tm tmn | 41.28 | 44.22 | -2.94 | Metal3 Metal4 | Metal3 Metal4 | yes |
-| ts tsn | 40.38 | 46.08 | -5.70 | Metal3 Metal4 | Metal3 Metal4 | yes |
+| tm tmn | 40.86 | 43.80 | -2.94 | Metal3 Metal4 | Metal3 Metal4 | yes |
+| ts tsn | 38.70 | 44.40 | -5.70 | Metal3 Metal4 | Metal3 Metal4 | yes |
 
 Only the clock pair is drawn as a pair. The router routes every other net alone, but from
 pins one track apart and on the same layers (Metal3 to Metal5 wires, Via2 onto the Metal2
@@ -144,23 +177,25 @@ later cell that needs a matched output pair must keep its two stripes at one hei
 Hand measurement (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
 (tests/cases/route_excerpt.def), tm's segments sum to 21.12 + 14.28 + 5.04 = 40.44 um and
 tmn's to 21.12 + 23.10 = 44.22 um from their coordinates, and the measure gives the same. In
-the run above the router-made nets add up to 554.16 um by the measure, and OpenROAD reports
-554 um of wire for them.
+the run above the router-made nets add up to 549.96 um by the measure, and OpenROAD reports
+549 um of wire for them.
 
 ### Area, wire length and run time
 The figures come from the same `make demo` run (8 cores, `build/demo/times.txt`). The 2-core
-times are from `.ci/run` on a clean clone under `taskset -c 0,1` (2026-12-20).
+times are the range of three runs of the same three scripts under `taskset -c 0,1` with
+`JOBS=2`, which wrote the same routed DEF.
 
 | figure | value |
 |---|---|
-| die | 214.56 x 73.08 um = 15,680 um2 |
-| core (two rows) | 194.4 x 52.92 um = 10,288 um2, all of it cells |
-| signal wire, router-made (20 nets) | 554 um (OpenROAD's report), of which 86 um Metal3 and 467 um Metal4 |
+| die | 272.16 x 73.08 um = 19,889 um2 |
+| core (two rows) | 252.0 x 52.92 um = 13,336 um2, all of it cells |
+| signal wire, router-made (20 nets) | 549 um (OpenROAD's report), of which 85 um Metal3 and 464 um Metal4 |
 | signal wire, clock pair (script-made) | 605.9 um (the measure, 302.15 + 303.75) |
-| placement (demo/place.tcl) | 0.28 s, 0.31 s on 2 cores |
-| routing (demo/route.tcl: supply, VBIAS, clock pair, router) | 3.63 s on 8 threads, 4.78 s on 2 |
-| GDS (demo/gds.tcl) | 0.71 s, 0.84 s on 2 cores |
+| placement (demo/place.tcl) | 0.42 s, 0.27 to 0.32 s on 2 cores |
+| routing (demo/route.tcl: supply, VBIAS nets, clock pair, router) | 3.04 s on 8 threads, 4.48 to 5.01 s on 2 |
+| GDS (demo/gds.tcl) | 0.92 s, 1.07 to 1.22 s on 2 cores |
 
-The signoff run of the closing note judges the GDS in the routed check. It is DRC clean in
-the kit's KLayout deck, LVS matches 124 devices (140 before issue 8 took the followers out
-of `itrim_dff`'s master), and every row cell is used as drawn (design review D4).
+signoff's routed check passes on this GDS (`signoff run signoff/itrim.toml --only routed`,
+2026-12-20): every row cell is used as now drawn, the kit's KLayout deck finds no
+violation and LVS matches 170 devices (124 before the two bias cells, 140 before issue 8
+took the followers out of `itrim_dff`'s master).

@@ -17,7 +17,7 @@ The figures come from these runs:
 The three benches are `[[bench]]` commands of signoff/itrim.toml, written in Tcl under
 `benches/`. Each run uses one ngspice thread, with fixed counts and no time limit.
 `benches/lib.tcl` holds what they share with each other and with the headroom bench:
-- VBIAS and S, the environment and the netlist reader,
+- S, the bias cell's instance, the environment and the netlist reader,
 - the ngspice runner and the rule for a failed run,
 - the trapezoid generator and the deck options.
 
@@ -84,10 +84,15 @@ tests/test_speed_bench.py, at tt (check runs):
 
 | figure | bench | other way | difference | test bound |
 |---|---|---|---|---|
-| `swing_mv` (dff) | 279.8 mV | `tail_ma` x RL: 2.865 mA x 99.8 ohm (rppd formula of the kit, 260 ohm/sq and 35e-6 ohm m a head) = 286.0 mV | -2.2 % | 5 % |
-| `tail_ma` (dff) | 2.865 mA | (VBIAS - VBE) / RE, with VBE 0.9565 V from one npn13G2's operating point at that current and RE 189.0 ohm: 2.876 mA | -0.4 % | 3 % |
-| `clk_q_ps` (dff) | Q 8.320 / 8.315, QE 11.168 / 11.326 ps | tests/cases/dff_clkq.cir, PWL sources and ngspice's meas: Q 8.319 / 8.289, QE 11.167 / 11.298 ps | 0.03 ps at most | 0.3 ps |
-| `fmax_ghz` | 91.25 GHz | plain transients written in the test, crossings counted by the test: 8 output periods for 16 at 91.25 GHz (swing 213 mV), 6 at 91.875 GHz (one bisection step above) | | divides at, not above |
+| `swing_mv` (dff) | 292.8 mV | `tail_ma` x RL: 3.0104 mA x 99.8 ohm (rppd formula of the kit, 260 ohm/sq and 35e-6 ohm m a head) = 300.4 mV | -2.5 % | 5 % |
+| `tail_ma` (dff) | 3.0104 mA | (VBIAS - VBE) / RE, with VBIAS 1.5334 V (the bias cell's, mean over the counted periods), VBE 0.9614 V from one npn13G2's operating point at that current and RE 189.0 ohm: 3.0265 mA | -0.5 % | 3 % |
+| `clk_q_ps` (dff) | Q 8.337 / 8.336, QE 11.190 / 11.369 ps | tests/cases/dff_clkq.cir, PWL sources and ngspice's meas: Q 8.253 / 8.261, QE 11.202 / 11.237 ps | 0.13 ps at most | 0.3 ps |
+| `fmax_ghz` | 90 GHz | plain transients written in the test, crossings counted by the test: exactly 8 output periods for 16 at the bench's rate, and not one bisection step above | | divides at, not above |
+
+The bench figures are those of `signoff sim signoff/itrim.toml dff` and `toggle` of
+2026-12-20 (extracted netlists, bias cell in place). The second deck was run with the
+test's header on the same netlists. Before the bias cell (issue 8) the same checks gave
+-2.2 %, -0.4 % and 0.03 ps.
 
 ## 4. Run time
 CPU time a corner point (sim runs, user + system, on the 8-core machine):
@@ -147,13 +152,13 @@ rewritten):
 | master's XQ6 | correct up to (clock edge) | master's tail VCE at 3.63 V, 125 C |
 |---|---|---|
 | Nx = 1, cells as first sized | 65 ps at tt and ss | |
-| Nx = 2 (drawn) | 65 ps at tt, 57 ps at ss (60 ps fails at ss) | 1.3709 V (signoff run) |
+| Nx = 2 (drawn) | 65 ps at tt, 57 ps at ss (60 ps fails at ss) | 1.3709 V (signoff run, 1.5 V source) |
 | Nx = 3 | 57 ps | 1.3995 V |
 | Nx = 4 | 80 ps | 1.4199 V, over the 1.4 V bar |
 
 The signoff run's logic check, which judges the cells with the `levels` of
-signoff/itrim.toml and VBIAS from a 1.5 V fixture, passes at tt and ss (17 of 17 items,
-design review D7). `vce_max_stress` is met with the master's tail at 1.3709 V
+signoff/itrim.toml and VBIAS then from a 1.5 V fixture, passed at tt and ss (17 of 17 items,
+design review D7). `vce_max_stress` was met with the master's tail at 1.3709 V
 (doc/template.md, section 6). Note that the DFF tolerates slow clock edges less well than
 before (57 ps against 65 ps at ss). The datasheet of the next step must state the clock
 edge it is specified for.

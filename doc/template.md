@@ -20,13 +20,14 @@ The measured figures on this page come from these runs:
 2. The supply is set by the stack, which is two levels deep (data or hold pair on the clock
    pair on the tail). The tail source's collector sits two VBE under VCC and its emitter is
    set by VBIAS, so its VCE moves one for one with the supply.
-   - At ss (2.97 V, 125 C) the latch's tail source keeps 0.674 V (signoff run), clear of
+   - At ss (2.97 V, 125 C) the latch's tail source keeps 0.698 V (signoff run), clear of
      saturation.
-   - At 3.63 V, 125 C it reaches 1.3194 V, 81 mV under the 1.4 V bar, and the DFF's master
-     reaches 1.3709 V (section 6).
-   - A supply 0.3 V lower would leave it about 0.37 V at ss. One 0.1 V higher would put it
-     at about 1.42 V (latch) and 1.47 V (master) at its upper limit, over the bar.
-   - The clock pair is the highest device at 25 C and -40 C (1.3224 V at 3.63 V, -40 C). It
+   - At 3.63 V, 125 C it reaches 1.3254 V, 75 mV under the 1.4 V bar, and the DFF's master
+     reaches 1.3885 V (section 6). The bias cell's helper XQH reaches 1.411 V there, over the
+     bar in the stretch row (design review V9).
+   - A supply 0.3 V lower would leave it about 0.4 V at ss. One 0.1 V higher would put it
+     at about 1.43 V (latch) and 1.49 V (master) at its upper limit, over the bar.
+   - The clock pair is the highest device at 25 C and -40 C (1.316 V at 3.63 V, -40 C). It
      depends on temperature more than on the supply.
 3. The corners are the locked ones: tt (typical, 3.3 V, 25 C) and ss (hbt, res and cap wcs,
    MOS ss, 2.97 V, 125 C). The stretch row `vce_max_stress` adds 3.63 V at -40 C and 125 C.
@@ -56,7 +57,8 @@ flattened:
   cells keep the 10 um in either flip,
 - every Metal2 pin label is 0.21 um wide on a track centre, P and N on adjacent tracks.
 
-All three drawn layouts pass, with ties 9.22 um apart and 1.0 um from each edge. The latch
+All four drawn layouts pass, with ties at most 9.27 um apart (9.22 um in the latch and the
+DFF) and 1.0 um from each edge. The latch
 with its middle tie removed fails at 18.44 um (tests/test_template.py, design review T1).
 
 RE is placed 0.44 um from the cell's edge. At 0.2 um its pSD, EXTBlock and SalBlock came too
@@ -205,8 +207,8 @@ at 3.63 V, 125 C. The latch therefore sets the row current, i = 6.24 mA / 38.88 
      (0.4 mA a cut, 19 mA) and 6 x 2 = 12 TopVia1 cuts (1.4 mA a cut in the technology
      LEF, 16.8 mA). That is against 4.9 mA a rail (item 2) and 9.7 mA where two rows share
      the rail.
-   - The rows' VBIAS tracks are joined by one Metal4 strap, 1.0 um wide, with 2 x 4 Via3 on
-     each track.
+   - Each row's VBIAS track is driven by its own `itrim_bias` at the row's left end and
+     needs no wire, because the abutting cells' tracks join (doc/demo.md, section "Bias").
 
 ## 6. Headroom per stack level
 The table gives the highest VCE of each kind of device over the fifteen DC states (each an
@@ -219,30 +221,43 @@ reversed at any point in either cell (`veb_rev_max_v` = 0).
 
 | stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
 |---|---|---|---|---|---|
-| N0 to N1 | data pair | 1.0750 | 1.0034 | 1.1120 / 1.1261 | 1.0130 / 1.0175 |
-| N0 to N1 | hold pair | 0.9957 | 0.9369 | 1.0376 / 1.0502 | 0.9311 / 0.9422 |
-| N0 to L2 | follower | 1.1979 | 1.1276 | 1.2405 / 1.2397 | 1.1589 / 1.1564 |
-| N1 to N2 | clock pair | 1.2481 | 1.1314 | 1.3193 / 1.3224 | 1.1469 / 1.1548 |
-| N2 to RE | tail source | 0.9313 | 0.6736 | 1.2042 / 1.1926 | 1.3194 / 1.3025 |
-| all | highest | 1.2481 | 1.1314 | 1.3224 | 1.3194 |
-| | headroom to 1.4 V | 0.152 | 0.269 | 0.078 | 0.081 |
+| N0 to N1 | data pair | 1.0763 | 0.9979 | 1.1222 / 1.1333 | 1.0110 / 1.0170 |
+| N0 to N1 | hold pair | 1.0004 | 0.9325 | 1.0440 / 1.0648 | 0.9300 / 0.9421 |
+| N0 to L2 | follower | 1.2130 | 1.1178 | 1.2660 / 1.2720 | 1.1571 / 1.1568 |
+| N1 to N2 | clock pair | 1.2441 | 1.1335 | 1.3130 / 1.3160 | 1.1473 / 1.1548 |
+| N2 to RE | tail source | 0.8984 | 0.6979 | 1.1443 / 1.1178 | 1.3254 / 1.3045 |
+| all | highest | 1.2441 | 1.1335 | 1.3160 | 1.3254 |
+| | headroom to 1.4 V | 0.156 | 0.267 | 0.084 | 0.075 |
 
 `itrim_dff` (both latches of the cell under test and of its slave copy):
 
 | stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
 |---|---|---|---|---|---|
-| N0 to N1 | data pair | 1.0622 | 0.9878 | 1.1086 / 1.1155 | 0.9901 / 0.9923 |
-| N0 to N1 | hold pair | 0.9847 | 0.9334 | 1.0259 / 1.0389 | 0.9247 / 0.9367 |
-| N0 to L2 | follower | 1.1859 | 1.1202 | 1.2268 / 1.2282 | 1.1498 / 1.1495 |
-| N1 to N2 | clock pair | 1.2340 | 1.1301 | 1.3052 / 1.3120 | 1.1499 / 1.1591 |
-| N2 to RE | tail source | 0.9725 | 0.7353 | 1.2390 / 1.2358 | 1.3709 / 1.3657 |
-| all | highest | 1.2340 | 1.1301 | 1.3120 | 1.3709 |
-| | headroom to 1.4 V | 0.166 | 0.270 | 0.088 | 0.029 |
+| N0 to N1 | data pair | 1.0658 | 0.9862 | 1.1152 / 1.1257 | 0.9888 / 0.9943 |
+| N0 to N1 | hold pair | 0.9891 | 0.9291 | 1.0400 / 1.0550 | 0.9220 / 0.9365 |
+| N0 to L2 | follower | 1.2040 | 1.1159 | 1.2545 / 1.2610 | 1.1505 / 1.1547 |
+| N1 to N2 | clock pair | 1.2326 | 1.1306 | 1.3029 / 1.3098 | 1.1500 / 1.1588 |
+| N2 to RE | tail source | 0.9534 | 0.7622 | 1.1952 / 1.1785 | 1.3885 / 1.3721 |
+| all | highest | 1.2326 | 1.1306 | 1.3098 | 1.3885 |
+| | headroom to 1.4 V | 0.167 | 0.269 | 0.090 | 0.012 |
+
+`itrim_bias` (the bench's one bias cell, over every state and transient of both cells; its
+levels are in doc/bias.md):
+
+| device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
+|---|---|---|---|---|
+| highest of its 11 HBTs | 0.9591 | 0.9511 | 1.2123 / 1.1875 | 1.4110 / 1.3913 |
+| headroom to 1.4 V | 0.441 | 0.449 | 0.188 | -0.011 |
+
+At 3.63 V and 125 C with typical models the bias cell's helper XQH is 11 mV over the bar in
+the switching case, and the stretch row `vce_max_stress` misses (design review V9). Its DC
+value there is 1.39 to 1.40 V. With the 1.5 V source of earlier issues the DFF master's tail
+there was 1.3709 V, and it is 1.3885 V now.
 
 The DFF's tail figure at 3.63 V, 125 C is its master's. The master's XQ6 (Nx = 2) holds with
 a VBE about VT ln 2 lower than the latch's, so its tail's collector stands that much higher
-(1.3709 V against the latch's 1.3194 V). With XQ6 at Nx = 4 it reached 1.4199 V, over the
-bar (a signoff run of 2026-12-20 during issue 8). The choice of Nx is given in
+(1.3885 V against the latch's 1.3254 V). With XQ6 at Nx = 4 it reached 1.4199 V, over the
+bar (a signoff run of 2026-12-20 during issue 8, with VBIAS from a 1.5 V source). The choice of Nx is given in
 doc/speed.md, section 5 (design review S2).
 
 Supply current and swing (Q - QN) at the operating point of state 5 (D = 1 after a rising
@@ -250,17 +265,17 @@ clock edge, signoff run):
 
 | cell | tt | ss | 3.63 V, 125 C (tt models) |
 |---|---|---|---|
-| `itrim_latch` | 5.511 mA, 284.2 mV | 4.872 mA, 296.4 mV | 6.242 mA |
-| `itrim_dff` | 8.397 mA, 283.4 mV | 7.711 mA, 293.7 mV | 9.490 mA |
+| `itrim_latch` | 5.649 mA, 298.6 mV | 4.790 mA, 287.3 mV | 6.217 mA |
+| `itrim_dff` | 8.681 mA, 297.8 mV | 7.531 mA, 283.7 mV | 9.433 mA |
 
 DC levels of `itrim_dff` (signoff run, the first run of bench `toggle`, Q after a rising
 clock edge with D = 1), against the `levels` of signoff/itrim.toml:
 
 | level | tt | ss | bound |
 |---|---|---|---|
-| DC swing of Q | 283.9 mV | 293.7 mV | |
-| Q low | about vdd - 0.284 V, 34 mV below the bound | about vdd - 0.294 V, 44 mV below | vdd - 0.25 V |
-| QE high | 2.4001 V, 30 mV above the bound | 2.1428 V, 103 mV above | vdd - 0.93 V |
+| DC swing of Q | 298.5 mV | 284.4 mV | |
+| Q low | about vdd - 0.299 V, 49 mV below the bound | about vdd - 0.284 V, 34 mV below | vdd - 0.25 V |
+| QE high | 2.4011 V, 31 mV above the bound | 2.1432 V, 103 mV above | vdd - 0.93 V |
 | issue-6 cells (dc run): swing, QE high | 304 mV, 2.4172 V | 321 mV, 2.1630 V | |
 
 The bench's present form (operating points, then one transient) replaced the earlier form
@@ -282,7 +297,8 @@ point). Compared with the earlier form:
 Hand check of the tail source (tests/test_headroom_bench.py, tt, schematic netlist):
 VCE = VCC - VBE(follower) - VBE(clock pair) - (VBIAS - VBE(tail)). The clock pair's and the
 tail's VBE carry the same current and cancel, which leaves VCC - VBE(follower) - VBIAS,
-about 3.3 - 0.9 - 1.5 = 0.9 V. The bench agrees within the test's 40 mV.
+about 3.3 - 0.9 - 1.53 = 0.87 V, with VBIAS read from the same run. The bench agrees within
+the test's 40 mV.
 
 ## 7. Reset level (`itrim_dffr`, not drawn yet)
 The reset device sits beside the clock pair on the clock pair's tail node, with the clock's

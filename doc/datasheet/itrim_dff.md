@@ -16,9 +16,9 @@ measured levels come from the first run of the `toggle` bench (doc/template.md, 
 |---|---|---|---|---|---|
 | D, DN | input | L1 | vdd - 0.3 V to vdd | | |
 | CK, CKN | input | L2 | vdd - 1.2 V to vdd - 0.9 V | | |
-| Q, QN | output | L1 | low under vdd - 0.25 V, high over vdd - 0.05 V | low vdd - 0.284 V | low vdd - 0.294 V |
-| QE, QEN | output | L2 | low under vdd - 1.04 V, high over vdd - 0.93 V | high 2.400 V (vdd - 0.900 V) | high 2.143 V (vdd - 0.827 V) |
-| VBIAS | input | tail bias | 1.5 V above VEE until `itrim_bias` exists | | |
+| Q, QN | output | L1 | low under vdd - 0.25 V, high over vdd - 0.05 V | low vdd - 0.299 V | low vdd - 0.284 V |
+| QE, QEN | output | L2 | low under vdd - 1.04 V, high over vdd - 0.93 V | high 2.401 V (vdd - 0.899 V) | high 2.143 V (vdd - 0.827 V) |
+| VBIAS | input | tail bias | from `itrim_bias`, one a VBIAS net | 1.533 V | 1.475 V |
 | VCC, VEE | supply | | 3.3 V (tt), 2.97 V (ss), 0 V | | |
 
 A pair is P then N on adjacent Metal2 tracks, and a pin is logic 1 when P is above N. CK and
@@ -32,40 +32,51 @@ against a fresh ngspice run.
 
 | figure | signoff figure | corner | value | tolerance | run |
 |---|---|---|---|---|---|
-| swing of Q, single-ended | `dff.swing_mv` | tt | 279.79 mV | 5 % | sim run |
-| swing of Q, single-ended | `dff.swing_mv` | ss | 280.65 mV | 5 % | sim run |
-| tail current, greater of the two latches | `dff.tail_ma` | tt | 2.8654 mA | 3 % | sim run |
-| tail current, greater of the two latches | `dff.tail_ma` | ss | 2.792 mA | 3 % | sim run |
-| supply current | `dff.supply_ma` | tt | 8.4041 mA | 3 % | sim run |
-| supply current | `dff.supply_ma` | ss | 7.7471 mA | 3 % | sim run |
-| power | `dff.power_mw` | tt | 27.733 mW | 3 % | sim run |
-| power | `dff.power_mw` | ss | 23.009 mW | 3 % | sim run |
-| clock-to-Q, worst of Q and QE edges | `dff.clk_q_ps` | tt | 11.326 ps | 5 % | sim run |
-| clock-to-Q, worst of Q and QE edges | `dff.clk_q_ps` | ss | 14.649 ps | 5 % | sim run |
-| maximum toggle rate, divide-by-two | `toggle.fmax_ghz` | tt | 91.25 GHz | 10 % | signoff run |
-| maximum toggle rate, divide-by-two | `toggle.fmax_ghz` | ss | 65 GHz | 10 % | signoff run |
-| slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | tt | 50 ps | 25 % | signoff run |
-| slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | ss | 50 ps | 25 % | signoff run |
+| swing of Q, single-ended | `dff.swing_mv` | tt | 292.79 mV | 5 % | sim run |
+| swing of Q, single-ended | `dff.swing_mv` | ss | 272.45 mV | 5 % | sim run |
+| tail current, greater of the two latches | `dff.tail_ma` | tt | 3.0104 mA | 3 % | sim run |
+| tail current, greater of the two latches | `dff.tail_ma` | ss | 2.6986 mA | 3 % | sim run |
+| supply current | `dff.supply_ma` | tt | 8.688 mA | 3 % | sim run |
+| supply current | `dff.supply_ma` | ss | 7.5624 mA | 3 % | sim run |
+| power | `dff.power_mw` | tt | 28.67 mW | 3 % | sim run |
+| power | `dff.power_mw` | ss | 22.46 mW | 3 % | sim run |
+| clock-to-Q, worst of Q and QE edges | `dff.clk_q_ps` | tt | 11.369 ps | 5 % | sim run |
+| clock-to-Q, worst of Q and QE edges | `dff.clk_q_ps` | ss | 14.667 ps | 5 % | sim run |
+| maximum toggle rate, divide-by-two | `toggle.fmax_ghz` | tt | 90 GHz | 10 % | toggle run |
+| maximum toggle rate, divide-by-two | `toggle.fmax_ghz` | ss | 64.375 GHz | 10 % | toggle run |
+| slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | tt | 50 ps | 25 % | toggle run |
+| slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | ss | 50 ps | 25 % | toggle run |
 | area | `itrim_dff.area_um2` | tt | 2057.53 um2 | 1 % | layout |
 | area | `itrim_dff.area_um2` | ss | 2057.53 um2 | 1 % | layout |
 
 Runs:
 - sim run: `signoff sim signoff/itrim.toml dff` of 2026-12-20, bench `dff`
-  (benches/speed.tcl itrim_dff), on the cells of issue 8.
-- signoff run: `signoff run signoff/itrim.toml` of 2026-12-20 at commit 4513265, bench
-  `toggle` (benches/toggle.tcl).
+  (benches/speed.tcl itrim_dff), on the cells of issue 10 with `itrim_bias`.
+- toggle run: `signoff sim signoff/itrim.toml toggle` of 2026-12-20, bench `toggle`
+  (benches/toggle.tcl), on the same cells.
 - layout: signoff's own area figure, the cell's outline.
 
 The edges of the clock-to-Q, at each corner:
 
 | edge | tt | ss |
 |---|---|---|
-| CK to Q rising, falling | 8.320, 8.315 ps | 10.453, 10.314 ps |
-| CK to QE rising, falling | 11.168, 11.326 ps | 14.649, 14.646 ps |
+| CK to Q rising, falling | 8.337, 8.336 ps | 10.262, 10.479 ps |
+| CK to QE rising, falling | 11.190, 11.369 ps | 14.540, 14.667 ps |
 
 The toggle rate is searched over 1, 2, 5, 10, 20 to 100 GHz in steps of 10 GHz and then four
 bisections, so it is known to 0.625 GHz. The slowest edge is one of 3, 10, 20, 50, 100, 200
 and 300 ps, so a 25 % tolerance fails on both neighbours of 50 ps.
+
+## With the bias cell
+
+Until issue 10 the figures were taken with VBIAS from an ideal 1.5 V source. With
+`itrim_bias` the tails carry 5.1 % more at tt (2.8654 to 3.0104 mA) and 3.3 % less at ss
+(2.792 to 2.6986 mA), because the cell holds 0.57 V across RE where the fixed source gave
+0.54 V at tt and more at 125 C. The swing follows (279.79 to 292.79 mV at tt, 280.65 to
+272.45 mV at ss), and so does the supply current (8.4041 to 8.688 mA, 7.7471 to
+7.5624 mA). Clock-to-Q moved by +0.04 ps at tt and +0.02 ps at ss, which leaves 0.33 ps to
+the 15 ps row at ss. The toggle rate fell from 91.25 to 90 GHz at tt and from 65 to
+64.375 GHz at ss, two and one steps of the search, and the slowest edge stayed 50 ps.
 
 ## Conditions
 
@@ -79,7 +90,7 @@ and 300 ps, so a 25 % tolerance fails on both neighbours of 50 ps.
 - Delays run from the crossing of the input pair to the crossing of the output pair. The
   swing is Q sampled 20 ps before each rising clock crossing, and the currents are means over
   8 clock periods.
-- VBIAS is 1.5 V from an ideal source.
+- VBIAS comes from one `itrim_bias` shared by the cell and its eight loads, as on the chip.
 
 ## Choosing the cell
 
@@ -89,7 +100,7 @@ and 300 ps, so a 25 % tolerance fails on both neighbours of 50 ps.
   edges inside that.
 - Take outputs to other cells' clock pairs from QE QEN, and to data pairs from Q QN. QE is
   about 3 ps slower than Q because of the follower.
-- The clock-to-Q at ss is 14.649 ps against the 15 ps the library is held to, so a load
+- The clock-to-Q at ss is 14.667 ps against the 15 ps the library is held to, so a load
   heavier than fanout of four on QE QEN, or a slower clock edge, will take it past.
 - The cell draws its current whether it switches or not, so its power is the supply current
   times VCC at any clock rate.
@@ -100,9 +111,9 @@ Compared with the kit's sg13g2_dfrbp_1, at its Liberty's typical corner
 | | itrim_dff (tt) | sg13g2_dfrbp_1 | ratio |
 |---|---|---|---|
 | area | 2057.5 um2 | 52.6 um2 | 39.1 |
-| clock-to-Q | 11.3 ps (fanout of four, 14 ps clock edge) | 189.9 ps rising, 172.3 ps falling (1 fF, 18.6 ps clock edge) | 1/16.8 |
-| power at rest | 27.7 mW | 567 pW leakage | 4.9e7 |
-| energy of a Q transition | 2.8 pJ a cycle at 10 GHz, the static power | about 0.030 pJ (internal power of Q at 1 fF) | 92 |
+| clock-to-Q | 11.4 ps (fanout of four, 14 ps clock edge) | 189.9 ps rising, 172.3 ps falling (1 fF, 18.6 ps clock edge) | 1/16.7 |
+| power at rest | 28.7 mW | 567 pW leakage | 5.1e7 |
+| energy of a Q transition | 2.9 pJ a cycle at 10 GHz, the static power | about 0.030 pJ (internal power of Q at 1 fF) | 96 |
 
 The CMOS flip-flop's own clock-to-Q of about 0.19 ns already takes two periods of a 10 GHz
 clock, so it cannot retime at the rates this cell is built for.

@@ -16,9 +16,9 @@ measured levels are the `itrim_dff` slave's, which is this cell (doc/template.md
 |---|---|---|---|---|---|
 | D, DN | input | L1 | vdd - 0.3 V to vdd | | |
 | CK, CKN | input | L2 | vdd - 1.2 V to vdd - 0.9 V | | |
-| Q, QN | output | L1 | low under vdd - 0.25 V, high over vdd - 0.05 V | low vdd - 0.284 V | low vdd - 0.294 V |
-| QE, QEN | output | L2 | low under vdd - 1.04 V, high over vdd - 0.93 V | high 2.400 V (vdd - 0.900 V) | high 2.143 V (vdd - 0.827 V) |
-| VBIAS | input | tail bias | 1.5 V above VEE until `itrim_bias` exists | | |
+| Q, QN | output | L1 | low under vdd - 0.25 V, high over vdd - 0.05 V | low vdd - 0.299 V | low vdd - 0.284 V |
+| QE, QEN | output | L2 | low under vdd - 1.04 V, high over vdd - 0.93 V | high 2.401 V (vdd - 0.899 V) | high 2.143 V (vdd - 0.827 V) |
+| VBIAS | input | tail bias | from `itrim_bias`, one a VBIAS net | 1.533 V | 1.474 V |
 | VCC, VEE | supply | | 3.3 V (tt), 2.97 V (ss), 0 V | | |
 
 A pair is P then N on adjacent Metal2 tracks, and a pin is logic 1 when P is above N.
@@ -31,37 +31,46 @@ against a fresh ngspice run.
 
 | figure | signoff figure | corner | value | tolerance | run |
 |---|---|---|---|---|---|
-| swing of Q, single-ended | `latch.swing_mv` | tt | 279.33 mV | 5 % | sim run |
-| swing of Q, single-ended | `latch.swing_mv` | ss | 278.17 mV | 5 % | sim run |
-| tail current | `latch.tail_ma` | tt | 2.8651 mA | 3 % | sim run |
-| tail current | `latch.tail_ma` | ss | 2.7906 mA | 3 % | sim run |
-| supply current | `latch.supply_ma` | tt | 5.5448 mA | 3 % | sim run |
-| supply current | `latch.supply_ma` | ss | 4.9724 mA | 3 % | sim run |
-| power | `latch.power_mw` | tt | 18.298 mW | 3 % | sim run |
-| power | `latch.power_mw` | ss | 14.768 mW | 3 % | sim run |
-| clock-to-Q, worst of Q and QE edges | `latch.clk_q_ps` | tt | 11.234 ps | 5 % | sim run |
-| clock-to-Q, worst of Q and QE edges | `latch.clk_q_ps` | ss | 14.539 ps | 5 % | sim run |
-| D-to-Q while transparent, worst of Q and QE edges | `latch.d_q_ps` | tt | 10.419 ps | 5 % | sim run |
-| D-to-Q while transparent, worst of Q and QE edges | `latch.d_q_ps` | ss | 13.404 ps | 5 % | sim run |
+| swing of Q, single-ended | `latch.swing_mv` | tt | 292.2 mV | 5 % | sim run |
+| swing of Q, single-ended | `latch.swing_mv` | ss | 267.71 mV | 5 % | sim run |
+| tail current | `latch.tail_ma` | tt | 3.0084 mA | 3 % | sim run |
+| tail current | `latch.tail_ma` | ss | 2.691 mA | 3 % | sim run |
+| supply current | `latch.supply_ma` | tt | 5.6826 mA | 3 % | sim run |
+| supply current | `latch.supply_ma` | ss | 4.8735 mA | 3 % | sim run |
+| power | `latch.power_mw` | tt | 18.753 mW | 3 % | sim run |
+| power | `latch.power_mw` | ss | 14.474 mW | 3 % | sim run |
+| clock-to-Q, worst of Q and QE edges | `latch.clk_q_ps` | tt | 11.308 ps | 5 % | sim run |
+| clock-to-Q, worst of Q and QE edges | `latch.clk_q_ps` | ss | 14.476 ps | 5 % | sim run |
+| D-to-Q while transparent, worst of Q and QE edges | `latch.d_q_ps` | tt | 10.536 ps | 5 % | sim run |
+| D-to-Q while transparent, worst of Q and QE edges | `latch.d_q_ps` | ss | 13.344 ps | 5 % | sim run |
 | area | `itrim_latch.area_um2` | tt | 1028.76 um2 | 1 % | layout |
 | area | `itrim_latch.area_um2` | ss | 1028.76 um2 | 1 % | layout |
 
 Runs:
 - sim run: `signoff sim signoff/itrim.toml latch` of 2026-12-20, bench `latch`
-  (benches/speed.tcl itrim_latch), on the cells of issue 8.
+  (benches/speed.tcl itrim_latch), on the cells of issue 10 with `itrim_bias`.
 - layout: signoff's own area figure, the cell's outline.
 
 The edges of each delay, at each corner:
 
 | edge | tt | ss |
 |---|---|---|
-| CK to Q rising, falling | 8.250, 8.233 ps | 10.129, 10.338 ps |
-| CK to QE rising, falling | 11.100, 11.234 ps | 14.424, 14.539 ps |
-| D to Q rising, falling | 7.428, 6.480 ps | 9.103, 8.246 ps |
-| D to QE rising, falling | 10.419, 9.620 ps | 13.404, 12.766 ps |
+| CK to Q rising, falling | 8.291, 8.282 ps | 10.089, 10.307 ps |
+| CK to QE rising, falling | 11.143, 11.308 ps | 14.347, 14.476 ps |
+| D to Q rising, falling | 7.525, 6.544 ps | 9.053, 8.215 ps |
+| D to QE rising, falling | 10.536, 9.711 ps | 13.344, 12.722 ps |
 
 The maximum toggle rate and the slowest clock edge are figures of `itrim_dff`, whose divider
 they come from (doc/datasheet/itrim_dff.md). A latch alone has no toggle rate.
+
+## With the bias cell
+
+Until issue 10 the figures were taken with VBIAS from an ideal 1.5 V source. With
+`itrim_bias` the tail carries 5.0 % more at tt (2.8651 to 3.0084 mA) and 3.6 % less at ss
+(2.7906 to 2.691 mA), because the cell holds 0.57 V across RE where the fixed source gave
+0.54 V at tt and more at 125 C. The swing follows (279.33 to 292.2 mV at tt, 278.17 to
+267.71 mV at ss) and the supply current with it. Clock-to-Q moved by +0.07 ps at tt and
+-0.06 ps at ss, and D-to-Q by +0.12 and -0.06 ps.
 
 ## Conditions
 
@@ -73,7 +82,7 @@ they come from (doc/datasheet/itrim_dff.md). A latch alone has no toggle rate.
 - Delays run from the crossing of the input pair to the crossing of the output pair. The
   swing is Q sampled 20 ps before each rising clock crossing, and the currents are means over
   8 clock periods.
-- VBIAS is 1.5 V from an ideal source.
+- VBIAS comes from one `itrim_bias` shared by the cell and its eight loads, as on the chip.
 
 ## Choosing the cell
 
@@ -85,5 +94,5 @@ they come from (doc/datasheet/itrim_dff.md). A latch alone has no toggle rate.
   times VCC at any clock rate.
 - Compared with the kit's sg13g2_dfrbp_1 (its Liberty `sg13g2_stdcell_typ_1p20V_25C`, 52.6 um2,
   567 pW leakage), the latch is 19.6 times the area of a whole CMOS flip-flop, and its
-  18.3 mW is drawn at rest. Its clock-to-Q is about 17 times shorter than that flip-flop's
+  18.8 mW is drawn at rest. Its clock-to-Q is about 17 times shorter than that flip-flop's
   (189.9 ps, CLK to Q rising, 18.6 ps input edge and 1 fF load).
