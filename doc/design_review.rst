@@ -311,7 +311,8 @@ Severity:
        2.0 V (a throw-away schematic run).
      - medium
      - The pair runs at 0.32 mA, and R1 carries the difference of densities.
-     - ``tests/test_bias_bench.py``: the reference current against dVBE over R2 by hand.
+     - ``tests/test_bias_bench.py``: the reference current against dVBE over an R2 computed
+       from the kit's sheet and head resistances.
    * - V4
      - An rppd pull-down on VBIAS failed signoff's lef check: signoff counted its body as
        5 um2 of gate, Magic's ANTENNAGATEAREA was 53.6 um2 (the npn13G2 bases as well).

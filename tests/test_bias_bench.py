@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from fakes import fake_ngspice
 from itrim import bias
 from itrim.bias import BiasError
 
@@ -226,15 +227,6 @@ def test_power_is_supply_current_times_vdd(tt):
 
 
 # REFUSALS
-
-def fake_ngspice(tmp, body):
-    d = tmp / "bin"
-    d.mkdir()
-    f = d / "ngspice"
-    f.write_text("#!/bin/sh\n" + body + "\n")
-    f.chmod(0o755)
-    return d
-
 
 @pytest.mark.parametrize("body", [
     "exit 1",                                          # simulator fails

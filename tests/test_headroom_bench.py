@@ -1,12 +1,12 @@
 import os
 import re
-import stat
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from fakes import fake_ngspice
 from itrim import headroom as h
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -310,15 +310,6 @@ def test_bad_settings_fail(tmp_path, env):
     proc = subprocess.run(["tclsh", "benches/headroom.tcl"], cwd=ROOT, env={**base, **env},
                           capture_output=True, text=True, timeout=300)
     assert proc.returncode != 0 and "vce_max_v" not in proc.stdout
-
-
-def fake_ngspice(tmp_path, body):
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    exe = bindir / "ngspice"
-    exe.write_text("#!/bin/sh\n" + body + "\n")
-    exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
-    return bindir
 
 
 @pytest.mark.parametrize("body", [

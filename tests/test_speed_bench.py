@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from fakes import fake_ngspice
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
 EXTRACTED = [ROOT / "build/extracted/itrim_latch.spice", ROOT / "build/extracted/itrim_dff.spice"]
@@ -253,15 +255,6 @@ def test_slow_edge_is_printed_and_on_the_list(toggle):
 
 
 # REFUSALS
-
-def fake_ngspice(tmp, body):
-    d = tmp / "bin"
-    d.mkdir()
-    f = d / "ngspice"
-    f.write_text("#!/bin/sh\n" + body + "\n")
-    f.chmod(0o755)
-    return d
-
 
 @pytest.mark.parametrize("args", [["benches/toggle.tcl"], ["benches/speed.tcl", "itrim_dff"]])
 @pytest.mark.parametrize("body", [
