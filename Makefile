@@ -11,9 +11,9 @@ PYTHON    ?= python3
 JOBS      ?= $(shell nproc)
 
 # Library cells, each with .mag, .spice and .v
-CELLS := itrim_latch itrim_dff itrim_bias
+CELLS := itrim_latch itrim_dff itrim_bias itrim_term
 # Every drawn layout in drawing order, subcells included (itrim_dff places itrim_latch_m)
-DRAWN := itrim_latch itrim_latch_m itrim_dff itrim_bias
+DRAWN := itrim_latch itrim_latch_m itrim_dff itrim_bias itrim_term
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 # Cells can place other cells, so every view depends on every drawn layout.

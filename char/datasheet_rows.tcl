@@ -12,9 +12,10 @@ set printed {
             tail_min_ma tail_max_ma tail_supply_pct tail_temp_pct tail_spread_pct swing_mv
             swing_min_mv swing_max_mv swing_spread_pct vbias_drop_mv tail_far_pct supply_ma
             power_mw}
+    term   {p_ohm n_ohm mismatch_pct current_ma swing_mv vcc_ma}
 }
 # A ratio has no unit, so its value is a bare number.
-set units {ps ps mv mV ma mA mw mW ghz GHz um2 um2 v V ua uA pct % ratio {}}
+set units {ps ps mv mV ma mA mw mW ghz GHz um2 um2 v V ua uA ohm ohm pct % ratio {}}
 set columns {figure {signoff figure} corner value tolerance run}
 set max_tolerance 50.0 ;# percent, so that half a value always fails
 

@@ -1,13 +1,18 @@
 * itrim_demo first slice, LVS reference
 * Written from the cell list, never from the layout. Cells from cells/itrim_latch/itrim_latch.spice
 * and cells/itrim_dff/itrim_dff.spice, port order D DN CK CKN Q QN QE QEN VBIAS VCC VEE, and
-* cells/itrim_bias/itrim_bias.spice, port order VBIAS VCC VEE.
+* cells/itrim_bias/itrim_bias.spice, port order VBIAS VCC VEE, and cells/itrim_term/itrim_term.spice,
+* port order P N VBIAS VCC VEE.
 .subckt itrim_demo CK CKN D0 DN0 D1 DN1 D2 DN2 D3 DN3 QE0 QEN0 QE1 QEN1 QE2 QEN2 QE3 QEN3
 + TQE TQEN VCC VEE
 * BIAS
 * Each row has its own VBIAS net and bias cell.
 Xu_bias0 vbias0 VCC VEE itrim_bias
 Xu_bias1 vbias1 VCC VEE itrim_bias
+* TERMINATIONS
+* On L1 data pairs only, never on the L2 clock.
+Xu_term0 D0 DN0 vbias0 VCC VEE itrim_term
+Xu_term1 D2 DN2 vbias1 VCC VEE itrim_term
 * TRIGGER DIVIDER
 * u_trig_m has its clock pins twisted, so it is transparent while CK is low.
 Xu_trig_m tsn ts CKN CK tm tmn u_trig_m_qe u_trig_m_qen vbias0 VCC VEE itrim_latch

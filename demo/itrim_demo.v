@@ -15,6 +15,12 @@ module itrim_demo (
   itrim_bias u_bias0 (.VBIAS(vbias0));
   itrim_bias u_bias1 (.VBIAS(vbias1));
 
+  // TERMINATIONS
+  // 50 ohm a side to VCC, on L1 data pairs only. On CK CKN they would pull the L2 clock to
+  // L1, where the tail sources see 1.8 V (design review E1).
+  itrim_term u_term0 (.P(D0), .N(DN0), .VBIAS(vbias0));
+  itrim_term u_term1 (.P(D2), .N(DN2), .VBIAS(vbias1));
+
   // TRIGGER DIVIDER
   // u_trig_m has its clock pins twisted, so it is transparent while CK is low. It takes the
   // slave's inverted output, so u_trig_s toggles on every rising edge of CK.

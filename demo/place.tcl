@@ -3,11 +3,12 @@ set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/demo"}]
 file mkdir $out
 if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-foreach f [list $tech_lef lef/itrim_site.lef lef/itrim_latch.lef lef/itrim_dff.lef lef/itrim_bias.lef demo/itrim_demo.v] {
+set cell_lefs {lef/itrim_site.lef lef/itrim_latch.lef lef/itrim_dff.lef lef/itrim_bias.lef lef/itrim_term.lef}
+foreach f [list $tech_lef {*}$cell_lefs demo/itrim_demo.v] {
     if {![file exists $f]} { error "missing input $f" }
 }
 read_lef $tech_lef
-foreach f {lef/itrim_site.lef lef/itrim_latch.lef lef/itrim_dff.lef lef/itrim_bias.lef} { read_lef $f }
+foreach f $cell_lefs { read_lef $f }
 read_verilog demo/itrim_demo.v
 link_design itrim_demo
 
@@ -19,12 +20,14 @@ proc um {v} { return [expr {round($v * $::dbu)}] }
 set dffs {}
 set trig {}
 set bias {}
+set terms {}
 foreach inst [$block getInsts] {
     set m [[$inst getMaster] getName]
     switch -- $m {
         itrim_dff   { lappend dffs [$inst getName] }
         itrim_latch { lappend trig [$inst getName] }
         itrim_bias  { lappend bias [$inst getName] }
+        itrim_term  { lappend terms [$inst getName] }
         default     { error "no place for cell $m ([$inst getName])" }
     }
 }
@@ -38,6 +41,37 @@ if {[llength $dffs] % $nrows != 0} { error "[llength $dffs] DFFs do not fill $nr
 set per_row [expr {[llength $dffs] / $nrows}]
 set left [expr {$per_row / 2}]
 
+# Terminations
+# A termination must sit on a block input pair that feeds exactly one retiming DFF's D DN,
+# P on D. That keeps it off the L2 clock, which it would pull to L1 (design review E1).
+proc net_of {inst_name pin} {
+    set net [[[$::block findInst $inst_name] findITerm $pin] getNet]
+    if {$net eq "NULL"} { error "$inst_name/$pin is not connected" }
+    return $net
+}
+proc dff_of_term {term} {
+    set p [net_of $term P]
+    set n [net_of $term N]
+    set found {}
+    foreach it [$p getITerms] {
+        set inst [$it getInst]
+        if {[[$inst getMaster] getName] eq "itrim_dff" && [[$it getMTerm] getName] eq "D"} {
+            lappend found [$inst getName]
+        }
+    }
+    if {[llength $found] != 1 || [$p getBTermCount] != 1 || [$n getBTermCount] != 1
+        || [[net_of [lindex $found 0] DN] getName] ne [$n getName]} {
+        error "$term is on [$p getName] [$n getName], not on one retiming DFF's D DN from block pins"
+    }
+    return [lindex $found 0]
+}
+set term_of [dict create]
+foreach term [lsort -dictionary $terms] {
+    set dff [dff_of_term $term]
+    if {[dict exists $term_of $dff]} { error "$dff has two terminations, [dict get $term_of $dff] and $term" }
+    dict set term_of $dff $term
+}
+
 # ROWS
 set site_w [um 0.48]
 set row_h [um 26.46]
@@ -50,7 +84,8 @@ set rows {}
 # Each row gets its share of the DFFs with a trigger latch between them, so the two trigger
 # latches stand one above the other and share the rail between the rows. The row's bias cell
 # takes the left end, and the row's cells must all be on its VBIAS net, which the abutting
-# cells' Metal3 tracks carry along the row.
+# cells' Metal3 tracks carry along the row. A termination stands just left of its DFF, where
+# its P N stripes are 17.76 um from the DFF's D DN.
 for {set r 0} {$r < $nrows} {incr r} {
     set latch [lindex $trig $r]
     set net [vbias_of $latch]
@@ -58,7 +93,11 @@ for {set r 0} {$r < $nrows} {incr r} {
     foreach b $bias { if {[vbias_of $b] eq $net} { lappend feed $b } }
     if {[llength $feed] != 1} { error "VBIAS net $net of row $r has [llength $feed] bias cells, not one" }
     set mine [lrange $dffs [expr {$r * $per_row}] [expr {($r + 1) * $per_row - 1}]]
-    set row [concat $feed [lrange $mine 0 [expr {$left - 1}]] [list $latch] [lrange $mine $left end]]
+    set row $feed
+    foreach name [concat [lrange $mine 0 [expr {$left - 1}]] [list $latch] [lrange $mine $left end]] {
+        if {[dict exists $term_of $name]} { lappend row [dict get $term_of $name] }
+        lappend row $name
+    }
     foreach name $row {
         if {[vbias_of $name] ne $net} { error "$name is in row $r but not on its VBIAS net $net" }
     }
@@ -160,11 +199,23 @@ proc put_pin {name x edge} {
         -pin_size [list [expr {$::pin_w / double($::dbu)}] [expr {$::pin_l / double($::dbu)}]] -placed_status
 }
 # A signal pin goes on Metal4 at the edge nearer its load's row and at the load pin's x, so
-# P and N start one track apart.
+# P and N start one track apart. Of several loads the pin takes the one with gate area in its
+# LEF (an antenna model), the input stage. The router reaches a load without gate area, such
+# as a termination's resistor, from there.
 proc pin_by_load {name} {
     set net [$::block findNet $name]
     set its [$net getITerms]
-    if {[llength $its] != 1} { error "block pin $name feeds [llength $its] cell pins, not one" }
+    if {[llength $its] > 1} {
+        set gated {}
+        foreach it $its {
+            if {[[$it getMTerm] hasDefaultAntennaModel]} { lappend gated $it }
+        }
+        if {[llength $gated] != 1} {
+            error "block pin $name feeds [llength $its] cell pins, [llength $gated] of them with gate area, not one"
+        }
+        set its $gated
+    }
+    if {[llength $its] != 1} { error "block pin $name feeds no cell pin" }
     set it [lindex $its 0]
     set inst [[$it getInst] getName]
     set edge [expr {[row_of $inst] == 0 ? "bottom" : "top"}]

@@ -1,7 +1,7 @@
 # DEVICE VARIANTS
 # Variant name to (SG13_dev PCell, parameters), with values as the PCell form takes them
-# ('2u' = 2 um). Unset parameters keep the PCell default, and a name the PCell does not
-# declare is an error.
+# ('2u' = 2 um), and optionally a list of (layer, box in um) drawn over the PCell. Unset
+# parameters keep the PCell default, and a name the PCell does not declare is an error.
 VARIANTS = {
     'npn13G2_nx1':  ('npn13G2', {'Nx': 1}),
     'npn13G2_nx2':  ('npn13G2', {'Nx': 2}),
@@ -26,6 +26,12 @@ VARIANTS = {
     'rppd_w0p5_l10':   ('rppd', {'w': '0.5u', 'l': '10u', 'b': 0}),
     'rppd_w0p5_l5p5':  ('rppd', {'w': '0.5u', 'l': '5.5u', 'b': 0}),
     'rppd_w0p5_l6p5':  ('rppd', {'w': '0.5u', 'l': '6.5u', 'b': 0}),
+    # itrim_term RP and RN
+    'rppd_w10_l1p65':  ('rppd', {'w': '10u', 'l': '1.65u', 'b': 0}),
+    # Half the length for the planted fault term_half_length, with a Metal1 lead from its upper
+    # contact bar to where rppd_w10_l1p65 has its own, so that the two are placed alike.
+    'rppd_w10_l0p825_lead': ('rppd', {'w': '10u', 'l': '0.825u', 'b': 0},
+                             [('Metal1', (0.02, 0.955, 9.98, 2.08))]),
     # 0.78u is the kit's ptap1_minLW (sg13g2_tech.json)
     'ptap1_1x1':    ('ptap1', {'w': '0.78u', 'l': '0.78u'}),
     # Ring taps, with Activ as wide as the npn13G2 substrate ring (0.5 um). Placed on the
@@ -37,6 +43,8 @@ VARIANTS = {
 }
 
 LIBRARY = 'SG13_dev'
+# GDS layer of each name an extra shape may use
+LAYERS = {'Metal1': (8, 0)}
 TECHNOLOGY = 'sg13g2'
 
 import os
@@ -71,7 +79,7 @@ def _load_library():
     return lib
 
 
-def make_variant(lib, name, pcell, params, out_dir):
+def make_variant(lib, name, pcell, params, out_dir, extra=()):
     decl = lib.layout().pcell_declaration(pcell)
     if decl is None:
         raise RuntimeError('%s: no PCell %s in %s' % (name, pcell, LIBRARY))
@@ -95,6 +103,14 @@ def make_variant(lib, name, pcell, params, out_dir):
         layout.delete_cell(ci)
     if top.bbox().empty():
         raise RuntimeError('%s: PCell produced no geometry' % name)
+    for layer, box in extra:
+        if layer not in LAYERS:
+            raise RuntimeError('%s: no GDS layer for %s' % (name, layer))
+        x1, y1, x2, y2 = box
+        if not (x1 < x2 and y1 < y2):
+            raise RuntimeError('%s: empty %s box %s' % (name, layer, box))
+        li = layout.layer(*LAYERS[layer])
+        top.shapes(li).insert(pya.DBox(x1, y1, x2, y2))
 
     path = os.path.join(out_dir, name + '.gds')
     opt = pya.SaveLayoutOptions()
@@ -117,8 +133,8 @@ def main(out_dir, only=None):
             raise RuntimeError('unknown variant(s): ' + ', '.join(unknown))
         names = wanted
     for name in names:
-        pcell, params = VARIANTS[name]
-        make_variant(lib, name, pcell, params, out_dir)
+        pcell, params, *extra = VARIANTS[name]
+        make_variant(lib, name, pcell, params, out_dir, *extra)
 
 
 # out and only from KLayout's -rd, else from the command line

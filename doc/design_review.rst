@@ -6,8 +6,8 @@ Each row is one finding: the case that failed, how bad it is, what we changed (o
 nothing), and the test or run that covers it now. D, E and R rows come from the plan's
 design review. L, B, P and S rows were found while sizing the latch, building the DFF,
 routing the slice and writing the speed benches, C rows while restyling the repository, T
-rows while writing the datasheets and the template check, and V rows while designing the
-bias cell (doc/bias.md). "signoff run" is
+rows while writing the datasheets and the template check, V rows while designing the bias
+cell (doc/bias.md) and W rows while building the termination. "signoff run" is
 ``signoff run signoff/itrim.toml`` as ``make test`` runs it. Open rows name their line in
 ``signoff/pending``. The measured detail is in the documents named in the table.
 
@@ -112,9 +112,10 @@ Severity:
      - A termination on the slice's L2 clock input pulls it to L1, and the tail source
        sees 1.80 V.
      - high
-     - The termination goes on an L1 pair of the slice, and on the clock input once the
-       ``itrim_buf`` tree exists.
-     - Open (``unbuilt:cells:itrim_term``, ``unbuilt:demo:clock_tree``).
+     - The termination goes on an L1 pair of the slice (D0 DN0 and D2 DN2), and on the
+       clock input once the ``itrim_buf`` tree exists.
+     - ``tests/test_demo_flow.py``: place.tcl refuses a termination on CK CKN or on tm tmn.
+       The clock input is open (``unbuilt:demo:clock_tree``).
    * - E2
      - A sine or slow clock caps ``fmax_ghz`` far below 40 GHz.
      - medium
@@ -124,9 +125,10 @@ Severity:
    * - E3
      - The half-length rppd variant opens the termination instead of halving it.
      - high
-     - The variant keeps its contact bars where the full one has them; tolerance under
-       30 %.
-     - Open (``itrim:faults:term_half_length``, ``unbuilt:cells:itrim_term``).
+     - The variant keeps its contact bars where the full one has them (Metal1 leads), and
+       the row ``term_swing_tt`` has 5 %. The patch changes the schematic alike (W1).
+     - Fault ``term_half_length`` caught by ``spec:term_swing_tt`` (signoff run),
+       ``tests/test_devices.py``, ``tests/test_term_bench.py``.
    * - E4
      - The headroom bench's 20 ns DC states do not fit the CI budget.
      - medium
@@ -358,3 +360,20 @@ Severity:
        being as high (a schematic run of the headroom bench, not kept). The binding rows
        keep 0.44 V (tt) and 0.45 V (ss) on the cell.
      - ``headroom`` bench, stretch row ``vce_max_stress`` (signoff run).
+   * - W1
+     - The planted fault ``term_half_length`` as first specified, the half-length rppd in the
+       layout alone, fails LVS: signoff compares rppd lengths (``XRP is rppd W=10 L=1.65 in
+       the schematic and W=10 L=0.825 in the layout``), so the swing row is never reached.
+     - medium
+     - The patch changes the schematic alike, as ``dff_d_swap`` does, and the variant's
+       Metal1 leads keep the cell's placement and wiring. Only the swing shows the fault.
+     - Fault ``term_half_length`` (signoff run), ``tests/test_term_bench.py``.
+   * - W2
+     - A 0.21 um Metal2 pin stripe and one Via2 carry about 0.4 mA (2 mA/um), against the
+       6 mA a side that 300 mV on 50 ohm needs. The routed slice wires its terminated pairs
+       with the router's minimum-width wires.
+     - medium
+     - None in the cell, whose pins follow the template. The datasheet says that a
+       terminated pair must be routed with wide wiring, and the slice's terms are a
+       placement and LVS exercise (demo.md).
+     - None: no check judges the current density of signal wires.

@@ -6,7 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "char/datasheet_rows.tcl"
-SHEETS = ["doc/datasheet/itrim_latch.md", "doc/datasheet/itrim_dff.md", "doc/datasheet/itrim_bias.md"]
+SHEETS = ["doc/datasheet/itrim_latch.md", "doc/datasheet/itrim_dff.md", "doc/datasheet/itrim_bias.md",
+          "doc/datasheet/itrim_term.md"]
 HEAD = "| figure | signoff figure | corner | value | tolerance | run |\n|---|---|---|---|---|---|\n"
 CLK_Q = "| clock-to-Q | `dff.clk_q_ps` | tt | 11.326 ps | 5 % | signoff run |\n"
 
@@ -205,3 +206,16 @@ def test_clk_q_half_moves_the_row_off_the_measured_value(tmp_path):
     assert proc.returncode == 0, proc.stderr
     faulty = specs(out)["dff_clk_q_tt"]
     assert faulty["max"] < measured
+
+
+def test_term_rows_in_ohm(tmp_path):
+    # 49.849 ohm +- 2 %: 48.852 to 50.846 ohm
+    body = "| P to VCC | `term.p_ohm` | tt | 49.849 ohm | 2 % | term run |\n"
+    proc, out = rows(tmp_path, sheet(tmp_path, body, name="itrim_term.md"))
+    assert proc.returncode == 0, proc.stderr
+    row = specs(out)["term_p_tt"]
+    assert row["unit"] == "ohm"
+    assert row["min"] == pytest.approx(48.85202) and row["max"] == pytest.approx(50.84598)
+    other = tmp_path / "other"
+    other.mkdir()
+    refused(other, body.replace("49.849 ohm", "49.849 Ohm"), "not in ohm", name="itrim_term.md")

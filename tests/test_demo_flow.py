@@ -37,6 +37,32 @@ def def_pins(text):
     return re.findall(r"^\s*- (\w+) \+ NET", section, re.M)
 
 
+def def_pin_x(text):
+    section = text[text.index("\nPINS"):text.index("END PINS")]
+    return {name: int(x) for name, x in
+            re.findall(r"^\s*- (\w+) \+ NET.*?\+ PLACED \( (-?\d+) -?\d+ \)", section, re.M | re.S)}
+
+
+def lef_width(cell):
+    # dbu, 1000 a um as in the DEF
+    text = (ROOT / "lef" / f"{cell}.lef").read_text()
+    return round(float(re.search(r"SIZE ([\d.]+) BY", text).group(1)) * 1000)
+
+
+def lef_pin_x(cell, pin):
+    # Centre of the pin's Metal2 stripe, cell frame, in dbu
+    text = (ROOT / "lef" / f"{cell}.lef").read_text()
+    body = text[text.index(f"PIN {pin}\n"):text.index(f"END {pin}\n")]
+    x1, x2 = re.search(r"LAYER Metal2 ;\s*RECT ([\d.]+) [\d.]+ ([\d.]+)", body).groups()
+    return round((float(x1) + float(x2)) * 500)
+
+
+def net_pins(text):
+    section = text[text.index("\nNETS"):text.index("END NETS")]
+    return {name: re.findall(r"\( (\w+) (\w+) \)", body) for name, body in
+            re.findall(r"^\s*- (\w+) ((?:\( \w+ \w+ \) ?)+)", section, re.M)}
+
+
 def vbias_nets(text):
     # Net name and the instances whose VBIAS pin it reaches
     nets = {}
@@ -88,6 +114,39 @@ def test_the_same_copy_unpatched_routes(tmp_path, openroad):
     assert comps["u_bias0"][2] == comps["u_trig_m"][2]
 
 
+def test_each_row_has_a_termination_beside_its_dff(tmp_path, openroad):
+    copy_project(tmp_path)
+    rc, out = run_flow(tmp_path)
+    assert rc == 0, out[-2000:]
+    text = (tmp_path / "out" / "2_route.def").read_text()
+    comps = def_components(text)
+    nets = net_pins(text)
+    pin_x = def_pin_x(text)
+    terms = [name for name, c in comps.items() if c[0] == "itrim_term"]
+    assert sorted(terms) == ["u_term0", "u_term1"]
+    assert len({comps[t][2] for t in terms}) == 2
+    term_w = lef_width("itrim_term")
+    for term in terms:
+        p = next(n for n, pins in nets.items() if (term, "P") in pins)
+        n = next(n for n, pins in nets.items() if (term, "N") in pins)
+        assert {p, n}.isdisjoint({"CK", "CKN"})
+        dffs = [i for i, pin in nets[p] if pin == "D" and comps[i][0] == "itrim_dff"]
+        assert len(dffs) == 1, (term, nets[p])
+        dff = dffs[0]
+        assert (dff, "DN") in nets[n]
+        assert ("PIN", p) in nets[p] and ("PIN", n) in nets[n]
+        # Just left of its DFF in the same row
+        assert comps[term][2] == comps[dff][2]
+        assert comps[term][1] + term_w == comps[dff][1]
+        # The block pins stand at the DFF's D DN, not at the termination's P N.
+        assert pin_x[p] == comps[dff][1] + lef_pin_x("itrim_dff", "D")
+        assert pin_x[n] == comps[dff][1] + lef_pin_x("itrim_dff", "DN")
+    # Equal rows, each a whole number of sites
+    widths = {sum(lef_width(c[0]) for c in comps.values() if c[2] == y)
+              for y in {c[2] for c in comps.values()}}
+    assert len(widths) == 1 and widths.pop() % 480 == 0
+
+
 # Netlist edits that place.tcl must refuse, with the message it gives
 BIAS_FAULTS = {
     "bias_cells_share_a_net": (
@@ -109,9 +168,40 @@ BIAS_FAULTS = {
 }
 
 
-@pytest.mark.parametrize("fault", sorted(BIAS_FAULTS))
-def test_place_refuses_a_wrong_bias_netlist(tmp_path, openroad, fault):
-    old, new, message = BIAS_FAULTS[fault]
+TERM_FAULTS = {
+    "term_on_clock": (
+        "u_term0 (.P(D0), .N(DN0),", "u_term0 (.P(CK), .N(CKN),",
+        "u_term0 is on CK CKN, not on one retiming DFF's D DN from block pins"),
+    "term_twisted": (
+        "u_term0 (.P(D0), .N(DN0),", "u_term0 (.P(DN0), .N(D0),",
+        "u_term0 is on DN0 D0, not on one retiming DFF's D DN from block pins"),
+    "term_across_two_dffs": (
+        "u_term0 (.P(D0), .N(DN0),", "u_term0 (.P(D0), .N(DN1),",
+        "u_term0 is on D0 DN1, not on one retiming DFF's D DN from block pins"),
+    "term_on_trigger_pair": (
+        "u_term0 (.P(D0), .N(DN0),", "u_term0 (.P(tm), .N(tmn),",
+        "u_term0 is on tm tmn, not on one retiming DFF's D DN from block pins"),
+    "two_terms_on_one_dff": (
+        "  itrim_term u_term1 (.P(D2), .N(DN2), .VBIAS(vbias1));\n",
+        "  itrim_term u_term1 (.P(D2), .N(DN2), .VBIAS(vbias1));\n"
+        "  itrim_term u_term2 (.P(D2), .N(DN2), .VBIAS(vbias1));\n",
+        "u_rt2 has two terminations, u_term1 and u_term2"),
+    "term_on_other_row_net": (
+        ".P(D2), .N(DN2), .VBIAS(vbias1));", ".P(D2), .N(DN2), .VBIAS(vbias0));",
+        "u_term1 is in row 1 but not on its VBIAS net vbias1"),
+    "row_without_term": (
+        "  itrim_term u_term1 (.P(D2), .N(DN2), .VBIAS(vbias1));\n", "",
+        "rows differ in width"),
+    # Two DFF inputs on one block pin leave the pin rule no single load with gate area.
+    "pin_with_two_gated_loads": (
+        "u_rt3 (.D(D3), .DN(DN3),", "u_rt3 (.D(D1), .DN(DN1),",
+        "block pin D1 feeds 2 cell pins, 2 of them with gate area, not one"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(BIAS_FAULTS) + sorted(TERM_FAULTS))
+def test_place_refuses_a_wrong_netlist(tmp_path, openroad, fault):
+    old, new, message = BIAS_FAULTS.get(fault) or TERM_FAULTS[fault]
     copy_project(tmp_path)
     netlist = tmp_path / "demo" / "itrim_demo.v"
     text = netlist.read_text()

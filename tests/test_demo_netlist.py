@@ -56,7 +56,7 @@ def test_same_instances_and_connections():
     vinst = verilog_instances(vtext)
     ports, sinst = spice_instances(stext)
     assert set(vinst) == set(sinst)
-    assert len(vinst) == 8
+    assert len(vinst) == 10
     # Net use counts in the SPICE
     uses = Counter(net for _, pins in sinst.values() for net in pins.values())
     for name, (cell, vpins) in vinst.items():
@@ -99,6 +99,25 @@ def test_each_row_net_has_one_bias_cell_and_no_vbias_port():
     for net, cells in nets.items():
         assert net not in ports, net
         assert cells.count("itrim_bias") == 1, (net, cells)
-        assert sorted(cells) == ["itrim_bias", "itrim_dff", "itrim_dff", "itrim_latch"], (net, cells)
+        assert sorted(cells) == ["itrim_bias", "itrim_dff", "itrim_dff", "itrim_latch", "itrim_term"], (net, cells)
     # The trigger's two latches are in different rows.
     assert sinst["u_trig_m"][1]["VBIAS"] != sinst["u_trig_s"][1]["VBIAS"]
+
+
+def test_each_termination_is_on_a_data_pair_of_its_own_row():
+    # P on the D and N on the DN of one retiming DFF, from block pins, on that DFF's VBIAS net.
+    # Never on the clock, which a termination would pull from L2 to L1 (design review E1).
+    ports, sinst = spice_instances((ROOT / "demo" / "itrim_demo.spice").read_text())
+    terms = {name: pins for name, (cell, pins) in sinst.items() if cell == "itrim_term"}
+    assert len(terms) == 2
+    clock = {"CK", "CKN"}
+    rows = set()
+    for name, pins in terms.items():
+        assert {pins["P"], pins["N"]}.isdisjoint(clock), name
+        dffs = [d for d, (cell, dpins) in sinst.items()
+                if cell == "itrim_dff" and (dpins["D"], dpins["DN"]) == (pins["P"], pins["N"])]
+        assert len(dffs) == 1, name
+        assert pins["P"] in ports and pins["N"] in ports, name
+        assert pins["VBIAS"] == sinst[dffs[0]][1]["VBIAS"], name
+        rows.add(pins["VBIAS"])
+    assert len(rows) == 2

@@ -16,13 +16,15 @@ What exists now:
   the DFF (not a library cell).
 - `itrim_bias`, the tail-current bias cell that drives a row's VBIAS track, drawn and
   signed off (doc/bias.md). Every cell is biased by it in sign-off and in every bench.
-- The headroom bench, the speed benches `toggle`, `dff` and `latch`, and the `bias` bench,
-  all on the extracted netlists (doc/template.md, section 6, doc/speed.md, doc/bias.md).
-- The routed slice of the demonstrator, a divide-by-two trigger, four retiming DFFs and a
-  bias cell in each row, placed and routed by OpenROAD and passing signoff's routed check
+- `itrim_term`, the differential rppd load and termination, 50 ohm a side to VCC, drawn and
+  signed off.
+- The headroom bench, the speed benches `toggle`, `dff` and `latch`, and the `bias` and
+  `term` benches, all on the extracted netlists (doc/template.md, section 6, doc/speed.md, doc/bias.md).
+- The routed slice of the demonstrator, a divide-by-two trigger, four retiming DFFs, and a
+  bias cell and a termination in each row, placed and routed by OpenROAD and passing signoff's routed check
   (doc/demo.md).
 
-The datasheets of `itrim_latch`, `itrim_dff` and `itrim_bias` are in doc/datasheet/,
+The datasheets of the four central cells are in doc/datasheet/,
 measured after extraction at tt and ss. Each figure is a row of `signoff/datasheet.toml`, which
 `make datasheet-rows` writes from the datasheet tables, so every `make test` compares it with
 a fresh simulation. There is no Liberty yet. The other cells and the rest of the
@@ -75,7 +77,7 @@ cells/<cell>/   <cell>.mag (written by draw.tcl), <cell>.spice (LVS reference), 
                 (cells/itrim_latch_m: a subcell of itrim_dff, its .mag and draw.tcl only)
 devices/        KLayout Python: one GDS a device variant from the kit's PCells
 magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
-benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), bias, studies
+benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), bias, term, studies
 demo/           the demonstrator: netlists, OpenROAD placement and routing, Magic GDS
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)

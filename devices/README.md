@@ -25,7 +25,10 @@ Magic run that writes GDS of a cell using these devices must `addpath build/devi
 Without it, `gds write` stops with `Calma output error: Can't find GDS file`.
 
 We add a variant with one line in `VARIANTS` at the top of `make_devices.py`. A parameter
-the PCell does not declare is an error. `rsil` has no `b` (bends) parameter in this kit,
+the PCell does not declare is an error. A variant may also list shapes drawn over the
+PCell (only Metal1 so far): `rppd_w10_l0p825_lead`, the planted fault's half-length
+resistor, has a Metal1 lead from its upper contact bar to where `rppd_w10_l1p65` has its
+own, so that a cell can take either variant in the same place. `rsil` has no `b` (bends) parameter in this kit,
 and every `rppd` variant sets `b=0`.
 
 ## Variants
@@ -50,6 +53,18 @@ further. Other shapes must stay clear of the GDS extent where the rules say so.
 | ptap1_ring_v | ptap1 w=0.5u l=1u | (-0.13,-0.13)-(0.63,1.13) | (-0.03,-0.03)-(0.53,1.03) |
 | ptap1_ring_h | ptap1 w=1u l=0.5u | (-0.13,-0.13)-(1.13,0.63) | (-0.03,-0.03)-(1.03,0.53) |
 | ntap1_1x1 | ntap1 w=l=1u | (-0.24,-0.24)-(1.24,1.24) | (-0.24,-0.24)-(1.24,1.24) |
+| rppd_w4p5_l1p46 | rppd w=4.5u l=1.46u b=0 | (0,-0.43)-(4.5,1.89) | (-0.20,-0.61)-(4.70,2.07) |
+| rppd_w2p8_l1p77 | rppd w=2.8u l=1.77u b=0 | (0,-0.43)-(2.8,2.2) | (-0.20,-0.61)-(3.00,2.38) |
+| rppd_w1p5_l9p66 | rppd w=1.5u l=9.66u b=0 | (0,-0.43)-(1.5,10.09) | (-0.20,-0.61)-(1.70,10.27) |
+| npn13G2_nx8 | npn13G2 Nx=8 | (-3.28,-3.26)-(16.23,3.71) | (-3.35,-3.33)-(16.30,3.78) |
+| rsil_w1_l10p35 | rsil w=1u l=10.35u | (0,-0.35)-(1,10.7) | (-0.18,-0.53)-(1.18,10.88) |
+| rppd_w6_l0p5 | rppd w=6u l=0.5u b=0 | (0,-0.43)-(6,0.93) | (-0.20,-0.61)-(6.20,1.11) |
+| rppd_w1_l3p95 | rppd w=1u l=3.95u b=0 | (0,-0.43)-(1,4.38) | (-0.20,-0.61)-(1.20,4.56) |
+| rppd_w0p5_l10 | rppd w=0.5u l=10u b=0 | (0,-0.43)-(0.5,10.43) | (-0.20,-0.61)-(0.70,10.61) |
+| rppd_w0p5_l5p5 | rppd w=0.5u l=5.5u b=0 | (0,-0.43)-(0.5,5.93) | (-0.20,-0.61)-(0.70,6.11) |
+| rppd_w0p5_l6p5 | rppd w=0.5u l=6.5u b=0 | (0,-0.43)-(0.5,6.93) | (-0.20,-0.61)-(0.70,7.11) |
+| rppd_w10_l1p65 | rppd w=10u l=1.65u b=0 | (0,-0.43)-(10,2.08) | (-0.20,-0.61)-(10.20,2.26) |
+| rppd_w10_l0p825_lead | rppd w=10u l=0.825u b=0, Metal1 lead to y = 2.08 | (0,-0.43)-(10,2.08) | (-0.20,-0.61)-(10.20,2.08) |
 
 For the taps and the npn, Magic's bbox includes its `pwell` type, which extends 0.13 um
 beyond the p+ Activ.

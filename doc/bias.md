@@ -94,8 +94,8 @@ collectors follow vdd (doc/datasheet/itrim_bias.md).
 ## Layout
 
 The cell is 57.6 um wide. The lower band holds XQ1, XQ2 (Nx = 8, 19.65 um), XQT and XQP,
-the upper band the cascodes, XQD, the comparator pair and the helper, and a bank of twelve
-resistors fills the right end. The lower band's emitters reach the bank on Metal1 runs
+the upper band the cascodes, XQD, the comparator pair and the helper. A bank of eleven
+resistors fills the right end, and XRP stands beside XQP. The lower band's emitters reach the bank on Metal1 runs
 between the bands, and the upper band's collectors and bases on Metal2 runs above it. A run
 that ends further right lies higher, so that no drop to a resistor crosses another run.
 VBIAS reaches the Metal3 track through Via2 at each base and at XQH's emitter (two cuts for

@@ -3,9 +3,9 @@
 The demonstrator is the retiming path of *Design of Multi-GHz Data Converter Components*,
 chapter 5, built from Itrim cells. It contains a 4-bit input register, the row/column
 thermometer decoder, 15 retiming DFFs, the clock tree, a divide-by-two trigger output, bias
-and reset. Its first slice, the trigger and four retiming DFFs with their bias cells, is
-placed and routed for signoff's routed check (section "Routed slice"). The rest is not built yet
-(`signoff/pending`, rows `demo:*` and `unbuilt:demo:*`).
+and reset. Its first slice, the trigger and four retiming DFFs with their bias cells and two
+terminations, is placed and routed for signoff's routed check (section "Routed slice"). The
+rest is not built yet (`signoff/pending`, rows `demo:*` and `unbuilt:demo:*`).
 
 ## Decoder equation
 With the row code r = (B3 B2) and the column code c = (B1 B0), R[i] = 1 when r >= i and
@@ -54,21 +54,20 @@ the same cell list, never from the layout. The slice contains:
    net (`vbias0`, `vbias1`), which the abutting cells' Metal3 tracks carry along the row, so
    the slice takes no bias from outside (section "Bias"). VCC and VEE reach every cell by its
    rails.
+4. Two `itrim_term`, `u_term0` on D0 DN0 (the D DN of `u_rt0`, row 0) and `u_term1` on
+   D2 DN2 (`u_rt2`, row 1). Each side is 50 ohm to VCC. The cell's VBIAS is only the
+   template's track, which joins its row's net.
 
-The retiming DFFs' Q QN and the master latch's QE QEN load nothing. No termination is placed
-yet because `itrim_term` is not drawn. A termination on the slice's clock input would pull
-an L2 net to VCC (design review E1). When the cell is drawn (step 5) it goes on an L1 pair
-of the slice, a retiming DFF's D DN from block pins, and it moves to the clock input with
-the `itrim_buf` tree (step 8).
+The retiming DFFs' Q QN and the master latch's QE QEN load nothing.
 
 Floorplan (place.tcl computes it from the cell list):
 
-    row 1 (MX):  u_bias1 itrim_bias | u_rt2 itrim_dff | u_trig_s itrim_latch | u_rt3 itrim_dff
-    row 0 (R0):  u_bias0 itrim_bias | u_rt0 itrim_dff | u_trig_m itrim_latch | u_rt1 itrim_dff
+    row 1 (MX):  u_bias1 itrim_bias | u_term1 itrim_term | u_rt2 itrim_dff | u_trig_s itrim_latch | u_rt3 itrim_dff
+    row 0 (R0):  u_bias0 itrim_bias | u_term0 itrim_term | u_rt0 itrim_dff | u_trig_m itrim_latch | u_rt1 itrim_dff
 
-Each row is 252.0 um of `itrim_site` (525 sites) and is filled. No fill cell exists yet, so
+Each row is 274.56 um of `itrim_site` (572 sites) and is filled. No fill cell exists yet, so
 place.tcl stops when rows come out unequal. The rows share their VCC rail, and VEE runs
-along the block's bottom and top edges. The core is 252.0 x 52.92 um, and a 10.08 um margin
+along the block's bottom and top edges. The core is 274.56 x 52.92 um, and a 10.08 um margin
 on every side holds the block pins and the outer rails' halves. place.tcl makes the rows
 itself, because OpenROAD's initialize_floorplan snaps the core's corner to a whole row
 height (26.46 um) from the die's origin and would not keep that margin (design review P6).
@@ -89,11 +88,11 @@ Routing:
    routes each net alone. Left to it, the pair's two trees came out 19.4 um and 20.3 um
    apart in length (two strap offsets), and 92.8 um apart once the DFF's clock runs were
    pins (runs of 2026-12-20).
-4. The other 20 signal nets. OpenROAD's global and detailed router lays them with wires on
+4. The other 22 signal nets. OpenROAD's global and detailed router lays them with wires on
    Metal3 to Metal5 and Via2 onto the cells' Metal2 pin stripes (detailed_route, seed 1),
    with no violation left. Block pins are Metal4 on the bottom edge (row 0's loads) or the
-   top edge (row 1's), at the x of the cell pin they feed, so P and N start one track
-   apart.
+   top edge (row 1's), at the x of the cell pin they feed (the DFF's, for a terminated
+   pair), so P and N start one track apart.
 
 Two changes to the cells came from routing. Pin access was slow while every connected shape
 was part of a LEF pin (design review P1), and the DFF's slave clock stripes could not be
@@ -102,9 +101,10 @@ items 3 and 4.
 
 ### Bias
 Each row is biased by its own `itrim_bias` at the row's left end:
-- The tails it feeds (two in each DFF and one in the latch) lie in the 194.4 um to its right,
-  and every cell of the row is within 252 um of it. That is inside the 250 um run that one
-  bias cell feeds from one end (architecture, section 5), which the `bias` bench measures.
+- The tails it feeds (two in each DFF and one in the latch) lie in the 216.96 um to its
+  right. That is inside the 250 um run that one bias cell feeds from one end (architecture,
+  section 5), which the `bias` bench measures. The termination draws nothing from the
+  track, which only passes through it.
   A bias cell between the DFFs and the latch would shorten the farthest run to 116.6 um, but
   the track's drop over 250 um is already 0.73 mV (doc/template.md, section 5, item 4). At the
   end the DFF, latch, DFF order stays and the trigger latches still stand one above the other.
@@ -132,6 +132,34 @@ These decks are throw-away runs, not a bench of the repository. An earlier versi
 cell, with XQB's collector on a resistor to VCC, also put XQB over the bar in the idle cell.
 XQB's collector now sits on n1, which holds its VCE at RA's drop of 1 V.
 
+### Terminations
+The terminations are on L1 data pairs and not on the clock. CK CKN are L2, and a 50 ohm
+pull-up to VCC would lift the clock to L1, where the tail sources see 1.80 V (design review
+E1). A termination moves to the clock input with the `itrim_buf` tree (step 8).
+
+One termination goes in each row, because the rows must be equally wide while no fill cell
+exists. Each stands just left of the DFF whose D DN it terminates, between the bias cell and
+that DFF. Its P N stripes are then 17.76 um from the DFF's D DN, and the router joins each
+pair of stripes with a Metal3 run (38.76 um for D0 against 21.00 um for the unterminated
+D1). To the DFF's right the stub would be 82.56 um, and a throw-away run with both
+terminations there gave 105.24 um for D0.
+
+place.tcl stops when a termination is not on a block input pair that feeds exactly one DFF's
+D DN with P on D, when a DFF has two, or when it is off its row's VBIAS net
+(tests/test_demo_flow.py). The first rule also refuses one on CK CKN, one on the trigger's
+tm tmn and one with P and N swapped.
+
+A terminated input pin feeds two cell pins. Its block pin goes at the x of the one with gate
+area in its LEF (ANTENNAGATEAREA), which is the DFF's input stage, and place.tcl stops
+unless exactly one has it. The termination's resistors have none, so the rule needs no cell
+name.
+
+The router's wires cannot carry a termination's current. A 300 mV swing on 50 ohm needs
+6 mA a side, while a minimum-width Metal3 or Metal4 wire carries about 0.4 mA at 2 mA/um
+(technology LEF), a Via2 cut 0.4 mA, and the 0.21 um Metal2 pin stripes about the same.
+The slice's terminated pairs are therefore a placement and LVS exercise. A chip must route
+such a pair with wide wiring.
+
 ### Pair lengths
 Requirements of the pair measure (`itrim/pairs.py`), in priority order:
 1. Every signal net of the block is half of a pair, P and N named as the cells name them
@@ -145,15 +173,15 @@ The bound is 20 um. The design review puts a 450 um Metal4 branch at 93 ohm and 
 2 x 1.95 ps / 450 um = 8.7 fs a um. 20 um is then 0.17 ps, under a tenth of the 2 ps skew
 target.
 
-Pair lengths of the routed slice with its bias cells (`make demo`, 2026-12-20, table written
-by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
+Pair lengths of the routed slice with its bias cells and terminations (`make demo`,
+2026-12-20, table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
 
 | pair | P (um) | N (um) | P - N (um) | P layers | N layers | within 20 um |
 |---|---|---|---|---|---|---|
 | CK CKN | 302.15 | 303.75 | -1.60 | Metal3 Metal4 Metal5 | Metal3 Metal4 Metal5 | yes |
-| D0 DN0 | 21.00 | 21.42 | -0.42 | Metal4 | Metal4 | yes |
+| D0 DN0 | 38.76 | 39.18 | -0.42 | Metal3 Metal4 | Metal3 Metal4 | yes |
 | D1 DN1 | 21.00 | 21.42 | -0.42 | Metal4 | Metal4 | yes |
-| D2 DN2 | 20.58 | 21.00 | -0.42 | Metal4 | Metal4 | yes |
+| D2 DN2 | 40.44 | 40.02 | +0.42 | Metal3 Metal4 | Metal3 Metal4 | yes |
 | D3 DN3 | 20.58 | 21.00 | -0.42 | Metal4 | Metal4 | yes |
 | QE0 QEN0 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
 | QE1 QEN1 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
@@ -162,6 +190,9 @@ by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
 | TQE TQEN | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
 | tm tmn | 40.86 | 43.80 | -2.94 | Metal3 Metal4 | Metal3 Metal4 | yes |
 | ts tsn | 38.70 | 44.40 | -5.70 | Metal3 Metal4 | Metal3 Metal4 | yes |
+
+A terminated pair has two loads on each net, and the measure sums every segment of the
+tree, so D0 DN0 and D2 DN2 count their stubs to the termination as well.
 
 Only the clock pair is drawn as a pair. The router routes every other net alone, but from
 pins one track apart and on the same layers (Metal3 to Metal5 wires, Via2 onto the Metal2
@@ -177,8 +208,8 @@ later cell that needs a matched output pair must keep its two stripes at one hei
 Hand measurement (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
 (tests/cases/route_excerpt.def), tm's segments sum to 21.12 + 14.28 + 5.04 = 40.44 um and
 tmn's to 21.12 + 23.10 = 44.22 um from their coordinates, and the measure gives the same. In
-the run above the router-made nets add up to 549.96 um by the measure, and OpenROAD reports
-549 um of wire for them.
+the run above the router-made nets add up to 624.36 um by the measure, and OpenROAD reports
+624 um of wire for them.
 
 ### Area, wire length and run time
 The figures come from the same `make demo` run (8 cores, `build/demo/times.txt`). The 2-core
@@ -187,15 +218,19 @@ times are the range of three runs of the same three scripts under `taskset -c 0,
 
 | figure | value |
 |---|---|
-| die | 272.16 x 73.08 um = 19,889 um2 |
-| core (two rows) | 252.0 x 52.92 um = 13,336 um2, all of it cells |
-| signal wire, router-made (20 nets) | 549 um (OpenROAD's report), of which 85 um Metal3 and 464 um Metal4 |
+| die | 294.72 x 73.08 um = 21,538 um2 (272.16 x 73.08 um before the terminations) |
+| core (two rows) | 274.56 x 52.92 um = 14,530 um2, all of it cells |
+| signal wire, router-made (22 nets) | 624 um (OpenROAD's report), of which 156 um Metal3 and 468 um Metal4 |
 | signal wire, clock pair (script-made) | 605.9 um (the measure, 302.15 + 303.75) |
-| placement (demo/place.tcl) | 0.42 s, 0.27 to 0.32 s on 2 cores |
-| routing (demo/route.tcl: supply, VBIAS nets, clock pair, router) | 3.04 s on 8 threads, 4.48 to 5.01 s on 2 |
-| GDS (demo/gds.tcl) | 0.92 s, 1.07 to 1.22 s on 2 cores |
+| placement (demo/place.tcl) | 0.26 s, 0.27 to 0.39 s on 2 cores |
+| routing (demo/route.tcl: supply, VBIAS nets, clock pair, router) | 3.60 s on 8 threads, 4.48 to 4.84 s on 2 |
+| GDS (demo/gds.tcl) | 1.07 s, 0.95 to 1.10 s on 2 cores |
+
+The terminations added 75 um of router-made wire (549 um before), nearly all of it the four
+Metal3 stubs of about 17.8 um.
 
 signoff's routed check passes on this GDS (`signoff run signoff/itrim.toml --only routed`,
-2026-12-20): every row cell is used as now drawn, the kit's KLayout deck finds no
-violation and LVS matches 170 devices (124 before the two bias cells, 140 before issue 8
-took the followers out of `itrim_dff`'s master).
+2026-12-20): every row cell, `itrim_term` included, is used as now drawn, the kit's KLayout
+deck finds no violation and LVS matches 174 devices (170 before the terminations' four
+resistors, 124 before the two bias cells, 140 before issue 8 took the followers out of
+`itrim_dff`'s master).

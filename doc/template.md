@@ -57,7 +57,7 @@ flattened:
   cells keep the 10 um in either flip,
 - every Metal2 pin label is 0.21 um wide on a track centre, P and N on adjacent tracks.
 
-All four drawn layouts pass, with ties at most 9.27 um apart (9.22 um in the latch and the
+All five drawn layouts pass, with ties at most 9.27 um apart (9.22 um in the latch and the
 DFF) and 1.0 um from each edge. The latch
 with its middle tie removed fails at 18.44 um (tests/test_template.py, design review T1).
 
