@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from fakes import fake_ngspice
+from benchrun import fake_ngspice, figures, run, typical_header as header
 from itrim import bias
 from itrim.bias import BiasError
 
@@ -22,14 +22,6 @@ FIGURES = {"tail_ma", "vbias_v", "tail_nx2_ratio", "tail_nx4_ratio", "tails_max"
            "supply_ma", "power_mw"}
 
 
-def header(tmp):
-    models = KIT / "libs.tech/ngspice/models"
-    path = tmp / "header.spice"
-    path.write_text(f"* tt\n.lib {models}/cornerRES.lib res_typ\n.lib {models}/cornerHBT.lib hbt_typ\n"
-                    ".temp 25\n.param vdd=3.3\n")
-    return path
-
-
 def netlist(tmp, cells=SCHEMATICS):
     path = tmp / "cells.spice"
     path.write_text("".join(f.read_text() for f in cells))
@@ -38,18 +30,7 @@ def netlist(tmp, cells=SCHEMATICS):
 
 def bench(tmp, net, head=None, path=None, temp="25"):
     tmp.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, SIGNOFF_HEADER=str(head or header(tmp)), SIGNOFF_NETLIST=str(net),
-               SIGNOFF_DIR=str(tmp / "run"), SIGNOFF_VDD="3.3", SIGNOFF_TEMP=temp)
-    if temp is None:
-        del env["SIGNOFF_TEMP"]
-    if path:
-        env["PATH"] = f"{path}:{env['PATH']}"
-    return subprocess.run(["tclsh", "benches/bias.tcl"], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=600)
-
-
-def figures(out):
-    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+    return run(["benches/bias.tcl"], tmp, net, head or header(tmp), temp=temp, path=path, timeout=600)
 
 
 def grid_notes(out):

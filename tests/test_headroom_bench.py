@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fakes import fake_ngspice
+from benchrun import fake_ngspice, figures, run, typical_header as header
 from itrim import headroom as h
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,29 +19,12 @@ STATES = [tuple(int(x) for x in s.split())
           for s in re.findall(r"\{(\d \d)\}", re.search(r"^set states \{(.*)\}$", BENCH, re.M)[1])]
 
 
-def header(tmp_path):
-    models = KIT / "libs.tech/ngspice/models"
-    text = (f"* tt\n.lib {models}/cornerRES.lib res_typ\n.lib {models}/cornerHBT.lib hbt_typ\n"
-            ".temp 25\n.param vdd=3.3\n")
-    path = tmp_path / "header.spice"
-    path.write_text(text)
-    return path
-
-
 def run_bench(tmp_path, netlist, mode="op", states=None, path=None):
     tmp_path.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp_path)), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_VDD="3.3", ITRIM_HEADROOM_MODE=mode)
+    extra = {"ITRIM_HEADROOM_MODE": mode}
     if states is not None:
-        env["ITRIM_HEADROOM_STATES"] = str(states)
-    if path:
-        env["PATH"] = f"{path}:{env['PATH']}"
-    return subprocess.run(["tclsh", "benches/headroom.tcl"], cwd=ROOT, env=env,
-                          capture_output=True, text=True, timeout=900)
-
-
-def figures(out):
-    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+        extra["ITRIM_HEADROOM_STATES"] = str(states)
+    return run(["benches/headroom.tcl"], tmp_path, netlist, header(tmp_path), path=path, extra=extra)
 
 
 def cells(tmp_path, *texts, bias=True):

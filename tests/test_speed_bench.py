@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from fakes import fake_ngspice
+from benchrun import fake_ngspice, figures, run, typical_header as header
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
@@ -18,14 +17,6 @@ BIAS = ROOT / "build/extracted/itrim_bias.spice"
 BIAS_SCHEMATIC = ROOT / "cells/itrim_bias/itrim_bias.spice"
 TOGGLE = (ROOT / "benches/toggle.tcl").read_text()
 SPEED = (ROOT / "benches/speed.tcl").read_text()
-
-
-def header(tmp):
-    models = KIT / "libs.tech/ngspice/models"
-    path = tmp / "header.spice"
-    path.write_text(f"* tt\n.lib {models}/cornerRES.lib res_typ\n.lib {models}/cornerHBT.lib hbt_typ\n"
-                    ".temp 25\n.param vdd=3.3\n")
-    return path
 
 
 def bias_netlist():
@@ -46,16 +37,7 @@ def netlist(tmp, cells=EXTRACTED, bias=True):
 
 def bench(tmp, args, net, path=None):
     tmp.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, SIGNOFF_HEADER=str(header(tmp)), SIGNOFF_NETLIST=str(net),
-               SIGNOFF_DIR=str(tmp / "run"), SIGNOFF_VDD="3.3")
-    if path:
-        env["PATH"] = f"{path}:{env['PATH']}"
-    return subprocess.run(["tclsh", *args], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=1800)
-
-
-def figures(out):
-    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+    return run(args, tmp, net, header(tmp), path=path, timeout=1800)
 
 
 def clock_levels(out):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fakes import fake_ngspice
+from benchrun import fake_ngspice, figures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
@@ -39,19 +39,8 @@ def header(tmp, corner="tt", temp=None):
 def bench(tmp, net, corner="tt", head=None, path=None, temp="corner"):
     tmp.mkdir(parents=True, exist_ok=True)
     _, _, t, vdd = CORNERS[corner]
-    env = dict(os.environ, SIGNOFF_HEADER=str(head or header(tmp, corner)), SIGNOFF_NETLIST=str(net),
-               SIGNOFF_DIR=str(tmp / "run"), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(t if temp == "corner" else temp))
-    if temp is None:
-        del env["SIGNOFF_TEMP"]
-    if path:
-        env["PATH"] = f"{path}:{env['PATH']}"
-    return subprocess.run(["tclsh", "benches/term.tcl"], cwd=ROOT, env=env, capture_output=True, text=True,
-                          timeout=300)
-
-
-def figures(out):
-    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
-
+    return run(["benches/term.tcl"], tmp, net, head or header(tmp, corner), vdd=vdd,
+               temp=t if temp == "corner" else temp, path=path, timeout=300)
 
 def states(out):
     """{side: (V(P), V(N), swing mV, VCC mA)} from the bench's comment lines."""
