@@ -35,6 +35,17 @@ def figures(out):
     return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
 
 
+# Bodies of a fake ngspice that a bench with a temperature probe must refuse
+BROKEN_SIMULATORS = [
+    "exit 1",                                          # simulator fails
+    "echo 'Error: no such vector' ; exit 0",           # error reported, exit 0
+    "echo 'v(probe) = 2.5x' ; exit 0",                 # garbled output
+    "exit 0",                                          # no output
+    "sed -n 's/^print \\(.*\\)$/\\1 = nan/p' \"$2\"",  # every value nan
+    "sed -n 's/^print \\(.*\\)$/\\1 = 1/p' \"$2\"",    # every value 1, so the probe reads 1 C
+]
+
+
 def fake_ngspice(tmp, body):
     """A folder holding an executable `ngspice` that runs BODY as a shell script."""
     folder = tmp / "bin"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import fake_ngspice, figures, run, typical_header as header
+from benchrun import BROKEN_SIMULATORS, fake_ngspice, figures, run, typical_header as header
 from itrim import bias
 from itrim.bias import BiasError
 
@@ -209,14 +209,7 @@ def test_power_is_supply_current_times_vdd(tt):
 
 # REFUSALS
 
-@pytest.mark.parametrize("body", [
-    "exit 1",                                          # simulator fails
-    "echo 'Error: no such vector' ; exit 0",           # error reported, exit 0
-    "echo 'v(probe) = 2.5x' ; exit 0",                 # garbled output
-    "exit 0",                                          # no output
-    "sed -n 's/^print \\(.*\\)$/\\1 = nan/p' \"$2\"",  # every value nan
-    "sed -n 's/^print \\(.*\\)$/\\1 = 1/p' \"$2\"",    # every value 1, so the probe reads 1 C
-])
+@pytest.mark.parametrize("body", BROKEN_SIMULATORS)
 def test_bench_stops_on_a_failing_or_garbled_simulator(tmp_path, body):
     proc = bench(tmp_path, netlist(tmp_path), path=fake_ngspice(tmp_path, body))
     assert proc.returncode != 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benchrun import fake_ngspice, figures, run
+from benchrun import BROKEN_SIMULATORS, fake_ngspice, figures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
@@ -318,14 +318,7 @@ def test_a_side_that_does_not_drop_is_refused(tmp_path, v_p, passes):
 
 # REFUSALS
 
-@pytest.mark.parametrize("body", [
-    "exit 1",                                          # simulator fails
-    "echo 'Error: no such vector' ; exit 0",           # error reported, exit 0
-    "echo 'v(probe) = 2.5x' ; exit 0",                 # garbled output
-    "exit 0",                                          # no output
-    "sed -n 's/^print \\(.*\\)$/\\1 = nan/p' \"$2\"",  # every value nan
-    "sed -n 's/^print \\(.*\\)$/\\1 = 1/p' \"$2\"",    # every value 1, so the probe reads 1 C
-])
+@pytest.mark.parametrize("body", BROKEN_SIMULATORS)
 def test_bench_stops_on_a_failing_or_garbled_simulator(tmp_path, body):
     proc = bench(tmp_path, SCHEMATIC, path=fake_ngspice(tmp_path, body))
     assert proc.returncode != 0
