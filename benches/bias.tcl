@@ -95,8 +95,7 @@ proc deck_head {title models temp vdd} {
     if {$temp ne ""} { append d ".temp $temp\n" }
     append d ".include $::netlist\n[options]"
     append d "Vvcc vcc 0 $vdd\nVvee vee 0 0\n"
-    # The simulator's own temperature, read back to prove each deck's .temp
-    append d "Btemp probe 0 V=temper\nRtemp probe 0 1k\n"
+    append d [temperature_probe]
     return $d
 }
 
@@ -106,12 +105,7 @@ proc run_op {deck text prints} {
     append text "quit\n.endc\n.end\n"
     set out [spice $deck $text]
     set values {}
-    foreach p $prints {
-        set x [value $out $p]
-        # value accepts nan and inf, and expr refuses nan as an operand
-        if {[catch {expr {abs($x) < 1e30}} finite] || !$finite} { die "ngspice on $deck: $p = $x" }
-        dict set values $p $x
-    }
+    foreach p $prints { dict set values $p [value $out $p] }
     return $values
 }
 

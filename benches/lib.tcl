@@ -165,6 +165,9 @@ proc spice_failure {text} {
     return ""
 }
 
+# The simulator's own temperature as v(probe), so that a bench can prove a deck's .temp
+proc temperature_probe {} { return "Btemp probe 0 V=temper\nRtemp probe 0 1k\n" }
+
 # Write and run one deck
 proc spice {deck text} {
     set f [open [file join $::dir $deck] w]; puts -nonewline $f $text; close $f

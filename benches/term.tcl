@@ -30,8 +30,7 @@ proc steered {side} {
     append d "Vvcc vcc 0 $::vdd\nVvee vee 0 0\nVvbias vbias vee 0\n"
     append d "Ip p vee $p_a\nIn n vee $n_a\n"
     append d [instance xdut itrim_term {P p N n VBIAS vbias VCC vcc VEE vee}]
-    # The simulator's own temperature, read back
-    append d "Btemp probe 0 V=temper\nRtemp probe 0 1k\n"
+    append d [temperature_probe]
     append d [control] "op\n"
     set prints {v(probe) v(vcc) v(p) v(n) i(vvcc)}
     foreach p $prints { append d "print $p\n" }
