@@ -22,11 +22,11 @@ EXT   := $(CELLS:%=build/ext/%.spice)
 LEF   := $(CELLS:%=build/lef/%.lef) build/lef/itrim_site.lef
 DEVICES_STAMP := build/devices/.stamp
 
-.PHONY: all devices views gds ext lef extracted study demo mag datasheet-rows test pytest template signoff pending clean
+.PHONY: all devices views gds ext lef extracted study demo mag datasheet-rows char specify sta test pytest template signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views extracted study demo
+all: views extracted study demo build-libs sta
 	@for d in $(DATASHEETS); do echo "== $$d"; cat $$d; echo; done
 	@echo "Views are in build/. Not built yet (signoff/pending lists them):"
 	@grep -E '^unbuilt:' signoff/pending | sed 's/^/  /'
@@ -106,17 +106,65 @@ datasheet-rows:
 build/datasheet/datasheet.toml: char/datasheet_rows.tcl $(DATASHEETS) signoff/itrim.toml signoff/itrim.limits.toml
 	tclsh char/datasheet_rows.tcl $@ $(DATASHEETS)
 
-test: pytest template signoff pending
+# CHARACTERISATION
+# lib/*.lib and the specify blocks of the cells' Verilog are committed. `make char` rewrites
+# them; `make test` characterises afresh into build/lib/, and signoff's rebuilt check
+# compares the two.
+CHAR_CELLS := itrim_latch itrim_dff
+# Cells without arcs, with pin capacitances from their extracted netlists
+PASSIVE := itrim_term
+LIB_TT := itrim_typ_3p30V_25C
+LIB_SS := itrim_slow_2p97V_125C
+LIBS := $(LIB_TT) $(LIB_SS)
+CHAR_SRC := char/char.tcl char/grid.tcl benches/lib.tcl itrim/char.py itrim/liberty.py itrim/speed.py
+build-libs: $(LIBS:%=build/lib/%.lib)
+# One characteriser run a cell and corner (% is CORNER/CELL), timed for the CI budget
+build/lib/%.json: $(CHAR_SRC) | extracted
+	@mkdir -p build/lib
+	set -o pipefail; TIMEFORMAT="char $*: %U s user, %R s wall"; \
+	  { time tclsh char/char.tcl -corner $(*D) -out build/lib/$(*D) -netlists build/extracted \
+	    -jobs $(JOBS) $(*F) ; } 2>&1 | tee build/lib/char-$(*D)-$(*F).log
+	@test -s $@
+build/lib/$(LIB_TT).lib: $(CHAR_CELLS:%=build/lib/tt/%.json)
+build/lib/$(LIB_SS).lib: $(CHAR_CELLS:%=build/lib/ss/%.json)
+build/lib/%.lib: $(CHAR_SRC) $(CHAR_CELLS:%=lef/%.lef) $(PASSIVE:%=lef/%.lef)
+	$(PYTHON) -m itrim.liberty --lef-dir lef --name $* --out $@ \
+	  $(foreach c,$(PASSIVE),--passive $(c)=build/extracted/$(c).spice) $(filter %.json,$^)
+char: build-libs
+	mkdir -p lib
+	cp $(LIBS:%=build/lib/%.lib) lib/
+	$(MAKE) specify
+
+# Verilog specify blocks from the committed typical Liberty, at the grid point itrim/specify.py names
+build/verilog/.stamp: lib/$(LIB_TT).lib itrim/specify.py $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).v)
+	$(PYTHON) -m itrim.specify --lib lib/$(LIB_TT).lib --out-dir build/verilog --source-dir cells $(CHAR_CELLS)
+	touch $@
+specify: build/verilog/.stamp
+	for c in $(CHAR_CELLS); do cp build/verilog/$$c.v cells/$$c/$$c.v; done
+
+# OpenSTA on the routed slice, at each corner's Liberty
+sta: build/sta/report_tt.txt build/sta/report_ss.txt
+build/sta/report_tt.txt: lib/$(LIB_TT).lib
+build/sta/report_ss.txt: lib/$(LIB_SS).lib
+build/sta/report_%.txt: demo/sta.tcl $(DEMO)/2_route.odb lef/itrim_site.lef $(CELLS:%=lef/%.lef)
+	@mkdir -p build/sta
+	LIB=$(filter lib/%.lib,$^) OUT=build/sta $(OPENROAD) demo/sta.tcl >build/sta/$*.log 2>&1 \
+	  || { grep -E '^(sta|Error):' build/sta/$*.log; exit 1; }
+	@grep '^sta: ' build/sta/$*.log
+	@grep -q '^sta: worst path' build/sta/$*.log
+	cp build/sta/$*.log $@
+
+test: pytest template sta signoff pending
 
 # The speed bench tests simulate the extracted netlists.
-pytest: devices extracted
+pytest: devices extracted build-libs
 	$(PYTHON) -m pytest -q tests
 
 # Template numbers of magic/template.tcl on every drawn layout
 template:
 	$(PYTHON) -m itrim.template $(MAGS)
 
-signoff: devices views demo build/datasheet/datasheet.toml
+signoff: devices views demo build/datasheet/datasheet.toml build-libs build/verilog/.stamp
 	signoff run signoff/itrim.toml -j $(JOBS)
 
 pending:

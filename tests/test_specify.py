@@ -1,0 +1,320 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from itrim import specify
+
+ROOT = Path(__file__).resolve().parents[1]
+SMALL = ROOT / "tests" / "cases" / "specify_small.lib"
+CELLS = ["itrim_dff", "itrim_latch"]
+BLOCK = re.compile(r"^[ \t]*specify\b.*?^[ \t]*endspecify\b[^\n]*\n", re.S | re.M)
+
+TESTBENCH = """\
+module tb;
+  reg D = 1, CK = 0;
+  wire Q, QN, QE, QEN;
+  itrim_dff dut (D, ~D, CK, ~CK, Q, QN, QE, QEN);
+  initial begin
+    #100 CK = 1;
+    #50 CK = 0; D = 0;
+    #50 CK = 1;
+    #100 $finish;
+  end
+  always @(Q) $display("Q %0d %b", $time, Q);
+  always @(QN) $display("QN %0d %b", $time, QN);
+endmodule
+"""
+
+
+def run(tmp_path, lib=SMALL, cells=CELLS, source=ROOT / "cells", extra=()):
+    out = tmp_path / "out"
+    code = specify.main(["--lib", str(lib), "--out-dir", str(out), "--source-dir", str(source), *extra, *cells])
+    return code, out
+
+
+def written(tmp_path, cell="itrim_dff", **kwargs):
+    code, out = run(tmp_path, **kwargs)
+    assert code == 0
+    return (out / f"{cell}.v").read_text()
+
+
+def block_lines(text):
+    found = BLOCK.findall(text)
+    assert len(found) == 1
+    return [line.strip() for line in found[0].splitlines()]
+
+
+def small_lib(tmp_path, old, new, count=1):
+    text = SMALL.read_text()
+    assert text.count(old) >= count, old
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+# VALUES AND SLOTS
+
+def test_dff_delay_is_the_table_entry_at_14_ps_and_25_ff(tmp_path):
+    # specify_small.lib, itrim_dff CK -> Q, row 14 ps, column 25 fF
+    assert "(posedge CK => (Q : D)) = (12.2, 22.2);" in block_lines(written(tmp_path))
+
+
+def test_sample_style_table_values_are_copied_as_written(tmp_path):
+    lib = small_lib(tmp_path, '"12.1, 12.2, 12.3"', '"12.1, 6.0566, 12.3"')
+    assert "(posedge CK => (Q : D)) = (6.0566, 22.2);" in block_lines(written(tmp_path, lib=lib))
+
+
+@pytest.mark.parametrize("cell, line", [
+    ("itrim_dff", "(posedge CK => (Q : D)) = (12.2, 22.2);"),
+    ("itrim_dff", "(posedge CK => (QN : D)) = (27.2, 17.2);"),
+    ("itrim_latch", "(D => Q) = (92.2, 102.2);"),
+    ("itrim_latch", "(D => QN) = (107.2, 97.2);"),
+])
+def test_rise_and_fall_land_in_their_slots_in_both_orders(tmp_path, cell, line):
+    assert line in block_lines(written(tmp_path, cell))
+
+
+def test_dff_limits_against_posedge_ck(tmp_path):
+    lines = block_lines(written(tmp_path))
+    assert lines[-3:-1] == ["$setuphold(posedge CK, posedge D, 11.1, 5.1);",
+                            "$setuphold(posedge CK, negedge D, 14.1, 2.1);"]
+
+
+def test_latch_limits_against_negedge_ck(tmp_path):
+    lines = block_lines(written(tmp_path, "itrim_latch"))
+    assert lines[-3:-1] == ["$setuphold(negedge CK, posedge D, 21.1, 7.1);",
+                            "$setuphold(negedge CK, negedge D, 18.1, 9.1);"]
+
+
+@pytest.mark.parametrize("clock, data, value", [("5", "50", "11.2"), ("50", "5", "12.1")])
+def test_clock_slew_picks_the_row_and_data_slew_the_column(tmp_path, clock, data, value):
+    text = written(tmp_path, extra=["--clock-slew", clock, "--data-slew", data])
+    assert any(line.startswith(f"$setuphold(posedge CK, posedge D, {value}, ") for line in block_lines(text))
+
+
+def test_template_variables_in_the_other_order(tmp_path):
+    # Q's tables of load by slew, on a template of their own
+    swapped = """  lu_table_template (delay_3x2) {
+    variable_1 : total_output_net_capacitance;
+    variable_2 : input_net_transition;
+    index_1 ("6, 25, 80");
+    index_2 ("5, 14");
+  }
+"""
+    text = SMALL.read_text().replace("  lu_table_template (constraint_2x2)", swapped + "  lu_table_template (constraint_2x2)")
+    text = text.replace('cell_rise (delay_2x3) { values ("11.1, 11.2, 11.3", "12.1, 12.2, 12.3"); }',
+                        'cell_rise (delay_3x2) { values ("11.1, 12.1", "11.2, 12.2", "11.3, 12.3"); }')
+    text = text.replace('cell_fall (delay_2x3) { values ("21.1, 21.2, 21.3", "22.1, 22.2, 22.3"); }',
+                        'cell_fall (delay_3x2) { values ("21.1, 22.1", "21.2, 22.2", "21.3, 22.3"); }')
+    lib = tmp_path / "swapped.lib"
+    lib.write_text(text)
+    assert "(posedge CK => (Q : D)) = (12.2, 22.2);" in block_lines(written(tmp_path, lib=lib))
+
+
+def test_nanosecond_library_is_written_in_picoseconds(tmp_path):
+    text = SMALL.read_text().replace('time_unit : "1ps";', 'time_unit : "1ns";')
+    text = text.replace('index_1 ("5, 14");', 'index_1 ("0.005, 0.014");')
+    text = text.replace('index_1 ("5, 50");\n    index_2 ("5, 50");', 'index_1 ("0.005, 0.05");\n    index_2 ("0.005, 0.05");')
+    text = text.replace('"12.1, 12.2, 12.3"', '"0.0121, 0.0122, 0.0123"', 1)
+    lib = tmp_path / "ns.lib"
+    lib.write_text(text)
+    assert "(posedge CK => (Q : D)) = (12.2, 22200);" in block_lines(written(tmp_path, lib=lib))
+
+
+# THE REST OF THE FILE
+
+def test_first_comment_line_names_the_generator_and_the_grid_point(tmp_path):
+    lines = block_lines(written(tmp_path))
+    assert lines[0] == "specify"
+    assert lines[1] == (f"// Generated by itrim/specify.py from {SMALL} at 14 ps input slew and 25 fF load,"
+                        " limits at 5 ps clock and 5 ps data slew")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_rest_of_the_committed_verilog_is_unchanged(tmp_path, cell):
+    source = (ROOT / "cells" / cell / f"{cell}.v").read_text()
+    text = written(tmp_path, cell)
+    assert BLOCK.sub("", text) == BLOCK.sub("", source)
+
+
+def copy_cells(tmp_path, edit=lambda text: text):
+    source = tmp_path / "cells"
+    for cell in CELLS:
+        (source / cell).mkdir(parents=True)
+        text = BLOCK.sub("", (ROOT / "cells" / cell / f"{cell}.v").read_text())
+        (source / cell / f"{cell}.v").write_text(edit(text))
+    return source
+
+
+def test_block_is_placed_before_endmodule_when_there_is_none(tmp_path):
+    source = copy_cells(tmp_path)
+    text = written(tmp_path, source=source)
+    bare = (source / "itrim_dff" / "itrim_dff.v").read_text()
+    found = BLOCK.search(text)
+    assert text[:found.start()] + text[found.end():] == bare
+    assert text[found.end():] == "endmodule\n"
+
+
+def test_old_block_is_replaced_in_place(tmp_path):
+    old = "  specify\n    (CK => Q) = (1, 1);\n  endspecify\n"
+    source = copy_cells(tmp_path, lambda text: text.replace("  reg q;\n", "  reg q;\n" + old))
+    text = written(tmp_path, source=source)
+    assert "(CK => Q) = (1, 1);" not in text
+    assert text.index("reg q;") < text.index("specify") < text.index("always")
+    before = (source / "itrim_dff" / "itrim_dff.v").read_text()
+    assert BLOCK.sub("", text) == BLOCK.sub("", before)
+
+
+def test_two_runs_and_a_run_on_its_own_output_give_the_same_text(tmp_path):
+    first = written(tmp_path / "one")
+    second = written(tmp_path / "two")
+    assert first == second
+    source = tmp_path / "again"
+    (source / "itrim_dff").mkdir(parents=True)
+    (source / "itrim_dff" / "itrim_dff.v").write_text(first)
+    assert written(tmp_path / "three", source=source, cells=["itrim_dff"]) == first
+
+
+def test_icarus_delays_by_the_rise_and_fall_slots(tmp_path):
+    text = written(tmp_path)
+    (tmp_path / "tb.v").write_text(TESTBENCH)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "plain.vvp"), str(tmp_path / "out" / "itrim_dff.v"),
+                    str(tmp_path / "tb.v")], check=True, capture_output=True)
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "timed.vvp"),
+                    str(tmp_path / "out" / "itrim_dff.v"), str(tmp_path / "tb.v")], check=True, capture_output=True)
+    shown = subprocess.run(["vvp", "-n", str(tmp_path / "timed.vvp")], check=True, capture_output=True, text=True).stdout
+    # 1 ps precision: Q rises 12 ps and falls 22 ps after CK, QN the other way at 27 and 17 ps
+    assert "(posedge CK => (Q : D)) = (12.2, 22.2);" in text
+    assert [line for line in shown.splitlines() if line.startswith("Q")] == [
+        "Q 112 1", "QN 117 0", "Q 222 0", "QN 227 1"]
+
+
+# REFUSALS
+
+def refused(tmp_path, capsys, text, **kwargs):
+    code, out = run(tmp_path, **kwargs)
+    assert code == 1
+    assert not out.exists() or not list(out.iterdir())
+    assert text in capsys.readouterr().err
+
+
+def test_missing_liberty(tmp_path, capsys):
+    refused(tmp_path, capsys, "cannot read", lib=tmp_path / "none.lib")
+
+
+def test_unreadable_liberty(tmp_path, capsys):
+    refused(tmp_path, capsys, "cannot read", lib=tmp_path)
+
+
+def test_liberty_that_is_not_text(tmp_path, capsys):
+    lib = tmp_path / "binary.lib"
+    lib.write_bytes(b"library (x) {\xff\xfe }")
+    refused(tmp_path, capsys, "cannot read", lib=lib)
+
+
+def test_liberty_that_does_not_parse(tmp_path, capsys):
+    lib = small_lib(tmp_path, "  cell (itrim_latch) {\n", "  cell (itrim_latch) {\n    pin (D {\n")
+    refused(tmp_path, capsys, "edited.lib: line", lib=lib)
+
+
+def test_cell_not_in_liberty(tmp_path, capsys):
+    lib = small_lib(tmp_path, "cell (itrim_latch)", "cell (itrim_latch_m)")
+    refused(tmp_path, capsys, "itrim_latch is not in", lib=lib)
+
+
+def test_cell_without_known_arcs(tmp_path, capsys):
+    source = copy_cells(tmp_path)
+    (source / "itrim_bias").mkdir()
+    (source / "itrim_bias" / "itrim_bias.v").write_text((ROOT / "cells" / "itrim_bias" / "itrim_bias.v").read_text())
+    lib = small_lib(tmp_path, "cell (itrim_latch)", "cell (itrim_bias)")
+    refused(tmp_path, capsys, "itrim_bias: no arcs are known", lib=lib, cells=["itrim_bias"], source=source)
+
+
+def test_missing_delay_arc(tmp_path, capsys):
+    lib = small_lib(tmp_path, 'related_pin : "D";\n        timing_type : combinational;\n        timing_sense : negative_unate;',
+                    'related_pin : "DN";\n        timing_type : combinational;\n        timing_sense : negative_unate;')
+    refused(tmp_path, capsys, "no combinational arc from D to QN", lib=lib)
+
+
+def test_missing_delay_table(tmp_path, capsys):
+    lib = small_lib(tmp_path, 'cell_fall (delay_2x3) { values ("21.1, 21.2, 21.3", "22.1, 22.2, 22.3"); }', "")
+    refused(tmp_path, capsys, "0 cell_fall tables", lib=lib)
+
+
+def test_missing_setup(tmp_path, capsys):
+    lib = small_lib(tmp_path, "timing_type : setup_falling;", "timing_type : setup_rising;")
+    refused(tmp_path, capsys, "no setup_falling arc from CK to D", lib=lib)
+
+
+def test_missing_hold(tmp_path, capsys):
+    lib = small_lib(tmp_path, "timing_type : hold_rising;", "timing_type : removal_rising;")
+    refused(tmp_path, capsys, "no hold_rising arc from CK to D", lib=lib)
+
+
+def test_missing_constraint_table(tmp_path, capsys):
+    lib = small_lib(tmp_path, 'fall_constraint (constraint_2x2) { values ("2.1, 2.2", "3.1, 3.2"); }', "")
+    refused(tmp_path, capsys, "0 fall_constraint tables", lib=lib)
+
+
+def test_arc_given_twice(tmp_path, capsys):
+    hold = re.search(r"      timing \(\) \{\n[^}]*hold_rising;\n(?:.*\}\n){2}      \}\n", SMALL.read_text())[0]
+    lib = small_lib(tmp_path, hold, hold + hold)
+    refused(tmp_path, capsys, "2 hold_rising arcs", lib=lib)
+
+
+@pytest.mark.parametrize("old, new, text", [
+    ('"11.1, 11.2, 11.3", "12.1, 12.2, 12.3"', '"11.1, 11.2, 11.3", "12.1, 12.2"', "values hold 3 + 2 numbers for a 2 x 3 index"),
+    ('"11.1, 11.2, 11.3", "12.1, 12.2, 12.3"', '"11.1, 11.2, 11.3"', "values hold 3 numbers for a 2 x 3 index"),
+    ('"11.1, 11.2, 11.3", "12.1, 12.2, 12.3"', '"11.1, 11.2, 11.3", "12.1, 12.2, 12.3, 12.4"', "values hold 3 + 4 numbers"),
+    ('"12.1, 12.2, 12.3"', '"12.1, 12.2x, 12.3"', "not a number: '12.2x'"),
+    ('"12.1, 12.2, 12.3"', '"12.1, nan, 12.3"', "not finite"),
+    ('"12.1, 12.2, 12.3"', '"12.1, , 12.3"', "not a number: ''"),
+    ('index_2 ("6, 25, 80");', 'index_2 ("6, 2 5, 80");', "not a number: '2 5'"),
+    ('"5.1, 5.2", "6.1, 6.2"', '"5.1", "6.1, 6.2"', "values hold 1 + 2 numbers for a 2 x 2 index"),
+])
+def test_garbled_table(tmp_path, capsys, old, new, text):
+    refused(tmp_path, capsys, text, lib=small_lib(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("option, value, text", [
+    ("--slew", "10", "input_net_transition 10 is not on index_1 (5, 14)"),
+    ("--load", "24", "total_output_net_capacitance 24 is not on index_2 (6, 25, 80)"),
+    ("--clock-slew", "14", "related_pin_transition 14 is not on index_1 (5, 50)"),
+    ("--data-slew", "30", "constrained_pin_transition 30 is not on index_2 (5, 50)"),
+])
+def test_grid_point_not_on_the_index(tmp_path, capsys, option, value, text):
+    refused(tmp_path, capsys, text, extra=[option, value])
+
+
+def test_negative_hold_is_written(tmp_path):
+    # $setuphold takes a negative limit, where $hold could not
+    lib = small_lib(tmp_path, '"2.1, 2.2", "3.1, 3.2"', '"-2.1, 2.2", "3.1, 3.2"')
+    assert "$setuphold(posedge CK, negedge D, 14.1, -2.1);" in block_lines(written(tmp_path, lib=lib))
+
+
+def test_negative_window(tmp_path, capsys):
+    lib = small_lib(tmp_path, '"2.1, 2.2", "3.1, 3.2"', '"-20.1, 2.2", "3.1, 3.2"')
+    refused(tmp_path, capsys, "window is negative", lib=lib)
+
+
+def test_unread_time_unit(tmp_path, capsys):
+    refused(tmp_path, capsys, "time_unit", lib=small_lib(tmp_path, 'time_unit : "1ps";', 'time_unit : "2ps";'))
+
+
+def test_missing_verilog_source(tmp_path, capsys):
+    source = copy_cells(tmp_path)
+    (source / "itrim_latch" / "itrim_latch.v").unlink()
+    refused(tmp_path, capsys, "cannot read", source=source)
+
+
+def test_verilog_without_timescale(tmp_path, capsys):
+    source = copy_cells(tmp_path, lambda text: text.replace("`timescale 1ps/1ps\n", ""))
+    refused(tmp_path, capsys, "no `timescale", source=source)
+
+
+def test_verilog_with_two_specify_blocks(tmp_path, capsys):
+    old = "  specify\n  endspecify\n"
+    source = copy_cells(tmp_path, lambda text: text.replace("endmodule", old + old + "endmodule"))
+    refused(tmp_path, capsys, "2 specify blocks", source=source)
