@@ -7,7 +7,8 @@ nothing), and the test or run that covers it now. D, E and R rows come from the 
 design review. L, B, P and S rows were found while sizing the latch, building the DFF,
 routing the slice and writing the speed benches, C rows while restyling the repository, T
 rows while writing the datasheets and the template check, V rows while designing the bias
-cell (doc/bias.md) and W rows while building the termination. "signoff run" is
+cell (doc/bias.md) and W rows while building the termination. F rows come from the plan's
+third review round, and K rows were found while characterising the cells (doc/char.md). "signoff run" is
 ``signoff run signoff/itrim.toml`` as ``make test`` runs it. Open rows name their line in
 ``signoff/pending``. The measured detail is in the documents named in the table.
 
@@ -377,3 +378,78 @@ Severity:
        terminated pair must be routed with wide wiring, and the slice's terms are a
        placement and LVS exercise (demo.md).
      - None: no check judges the current density of signal wires.
+   * - F1
+     - Yosys's ``dfflibmap`` cannot map a single-ended register onto ``itrim_dff``. It skips
+       a flip-flop cell with inputs outside its ``ff`` group, and DN, CKN and VBIAS each are
+       one. The plan named DN and CKN only.
+     - low
+     - None in the cells, whose pairs are the design. Blocks are structural netlists, and
+       doc/char.md says so. Yosys still reads the Liberty.
+     - ``tests/test_yosys_map.py`` (the Liberty fails to map, a copy without the three maps);
+       signoff's ``liberty`` check.
+   * - F2
+     - The energy of an edge is a residue of about 60 pJ of static energy in signoff's
+       window. signoff's runs give -1097 fJ (DFF) and -1089 fJ (latch) at tt, the
+       characteriser 1.219 and -4.985 fJ.
+     - medium
+     - The characteriser takes signoff's window and each state's own static current, and
+       refuses an edge over 0.1 % of the static energy. Energy is under ``[models] differs``
+       with both figures.
+     - ``tests/test_char.py`` (the 0.1 % bound); signoff run (note of the arcs check).
+   * - F3
+     - D's capacitance depends on the clock state: 6.17 fF opaque and 10.7 fF transparent at
+       tt for the DFF's master.
+     - medium
+     - Characterised with CK held high, signoff's state; the other state is in doc/char.md.
+     - ``tests/test_char_hand.py`` (capacitors and base charge, both states).
+   * - F4
+     - The Liberty was not rebuilt in CI.
+     - medium
+     - ``make test`` characterises both corners into ``build/lib/``, and a rebuilt entry
+       compares ``lib/*.lib``. 1109 s of CPU for the two cells (doc/char.md).
+     - Rebuilt check (signoff run).
+   * - K1
+     - The npn13G2 self-heating lasts several ns, so a run keeps the temperatures of its
+       operating point. Started with CK held high, the DFF's CK to Q read 6.07 ps at tt
+       (14 ps, 25 fF), 12 % under a toggling path's 6.90 ps.
+     - high
+     - Every characteriser run starts with each pair at its crossing and leaves it in
+       10 ps. signoff's held runs read up to 1.96 ps faster on passing items.
+     - ``tests/test_char_hand.py`` (table against a reference deck started so, and a held
+       start at least 5 % faster).
+   * - K2
+     - signoff times one pin at half its swing, where the pair crosses later on a rising
+       follower: 56.58 ps in the table against 52.62 ps for the latch's D to QE at ss,
+       30 ps and 320 fF.
+     - medium
+     - None in the tables, which are timed at the pairs' crossings. A ``tool:`` row in
+       ``signoff/pending``.
+     - ``tests/test_char_hand.py`` (the DFF's table against a second ngspice run timed at
+       the crossings).
+   * - K3
+     - signoff's charge over swing takes the end current off the whole window and loses a
+       base current that starts at the edge: it reads the latch's D 27 to 67 % low, and its
+       CK at ss from 0.033 fF.
+     - medium
+     - The characteriser takes each side of the edge at its own current. Five ``tool:``
+       rows in ``signoff/pending``.
+     - ``tests/test_char.py`` (a stepped base current is no charge); ``tests/test_char_hand.py``.
+   * - K4
+     - A push-out bound of 10 % of the delay refused every offset at 50 ps clock edges,
+       where the DFF's delay is near zero or negative.
+     - medium
+     - The push-out is 1 ps of time.
+     - ``tests/test_char.py`` (the bound just inside and past).
+   * - K5
+     - A hold of the DFF is negative at some points (-4.77 ps at tt, 50 ps edges), which
+       ``$hold`` cannot take.
+     - low
+     - The specify blocks use ``$setuphold``.
+     - ``tests/test_specify.py``; signoff's ``liberty`` check.
+   * - K6
+     - The writer's tests found four faults: a pass and a fail at one offset taken as a
+       boundary, a JSON ``true`` read as 1 s, ``lef_area`` reading the next macro's SIZE,
+       and a passive cell given twice written twice.
+     - low
+     - Each refused now.
+     - ``tests/test_char.py``.

@@ -23,11 +23,15 @@ What exists now:
 - The routed slice of the demonstrator, a divide-by-two trigger, four retiming DFFs, and a
   bias cell and a termination in each row, placed and routed by OpenROAD and passing signoff's routed check
   (doc/demo.md).
+- Liberty of `itrim_latch`, `itrim_dff` and `itrim_term` at tt and ss
+  (`lib/itrim_typ_3p30V_25C.lib`, `lib/itrim_slow_2p97V_125C.lib`), from the project's
+  characteriser on the extracted netlists, and Verilog `specify` blocks taken from the
+  typical Liberty (doc/char.md).
 
 The datasheets of the four central cells are in doc/datasheet/,
 measured after extraction at tt and ss. Each figure is a row of `signoff/datasheet.toml`, which
 `make datasheet-rows` writes from the datasheet tables, so every `make test` compares it with
-a fresh simulation. There is no Liberty yet. The other cells and the rest of the
+a fresh simulation. The other cells and the rest of the
 demonstrator are listed in `signoff/pending`. The cell template (site, rails,
 bias track, pins, headroom per stack level) is fixed in doc/template.md.
 doc/design_review.rst names the test or run that covers each review finding. The notes in
@@ -46,22 +50,26 @@ and then runs `make test`.
   npn13G2 emitters, so the benches use the netlist of `signoff extract`. `make` also runs
   the template's study (`make study`), builds the routed slice of the demonstrator
   (`make demo`: placement, routing and GDS in `build/demo/`, and the table of pair lengths),
-  prints the datasheets and lists what is not built yet.
-- `make test` runs pytest with the extracted netlists (the speed benches' tests simulate
-  them), checks the template's numbers on every drawn layout (`make template`), builds the
-  routed slice, then runs `signoff run signoff/itrim.toml` and prints `signoff/pending`.
+  characterises the cells into `build/lib/` and times the routed slice with OpenSTA
+  (`make sta`), prints the datasheets and lists what is not built yet.
+- `make test` characterises the cells afresh into `build/lib/`, runs pytest with the
+  extracted netlists (the speed benches' tests simulate them), checks the template's numbers
+  on every drawn layout (`make template`), builds and times the routed slice, then runs
+  `signoff run signoff/itrim.toml` and prints `signoff/pending`.
 
 The speed benches are signoff's `[[bench]]` entries. While designing,
 `signoff sim signoff/itrim.toml latch --corner tt` prints one bench's figures.
 
-Three more targets are not part of `make`. `make mag` rewrites the committed `cells/*/*.mag`
-from their draw scripts, `make lef` rebuilds the LEF that `lef/` holds, and
-`make datasheet-rows` rewrites `signoff/datasheet.toml` after a datasheet changes (signoff's
-rebuilt check compares both with fresh copies).
+More targets are not part of `make`. `make mag` rewrites the committed `cells/*/*.mag`
+from their draw scripts, `make lef` rebuilds the LEF that `lef/` holds,
+`make datasheet-rows` rewrites `signoff/datasheet.toml` after a datasheet changes, and
+`make char` rewrites `lib/*.lib` and the `specify` blocks of the cells' Verilog (signoff's
+rebuilt check compares each with a fresh copy).
 
 ## Sign-off
 `signoff` is a tool the project needs. It is installed on the machine and is not part of
 this repository. It judges DRC (the kit's KLayout deck), abutment, LVS, extraction, LEF, the
+Liberty and Verilog against fresh ngspice runs (`liberty`, `arcs`, `logic`), the
 specification's rows and the planted faults.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -82,7 +90,8 @@ demo/           the demonstrator: netlists, OpenROAD placement and routing, Magi
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
-doc/            template.md, speed.md, bias.md, demo.md, design_review.rst, datasheet/<cell>.md
-char/           datasheet rows (make datasheet-rows)
+doc/            template.md, speed.md, bias.md, demo.md, char.md, design_review.rst, datasheet/<cell>.md
+char/           the characteriser (make char) and the datasheet rows (make datasheet-rows)
+lib/            committed Liberty (compared with a fresh characterisation by signoff's rebuilt check)
 tests/          pytest, with cases/ (own inputs) and faults/ (planted fault patches)
 ```

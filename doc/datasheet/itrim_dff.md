@@ -92,6 +92,15 @@ the 15 ps row at ss. The toggle rate fell from 91.25 to 90 GHz at tt and from 65
   8 clock periods.
 - VBIAS comes from one `itrim_bias` shared by the cell and its eight loads, as on the chip.
 
+## Timing views
+
+The Liberty files `lib/itrim_typ_3p30V_25C.lib` (tt) and `lib/itrim_slow_2p97V_125C.lib` (ss)
+give this cell's delays, transitions, setup and hold, capacitances and leakage, and the
+`specify` block of `cells/itrim_dff/itrim_dff.v` comes from the typical one. They are
+characterised with every pair starting at its crossing, the self-heating of a toggling path,
+so their delays can differ by about 10 % from this datasheet's, whose bench starts from a held state
+(Characterisation and the Liberty views, section Self-heating). Setup and hold of D against the rising CK are 4.61 ps and 0.63 ps at tt and 6.25 ps and 1.56 ps at ss, for D rising with 5 ps clock and data edges; the Liberty holds them at 5 and 50 ps edges.
+
 ## Choosing the cell
 
 - The flip-flop is specified for clock edges up to 50 ps (20 to 80 %). With the logic check's

@@ -84,6 +84,15 @@ Until issue 10 the figures were taken with VBIAS from an ideal 1.5 V source. Wit
   8 clock periods.
 - VBIAS comes from one `itrim_bias` shared by the cell and its eight loads, as on the chip.
 
+## Timing views
+
+The Liberty files `lib/itrim_typ_3p30V_25C.lib` (tt) and `lib/itrim_slow_2p97V_125C.lib` (ss)
+give this cell's delays, transitions, setup and hold, capacitances and leakage, and the
+`specify` block of `cells/itrim_latch/itrim_latch.v` comes from the typical one. They are
+characterised with every pair starting at its crossing, the self-heating of a toggling path,
+so their delays can differ by about 10 % from this datasheet's, whose bench starts from a held state
+(Characterisation and the Liberty views, section Self-heating). Setup and hold of D against the falling CK that closes the latch are 3.20 ps and 0.16 ps at tt and 3.91 ps and 0.63 ps at ss, for D rising with 5 ps edges.
+
 ## Choosing the cell
 
 - The latch is the retiming and divider building block. In a flip-flop, use `itrim_dff`,

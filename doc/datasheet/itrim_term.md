@@ -54,6 +54,12 @@ and the swing falls to about 57 %, which row `term_swing_tt` refuses (design rev
 Clock-to-Q, D-to-Q, toggle rate, supply current and the other logic figures do not apply to
 this cell.
 
+## Timing views
+
+The Liberty files `lib/itrim_typ_3p30V_25C.lib` and `lib/itrim_slow_2p97V_125C.lib` give the
+cell's area and the capacitances of P, N and VBIAS, the extracted netlist's capacitors on
+each net. The cell has no arcs.
+
 ## Using the cell
 
 - Place it on an L1 pair only, a data input or the input of a CML buffer. On an L2 pair, such
