@@ -1,14 +1,4 @@
 #!/usr/bin/env tclsh
-# The Itrim characteriser. It writes the ngspice decks of the Liberty tables of the
-# sequential cells, runs them on the netlists of `signoff extract` with the benches' model
-# header and options (benches/lib.tcl), and has itrim/char.py measure each run. The figures
-# of each cell go to OUT/CELL.json, from which itrim/liberty.py writes the Liberty.
-#
-#   tclsh char/char.tcl -corner tt|ss -out DIR -netlists DIR [-jobs N] CELL...
-#
-# One ngspice thread a run and one run folder a worker; every search has a fixed count of
-# steps and nothing is limited by time. doc/char.md says what each figure means.
-
 set bench char
 package require json
 source [file join [file dirname [info script]] .. benches lib.tcl]
@@ -32,7 +22,7 @@ dict with opts {}
 # A test may narrow the grid with a file of its own
 if {${-grid} ne ""} { source ${-grid} }
 if {![dict exists $corners ${-corner}]} { die "unknown corner '${-corner}': want one of [dict keys $corners]" }
-if {${-out} eq "" || ${-netlists} eq ""} { die "usage: char.tcl -corner tt|ss -out DIR -netlists DIR \[-jobs N\] CELL..." }
+if {${-out} eq "" || ${-netlists} eq ""} { die "usage: char.tcl -corner tt|ss -out DIR -netlists DIR \[-jobs N\] \[-grid FILE\] CELL..." }
 if {![string is integer -strict ${-jobs}] || ${-jobs} < 1} { die "-jobs must be a positive integer" }
 if {![llength $cells]} { die "no cell given" }
 foreach c $cells { if {![dict exists $kinds $c]} { die "no characterisation plan for $c" } }

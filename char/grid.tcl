@@ -1,9 +1,7 @@
-# Corners, levels and grids of the characteriser (char/char.tcl). doc/char.md explains each
-# choice; tests/test_char.py holds the corners and levels against signoff/itrim.toml.
-
 # CORNERS
 # The model sections are those of signoff's header for the locked corners, and lib is the
-# Liberty file's name, as the kit names its own.
+# Liberty file's name, as the kit names its own. tests/test_char.py holds the corners and
+# levels against signoff/itrim.toml.
 set corners {
     tt {vdd 3.3 temp 25 lib itrim_typ_3p30V_25C
         models {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ

@@ -117,6 +117,20 @@ proc value_of {d key} { return [expr {[dict exists $d $key] ? [dict get $d $key]
 # Position of a point along a wire's centre line
 proc axial {wire x y} { return [expr {[vertical $wire] ? $y : $x}] }
 
+# Adds node key at (x, y) to the taps of every wire of that layer under it; 1 if any
+proc tap_wires {wires tapsvar layer x y key} {
+    upvar 1 $tapsvar taps
+    set found 0
+    for {set i 0} {$i < [llength $wires]} {incr i} {
+        set w [lindex $wires $i]
+        if {[lindex $w 0] eq $layer && [inside $w $x $y]} {
+            lset taps $i [concat [lindex $taps $i] [list [list [axial $w $x $y] $key]]]
+            set found 1
+        }
+    }
+    return $found
+}
+
 # RC tree of a net drawn as special wiring, written as one SPEF D_NET. Wires are resistors
 # along their centre lines between the points where vias, crossings, pins and ends meet
 # them, with half of each piece's capacitance at either end.
@@ -154,14 +168,7 @@ proc special_net_spef {net} {
         foreach layer [list $bottom $top] {
             set key "$layer $x $y"
             node $key
-            set found 0
-            for {set i 0} {$i < [llength $wires]} {incr i} {
-                set w [lindex $wires $i]
-                if {[lindex $w 0] eq $layer && [inside $w $x $y]} {
-                    lset taps $i [concat [lindex $taps $i] [list [list [axial $w $x $y] $key]]]
-                    set found 1
-                }
-            }
+            set found [tap_wires $wires taps $layer $x $y $key]
             if {$found} continue
             foreach it [$net getITerms] {
                 foreach pair [$it getGeometries] {
@@ -185,14 +192,7 @@ proc special_net_spef {net} {
                 set y [expr {([$box yMin] + [$box yMax]) / 2}]
                 set key [node "$layer $x $y"]
                 dict set pin_at $key [$bt getName]
-                set found 0
-                for {set i 0} {$i < [llength $wires]} {incr i} {
-                    set w [lindex $wires $i]
-                    if {[lindex $w 0] eq $layer && [inside $w $x $y]} {
-                        lset taps $i [concat [lindex $taps $i] [list [list [axial $w $x $y] $key]]]
-                        set found 1
-                    }
-                }
+                set found [tap_wires $wires taps $layer $x $y $key]
                 if {!$found} { error "$name: block pin [$bt getName] meets no wire" }
             }
         }

@@ -1,16 +1,10 @@
-"""Measurements of the characteriser (char/char.tcl) on its ngspice runs.
-
-Every delay is taken between the crossings of two differential pairs: the input pair's
-(CK - CKN or D - DN) and the output pair's (Q - QN, QE - QEN). A transition time is taken on
-one pin, from 20 to 80 % of its own settled swing in that run. Times are in seconds,
-charges in coulombs and energies in joules; the Liberty writer (itrim.liberty) converts.
-"""
+"""Measurements of the characteriser's ngspice runs (char/char.tcl), in seconds, coulombs and joules."""
 import argparse
 import json
 import math
 import sys
 
-from itrim.speed import SpeedError, crossings, interpolate, parse_wrdata
+from itrim.speed import SpeedError, crossings, interpolate, parse_wrdata, worst
 
 
 class CharError(Exception):
@@ -181,14 +175,10 @@ def capacitance(charges, swing):
 
 def greatest(named):
     """(name, value) of the greatest value, the first on a tie."""
-    named = list(named)
-    if not named:
-        raise CharError("nothing to pick the greatest from")
-    best = named[0]
-    for item in named[1:]:
-        if item[1] > best[1]:
-            best = item
-    return best
+    try:
+        return worst(named)
+    except SpeedError as err:
+        raise CharError(str(err)) from None
 
 
 # CONSTRAINTS

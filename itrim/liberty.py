@@ -1,11 +1,4 @@
-"""Liberty of the Itrim cells from the characteriser's figures (char/char.tcl, itrim/char.py).
-
-    python3 -m itrim.liberty --lef-dir lef --out FILE CELL.json...
-
-All the JSON files must be of one corner. Times are written in ps, capacitances in fF,
-energies in fJ (fF x V^2, Liberty's unit for internal power with these units) and leakage
-in nW. doc/char.md says what each number means and how it was measured.
-"""
+"""Liberty of the Itrim cells from the characteriser's figures, in ps, fF, fJ and nW."""
 import argparse
 import json
 import math

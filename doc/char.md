@@ -175,10 +175,10 @@ source. signoff's rebuilt check compares the committed files with fresh ones.
 ## Static timing of the routed slice
 
 `make sta` times the routed slice (`demo/sta.tcl`) with OpenSTA inside OpenROAD, once with
-each corner's Liberty, into `build/sta/report_<library>.txt`. It reads the kit's technology
-LEF, Itrim's LEF and the routed DEF. RCX extracts the 22 routed signal nets. The clock pair is
-special wiring, which RCX skips, so its RC tree is built from the drawn shapes with the
-technology LEF's resistance and the platform's capacitance per um.
+each corner's Liberty, into `build/sta/report_tt.txt` and `build/sta/report_ss.txt`. It reads
+the kit's technology LEF, Itrim's LEF and the routed DEF. RCX extracts the 22 routed signal
+nets. The clock pair is special wiring, which RCX skips, so its RC tree is built from the
+drawn shapes with the technology LEF's resistance and the platform's capacitance per um.
 
 - CK is a 10 GHz clock with 14 ps edges, and CKN a second clock with the inverse waveform,
   because the trigger's master latch clocks on it. D0 to D3 change 50 ps after CK rises.
@@ -188,16 +188,16 @@ technology LEF's resistance and the platform's capacitance per um.
 - A warning, a missing Liberty cell that drives a signal, a net without parasitics, an
   unconstrained output, a negative slack or a slew or capacitance limit stops the run.
 
-| corner | worst path | arrival | slack |
-|---|---|---|---|
-| tt | CK to QE3 through `u_rt3` | 17.14 ps | 82.86 ps |
-| ss | CK to QE3 through `u_rt3` | 16.42 ps | 83.58 ps |
+| corner | worst path | arrival | slack | retiming outputs | worst hold |
+|---|---|---|---|---|---|
+| tt | CK to QE3 through `u_rt3` | 19.44 ps | 80.56 ps | 17.44 to 19.44 ps | 1.99 ps |
+| ss | CK to QE3 through `u_rt3` | 23.34 ps | 76.66 ps | 21.32 to 23.34 ps | 1.43 ps |
 
-Row 1's DFFs receive CK about 1 ps after row 0's, because their branch hangs from the top of
-the clock trunk. The worst hold is the trigger's master into its slave, 1.90 ps (tt) and
-1.40 ps (ss). The ss path is faster than the tt one because its loads, four latch CK pins,
-are lighter in the ss Liberty. The clock resistance is the high end of the kit's extraction
-rules at both corners.
+Row 1's DFFs receive CK later than row 0's, because their branch hangs from the top of the
+clock trunk, so the retiming outputs spread over 2 ps. The worst hold is the trigger's master
+into its slave. Each QE output carries 41.86 fF at tt and 46.86 fF at ss. The clock
+resistance is the high end of the kit's extraction rules at both corners. The bias cells
+have no Liberty, so their VBIAS loads are left out.
 
 Yosys reads the Liberty (signoff's liberty check), but it cannot map a single-ended register
 onto `itrim_dff`. `dfflibmap` skips a flip-flop cell with inputs outside its `ff` group, and
