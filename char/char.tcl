@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 set bench char
-package require json
 source [file join [file dirname [info script]] .. benches lib.tcl]
 source [file join [file dirname [info script]] grid.tcl]
 
@@ -48,7 +47,7 @@ proc write_header {path} {
     set f [open $path w]; puts -nonewline $f $h; close $f
 }
 
-# The netlist file holds the cell under test, the bias cell and the latch load's cells.
+# The netlist file holds the cell under test and the bias cell.
 proc write_netlist {path cell} {
     set text ""
     foreach c [lsort -unique [list $cell itrim_bias]] {
@@ -317,9 +316,11 @@ proc energy {cell arc stim} {
 # for setup, the data crossing before the clock's; for hold, after it.
 #
 # A chain is {type dsense sc sd}: type setup or hold, dsense the data edge (1 rises), sc and
-# sd the clock and data edges. constraint_stim returns {ck d tstop judge-spec-fields}.
+# sd the clock and data edges. constraint_stim returns {ck d tstop spec ref_time final}, the
+# last two for the chain's reference run.
+set constraint_edge 400
 proc constraint_stim {kind type dsense sc sd x ref_delay} {
-    set e 400
+    set e $::constraint_edge
     set p $::prep
     if {$kind eq "flop"} {
         # Q is set to the old value (the one the data edge leaves), then the clock rises at E
@@ -333,7 +334,8 @@ proc constraint_stim {kind type dsense sc sd x ref_delay} {
             set d [list [expr {1 - $old}] [list [list 200 $p [expr {-$dsense}]] [list [expr {$e + $x}] $sd $dsense]]]
             set final [expr {$dsense > 0 ? -1 : 1}]
         }
-        set fields [format {"crossings": 1, "ref_time": %.6g, "ref_delay": %.6g} [ps $e] $ref_delay]
+        set ref_time [ps $e]
+        set fields [format {"crossings": 1, "ref_time": %.6g, "ref_delay": %.6g} $ref_time $ref_delay]
     } else {
         # transparent from the start; the clock falls at E and the latch holds
         set old [expr {$dsense > 0 ? 0 : 1}]
@@ -341,16 +343,18 @@ proc constraint_stim {kind type dsense sc sd x ref_delay} {
         if {$type eq "setup"} {
             set d [list $old [list [list [expr {$e - $x}] $sd $dsense]]]
             set final [expr {$dsense > 0 ? 1 : -1}]
-            set fields [format {"crossings": 1, "ref_time": %.6g, "ref_delay": %.6g} [ps [expr {$e - $x}]] $ref_delay]
+            set ref_time [ps [expr {$e - $x}]]
+            set fields [format {"crossings": 1, "ref_time": %.6g, "ref_delay": %.6g} $ref_time $ref_delay]
         } else {
             set d [list $old [list [list [expr {$e + $x}] $sd $dsense]]]
             set final [expr {$dsense > 0 ? -1 : 1}]
+            set ref_time 0
             set fields {"crossings": 0, "ref_time": 0, "ref_delay": 0}
         }
     }
     set spec [format {{"out": ["v(q)", "v(qn)"], "from": %.6g, "to": %.6g, "final": %d, "pushout": %.6g, "least_swing": 0.15, %s}} \
                   [ps 300] [ps [expr {$e + 150}]] $final [ps $::pushout] $fields]
-    return [list $ck $d [expr {$e + 160}] $spec]
+    return [list $ck $d [expr {$e + 160}] $spec $ref_time $final]
 }
 
 proc constraints {cell kind} {
@@ -367,23 +371,20 @@ proc constraints {cell kind} {
     }
     # The reference delay of each chain that judges a crossing: the same run with the data
     # edge far from the clock (ref_offset), so that the cell's history is the same.
-    set decks {}; set items {}; set which {}
+    set decks {}; set items {}
     foreach ch $chains {
         dict with ch {
             if {$kind eq "latch" && $type eq "hold"} continue
             set name c-$type-[expr {$dsense > 0 ? "r" : "f"}]-s$sc-d$sd-ref
-            lassign [constraint_stim $kind $type $dsense $sc $sd $::ref_offset 0] ck d tstop spec
+            lassign [constraint_stim $kind $type $dsense $sc $sd $::ref_offset 0] ck d tstop - ref_time final
             lappend decks [write_deck $name $cell $ck $d $::constraint_load $tstop]
-            set rt [regexp -inline {"ref_time": [^,]+} $spec]
-            set final [regexp -inline {"final": -?\d} $spec]
-            set sense [lindex [split [lindex $final 0]] end]
-            lappend items [list [data $name] [format {{"out": ["v(q)", "v(qn)"], "from": %.6g, "to": %.6g, %s, "sense": %s}} \
-                                                  [ps 300] [ps [expr {400 + 150}]] [lindex $rt 0] $sense]]
-            lappend which [llength $which]
+            lappend items [list [data $name] [format {{"out": ["v(q)", "v(qn)"], "from": %.6g, "to": %.6g, "ref_time": %.6g, "sense": %d}} \
+                                                  [ps 300] [ps [expr {$::constraint_edge + 150}]] $ref_time $final]]
         }
     }
     pool $decks
     set refs [regexp -all -inline {"delay": [^\}]+} [measure cross $items]]
+    if {[llength $refs] != [llength $items]} { die "itrim.char cross gave [llength $refs] delays for [llength $items] runs" }
     set k 0; set next {}
     foreach ch $chains {
         if {!($kind eq "latch" && [dict get $ch type] eq "hold")} {

@@ -4,7 +4,7 @@ import json
 import math
 import sys
 
-from itrim.speed import SpeedError, crossings, interpolate, parse_wrdata, worst
+from itrim.speed import SpeedError, crossings, interpolate, mean, parse_wrdata, worst
 
 
 class CharError(Exception):
@@ -141,14 +141,10 @@ def _first_sense(t, cols, p, n, t0, t1):
 
 def integral(t, v, t0, t1):
     """Trapezoidal integral of v over [t0, t1] on the simulator's points."""
-    if t1 <= t0:
-        raise CharError(f"empty window {t0:g} to {t1:g} s")
-    if t0 < t[0] or t1 > t[-1]:
-        raise CharError(f"window {t0:g} to {t1:g} s is outside the simulated {t[0]:g} to {t[-1]:g} s")
-    pts = [(t0, interpolate(t, v, t0))]
-    pts += [(a, b) for a, b in zip(t, v) if t0 < a < t1]
-    pts.append((t1, interpolate(t, v, t1)))
-    return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(pts, pts[1:]))
+    try:
+        return mean(t, v, t0, t1) * (t1 - t0)
+    except SpeedError as err:
+        raise CharError(str(err)) from None
 
 
 def charge(t, i, t0, tm, t1):
