@@ -22,7 +22,7 @@ EXT   := $(CELLS:%=build/ext/%.spice)
 LEF   := $(CELLS:%=build/lef/%.lef) build/lef/itrim_site.lef
 DEVICES_STAMP := build/devices/.stamp
 
-.PHONY: all devices views gds ext lef extracted study demo mag datasheet-rows char specify sta test pytest template signoff pending clean
+.PHONY: all devices views gds ext lef extracted study demo mag datasheet-rows build-libs char specify sta test pytest template signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -118,8 +118,9 @@ LIB_SS := itrim_slow_2p97V_125C
 LIBS := $(LIB_TT) $(LIB_SS)
 CHAR_SRC := char/char.tcl char/grid.tcl benches/lib.tcl itrim/char.py itrim/liberty.py itrim/speed.py
 build-libs: $(LIBS:%=build/lib/%.lib)
-# One characteriser run a cell and corner (% is CORNER/CELL), timed for the CI budget
-build/lib/%.json: $(CHAR_SRC) | extracted
+# One characteriser run a cell and corner (% is CORNER/CELL), timed for the CI budget. The
+# extracted netlists are rewritten by every `make extracted`, so the layouts stand in for them.
+build/lib/%.json: $(CHAR_SRC) $(MAGS) | extracted
 	@mkdir -p build/lib
 	set -o pipefail; TIMEFORMAT="char $*: %U s user, %R s wall"; \
 	  { time tclsh char/char.tcl -corner $(*D) -out build/lib/$(*D) -netlists build/extracted \
