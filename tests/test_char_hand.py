@@ -235,6 +235,12 @@ def test_d_capacitance_against_extracted_capacitors_and_base_charge(tmp_path):
     assert not agree(measured, transparent["total"], PIN_TOLERANCE), (measured, transparent)
     assert transparent["total"] > 1.5 * opaque["total"]
 
+    # The latch is transparent with CK held high, and its D pair is the master's: its
+    # Liberty D takes the transparent figure, which signoff's own runs read 27 % low.
+    latch = pin_capacitances(characterised("itrim_latch"))["D"]
+    assert agree(latch, transparent["total"], PIN_TOLERANCE), (latch, transparent)
+    assert not agree(latch, opaque["total"], PIN_TOLERANCE), (latch, opaque)
+
 
 def test_capacitors_and_bases_on_a_net():
     lines = subcircuit(".subckt cell D DN\nCw0 D DN 1e-15\nCw1 VEE D 2e-15\nCw2 DN VEE 4e-15\n"
