@@ -155,9 +155,10 @@ check passed 36 of 36 and the logic check 35 of 35. The eight that fail stand in
   52.62 ps in signoff's run, and 51.6 ps in the characteriser's own run timed on QE alone.
 - Capacitance. signoff takes the current settled at the end of its window off the whole
   window. An input pair's base current starts or stops at the edge, so the 100 ps before the
-  edge lose that current. The characteriser takes each side at its own settled current, and
-  its figure for the DFF's D agrees with the hand figure in both states. signoff reads the
-  latch's D 27 to 67 % low, and at ss its CK as low as 0.033 fF.
+  edge lose that current. The characteriser takes each side at its own settled current. Its
+  DFF D agrees with the hand figure of the opaque master, and its latch D, transparent with
+  CK high, with the hand figure of the same D pair transparent (tests/test_char_hand.py).
+  signoff reads the latch's D 27 to 67 % low, and at ss its CK as low as 0.033 fF.
 
 Energy is not compared (`[models] differs` in signoff/itrim.toml). signoff's runs give
 -1097 fJ (DFF, tt) and -1089 fJ (latch, tt) for an edge pair, from supplies that carry about
