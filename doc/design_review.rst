@@ -453,3 +453,13 @@ Severity:
      - low
      - Each refused now.
      - ``tests/test_char.py``.
+   * - K7
+     - The ``dff`` and ``latch`` benches start from an operating point with CK low and
+       measure within 2.4 ns, so their delays carry that state's self-heating. After 25 ns
+       of toggling, the FO4 bench read Q 7.60 ps and QE 10.54 and 10.60 ps at tt, against
+       the datasheet's 8.34 and 11.19 and 11.37 ps (a run of 130 periods outside the
+       repository). ss was not run.
+     - medium
+     - None yet. The rows ``dff_clk_q`` and the datasheet keep the bench's figures, which
+       are the slower ones at tt. The Liberty takes the toggling state (K1).
+     - None: no check compares the benches' start with a toggling run.
