@@ -21,12 +21,14 @@ MAGS  := $(foreach c,$(DRAWN),cells/$(c)/$(c).mag)
 EXT   := $(CELLS:%=build/ext/%.spice)
 LEF   := $(CELLS:%=build/lef/%.lef) build/lef/itrim_site.lef
 DEVICES_STAMP := build/devices/.stamp
+# Datasheet plots, drawn from bench runs
+PLOTS := build/datasheet/itrim_dff_meta.png
 
-.PHONY: all devices views gds ext lef extracted study demo mag datasheet-rows build-libs char specify sta test pytest template signoff pending clean
+.PHONY: all devices views gds ext lef extracted study demo mag datasheet-rows build-libs char specify sta plots test pytest template signoff pending clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views extracted study demo build-libs sta
+all: views extracted study demo build-libs sta $(PLOTS)
 	@for d in $(DATASHEETS); do echo "== $$d"; cat $$d; echo; done
 	@echo "Views are in build/. Not built yet (signoff/pending lists them):"
 	@grep -E '^unbuilt:' signoff/pending | sed 's/^/  /'
@@ -105,6 +107,18 @@ datasheet-rows:
 	tclsh char/datasheet_rows.tcl signoff/datasheet.toml $(DATASHEETS)
 build/datasheet/datasheet.toml: char/datasheet_rows.tcl $(DATASHEETS) signoff/itrim.toml signoff/itrim.limits.toml
 	tclsh char/datasheet_rows.tcl $@ $(DATASHEETS)
+
+# DATASHEET PLOTS
+# The DFF's clock-to-Q against the data offset, from the meta bench at tt and ss. `make`
+# draws it into build/datasheet/, and `make plots` copies it into doc/datasheet/.
+META_RUNS := build/signoff/itrim.sim.meta/spec/meta
+build/datasheet/itrim_dff_meta.png: benches/meta.tcl benches/lib.tcl char/search.tcl char/grid.tcl itrim/meta.py itrim/meta_plot.py $(MAGS) | extracted
+	signoff sim signoff/itrim.toml meta
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	@mkdir -p build/datasheet
+	$(PYTHON) -m itrim.meta_plot --corner tt $(META_RUNS)/tt/fits.json --corner ss $(META_RUNS)/ss/fits.json --out $@
+plots: $(PLOTS)
+	cp $(PLOTS) doc/datasheet/
 
 # CHARACTERISATION
 # lib/*.lib and the specify blocks of the cells' Verilog are committed. `make char` rewrites

@@ -31,9 +31,10 @@ def test_every_library_cell_has_its_cell_entry_and_files():
 
 
 def test_speed_benches_name_the_cells_they_place():
-    # Every speed bench places itrim_bias, and the dff bench loads itrim_dff with eight
-    # itrim_latch.
+    # Every speed bench places itrim_bias, and the dff and meta benches load itrim_dff with
+    # eight itrim_latch.
     benches = {b["name"]: b for b in config()["bench"]}
     assert sorted(benches["toggle"]["cell"]) == ["itrim_bias", "itrim_dff"]
     assert sorted(benches["dff"]["cell"]) == ["itrim_bias", "itrim_dff", "itrim_latch"]
     assert sorted(benches["latch"]["cell"]) == ["itrim_bias", "itrim_latch"]
+    assert sorted(benches["meta"]["cell"]) == ["itrim_bias", "itrim_dff", "itrim_latch"]
