@@ -8,7 +8,8 @@ design review. L, B, P and S rows were found while sizing the latch, building th
 routing the slice and writing the speed benches, C rows while restyling the repository, T
 rows while writing the datasheets and the template check, V rows while designing the bias
 cell (doc/bias.md) and W rows while building the termination. F rows come from the plan's
-third review round, and K rows were found while characterising the cells (doc/char.md). "signoff run" is
+third review round, K rows were found while characterising the cells (doc/char.md) and M
+rows while writing the metastability bench (doc/speed.md, section 6). "signoff run" is
 ``signoff run signoff/itrim.toml`` as ``make test`` runs it. Open rows name their line in
 ``signoff/pending``. The measured detail is in the documents named in the table.
 
@@ -463,3 +464,60 @@ Severity:
      - None yet. The rows ``dff_clk_q`` and the datasheet keep the bench's figures, which
        are the slower ones at tt. The Liberty takes the toggling state (K1).
      - None: no check compares the benches' start with a toggling run.
+   * - F5
+     - The hand figure for tau took gm as I / 2 VT (55.8 mS at tt), six to seven times too
+       small a constant.
+     - medium
+     - gm is one npn13G2's dIC/dVBE at the hold device's bias from an AC run (18.77 mS tt,
+       14.42 mS ss), less 1/RL, and C adds the device capacitances to the extracted ones:
+       5.88 ps at tt and 10.14 ps at ss, 15 % and 24 % under the growth constant
+       (doc/speed.md, section 6).
+     - ``tests/test_meta_hand.py`` at tt and ss (within 35 % of the bench's growth constant).
+   * - M1
+     - ``itrim_dff`` with the fanout-of-four load resolves with tau 7.08 ps at tt and
+       13.43 ps at ss, over the 5 ps row at both corners (the growth constant agrees within
+       2.2 %).
+     - high
+     - None here. The next step redesigns the flip-flop for tau.
+     - ``meta`` bench, row ``tau`` (signoff run). Open: ``itrim:spec:tau``.
+   * - M2
+     - The growth run with D held at 1 grew to the same side for both signs of its 0.1 mV
+       start at ss: the opaque data pair's leakage moves the latch's balance by about as much.
+     - medium
+     - D is held at its crossing in the growth run, and the fit needs one run of each sign.
+     - ``meta`` bench; ``tests/test_meta.py`` (a missing sign fails).
+   * - M3
+     - On the late side, 1e-12 s from the balance, Q only dips and never reaches half its
+       swing, and near the balance the Q crossing comes before the decision.
+     - medium
+     - The delay runs to the last pass of half the final difference. A point without it
+       ends the fit window, which needs four points.
+     - ``tests/test_meta.py`` (a dip just under and just over half, too few points).
+   * - M4
+     - The shared operating point of the bench's runs took about 1500 (tt) and 1700 (ss)
+       iterations with the fanout-of-four load, and at ss .nodeset values met a NaN in the
+       npn13G2 thermal limiting and fell back to gmin stepping (16.8 s a run).
+     - low
+     - The operating point is solved once and held with .ic in every run: 10.3 s a run at
+       ss, 3.7 s at tt.
+     - Run time of the meta run (doc/speed.md, section 6).
+   * - M5
+     - A maximum time step of 3 ps put a run 1e-15 s from the balance on the other side.
+     - medium
+     - The bench keeps the characteriser's 1 ps step.
+     - None: the step is a setting of benches/meta.tcl.
+   * - M6
+     - The shallowest decade of the sweep lies off the line (at tt a slope of 5.4 ps against
+       7.0 ps), because the clock edge still moves the master there.
+     - low
+     - The window grows from the four deepest offsets while every decade's slope stays
+       within 5 % of the fit.
+     - ``tests/test_meta.py`` (a decade just inside and just past 5 %, a curve whose slope
+       doubles).
+   * - M7
+     - The Liberty holds setup and hold at 5 and 50 ps edges. Interpolated linearly to
+       14 ps it gives a setup of 7.5 ps (D rising, tt) against the ``meta`` bench's 5.55 ps.
+     - low
+     - None: the error is pessimistic, and a third constraint edge would add 125 % to the
+       characteriser's constraint runs.
+     - None: no check interpolates the Liberty.

@@ -54,9 +54,10 @@ def test_committed_rows_have_the_locked_fault_row():
     assert rows_["dff_clk_q_tt"]["corners"] == ["tt"]
     for row in rows_.values():
         assert len(row["reason"].split()) >= 3
-        # half and double the value both fail
+        # half and double the value both fail, a negative hold time's too
         middle = (row["min"] + row["max"]) / 2
-        assert row["min"] > middle / 2 and row["max"] < middle * 2, row["name"]
+        assert not row["min"] <= middle / 2 <= row["max"], row["name"]
+        assert not row["min"] <= middle * 2 <= row["max"], row["name"]
 
 
 # ONE ROW AGAINST A HAND CALCULATION
@@ -129,6 +130,48 @@ def test_tolerance_just_inside_the_limit(tmp_path):
     proc, out = rows(tmp_path, sheet(tmp_path, CLK_Q.replace("5 %", "49.99 %")))
     assert proc.returncode == 0, proc.stderr
     assert specs(out)["dff_clk_q_tt"]["min"] > 11.326 / 2
+
+
+# SIGNED FIGURES
+
+HOLD = "| hold | `meta.hold_ps` | tt | -0.1367 ps | 0.06 ps | meta run |\n"
+
+
+def test_negative_hold_with_a_tolerance_in_ps(tmp_path):
+    # -0.1367 ps +- 0.06 ps: -0.1967 to -0.0767 ps
+    proc, out = rows(tmp_path, sheet(tmp_path, HOLD))
+    assert proc.returncode == 0, proc.stderr
+    row = specs(out)["dff_hold_tt"]
+    assert row["min"] == pytest.approx(-0.1967, abs=1e-9)
+    assert row["max"] == pytest.approx(-0.0767, abs=1e-9)
+    assert row["about"].endswith(": -0.1367 ps +- 0.06 ps")
+
+
+def test_negative_hold_with_a_percentage(tmp_path):
+    proc, out = rows(tmp_path, sheet(tmp_path, HOLD.replace("0.06 ps", "40 %")))
+    assert proc.returncode == 0, proc.stderr
+    row = specs(out)["dff_hold_tt"]
+    assert row["min"] == pytest.approx(-0.19138, abs=1e-9)
+    assert row["max"] == pytest.approx(-0.08202, abs=1e-9)
+
+
+def test_hold_tolerance_just_under_half_the_value_passes(tmp_path):
+    proc, _ = rows(tmp_path, sheet(tmp_path, HOLD.replace("0.06 ps", "0.0683 ps")))
+    assert proc.returncode == 0, proc.stderr
+
+
+@pytest.mark.parametrize("tolerance", ["0.0684 ps", "0 ps", "0.06 ns", "0.06"])
+def test_hold_tolerance_of_half_the_value_or_in_another_unit_is_refused(tmp_path, tolerance):
+    refused(tmp_path, HOLD.replace("0.06 ps", tolerance), "tolerance")
+
+
+@pytest.mark.parametrize("value", ["0 ps", "-0 ps", "--0.1 ps", "-0.1367 ns"])
+def test_hold_of_zero_or_garbled_is_refused(tmp_path, value):
+    refused(tmp_path, HOLD.replace("-0.1367 ps", value), "value")
+
+
+def test_negative_value_of_an_unsigned_figure_is_refused(tmp_path):
+    refused(tmp_path, CLK_Q.replace("11.326 ps", "-11.326 ps"), "not a positive number")
 
 
 # BROKEN TABLES

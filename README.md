@@ -18,8 +18,9 @@ What exists now:
   signed off (doc/bias.md). Every cell is biased by it in sign-off and in every bench.
 - `itrim_term`, the differential rppd load and termination, 50 ohm a side to VCC, drawn and
   signed off.
-- The headroom bench, the speed benches `toggle`, `dff` and `latch`, and the `bias` and
-  `term` benches, all on the extracted netlists (doc/template.md, section 6, doc/speed.md, doc/bias.md).
+- The headroom bench, the speed benches `toggle`, `dff` and `latch`, the `meta` bench (setup,
+  hold and the metastability constant of `itrim_dff`), and the `bias` and `term` benches,
+  all on the extracted netlists (doc/template.md, section 6, doc/speed.md, doc/bias.md).
 - The routed slice of the demonstrator, a divide-by-two trigger, four retiming DFFs, and a
   bias cell and a termination in each row, placed and routed by OpenROAD and passing signoff's routed check
   (doc/demo.md).
@@ -40,8 +41,8 @@ doc/ cite its rows by id (for example "design review S2").
 ## Set-up
 On a fresh machine of the project's kind, with IHP SG13G2 under `$PDK_ROOT` and Magic,
 KLayout, ngspice, Netgen, OpenROAD and `signoff` on PATH, the whole set-up is two commands,
-`make` and `make test`. The CI entry point `.ci/run` installs make, Tcl, tcllib and pytest
-and then runs `make test`.
+`make` and `make test`. The CI entry point `.ci/run` installs make, Tcl, tcllib, pytest and
+matplotlib and then runs `make test`.
 
 - `make` builds every view of every drawn cell under `build/`. That covers the device
   variants from the kit's PCells (`make devices`), GDS, Magic's own extraction with
@@ -50,8 +51,10 @@ and then runs `make test`.
   npn13G2 emitters, so the benches use the netlist of `signoff extract`. `make` also runs
   the template's study (`make study`), builds the routed slice of the demonstrator
   (`make demo`: placement, routing and GDS in `build/demo/`, and the table of pair lengths),
-  characterises the cells into `build/lib/` and times the routed slice with OpenSTA
-  (`make sta`), prints the datasheets and lists what is not built yet.
+  characterises the cells into `build/lib/`, times the routed slice with OpenSTA
+  (`make sta`), draws the datasheet plot of the `meta` bench into `build/datasheet/`
+  (matplotlib, which it installs with pip if it is missing), prints the datasheets and lists
+  what is not built yet.
 - `make test` characterises the cells afresh into `build/lib/`, runs pytest with the
   extracted netlists (the speed benches' tests simulate them), checks the template's numbers
   on every drawn layout (`make template`), builds and times the routed slice, then runs
@@ -62,7 +65,8 @@ The speed benches are signoff's `[[bench]]` entries. While designing,
 
 More targets are not part of `make`. `make mag` rewrites the committed `cells/*/*.mag`
 from their draw scripts, `make lef` rebuilds the LEF that `lef/` holds,
-`make datasheet-rows` rewrites `signoff/datasheet.toml` after a datasheet changes, and
+`make datasheet-rows` rewrites `signoff/datasheet.toml` after a datasheet changes,
+`make plots` copies the datasheet plots into doc/datasheet/, and
 `make char` rewrites `lib/*.lib` and the `specify` blocks of the cells' Verilog (signoff's
 rebuilt check compares each with a fresh copy).
 
@@ -85,13 +89,14 @@ cells/<cell>/   <cell>.mag (written by draw.tcl), <cell>.spice (LVS reference), 
                 (cells/itrim_latch_m: a subcell of itrim_dff, its .mag and draw.tcl only)
 devices/        KLayout Python: one GDS a device variant from the kit's PCells
 magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
-benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), bias, term, studies
+benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), meta, bias, term, studies
 demo/           the demonstrator: netlists, OpenROAD placement and routing, Magic GDS
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)
 signoff/        sign-off configuration, locked limits and the pending list
 doc/            template.md, speed.md, bias.md, demo.md, char.md, design_review.rst, datasheet/<cell>.md
-char/           the characteriser (make char) and the datasheet rows (make datasheet-rows)
+char/           the characteriser (make char), its searches, shared with the meta bench, and the
+                datasheet rows (make datasheet-rows)
 lib/            committed Liberty (compared with a fresh characterisation by signoff's rebuilt check)
 tests/          pytest, with cases/ (own inputs) and faults/ (planted fault patches)
 ```

@@ -92,6 +92,10 @@ time, not a share of the delay, because a slow clock edge makes the delay itself
 The Verilog `specify` blocks hold `$setuphold` at 5 ps clock and data edges, because a hold
 can be negative.
 
+The `meta` bench runs the same search (char/search.tcl and `itrim.char`) on `itrim_dff` at
+14 ps clock and data edges with the fanout-of-four load, for the datasheet's setup and hold
+(doc/speed.md, section 6).
+
 ## Pins, leakage and energy
 
 Input capacitance is charge over swing, as signoff's own capacitance deck takes it: the pin's

@@ -183,3 +183,88 @@ edge it is specified for.
   headroom bench stopped on it at ss. `spice_failure` in benches/lib.tcl, used by every
   bench, fails a run on a singular matrix only when gmin stepping does not complete after
   it. tests/test_speed.py has both orders.
+
+## 6. Setup, hold and metastability
+The `meta` bench (benches/meta.tcl, cells `itrim_dff` and `itrim_latch`) measures the
+flip-flop with the fanout-of-four load of the `dff` bench, 14 ps clock and data edges and the
+characteriser's levels. Its measurements are in `itrim/meta.py` (tests/test_meta.py). The
+figures of the meta run (`signoff sim signoff/itrim.toml meta` of 2026-12-20) are in the
+datasheet of `itrim_dff`.
+
+- Setup and hold are the characteriser's (doc/char.md, section Setup and hold): the same
+  stimulus, the same judgement and the same bisection, shared through char/search.tcl and
+  `itrim.char.judge` and `bisect`. The bench takes 10 bisection steps instead of 8, so each
+  figure is known to 0.059 ps. It prints the greater of D rising and D falling.
+- The balance offset of each data edge is found on the setup stimulus by 30 bisection steps
+  between -20 and 40 ps, which leave a bracket of 5.6e-20 s. A run is judged by the side on
+  which Q - QN ends, 300 ps after the clock edge, and an end under 150 mV fails the bench.
+- The sweep puts the data edge 1e-12, 1e-13, 1e-14, 1e-15, 1e-16 and 1e-17 s before the
+  balance (the new value is taken) and after it (the old value is kept). The delay of a run
+  is taken from the CK - CKN crossing to the last time Q - QN passes half of its final
+  value. Near the balance Q sits at its crossing, so the crossing itself does not tell when
+  the flip-flop decides. On the late side at 1e-12 s, Q only dips and never comes within half
+  its swing, and that point has no delay.
+- `tau_ps` is fitted to delay = a - tau ln(offset) on each data edge and side. The window
+  starts with the four deepest offsets, which must lie on a line, and grows towards larger
+  offsets while the slope of every decade stays within 5 % of the fitted slope. The deep
+  decades carry the latch's own regeneration, and the shallowest one (at tt, a slope of
+  5.4 ps against 7.0 ps) still has the clock edge moving the master. The figure is the
+  greatest of the four fits.
+- `tau_growth_ps` comes from a second simulation. With CK held high and D at its crossing, a
+  conductance holds the master's collectors 0.1 mV apart at the operating point and is gone
+  from 1 ps on. ln |V(mq) - V(mqn)| is fitted between 1 and 10 mV, where it must stay within
+  0.05 of a line, once with each sign. `tau_ratio` is `tau_ps` over the greater growth
+  constant. Held at 1, the opaque data pair's leakage moved the latch's balance by about
+  0.1 mV at ss, and both signs grew the same way (design review M2).
+
+| figure | tt | ss |
+|---|---|---|
+| `setup_ps` (D rising) | 5.5469 ps | 8.0664 ps |
+| `hold_ps` (D falling) | -0.1367 ps | 2.0312 ps |
+| `tau_ps` (D falling, late side) | 7.0791 ps | 13.4312 ps |
+| `tau_growth_ps` (negative, positive) | 6.9268, 6.9270 ps | 13.2773, 13.2775 ps |
+| `tau_ratio` | 1.0220 | 1.0116 |
+
+The probe of design review F6 ran the DFF unloaded and found 4.6 ps (tt) and 8.7 ps (ss),
+with a curve whose slope doubled over the sweep. With the fanout-of-four load the curve is
+straight from 1e-13 s on at both corners, and its slope is the growth constant within
+2.2 %. Both constants are larger than the probe's, and we have not separated the share of
+the load. The `tau` row (at most 5 ps) is missed at both corners and stays on the pending
+list for the redesign of the next step (design review M1).
+
+### Hand figure
+The master regenerates as a differential pair with positive feedback, so one collector
+obeys C dv/dt = (gm - 1/RL) v. tests/test_meta_hand.py builds the figure from the balanced
+operating point of the growth run and compares it with the bench's growth constant:
+- gm is one npn13G2's dIC/dVBE at the hold device's own terminal voltages, from an AC run at
+  1 GHz, above the self-heating's corner, so the temperature stays that of the operating
+  point. The emitter and base resistances cut it to under a third of I/VT.
+- RL is the collector's drop over the current that its load carries at balance.
+- C is the extracted capacitance on the collector (the capacitor to the other collector
+  counted twice), the junction and diffusion capacitances of the hold pair (base-collector
+  twice) and those of the slave's transparent data pair.
+
+| | tt | ss |
+|---|---|---|
+| gm (I/VT) | 18.77 mS (58.52 mS) | 14.42 mS (39.00 mS) |
+| RL | 99.69 ohm | 108.55 ohm |
+| gm - 1/RL | 8.74 mS | 5.21 mS |
+| C: wiring, hold pair, slave pair | 18.03 + 20.02 + 13.34 = 51.38 fF | 18.03 + 21.28 + 13.49 = 52.80 fF |
+| tau by hand | 5.88 ps | 10.14 ps |
+| growth constant (meta run) | 6.93 ps | 13.28 ps |
+
+The hand figure is 15 % (tt) and 24 % (ss) short. It leaves out the Miller gain of the slave
+pair's base-collector capacitance, the master's opaque data pair, the base-current
+conductances and the loads behind the slave. At ss, 5 ps with 5.21 mS allows 26 fF a
+collector, half of what the master carries now (design review F5).
+
+### Run time
+The bench's runs start with every pair at its crossing, so they share one operating point,
+which the bench solves once and gives every run as `.ic` (design review M4). CPU time of the
+dev runs of 2026-12-20, user + system, tt and ss run side by side on the 8-core machine:
+
+| | tt | ss |
+|---|---|---|
+| ngspice runs | 131 | 131 |
+| CPU | 7 min 51 s | 19 min 3 s |
+| wall, two runs at a time | 4 min 14 s | 10 min 8 s |

@@ -46,6 +46,14 @@ against a fresh ngspice run.
 | maximum toggle rate, divide-by-two | `toggle.fmax_ghz` | ss | 64.375 GHz | 10 % | toggle run |
 | slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | tt | 50 ps | 25 % | toggle run |
 | slowest clock edge (20 to 80 %) that divides at 1 GHz | `toggle.slow_edge_ps` | ss | 50 ps | 25 % | toggle run |
+| setup of D before the rising CK, greater of D rising and falling | `meta.setup_ps` | tt | 5.5469 ps | 5 % | meta run |
+| setup of D before the rising CK, greater of D rising and falling | `meta.setup_ps` | ss | 8.0664 ps | 5 % | meta run |
+| hold of D after the rising CK, greater of D rising and falling | `meta.hold_ps` | tt | -0.1367 ps | 0.06 ps | meta run |
+| hold of D after the rising CK, greater of D rising and falling | `meta.hold_ps` | ss | 2.0312 ps | 5 % | meta run |
+| metastability constant, clock-to-Q against ln of the offset, worst of both data edges | `meta.tau_ps` | tt | 7.0791 ps | 5 % | meta run |
+| metastability constant, clock-to-Q against ln of the offset, worst of both data edges | `meta.tau_ps` | ss | 13.4312 ps | 5 % | meta run |
+| growth constant of the master released at balance, worse of both signs | `meta.tau_growth_ps` | tt | 6.927 ps | 5 % | meta run |
+| growth constant of the master released at balance, worse of both signs | `meta.tau_growth_ps` | ss | 13.2775 ps | 5 % | meta run |
 | area | `itrim_dff.area_um2` | tt | 2057.53 um2 | 1 % | layout |
 | area | `itrim_dff.area_um2` | ss | 2057.53 um2 | 1 % | layout |
 
@@ -54,6 +62,8 @@ Runs:
   (benches/speed.tcl itrim_dff), on the cells of issue 10 with `itrim_bias`.
 - toggle run: `signoff sim signoff/itrim.toml toggle` of 2026-12-20, bench `toggle`
   (benches/toggle.tcl), on the same cells.
+- meta run: `signoff sim signoff/itrim.toml meta` of 2026-12-20, bench `meta`
+  (benches/meta.tcl), on the same cells.
 - layout: signoff's own area figure, the cell's outline.
 
 The edges of the clock-to-Q, at each corner:
@@ -62,6 +72,9 @@ The edges of the clock-to-Q, at each corner:
 |---|---|---|
 | CK to Q rising, falling | 8.337, 8.336 ps | 10.262, 10.479 ps |
 | CK to QE rising, falling | 11.190, 11.369 ps | 14.540, 14.667 ps |
+
+The hold time at tt is negative, so its tolerance is 0.06 ps, one step of the hold search
+(0.059 ps) and under half the value.
 
 The toggle rate is searched over 1, 2, 5, 10, 20 to 100 GHz in steps of 10 GHz and then four
 bisections, so it is known to 0.625 GHz. The slowest edge is one of 3, 10, 20, 50, 100, 200
@@ -92,6 +105,31 @@ the 15 ps row at ss. The toggle rate fell from 91.25 to 90 GHz at tt and from 65
   8 clock periods.
 - VBIAS comes from one `itrim_bias` shared by the cell and its eight loads, as on the chip.
 
+## Setup, hold and metastability
+
+The `meta` bench drives the flip-flop with 14 ps clock and data edges into the
+fanout-of-four load (doc/speed.md, section 6, meta run). Setup and hold come from the
+characteriser's own search, so they mean what the Liberty's mean. The metastability
+constant is the slope of the clock-to-Q against the natural log of the data offset from the
+point at which the flip-flop stays balanced, swept over the decades 1e-12 to 1e-17 s on both
+sides of that point. The growth constant is measured separately, with the master released
+from balance, and the two agree within 2.2 % at tt and 1.2 % at ss.
+
+| figure | D rising, tt | D falling, tt | D rising, ss | D falling, ss |
+|---|---|---|---|---|
+| setup | 5.5469 ps | 4.7852 ps | 8.0664 ps | 7.2461 ps |
+| hold | -0.8398 ps | -0.1367 ps | 1.3867 ps | 2.0312 ps |
+| balance, data crossing before the clock's | 3.2665 ps | 2.0616 ps | 3.3714 ps | 1.6757 ps |
+| tau, data early (new value) | 6.913 ps | 6.965 ps | 13.324 ps | 13.328 ps |
+| tau, data late (old value) | 7.010 ps | 7.079 ps | 13.347 ps | 13.431 ps |
+
+Every fit spans 1e-13 to 1e-17 s, except D falling early at ss (1e-12 to 1e-17 s). Tau misses
+the library's 5 ps at both corners, by 2.1 ps at tt and 8.4 ps at ss (design review M1).
+A hand figure of the master's growth, C / (gm - 1/RL) at balance, gives 5.88 ps at tt and
+10.14 ps at ss (doc/speed.md, section 6).
+
+![Clock-to-Q against the data offset from balance](itrim_dff_meta.png)
+
 ## Timing views
 
 The Liberty files `lib/itrim_typ_3p30V_25C.lib` (tt) and `lib/itrim_slow_2p97V_125C.lib` (ss)
@@ -99,7 +137,7 @@ give this cell's delays, transitions, setup and hold, capacitances and leakage, 
 `specify` block of `cells/itrim_dff/itrim_dff.v` comes from the typical one. They are
 characterised with every pair starting at its crossing, the self-heating of a toggling path,
 so their delays can differ by about 10 % from this datasheet's, whose bench starts from a held state
-(Characterisation and the Liberty views, section Self-heating). Setup and hold of D against the rising CK are 4.61 ps and 0.63 ps at tt and 6.25 ps and 1.56 ps at ss, for D rising with 5 ps clock and data edges; the Liberty holds them at 5 and 50 ps edges.
+(Characterisation and the Liberty views, section Self-heating). Setup and hold of D against the rising CK are 4.61 ps and 0.63 ps at tt and 6.25 ps and 1.56 ps at ss, for D rising with 5 ps clock and data edges; the Liberty holds them at 5 and 50 ps edges. Interpolated linearly to 14 ps edges its setup reads 7.5 ps (D rising, tt), 2 ps over the `meta` bench's 5.55 ps, so a tool that interpolates the Liberty is pessimistic there (design review M7).
 
 ## Choosing the cell
 
