@@ -294,16 +294,16 @@ COMMANDS = {"point": run_point, "judge": run_judge, "charge": run_charge, "suppl
             "cross": run_cross}
 
 
-def run_all(cmd, items):
+def run_all(cmd, items, commands=COMMANDS):
     if not isinstance(items, list) or not items:
         raise CharError("want a non-empty list of runs")
     out = []
     for k, item in enumerate(items):
         try:
-            out.append(COMMANDS[cmd](load(item["file"]), item["spec"]))
+            out.append(commands[cmd](load(item["file"]), item["spec"]))
         except (KeyError, TypeError, ValueError) as err:
             raise CharError(f"run {k}: malformed spec: {type(err).__name__} {err}") from None
-        except CharError as err:
+        except (CharError, SpeedError) as err:
             raise CharError(f"{item.get('file', f'run {k}')}: {err}") from None
     for v in _floats(out):
         if not math.isfinite(v):

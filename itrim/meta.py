@@ -4,11 +4,12 @@ import json
 import math
 import sys
 
-from itrim.char import CharError, bisect, edge, load, pair, vector
+from itrim import char
+from itrim.char import CharError, bisect, edge, pair, vector
 from itrim.speed import SpeedError, interpolate, worst
 
 
-class MetaError(Exception):
+class MetaError(CharError):
     """The runs cannot give a figure."""
 
 
@@ -116,17 +117,7 @@ COMMANDS = {"side": side, "resolve": resolve, "growth": growth}
 
 
 def run_all(cmd, items):
-    if not isinstance(items, list) or not items:
-        raise MetaError("want a non-empty list of runs")
-    out = []
-    for k, item in enumerate(items):
-        try:
-            out.append(COMMANDS[cmd](load(item["file"]), item["spec"]))
-        except (KeyError, TypeError, ValueError) as err:
-            raise MetaError(f"run {k}: malformed spec: {type(err).__name__} {err}") from None
-        except (CharError, SpeedError, MetaError) as err:
-            raise MetaError(f"{item.get('file', f'run {k}')}: {err}") from None
-    return out
+    return char.run_all(cmd, items, COMMANDS)
 
 
 # FIGURES
@@ -208,7 +199,7 @@ def main(argv=None):
     except (KeyError, TypeError, ValueError) as err:
         print(f"meta {a.cmd}: malformed input: {type(err).__name__} {err}", file=sys.stderr)
         return 1
-    except MetaError as err:
+    except CharError as err:
         print(f"meta {a.cmd}: {err}", file=sys.stderr)
         return 1
     return 0

@@ -250,7 +250,7 @@ operating point of the growth run and compares it with the bench's growth consta
 | RL | 99.69 ohm | 108.55 ohm |
 | gm - 1/RL | 8.74 mS | 5.21 mS |
 | C: wiring, hold pair, slave pair | 18.03 + 20.02 + 13.34 = 51.38 fF | 18.03 + 21.28 + 13.49 = 52.80 fF |
-| tau by hand | 5.88 ps | 10.14 ps |
+| tau, hand figure | 5.88 ps | 10.14 ps |
 | growth constant (meta run) | 6.93 ps | 13.28 ps |
 
 The hand figure is 15 % (tt) and 24 % (ss) short. It leaves out the Miller gain of the slave
