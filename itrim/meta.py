@@ -37,10 +37,7 @@ def resolve(cols, spec):
     where the output pair never comes within half its final difference after the edge."""
     t = vector(cols, "time")
     t0, t1 = spec["from"], spec["to"]
-    try:
-        tc = edge(t, pair(cols, *spec["ref"]), t0, t1, 1)
-    except CharError as err:
-        raise MetaError(str(err)) from None
+    tc = edge(t, pair(cols, *spec["ref"]), t0, t1, 1)
     p, n = pair(cols, *spec["out"])
     end = interpolate(t, p, t1) - interpolate(t, n, t1)
     if abs(end) < spec["least"]:
