@@ -29,6 +29,8 @@ set growth_start 1e-4
 set growth_lo 1e-3
 set growth_hi 1e-2
 set growth_ps 200
+# Largest time step (ps). At 1 ps a 3 ps constant leaves 7 points between 1 and 10 mV.
+set growth_step 0.1
 # and ln of the difference must stay this close to a line
 set growth_bend 0.05
 set jobs 2
@@ -58,7 +60,7 @@ set vectors {v(ck) v(ckn) v(d) v(dn) v(q) v(qn) v(qe) v(qen) v(xdut.mq) v(xdut.m
 proc sources {ck d} {
     return "[pair_source ck ck ckn [level l2 lo] [level l2 hi] {*}$ck 17][pair_source d d dn $::low_l1 $::high_l1 {*}$d 17]"
 }
-proc deck_text {name sources tstop extra} {
+proc deck_text {name sources tstop extra {step 1}} {
     set t "* $name: $::cell at $::corner, fanout-of-four load (written by benches/meta.tcl)\n"
     append t ".include $::header\n.include $::netlist\n[options]"
     append t "Vvcc vcc 0 $::vdd\nVvee vee 0 0\n[bias_cell]"
@@ -66,7 +68,7 @@ proc deck_text {name sources tstop extra} {
     append t [instance xdut $::cell {D d DN dn CK ck CKN ckn Q q QN qn QE qe QEN qen VBIAS vbias VCC vcc VEE vee}]
     append t [load_text] $extra
     append t [control]
-    append t "tran 1p ${tstop}p 0 1p\n"
+    append t "tran ${step}p ${tstop}p 0 ${step}p\n"
     append t "wrdata out.txt [join $::vectors { }]\nquit\n.endc\n.end\n"
     return $t
 }
@@ -100,7 +102,7 @@ foreach sign {1 -1} {
     set extra "Bhold xdut.mq xdut.mqn I = (v(xdut.mq) - v(xdut.mqn) - ($v0)) * (time < 1e-12 ? 1 : 0)\n"
     set mid [expr {($high_l1 + $low_l1) / 2.0}]
     set held "Vck ck vee [level l2 hi]\nVck_n ckn vee [level l2 lo]\nVd d vee $mid\nVd_n dn vee $mid\n"
-    lappend decks [put_deck $name [deck_text $name $held $growth_ps $extra]]
+    lappend decks [put_deck $name [deck_text $name $held $growth_ps $extra $growth_step]]
     lappend items [list [data $name] [format {{"out": ["v(xdut.mq)", "v(xdut.mqn)"], "from": %.6g, "lo": %g, "hi": %g, "bend": %g}} \
                                           [ps 1] $growth_lo $growth_hi $growth_bend]]
 }

@@ -476,7 +476,7 @@ Severity:
    * - M1
      - ``itrim_dff`` with the fanout-of-four load resolves with tau 7.08 ps at tt and
        13.43 ps at ss, over the 5 ps row at both corners (the growth constant agrees within
-       2.2 %).
+       2.1 %).
      - high
      - None here. The next step redesigns the flip-flop for tau.
      - ``meta`` bench, row ``tau`` (signoff run). Open: ``itrim:spec:tau``.
@@ -521,3 +521,11 @@ Severity:
      - None: the error is pessimistic, and a third constraint edge would add 125 % to the
        characteriser's constraint runs.
      - None: no check interpolates the Liberty.
+   * - M8
+     - The growth runs took the bench's 1 ps time step. A master resized for tau (hold pair
+       Nx = 4, 1.5 times the tail, a netlist probe outside the repository) grew from 1 to
+       10 mV in 6.5 ps at tt, 7 points against the fit's 8, and the bench failed.
+     - medium
+     - The growth runs take at most 0.1 ps a step: 160 points at tt and 307 at ss as drawn,
+       66 for the probe. The growth constant moved by 0.1 %.
+     - ``meta`` bench (meta run); ``tests/test_meta.py`` (too few points fail).

@@ -213,22 +213,23 @@ datasheet of `itrim_dff`.
 - `tau_growth_ps` comes from a second simulation. With CK held high and D at its crossing, a
   conductance holds the master's collectors 0.1 mV apart at the operating point and is gone
   from 1 ps on. ln |V(mq) - V(mqn)| is fitted between 1 and 10 mV, where it must stay within
-  0.05 of a line, once with each sign. `tau_ratio` is `tau_ps` over the greater growth
-  constant. Held at 1, the opaque data pair's leakage moved the latch's balance by about
-  0.1 mV at ss, and both signs grew the same way (design review M2).
+  0.05 of a line, once with each sign, on a time step of at most 0.1 ps (design review M8).
+  `tau_ratio` is `tau_ps` over the greater growth constant. Held at 1, the opaque data
+  pair's leakage moved the latch's balance by about 0.1 mV at ss, and both signs grew the
+  same way (design review M2).
 
 | figure | tt | ss |
 |---|---|---|
 | `setup_ps` (D rising) | 5.5469 ps | 8.0664 ps |
 | `hold_ps` (D falling) | -0.1367 ps | 2.0312 ps |
 | `tau_ps` (D falling, late side) | 7.0791 ps | 13.4312 ps |
-| `tau_growth_ps` (negative, positive) | 6.9268, 6.9270 ps | 13.2773, 13.2775 ps |
-| `tau_ratio` | 1.0220 | 1.0116 |
+| `tau_growth_ps` (negative, positive) | 6.9347, 6.9354 ps | 13.2897, 13.2903 ps |
+| `tau_ratio` | 1.0207 | 1.0106 |
 
 The probe of design review F6 ran the DFF unloaded and found 4.6 ps (tt) and 8.7 ps (ss),
 with a curve whose slope doubled over the sweep. With the fanout-of-four load the curve is
 straight from 1e-13 s on at both corners, and its slope is the growth constant within
-2.2 %. Both constants are larger than the probe's, and we have not separated the share of
+2.1 %. Both constants are larger than the probe's, and we have not separated the share of
 the load. The `tau` row (at most 5 ps) is missed at both corners and stays on the pending
 list for the redesign of the next step (design review M1).
 
@@ -251,7 +252,7 @@ operating point of the growth run and compares it with the bench's growth consta
 | gm - 1/RL | 8.74 mS | 5.21 mS |
 | C: wiring, hold pair, slave pair | 18.03 + 20.02 + 13.34 = 51.38 fF | 18.03 + 21.28 + 13.49 = 52.80 fF |
 | tau, hand figure | 5.88 ps | 10.14 ps |
-| growth constant (meta run) | 6.93 ps | 13.28 ps |
+| growth constant (meta run) | 6.94 ps | 13.29 ps |
 
 The hand figure is 15 % (tt) and 24 % (ss) short. It leaves out the Miller gain of the slave
 pair's base-collector capacitance, the master's opaque data pair, the base-current

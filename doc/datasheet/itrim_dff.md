@@ -52,8 +52,8 @@ against a fresh ngspice run.
 | hold of D after the rising CK, greater of D rising and falling | `meta.hold_ps` | ss | 2.0312 ps | 5 % | meta run |
 | metastability constant, clock-to-Q against ln of the offset, worst of both data edges | `meta.tau_ps` | tt | 7.0791 ps | 5 % | meta run |
 | metastability constant, clock-to-Q against ln of the offset, worst of both data edges | `meta.tau_ps` | ss | 13.4312 ps | 5 % | meta run |
-| growth constant of the master released at balance, worse of both signs | `meta.tau_growth_ps` | tt | 6.927 ps | 5 % | meta run |
-| growth constant of the master released at balance, worse of both signs | `meta.tau_growth_ps` | ss | 13.2775 ps | 5 % | meta run |
+| growth constant of the master released at balance, worse of both signs | `meta.tau_growth_ps` | tt | 6.9354 ps | 5 % | meta run |
+| growth constant of the master released at balance, worse of both signs | `meta.tau_growth_ps` | ss | 13.2903 ps | 5 % | meta run |
 | area | `itrim_dff.area_um2` | tt | 2057.53 um2 | 1 % | layout |
 | area | `itrim_dff.area_um2` | ss | 2057.53 um2 | 1 % | layout |
 
@@ -113,7 +113,7 @@ characteriser's own search, so they mean what the Liberty's mean. The metastabil
 constant is the slope of the clock-to-Q against the natural log of the data offset from the
 point at which the flip-flop stays balanced, swept over the decades 1e-12 to 1e-17 s on both
 sides of that point. The growth constant is measured separately, with the master released
-from balance, and the two agree within 2.2 % at tt and 1.2 % at ss.
+from balance, and the two agree within 2.1 % at tt and 1.1 % at ss.
 
 | figure | D rising, tt | D falling, tt | D rising, ss | D falling, ss |
 |---|---|---|---|---|
