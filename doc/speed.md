@@ -261,8 +261,10 @@ collector, half of what the master carries now (design review F5).
 
 ### Run time
 The bench's runs start with every pair at its crossing, so they share one operating point,
-which the bench solves once and gives every run as `.ic` (design review M4). CPU time of the
-dev runs of 2026-12-20, user + system, tt and ss run side by side on the 8-core machine:
+which the bench solves once and gives every run as `.ic` (design review M4). The meta run
+took 28 min 48 s of CPU (user + system) and 11 min 2 s of wall time for both corners on six
+cores of the 8-core machine. Each corner alone, benches/meta.tcl run with signoff's header
+and netlist on 2026-12-20, tt and ss side by side:
 
 | | tt | ss |
 |---|---|---|
