@@ -134,16 +134,14 @@ def constraints(chains):
         found[key] = lo_pass
     lines = []
     for ctype in ("setup", "hold"):
-        named = [(f"D {edge_name(s)}", found[(ctype, s)] if (ctype, s) in found else _missing(ctype, s))
-                 for s in (1, -1)]
+        for s in (1, -1):
+            if (ctype, s) not in found:
+                raise MetaError(f"no {ctype} search for D {edge_name(s)}")
+        named = [(f"D {edge_name(s)}", found[(ctype, s)]) for s in (1, -1)]
         for name, v in named:
             lines.append(f"# {ctype} {name}: {v:.4f} ps")
         lines.append(f"{ctype}_ps = {pick(named)[1]:.4f}")
     return lines
-
-
-def _missing(ctype, dsense):
-    raise MetaError(f"no {ctype} search for D {edge_name(dsense)}")
 
 
 def balance(tried):
@@ -245,15 +243,16 @@ def fit(points):
             break
         best = wider
         n += 1
-    tau = best[0]
+    tau, intercept = best
     if not tau > 0:
         raise MetaError("the delay does not grow as the offset shrinks")
-    return {"tau": tau, "window": [defined[n - 1][0], defined[0][0]], "points": defined[:n]}
+    return {"tau": tau, "intercept": intercept, "window": [defined[n - 1][0], defined[0][0]],
+            "points": defined[:n]}
 
 
-def fit_lines(data):
-    """tau_ps, tau_growth_ps and tau_ratio from the sweep and growth runs:
-    {"runs": [{"dsense", "side", "offset"}], "delays": [{"delay", "side"}], "growth": [{"tau", "sign"}]}."""
+def sweep_series(data):
+    """{(dsense, side): [(offset, delay)]} of the sweep runs, each checked to end on its own
+    side of the balance: {"runs": [{"dsense", "side", "offset"}], "delays": [{"delay", "side"}]}."""
     runs, delays = data["runs"], data["delays"]
     if len(runs) != len(delays) or not runs:
         raise MetaError(f"{len(runs)} sweep runs against {len(delays)} delays")
@@ -263,6 +262,13 @@ def fit_lines(data):
             raise MetaError(f"D {edge_name(run['dsense'])} {run['offset']:g} s {side_name(run['side'])}: "
                             "the flip-flop ends on the other side of the balance")
         series.setdefault((run["dsense"], run["side"]), []).append((float(run["offset"]), d["delay"]))
+    return series
+
+
+def fit_lines(data):
+    """tau_ps, tau_growth_ps and tau_ratio from the sweep and growth runs:
+    {"runs": [{"dsense", "side", "offset"}], "delays": [{"delay", "side"}], "growth": [{"tau", "sign"}]}."""
+    series = sweep_series(data)
     lines = []
     edges = []
     for dsense in (1, -1):

@@ -4,17 +4,7 @@ import json
 import math
 import sys
 
-from itrim.meta import MetaError, edge_name, fit, side_name
-
-
-def series(data):
-    """{(dsense, side): [(offset, delay)]} of one corner's sweep"""
-    out = {}
-    if len(data["runs"]) != len(data["delays"]) or not data["runs"]:
-        raise MetaError("the sweep has no runs or a delay missing")
-    for run, d in zip(data["runs"], data["delays"]):
-        out.setdefault((run["dsense"], run["side"]), []).append((float(run["offset"]), d["delay"]))
-    return out
+from itrim.meta import MetaError, edge_name, fit, side_name, sweep_series
 
 
 def plot(corners, out):
@@ -26,16 +16,15 @@ def plot(corners, out):
     colours = {"tt": "tab:blue", "ss": "tab:red"}
     marks = {(1, 1): "o", (1, -1): "s", (-1, 1): "^", (-1, -1): "v"}
     for corner, data in corners:
-        for key, pts in sorted(series(data).items(), reverse=True):
+        for key, pts in sorted(sweep_series(data).items(), reverse=True):
             shown = [(o, d) for o, d in pts if d is not None]
             label = f"{corner}, D {edge_name(key[0])}, {side_name(key[1])}"
             ax.semilogx([o for o, _ in shown], [d * 1e12 for _, d in shown], marks[key], color=colours[corner],
                         fillstyle="none", label=label)
             f = fit(pts)
             lo, hi = f["window"][1], f["window"][0]
-            intercept = sum(d + f["tau"] * math.log(o) for o, d in f["points"]) / len(f["points"])
             xs = [lo, hi]
-            ax.semilogx(xs, [(intercept - f["tau"] * math.log(x)) * 1e12 for x in xs], "-",
+            ax.semilogx(xs, [(f["intercept"] - f["tau"] * math.log(x)) * 1e12 for x in xs], "-",
                         color=colours[corner], linewidth=0.8)
     ax.invert_xaxis()
     ax.set_xlabel("data offset from balance (s)")

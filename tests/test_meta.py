@@ -329,7 +329,7 @@ def test_plot_of_a_sweep_is_a_png_and_a_garbled_sweep_fails(tmp_path):
     fits.write_text(json.dumps(data))
     proc = subprocess.run([sys.executable, "-m", "itrim.meta_plot", "--corner", "tt", str(fits), "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert proc.returncode == 1 and "delay missing" in proc.stderr
+    assert proc.returncode == 1 and "sweep runs against" in proc.stderr
 
 
 # BALANCE

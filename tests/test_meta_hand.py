@@ -3,7 +3,7 @@ import re
 import pytest
 
 from benchrun import BROKEN_SIMULATORS, fake_ngspice, figures, run
-from test_char_hand import EXTRACTED, corner, header, netlist, printed, spice, subcircuit
+from test_char_hand import EXTRACTED, capacitors_on, corner, header, netlist, printed, spice, subcircuit
 
 # HAND FIGURE OF THE MASTER'S GROWTH
 # tau = C / (gm - 1/RL) for one collector of the master's cross-coupled pair at balance, the
@@ -32,16 +32,6 @@ def devices(lines):
         t = line.split()
         if len(t) >= 6 and t[0][0] in "xX" and t[5].lower() == "npn13g2":
             out[t[0].lower()] = tuple(n.lower() for n in t[1:4])
-    return out
-
-
-def capacitors(lines, net):
-    """(other net, farads) of each capacitor on net"""
-    out = []
-    for line in lines:
-        t = line.split()
-        if t and t[0][0] in "cC" and len(t) >= 4 and net in (t[1].lower(), t[2].lower()) and t[1] != t[2]:
-            out.append((t[2].lower() if t[1].lower() == net else t[1].lower(), float(t[3])))
     return out
 
 
@@ -112,7 +102,7 @@ def hand_tau(folder, c):
     per_node = []
     for net, base_dev, coll_dev, slave in (("mq", "xmaster_xq3", "xmaster_xq4", "xslave_xq1"),
                                            ("mqn", "xmaster_xq4", "xmaster_xq3", "xslave_xq2")):
-        wire = sum(cap * (2 if other in ("mq", "mqn") else 1) for other, cap in capacitors(lines, net))
+        wire = sum(cap * (2 if other in ("mq", "mqn") else 1) for other, cap in capacitors_on(lines, net))
         hold = be(base_dev) + 2 * (bc("xmaster_xq3") + bc("xmaster_xq4")) + q(coll_dev, "cbcp")
         slave_pair = be(slave) + bc(slave)
         per_node.append((wire, hold, slave_pair))
