@@ -12,8 +12,9 @@ JOBS      ?= $(shell nproc)
 
 # Library cells, each with .mag, .spice and .v
 CELLS := itrim_latch itrim_dff itrim_bias itrim_term
-# Every drawn layout in drawing order, subcells included (itrim_dff places itrim_latch_m)
-DRAWN := itrim_latch itrim_latch_m itrim_dff itrim_bias itrim_term
+# Every drawn layout in drawing order, subcells included (itrim_dff places itrim_latch_m and
+# itrim_latch_s)
+DRAWN := itrim_latch itrim_latch_m itrim_latch_s itrim_dff itrim_bias itrim_term
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 # Cells can place other cells, so every view depends on every drawn layout.

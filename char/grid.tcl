@@ -19,8 +19,7 @@ set l2 {1.2 0.9}
 
 # TABLE GRID
 # Input transition, 20 to 80 % of the input pair, in ps: from a sharp edge to the 50 ps
-# at which the divider still works at both corners (toggle.slow_edge_ps). The DFF stores
-# correctly up to 57 ps (ss) and 65 ps (tt) (design review S2).
+# max_transition, at which every mismatch sample of the race bench stores (row dff_race).
 set slews {5 14 30 50}
 # Load on each output, in fF: one CML data input (6 fF) to eight clock inputs (8 x 40 fF).
 set loads {6 25 80 160 320}

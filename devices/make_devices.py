@@ -17,6 +17,10 @@ VARIANTS = {
     'rppd_w4p5_l1p46': ('rppd', {'w': '4.5u', 'l': '1.46u', 'b': 0}),
     'rppd_w2p8_l1p77': ('rppd', {'w': '2.8u', 'l': '1.77u', 'b': 0}),
     'rppd_w1p5_l9p66': ('rppd', {'w': '1.5u', 'l': '9.66u', 'b': 0}),
+    # itrim_latch_s RF, the resistance of 1.5 x 6.4 um, wide enough for 2.4 mA
+    'rppd_w2p2_l9p5': ('rppd', {'w': '2.2u', 'l': '9.5u', 'b': 0}),
+    # itrim_latch_s RL, the resistance of rppd_w4p5_l1p46 on a larger body
+    'rppd_w5p4_l1p805': ('rppd', {'w': '5.4u', 'l': '1.805u', 'b': 0}),
     # itrim_bias: Q2 of the reference pair, R2 (two rsil and a short rppd), R1, and the
     # bias resistors
     'npn13G2_nx8':  ('npn13G2', {'Nx': 8}),

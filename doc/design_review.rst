@@ -226,8 +226,7 @@ Severity:
    * - S2
      - The faster DFF lost data at its falling clock edge under the logic check's ramps.
      - high
-     - Master ``itrim_latch_m`` with its hold-side clock device at Nx = 2. Clock edges up to
-       57 ps (ss) and 65 ps (tt) store correctly.
+     - Master ``itrim_latch_m`` with its hold-side clock device at Nx = 2.
      - Logic check, 17 of 17 (signoff run).
    * - S3
      - The npn13G2 self-heating stopped divider transients with "Timestep too small".
@@ -265,6 +264,12 @@ Severity:
      - high
      - RE placed 0.44 um from the edge.
      - Abutment check (signoff run).
+   * - S10
+     - Under the kit's mismatch ``itrim_dff`` lost held values: 3 of 10 samples at ss.
+     - high
+     - Hold pairs at Nx = 2, out of high injection. Slave followers at Nx = 2, 1.5 times
+       the current.
+     - Row ``dff_race`` (signoff run).
    * - C1
      - A comment moved onto the end of ``set vbias 1.5`` in ``benches/lib.tcl`` broke the
        test that reads VBIAS from that line, and a comparison with comments stripped did not

@@ -172,7 +172,7 @@ def test_the_state_sequence_visits_every_input_with_every_stored_value():
 
 
 def test_operating_points_hold_the_states_of_a_latch_and_a_dff(tmp_path):
-    # both netlists, because the DFF places itrim_latch_m and itrim_latch
+    # both cells, the latch and the DFF with its own itrim_latch_m and itrim_latch_s
     proc = run_bench(tmp_path, both_cells(tmp_path))
     assert proc.returncode == 0, proc.stderr
     run = tmp_path / "run"

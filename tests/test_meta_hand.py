@@ -15,7 +15,7 @@ from test_char_hand import EXTRACTED, capacitors_on, corner, header, netlist, pr
 # slave pair's base-collector capacitance, the master's opaque data pair, base-current
 # conductances and the loads behind the slave.
 
-# The hand figure lies 15 % (tt) and 24 % (ss) under the growth, the slave's Miller gain among
+# The hand figure lies 16 % (tt) and 21 % (ss) under the growth, the slave's Miller gain among
 # what it leaves out. A factor of two either way fails.
 HAND_TOLERANCE = 0.35
 
@@ -58,16 +58,26 @@ def balance_point(folder, c):
     return {k: v[0] for k, v in values.items()}
 
 
-def hold_gm(folder, c, vbe, ic):
+def hold_gm(folder, c, vbe, ic, nx):
     """dIC/dVBE of one npn13G2 with base and collector at vbe over its emitter, at 1 GHz."""
     deck = (f"* npn13G2 gm\n.include {header(folder, c)}\nVb b 0 DC {vbe:.9g} AC 1\nVc c 0 {vbe:.9g}\n"
-            "Xq c b 0 0 npn13G2 Nx=1\n.control\nset num_threads=1\nop\nprint -i(vc)\n"
+            f"Xq c b 0 0 npn13G2 Nx={nx}\n.control\nset num_threads=1\nop\nprint -i(vc)\n"
             "ac lin 1 1e9 1e9\nlet g = real(-i(vc))\nprint g\nquit\n.endc\n.end\n")
     values = printed(spice(folder, "gm.cir", deck))
     dc = values["-i(vc)"][0]
     # the same terminal voltages give the hold device's own current
     assert dc == pytest.approx(ic, rel=0.01), (dc, ic)
     return values["g"][0]
+
+
+def hold_nx(lines, name):
+    for line in lines:
+        t = line.split()
+        if t and t[0].lower() == name:
+            found = re.search(r"\bnx=(\d+)", line, re.I)
+            assert found, f"{name} has no nx"
+            return int(found[1])
+    raise AssertionError(f"no device {name}")
 
 
 def hand_tau(folder, c):
@@ -92,7 +102,7 @@ def hand_tau(folder, c):
     v_mq, v_nh = op["v(xdut.mq)"], op["v(xdut.xmaster_nh)"]
     assert abs(v_mq - op["v(xdut.mqn)"]) < 1e-6, "the master is not at balance"
     ic = q("xmaster_xq4", "ic")
-    gm = hold_gm(folder, c, v_mq - v_nh, ic)
+    gm = hold_gm(folder, c, v_mq - v_nh, ic, hold_nx(lines, "xmaster_xq4"))
 
     # KCL at mq: the load carries Q4's and the opaque Q2's collectors and the bases of Q3
     # and of the slave's Q1.
@@ -132,9 +142,11 @@ def test_growth_against_the_hand_figure_of_the_master(tmp_path, name):
     print(summary)
     assert abs(hand["tau"] / simulated - 1) <= HAND_TOLERANCE, summary
 
-    # The resistances cut gm to under half of I/VT, and the growth fits ln straight on
-    # both signs.
-    assert hand["gm"] < 0.5 * hand["vt_gm"], summary
+    # The resistances cut gm well under I/VT: the figure with I/VT in its place lies outside
+    # the tolerance, so the comparison rests on the simulated gm. The growth fits ln
+    # straight on both signs.
+    ideal = hand["cap"] / (hand["vt_gm"] - 1 / hand["rl"])
+    assert abs(ideal / simulated - 1) > HAND_TOLERANCE, summary
     assert len(re.findall(r"^# growth, master (positive|negative)", out, re.M)) == 2
 
 

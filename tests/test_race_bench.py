@@ -3,7 +3,7 @@ import re
 import pytest
 
 from benchrun import BROKEN_SIMULATORS, fake_ngspice, figures, run
-from test_char_hand import corner, header, netlist
+from test_char_hand import corner, header, netlist, spice
 
 # The race bench at tt on the nominal models, against two flip-flops whose stored values are
 # known without a simulation: the drawn one, and one whose master is clocked as the slave is
@@ -37,6 +37,22 @@ def test_drawn_flip_flop_stores_every_value(tmp_path):
     assert found["wrong_values"] == 0 and found["wrong_samples"] == 0
     # Q QN hold about their 290 mV swing, less the dip at the falling clock edge
     assert 50 < found["held_margin_mv"] < 300
+
+    # The same deck again, with ngspice's own measures of Q - QN over the three held
+    # periods in place of the written vectors: 200 ps after each rising crossing to the start
+    # of the next rising edge, 41.67 ps (half a 50 ps edge's full ramp) before its crossing.
+    run = tmp_path / "bench/run"
+    deck = (run / "race.cir").read_text()
+    control = ("let dq = v(q) - v(qn)\nmeas tran held1 min dq from=700p to=1958.333p\n"
+               "meas tran held2 max dq from=2200p to=3458.333p\nmeas tran held3 min dq from=3700p to=4000p\n"
+               "quit\n.endc")
+    deck, count = re.subn(r"^wrdata [^\n]*\nquit\n\.endc", control, deck, flags=re.M)
+    assert count == 1
+    out = spice(run / "again", "again.cir", deck)
+    held = {m[1]: float(m[2]) for m in re.finditer(r"^(held\d)\s+=\s+(\S+) at=", out, re.M)}
+    assert len(held) == 3, out[-2000:]
+    least = min(held["held1"], -held["held2"], held["held3"]) * 1e3
+    assert abs(least - found["held_margin_mv"]) < 1.0, (least, found["held_margin_mv"])
 
 
 def test_transparent_master_takes_both_changes_of_d(tmp_path):

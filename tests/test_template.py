@@ -7,7 +7,7 @@ from itrim import template as t
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
-DRAWN = ("itrim_latch", "itrim_latch_m", "itrim_dff")
+DRAWN = ("itrim_latch", "itrim_latch_m", "itrim_latch_s", "itrim_dff")
 MAGS = {cell: ROOT / f"cells/{cell}/{cell}.mag" for cell in DRAWN}
 LATCH = MAGS["itrim_latch"].read_text()
 
@@ -53,7 +53,7 @@ def failures(path, numbers, tech):
 def test_the_drawn_cells_pass(capsys):
     assert t.main([str(MAGS[cell]) for cell in DRAWN]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert len(out) == 3
+    assert len(out) == len(DRAWN)
     assert all(line.endswith(", pass") for line in out)
 
 
@@ -74,10 +74,13 @@ def test_latch_tie_centres(numbers, tech):
 
 def test_dff_flattening_finds_the_ties_of_both_latches(numbers, tech):
     r = t.check_file(MAGS["itrim_dff"], numbers, tech)
-    latch = [1.0, 10.22, 19.44, 28.66, 37.88]
-    assert len(r.centres_um) == 10
-    assert [c for _, c in r.centres_um] == pytest.approx(latch + [c + 38.88 for c in latch])
-    assert r.centres_um[0][0] == "xmaster/ptap0" and r.centres_um[-1][0] == "xslave/ptap4"
+    master = [1.0, 10.22, 19.44, 28.66, 37.88]
+    # The slave is 47.52 um wide: six ties 45.52 / 5 = 9.104 um apart, each origin on
+    # Magic's 5 nm grid.
+    slave = [1.0, 10.105, 19.21, 28.31, 37.415, 46.52]
+    assert len(r.centres_um) == 11
+    assert [c for _, c in r.centres_um] == pytest.approx(master + [c + 38.88 for c in slave])
+    assert r.centres_um[0][0] == "xmaster/ptap0" and r.centres_um[-1][0] == "xslave/ptap5"
     assert r.largest_gap_um == pytest.approx(9.22)
     assert not r.failures
 
@@ -85,7 +88,7 @@ def test_dff_flattening_finds_the_ties_of_both_latches(numbers, tech):
 def test_a_copied_dff_still_finds_its_latches(tmp_path, numbers, tech):
     # ../itrim_latch_m does not exist beside the copy, so the cells folder is used
     path = write(tmp_path, MAGS["itrim_dff"].read_text(), "itrim_dff")
-    assert len(t.check_file(path, numbers, tech).centres_um) == 10
+    assert len(t.check_file(path, numbers, tech).centres_um) == 11
 
 
 def test_contacts_count_as_the_metals_they_carry(tech):

@@ -2,20 +2,20 @@ source magic/draw_lib.tcl
 namespace import itrim::*
 
 set ports {D DN CK CKN Q QN QE QEN}
-set lp [port_boxes itrim_latch $ports]
-# Master stripes must match the latch's
+set lp [port_boxes itrim_latch_s $ports]
+# Master stripes must match the slave's
 set lm [port_boxes itrim_latch_m {D DN CK CKN Q QN}]
 foreach p {D DN CK CKN Q QN} {
-    if {[dict get $lm $p] ne [dict get $lp $p]} { error "itrim_latch_m's $p is not where itrim_latch's is" }
+    if {[dict get $lm $p] ne [dict get $lp $p]} { error "itrim_latch_m's $p is not where itrim_latch_s's is" }
 }
 set Wl 38.88
-set W [expr {2 * $Wl}]
+set W [expr {$Wl + 47.52}]
 
-# Master (itrim_latch_m) at x = 0 and slave (itrim_latch) beside it. The cell draws no ties
-# and paints its own rails and VBIAS track over the latches' as its ports.
+# Master (itrim_latch_m) at x = 0 and slave (itrim_latch_s) beside it. The cell draws no
+# ties and paints its own rails and VBIAS track over the latches' as its ports.
 begin itrim_dff $W 0
 place_cell itrim_latch_m xmaster 0 0
-place_cell itrim_latch xslave $Wl 0
+place_cell itrim_latch_s xslave $Wl 0
 
 # Stripe centre x of a latch port, latch at x0
 proc xc {lp port x0} {

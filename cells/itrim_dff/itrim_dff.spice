@@ -1,6 +1,8 @@
 * itrim_dff master-slave retiming DFF, LVS reference
-* Q takes D on the rising edge of CK. Master Q QN drive slave D DN, and the slave is an
-* itrim_latch clocked straight.
+* Q takes D on the rising edge of CK. Master Q QN drive slave D DN, and the slave is clocked
+* straight. Both latches are itrim_latch with the hold pair at Nx = 2, so that it stays out of
+* high injection and the kit's area mismatch cannot upset a held value (doc/design_review.rst,
+* S10).
 * master latch, the latch core without followers (its outputs drive only the slave's data
 * pair), clocked twisted in itrim_dff so that it is transparent while CK is low
 .subckt itrim_latch_m D DN CK CKN Q QN VBIAS VCC VEE
@@ -9,8 +11,8 @@ XRL2 VCC QN VEE rppd w=4.5e-6 l=1.46e-6 m=1 b=0
 * data pair, D DN and Q QN at L1 (architecture, section 3.3)
 XQ1 QN D nd VEE npn13G2 Nx=1
 XQ2 Q DN nd VEE npn13G2 Nx=1
-XQ3 QN Q nh VEE npn13G2 Nx=1
-XQ4 Q QN nh VEE npn13G2 Nx=1
+XQ3 QN Q nh VEE npn13G2 Nx=2
+XQ4 Q QN nh VEE npn13G2 Nx=2
 * clock pair, CK CKN at L2
 XQ5 nd CK nt VEE npn13G2 Nx=1
 * XQ6 at Nx = 2 holds the master until the flip-flop's CK is VT ln 2 (18 mV at 25 C) below
@@ -20,7 +22,28 @@ XQ6 nh CKN nt VEE npn13G2 Nx=2
 XQ7 nt VBIAS ne VEE npn13G2 Nx=1
 XRE ne VEE VEE rppd w=2.8e-6 l=1.77e-6 m=1 b=0
 .ends itrim_latch_m
+* slave latch, transparent while CK is high. Its followers are Nx = 2 with 1.5 times the
+* latch's current, which wins back the clock-to-Q of the larger hold pair and keeps QE at the
+* latch's level.
+.subckt itrim_latch_s D DN CK CKN Q QN QE QEN VBIAS VCC VEE
+* RL has the latch's resistance on a larger body (doc/template.md, section 3, item 7)
+XRL1 VCC Q VEE rppd w=5.4e-6 l=1.805e-6 m=1 b=0
+XRL2 VCC QN VEE rppd w=5.4e-6 l=1.805e-6 m=1 b=0
+XQ1 QN D nd VEE npn13G2 Nx=1
+XQ2 Q DN nd VEE npn13G2 Nx=1
+XQ3 QN Q nh VEE npn13G2 Nx=2
+XQ4 Q QN nh VEE npn13G2 Nx=2
+XQ5 nd CK nt VEE npn13G2 Nx=1
+XQ6 nh CKN nt VEE npn13G2 Nx=1
+XQ7 nt VBIAS ne VEE npn13G2 Nx=1
+XRE ne VEE VEE rppd w=2.8e-6 l=1.77e-6 m=1 b=0
+* emitter followers, about 2.0 mA each at tt
+XQ8 VCC Q QE VEE npn13G2 Nx=2
+XQ9 VCC QN QEN VEE npn13G2 Nx=2
+XRF1 QE VEE VEE rppd w=2.2e-6 l=9.5e-6 m=1 b=0
+XRF2 QEN VEE VEE rppd w=2.2e-6 l=9.5e-6 m=1 b=0
+.ends itrim_latch_s
 .subckt itrim_dff D DN CK CKN Q QN QE QEN VBIAS VCC VEE
 Xmaster D DN CKN CK mq mqn VBIAS VCC VEE itrim_latch_m
-Xslave mq mqn CK CKN Q QN QE QEN VBIAS VCC VEE itrim_latch
+Xslave mq mqn CK CKN Q QN QE QEN VBIAS VCC VEE itrim_latch_s
 .ends itrim_dff

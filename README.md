@@ -11,15 +11,16 @@ The first user is a converter group's DAC test chip.
 ## Status
 What exists now:
 - `itrim_latch`, an ECL D-latch with emitter-follower outputs, drawn and signed off.
-- `itrim_dff`, the master-slave retiming DFF, drawn and signed off. Its slave is an
-  `itrim_latch`, and its master is `itrim_latch_m`, the latch's core drawn as a subcell of
-  the DFF (not a library cell).
+- `itrim_dff`, the master-slave retiming DFF, drawn and signed off. Its master
+  `itrim_latch_m` and slave `itrim_latch_s` are latches drawn by the latch's script as
+  subcells of the DFF (not library cells), with their hold pairs at Nx = 2.
 - `itrim_bias`, the tail-current bias cell that drives a row's VBIAS track, drawn and
   signed off (doc/bias.md). Every cell is biased by it in sign-off and in every bench.
 - `itrim_term`, the differential rppd load and termination, 50 ohm a side to VCC, drawn and
   signed off.
 - The headroom bench, the speed benches `toggle`, `dff` and `latch`, the `meta` bench (setup,
-  hold and the metastability constant of `itrim_dff`), and the `bias` and `term` benches,
+  hold and the metastability constant of `itrim_dff`), the `race` bench (`itrim_dff` storing
+  at its slowest clock edge over the kit's mismatch), and the `bias` and `term` benches,
   all on the extracted netlists (doc/template.md, section 6, doc/speed.md, doc/bias.md).
 - The routed slice of the demonstrator, a divide-by-two trigger, four retiming DFFs, and a
   bias cell and a termination in each row, placed and routed by OpenROAD and passing signoff's routed check
@@ -86,10 +87,11 @@ with `tool:`.
 ## Repository layout
 ```
 cells/<cell>/   <cell>.mag (written by draw.tcl), <cell>.spice (LVS reference), <cell>.v
-                (cells/itrim_latch_m: a subcell of itrim_dff, its .mag and draw.tcl only)
+                (cells/itrim_latch_m and itrim_latch_s: subcells of itrim_dff, their .mag and
+                draw.tcl only)
 devices/        KLayout Python: one GDS a device variant from the kit's PCells
 magic/          Magic Tcl: template, drawing helpers, GDS, extraction, LEF, site LEF
-benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), meta, bias, term, studies
+benches/        ngspice decks written by Tcl: headroom, toggle, speed (dff, latch), meta, race, bias, term, studies
 demo/           the demonstrator: netlists, OpenROAD placement and routing, Magic GDS
 itrim/          Python measurement code, tested in tests/
 lef/            committed LEF (compared with a fresh build by signoff's rebuilt check)

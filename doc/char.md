@@ -36,9 +36,9 @@ cell's delay depends on which devices carried the current in the nanoseconds bef
 A run that starts from an operating point with its pairs held keeps that state's
 temperatures for the whole run.
 
-- At tt, 14 ps and 25 fF, the DFF's CK to Q was 6.07 ps in runs started with CK held high
-  and D low, and 6.90 ps in a run whose pairs started at their crossings
-  (tests/test_char_hand.py, reference deck).
+- At tt, 14 ps and 25 fF, the DFF's CK to Q was 7.31 ps in runs started with CK held high
+  and D low, and 8.01 ps in a run whose pairs started at their crossings
+  (tests/test_char_hand.py, reference deck, 2026-12-21).
 - At ss, the latch's CK to Q at 30 ps and 6 fF was 6.9 ps in a run started opaque and 3.0 ps
   in one started transparent.
 
@@ -56,9 +56,10 @@ which is the held case above. The differences it reports are in the last section
 | setup and hold | clock transition 5, 50 ps | data transition 5, 50 ps | 4 |
 | energy | input transition 14 ps | load 25 fF | 1 |
 
-The input transitions run from a sharp edge to 50 ps, the slowest edge at which the divider
-still works at both corners (`toggle.slow_edge_ps`). The DFF stores correctly up to 57 ps at
-ss and 65 ps at tt (design review S2). Every clock and data pin has `max_transition` 50 ps. A
+The input transitions run from a sharp edge to 50 ps, and every clock and data pin has
+`max_transition` 50 ps. With 50 ps clock edges every mismatch sample of the `race` bench
+stores at tt and ss (row `dff_race`, design review S10), and the divider works with edges up
+to 100 ps at both corners (`toggle.slow_edge_ps`). A
 load of 6 fF is one CML data input, and 320 fF is eight clock inputs; every output carries
 `max_capacitance` 320 fF. Each run loads all four outputs alike.
 
@@ -128,18 +129,18 @@ between the two D levels, from ngspice operating points and a transient (design 
 
 | pin | `itrim_dff` tt | `itrim_dff` ss | `itrim_latch` tt | `itrim_latch` ss |
 |---|---|---|---|---|
-| D, CK held high (Liberty) | 6.168 | 6.853 | 10.709 | 12.38 |
-| DN | 6.56 | 7.22 | 10.734 | 12.406 |
-| CK | 42.339 | 45.344 | 10.464 | 11.714 |
-| CKN | 33.146 | 36.16 | 10.494 | 11.804 |
-| VBIAS | 20.897 | 26.827 | 9.02 | 13.616 |
+| D, CK held high (Liberty) | 6.168 | 6.839 | 10.709 | 12.38 |
+| DN | 6.56 | 7.236 | 10.734 | 12.406 |
+| CK | 41.618 | 44.381 | 10.464 | 11.714 |
+| CKN | 32.736 | 35.577 | 10.494 | 11.804 |
+| VBIAS | 22.216 | 28.193 | 9.02 | 13.616 |
 | D, the other state (hand figure) | 10.705 (CK low) | 12.552 (CK low) | | |
 
 With CK held high the DFF's master is opaque, so its D takes the small figure. The latch is
 transparent in that state, so its D takes the large one. The hand figure of the DFF's D in
 the opaque state is 6.274 fF at tt and 6.915 fF at ss, within 4 % of the Liberty.
 
-Leakage is 28.54 mW (DFF) and 18.59 mW (latch) at tt, 22.15 and 14.14 mW at ss. signoff's
+Leakage is 32.88 mW (DFF) and 18.59 mW (latch) at tt, 25.29 and 14.14 mW at ss. signoff's
 own figure includes the bias cell of its fixture and is 15 to 27 % higher, inside its factor
 of 1.35.
 
@@ -147,13 +148,13 @@ of 1.35.
 
 `signoff run` checks each table at one grid point and at any sharp bend, each setup and hold
 at one grid point, and the capacitances and leakage, against fresh ngspice runs of the same
-netlists. The run of 2026-12-20 on these files passed 124 of its 132 arc items; the `liberty`
+netlists. The run of 2026-12-21 on these files passed 124 of its 132 arc items; the `liberty`
 check passed 36 of 36 and the logic check 35 of 35. The eight that fail stand in
 `signoff/pending` as `tool:` rows, for two reasons that belong to how signoff measures.
 
 - Delays. signoff times a pin at half its own settled swing. An emitter follower rises faster
   than it falls, so a rising pin reaches its midpoint before the pair crosses. The difference
-  grows with the load. Of 96 delay and transition items, the largest difference that passed
+  grows with the load. Of 48 delay and transition items, the largest difference that passed
   was 1.96 ps (latch CK to QEN rising at ss, 5 ps and 80 fF, against 2 ps allowed). The one
   that failed is the latch's D to QE rising at ss, 30 ps and 320 fF: 56.58 ps in the table,
   52.62 ps in signoff's run, and 51.6 ps in the characteriser's own run timed on QE alone.
@@ -165,9 +166,9 @@ check passed 36 of 36 and the logic check 35 of 35. The eight that fail stand in
   signoff reads the latch's D 27 to 67 % low, and at ss its CK as low as 0.033 fF.
 
 Energy is not compared (`[models] differs` in signoff/itrim.toml). signoff's runs give
--1097 fJ (DFF, tt) and -1089 fJ (latch, tt) for an edge pair, from supplies that carry about
+-1095 fJ (DFF, tt) and -1089 fJ (latch, tt) for an edge pair, from supplies that carry about
 60 pJ of static energy in the window, which includes the bias cell of its fixture. The
-characteriser gives 1.219 and -4.985 fJ. The characteriser's own bound holds every edge under
+characteriser gives 3.106 and -4.985 fJ. The characteriser's own bound holds every edge under
 0.1 % of the static energy in its window; the largest share is 0.034 % (latch, ss).
 
 ## Verilog
@@ -195,8 +196,8 @@ drawn shapes with the technology LEF's resistance and the platform's capacitance
 
 | corner | worst path | arrival | slack | retiming outputs | worst hold |
 |---|---|---|---|---|---|
-| tt | CK to QE3 through `u_rt3` | 19.44 ps | 80.56 ps | 17.44 to 19.44 ps | 1.99 ps |
-| ss | CK to QE3 through `u_rt3` | 23.34 ps | 76.66 ps | 21.32 to 23.34 ps | 1.43 ps |
+| tt | CK to QE2 through `u_rt2` | 19.95 ps | 80.05 ps | 17.92 to 19.95 ps | 1.73 ps |
+| ss | CK to QE2 through `u_rt2` | 23.84 ps | 76.16 ps | 21.73 to 23.84 ps | 1.17 ps |
 
 Row 1's DFFs receive CK later than row 0's, because their branch hangs from the top of the
 clock trunk, so the retiming outputs spread over 2 ps. The worst hold is the trigger's master
@@ -212,17 +213,18 @@ review F1). Blocks of Itrim cells are written as structural netlists.
 
 ## Run time
 
-CPU time of one cell at one corner (`make build-libs`, 8 cores, 2026-12-20):
+CPU time of one cell at one corner (`make build-libs JOBS=3` on the 8-core machine beside
+the race repair run's benches, 2026-12-21):
 
 | cell | tt | ss | runs |
 |---|---|---|---|
-| `itrim_dff` | 227 s | 413 s | 168 |
-| `itrim_latch` | 202 s | 268 s | 181 |
+| `itrim_dff` | 249 s | 512 s | 168 |
+| `itrim_latch` | 206 s | 309 s | 181 |
 
 The 128 bisection runs of the 16 setup and hold searches are about two thirds of it. The two
-cells take about 1100 s of CPU, 9 to 10 minutes on 2 cores. The twelve planned cells hold four
-sequential ones (DFF, latch, DFF with reset, synchroniser) at about 280 s a corner each, and
-the gates, buffer and reset converter have tables but no searches (about 80 s a corner each).
-We estimate that at about 2700 s of CPU, 23 minutes on 2 cores, on top of the rest of
+cells take about 1280 s of CPU, about 11 minutes on 2 cores. The twelve planned cells hold
+four sequential ones (DFF, latch, DFF with reset, synchroniser) at about 320 s a corner each,
+and the gates, buffer and reset converter have tables but no searches (about 80 s a corner
+each). We estimate that at about 3200 s of CPU, 27 minutes on 2 cores, on top of the rest of
 `make test`. The searches must be cut (fewer constraint points or steps) before the reset
 flip-flop and the synchroniser are added.

@@ -65,9 +65,9 @@ Floorplan (place.tcl computes it from the cell list):
     row 1 (MX):  u_bias1 itrim_bias | u_term1 itrim_term | u_rt2 itrim_dff | u_trig_s itrim_latch | u_rt3 itrim_dff
     row 0 (R0):  u_bias0 itrim_bias | u_term0 itrim_term | u_rt0 itrim_dff | u_trig_m itrim_latch | u_rt1 itrim_dff
 
-Each row is 274.56 um of `itrim_site` (572 sites) and is filled. No fill cell exists yet, so
+Each row is 291.84 um of `itrim_site` (608 sites) and is filled. No fill cell exists yet, so
 place.tcl stops when rows come out unequal. The rows share their VCC rail, and VEE runs
-along the block's bottom and top edges. The core is 274.56 x 52.92 um, and a 10.08 um margin
+along the block's bottom and top edges. The core is 291.84 x 52.92 um, and a 10.08 um margin
 on every side holds the block pins and the outer rails' halves. place.tcl makes the rows
 itself, because OpenROAD's initialize_floorplan snaps the core's corner to a whole row
 height (26.46 um) from the die's origin and would not keep that margin (design review P6).
@@ -174,11 +174,11 @@ The bound is 20 um. The design review puts a 450 um Metal4 branch at 93 ohm and 
 target.
 
 Pair lengths of the routed slice with its bias cells and terminations (`make demo`,
-2026-12-20, table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
+2026-12-21, table written by `python3 -m itrim.pairs build/demo/2_route.def --bound 20`):
 
 | pair | P (um) | N (um) | P - N (um) | P layers | N layers | within 20 um |
 |---|---|---|---|---|---|---|
-| CK CKN | 302.15 | 303.75 | -1.60 | Metal3 Metal4 Metal5 | Metal3 Metal4 Metal5 | yes |
+| CK CKN | 319.43 | 321.03 | -1.60 | Metal3 Metal4 Metal5 | Metal3 Metal4 Metal5 | yes |
 | D0 DN0 | 38.76 | 39.18 | -0.42 | Metal3 Metal4 | Metal3 Metal4 | yes |
 | D1 DN1 | 21.00 | 21.42 | -0.42 | Metal4 | Metal4 | yes |
 | D2 DN2 | 40.44 | 40.02 | +0.42 | Metal3 Metal4 | Metal3 Metal4 | yes |
@@ -188,8 +188,8 @@ Pair lengths of the routed slice with its bias cells and terminations (`make dem
 | QE2 QEN2 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
 | QE3 QEN3 | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
 | TQE TQEN | 23.10 | 19.74 | +3.36 | Metal4 | Metal4 | yes |
-| tm tmn | 40.86 | 43.80 | -2.94 | Metal3 Metal4 | Metal3 Metal4 | yes |
-| ts tsn | 38.70 | 44.40 | -5.70 | Metal3 Metal4 | Metal3 Metal4 | yes |
+| tm tmn | 41.28 | 44.22 | -2.94 | Metal3 Metal4 | Metal3 Metal4 | yes |
+| ts tsn | 40.38 | 45.12 | -4.74 | Metal3 Metal4 | Metal3 Metal4 | yes |
 
 A terminated pair has two loads on each net, and the measure sums every segment of the
 tree, so D0 DN0 and D2 DN2 count their stubs to the termination as well.
@@ -201,36 +201,33 @@ as well, the router laid 86 um of Metal2 jogs over the cells and seven of the el
 router-made pairs differed in layers (an earlier run of 2026-12-20, design review P4).
 
 The QE QEN pairs differ by 3.36 um because the cells' QE and QEN stripes stand at different
-heights (13.2 to 15.2 um and 10.0 to 12.0 um). tm tmn and ts tsn differ by 2.94 and 5.70 um
+heights (13.2 to 15.2 um, and 10.0 to 12.0 um in the latch or 10.0 to 11.0 um in the DFF).
+tm tmn and ts tsn differ by 2.94 and 4.74 um
 for the same reason (Q and QN stripes), and no routing takes that out (design review P5). A
 later cell that needs a matched output pair must keep its two stripes at one height.
 
 Hand measurement (tests/test_pairs.py): in an excerpt of an earlier routed DEF of the slice
 (tests/cases/route_excerpt.def), tm's segments sum to 21.12 + 14.28 + 5.04 = 40.44 um and
 tmn's to 21.12 + 23.10 = 44.22 um from their coordinates, and the measure gives the same. In
-the run above the router-made nets add up to 624.36 um by the measure, and OpenROAD reports
-624 um of wire for them.
+the run above the router-made nets add up to 627.6 um by the measure, and OpenROAD reports
+627 um of wire for them.
 
 ### Area, wire length and run time
-The figures come from the same `make demo` run (8 cores, `build/demo/times.txt`). The 2-core
-times are the range of three runs of the same three scripts under `taskset -c 0,1` with
-`JOBS=2`, which wrote the same routed DEF.
+Die, core and wire come from the `make demo` run above. The run times come from a `make demo`
+run of 2026-12-20 on the DFF as it was before the Nx = 2 hold pairs (8 cores,
+`build/demo/times.txt`), and the 2-core times are the range of three runs of the same three
+scripts under `taskset -c 0,1` with `JOBS=2`, which wrote the same routed DEF.
 
 | figure | value |
 |---|---|
-| die | 294.72 x 73.08 um = 21,538 um2 (272.16 x 73.08 um before the terminations) |
-| core (two rows) | 274.56 x 52.92 um = 14,530 um2, all of it cells |
-| signal wire, router-made (22 nets) | 624 um (OpenROAD's report), of which 156 um Metal3 and 468 um Metal4 |
-| signal wire, clock pair (script-made) | 605.9 um (the measure, 302.15 + 303.75) |
+| die | 312.00 x 73.08 um = 22,801 um2 |
+| core (two rows) | 291.84 x 52.92 um = 15,444 um2, all of it cells |
+| signal wire, router-made (22 nets) | 627 um (OpenROAD's report), of which 155 um Metal3 and 471 um Metal4 |
+| signal wire, clock pair (script-made) | 640.5 um (the measure, 319.43 + 321.03) |
 | placement (demo/place.tcl) | 0.26 s, 0.27 to 0.39 s on 2 cores |
 | routing (demo/route.tcl: supply, VBIAS nets, clock pair, router) | 3.60 s on 8 threads, 4.48 to 4.84 s on 2 |
 | GDS (demo/gds.tcl) | 1.07 s, 0.95 to 1.10 s on 2 cores |
 
-The terminations added 75 um of router-made wire (549 um before), nearly all of it the four
-Metal3 stubs of about 17.8 um.
-
 signoff's routed check passes on this GDS (`signoff run signoff/itrim.toml --only routed`,
-2026-12-20): every row cell, `itrim_term` included, is used as now drawn, the kit's KLayout
-deck finds no violation and LVS matches 174 devices (170 before the terminations' four
-resistors, 124 before the two bias cells, 140 before issue 8 took the followers out of
-`itrim_dff`'s master).
+2026-12-21): every row cell, `itrim_term` included, is used as now drawn, the kit's KLayout
+deck finds no violation and LVS matches 174 devices.

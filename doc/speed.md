@@ -12,6 +12,7 @@ The figures come from these runs:
 | signoff run | `signoff run signoff/itrim.toml` of 2026-12-20 (issue 8), benches `toggle` and `dff`. Each bench prints its figures into `build/signoff/itrim/spec/<bench>/<corner>/command.log`. |
 | sim runs | `signoff sim signoff/itrim.toml <bench> --corner <tt\|ss>` of the same day, for the `latch` bench and for the CPU times of section 4. No spec row reads the `latch` bench, so `signoff run` leaves it out. |
 | check runs | The comparisons of tests/test_speed_bench.py, run with its functions on the same extracted netlists (2026-12-20). The test file asserts them in every `make test`. |
+| race repair run | `signoff sim signoff/itrim.toml dff toggle race headroom meta` of 2026-12-21, on `itrim_dff` with its Nx = 2 hold pairs (section 5). Every figure of `itrim_dff` in sections 2, 5, 6 and 7 comes from it. |
 
 ## 1. Benches
 The three benches are `[[bench]]` commands of signoff/itrim.toml, written in Tcl under
@@ -59,18 +60,19 @@ The figures of each bench at tt and ss, with their tolerances and runs, are the 
 (doc/datasheet/itrim_latch.md and doc/datasheet/itrim_dff.md), and every `make test` checks
 them against a fresh simulation. One more figure is only printed as a comment line of the
 `dff` bench: `qe_edge_ps`, the 20 to 80 % edge of QE - QEN into its fanout-of-four clock load,
-13.1 ps at tt and 16.9 ps at ss (signoff run). The benches' 14 ps clock edge is chosen from it.
+12.68 ps at tt and 17.57 ps at ss (race repair run). The benches' 14 ps clock edge was chosen
+from the first cells' 13.1 and 16.9 ps.
 
-In the signoff run the spec rows, at the worst corner as signoff prints it, are:
-- `toggle` 65 GHz at ss (at least 40),
-- `dff_clk_q` 14.649 ps at ss (at most 15, a margin of 0.35 ps or 2.3 %),
-- `dff_swing` 279.788 mV at tt (250 to 450).
+In the race repair run the spec rows, at the worst corner, are:
+- `toggle` 51.875 GHz at ss (at least 40),
+- `dff_clk_q` 14.648 ps at ss (at most 15, a margin of 0.35 ps or 2.3 %),
+- `dff_swing` 281.818 mV at ss (250 to 450).
 
 The DFF's worst output is QE, whose follower drives the four clock pairs. The latch is
 within 0.11 ps of it.
 
 Slow clock edges make the divider miscount. At 1 GHz it gives 24 output periods for 16
-clock periods with 100 ps edges, at both corners, because its two latches are both half open
+clock periods with 200 ps edges, at both corners, because its two latches are both half open
 through a slow edge and it runs at its own rate (design review E2). The same was seen while
 sizing `itrim_latch` (design review L1). A master-slave divider of two latches, clocked by a
 300 mV sine through bench followers, miscounted at low clock rates (below 4 GHz at tt and
@@ -84,15 +86,13 @@ tests/test_speed_bench.py, at tt (check runs):
 
 | figure | bench | other way | difference | test bound |
 |---|---|---|---|---|
-| `swing_mv` (dff) | 292.8 mV | `tail_ma` x RL: 3.0104 mA x 99.8 ohm (rppd formula of the kit, 260 ohm/sq and 35e-6 ohm m a head) = 300.4 mV | -2.5 % | 5 % |
-| `tail_ma` (dff) | 3.0104 mA | (VBIAS - VBE) / RE, with VBIAS 1.5334 V (the bias cell's, mean over the counted periods), VBE 0.9614 V from one npn13G2's operating point at that current and RE 189.0 ohm: 3.0265 mA | -0.5 % | 3 % |
-| `clk_q_ps` (dff) | Q 8.337 / 8.336, QE 11.190 / 11.369 ps | tests/cases/dff_clkq.cir, PWL sources and ngspice's meas: Q 8.253 / 8.261, QE 11.202 / 11.237 ps | 0.13 ps at most | 0.3 ps |
-| `fmax_ghz` | 90 GHz | plain transients written in the test, crossings counted by the test: exactly 8 output periods for 16 at the bench's rate, and not one bisection step above | | divides at, not above |
+| `swing_mv` (dff) | 294.43 mV | `tail_ma` x RL: 3.0123 mA x 99.8 ohm (rppd formula of the kit, 260 ohm/sq and 35e-6 ohm m a head) = 300.6 mV | -2.1 % | 5 % |
+| `tail_ma` (dff) | 3.0123 mA | (VBIAS - VBE) / RE, with VBIAS 1.5335 V (the bias cell's, mean over the counted periods), VBE 0.9615 V from one npn13G2's operating point at that current and RE 189.0 ohm: 3.0264 mA | -0.5 % | 3 % |
+| `clk_q_ps` (dff) | Q 9.467 / 9.499, QE 11.410 / 11.381 ps | tests/cases/dff_clkq.cir, PWL sources and ngspice's meas: Q 9.466 / 9.471, QE 11.410 / 11.356 ps | 0.03 ps at most | 0.3 ps |
+| `fmax_ghz` | 72.5 GHz | plain transients written in the test, crossings counted by the test: exactly 8 output periods for 16 at the bench's rate, and not one bisection step above | | divides at, not above |
 
-The bench figures are those of `signoff sim signoff/itrim.toml dff` and `toggle` of
-2026-12-20 (extracted netlists, bias cell in place). The second deck was run with the
-test's header on the same netlists. Before the bias cell (issue 8) the same checks gave
--2.2 %, -0.4 % and 0.03 ps.
+The bench figures are those of the race repair run (extracted netlists, bias cell in place).
+The second deck was run with the test's header on the same netlists (2026-12-21).
 
 ## 4. Run time
 CPU time a corner point (sim runs, user + system, on the 8-core machine):
@@ -107,8 +107,9 @@ CPU time a corner point (sim runs, user + system, on the 8-core machine):
 The cells as first sized (tail 2.0 mA, RL 153 ohm, followers 1.0 mA) missed the DFF's
 clock-to-Q at ss. The main changes that the benches made to the cells are:
 - the latch was resized to a 2.87 mA tail, RL 99.8 ohm and followers of about 1.3 mA,
-- the DFF's master became `itrim_latch_m`, whose hold-side clock device is Nx = 2 and which
-  has no followers,
+- the DFF's latches became `itrim_latch_m` and `itrim_latch_s`, both with their hold pair at
+  Nx = 2. The master's hold-side clock device is Nx = 2 and it has no followers, and the
+  slave's followers are Nx = 2 with 1.5 times the current,
 - the supply straps of the routed slice moved to a 30.24 um pitch for the larger current
   (doc/template.md, section 5, item 1, design review S8).
 
@@ -133,35 +134,25 @@ Against the sizing run's 14.21 ps (resistors changed in the first layout's netli
 drawn wire classes cost 0.37 ps and the wider RL of S5 0.07 ps. The stretch row of 8 ps at
 tt is missed.
 
-### The falling-edge race and `itrim_latch_m` (design review S2)
-The resized flip-flop lost data at its falling clock edge under the logic check's ramps
-(83 ps full, 50 ps from 20 to 80 %). The master opened while the slave was still partly
-open, and the new D reached Q (2 of 48 steps wrong at tt, 3 at ss). A sweep of tail current
-(2.4 to 2.6 mA) and swing (290 to 330 mV) on the extracted netlist found no sizing that met
-15 ps and stored correctly with 57 ps edges at both corners.
+### The flip-flop's latches (design review S2, S10)
+The master is `itrim_latch_m`, the latch's core with its hold-side clock device XQ6 at
+Nx = 2. It opens only once CK is VT ln 2 (18 mV at 25 C) below CKN, after the slave has
+closed, which the logic check's ramps (50 ps from 20 to 80 %) need (S2). It has no followers,
+because they would load nothing.
 
-The master is therefore `itrim_latch_m`, the latch's core with its hold-side clock device
-XQ6 at Nx = 2. It opens only once CK is VT ln 2 (18 mV at 25 C) below CKN, after the slave
-has closed. The slave is unchanged, and so is the clock-to-Q (14.58 ps in the sizing run
-either way). The master has no followers because they loaded nothing, so the DFF draws
-8.40 mA at tt instead of 11.0 mA.
+Both latches have their hold pair XQ3 XQ4 at Nx = 2. An Nx = 1 hold pair carries the whole
+tail, 2.7 mA at ss, in high injection: its VBE there is about 0.94 V against 0.79 V at 1 mA,
+and the kit's 10 % area mismatch of each npn13G2 then moves the latch's balance by tens of
+mV. With Nx = 1 pairs 3 of the 10 mismatch samples of the `race` bench (section 7) lose a
+value at ss, and with Nx = 2 pairs every sample keeps every value at tt and ss.
 
-The logic check's vector sequence was rerun with slower ramps (its deck, with the edges
-rewritten):
-
-| master's XQ6 | correct up to (clock edge) | master's tail VCE at 3.63 V, 125 C |
-|---|---|---|
-| Nx = 1, cells as first sized | 65 ps at tt and ss | |
-| Nx = 2 (drawn) | 65 ps at tt, 57 ps at ss (60 ps fails at ss) | 1.3709 V (signoff run, 1.5 V source) |
-| Nx = 3 | 57 ps | 1.3995 V |
-| Nx = 4 | 80 ps | 1.4199 V, over the 1.4 V bar |
-
-The signoff run's logic check, which judges the cells with the `levels` of
-signoff/itrim.toml and VBIAS then from a 1.5 V fixture, passed at tt and ss (17 of 17 items,
-design review D7). `vce_max_stress` was met with the master's tail at 1.3709 V
-(doc/template.md, section 6). Note that the DFF tolerates slow clock edges less well than
-before (57 ps against 65 ps at ss). The datasheet of the next step must state the clock
-edge it is specified for.
+The larger hold pair loads the slave's Q and QN, which cost about 0.9 ps of clock-to-Q at ss.
+The slave `itrim_latch_s` therefore has Nx = 2 followers with 1.5 times the latch's current
+(RF 1.15 kohm), which keeps QE at the latch's level, and the clock-to-Q is 14.648 ps at ss and
+11.41 ps at tt (race repair run of section 7). Its RL has the latch's resistance on a larger
+body (doc/template.md, section 3, item 7). The DFF draws 10.0 mA at tt and is 86.40 um wide.
+The divider's top rate is 72.5 GHz at tt and 51.875 GHz at ss, under the 80 GHz aim of the
+stretch row `toggle_stretch` at tt.
 
 ### Simulator stops
 - Self-heating NaN (design review S3). With the kit's npn13G2 self-heating (selft = 1),
@@ -188,8 +179,7 @@ edge it is specified for.
 The `meta` bench (benches/meta.tcl, cells `itrim_dff` and `itrim_latch`) measures the
 flip-flop with the fanout-of-four load of the `dff` bench, 14 ps clock and data edges and the
 characteriser's levels. Its measurements are in `itrim/meta.py` (tests/test_meta.py). The
-figures of the meta run (`signoff sim signoff/itrim.toml meta` of 2026-12-20) are in the
-datasheet of `itrim_dff`.
+figures of the race repair run are in the datasheet of `itrim_dff`.
 
 - Setup and hold are the characteriser's (doc/char.md, section Setup and hold): the same
   stimulus, the same judgement and the same bisection, shared through char/search.tcl and
@@ -207,9 +197,8 @@ datasheet of `itrim_dff`.
 - `tau_ps` is fitted to delay = a - tau ln(offset) on each data edge and side. The window
   starts with the four deepest offsets, which must lie on a line, and grows towards larger
   offsets while the slope of every decade stays within 5 % of the fitted slope. The deep
-  decades carry the latch's own regeneration, and the shallowest one (at tt, a slope of
-  5.4 ps against 7.0 ps) still has the clock edge moving the master. The figure is the
-  greatest of the four fits.
+  decades carry the latch's own regeneration, and the shallower ones still have the clock
+  edge moving the master. The figure is the greatest of the four fits.
 - `tau_growth_ps` comes from a second simulation. With CK held high and D at its crossing, a
   conductance holds the master's collectors 0.1 mV apart at the operating point and is gone
   from 1 ps on. ln |V(mq) - V(mqn)| is fitted between 1 and 10 mV, where it must stay within
@@ -220,26 +209,23 @@ datasheet of `itrim_dff`.
 
 | figure | tt | ss |
 |---|---|---|
-| `setup_ps` (D rising) | 5.5469 ps | 8.0664 ps |
-| `hold_ps` (D falling) | -0.1367 ps | 2.0312 ps |
-| `tau_ps` (D falling, late side) | 7.0791 ps | 13.4312 ps |
-| `tau_growth_ps` (negative, positive) | 6.9347, 6.9354 ps | 13.2897, 13.2903 ps |
-| `tau_ratio` | 1.0207 | 1.0106 |
+| `setup_ps` (D falling at both corners) | 6.25 ps | 9.5898 ps |
+| `hold_ps` (D rising at both corners) | -1.1328 ps | 1.1523 ps |
+| `tau_ps` (D rising late at tt, D falling late at ss) | 4.5171 ps | 7.8256 ps |
+| `tau_growth_ps` (negative, positive) | 4.4313, 4.4318 ps | 7.7166, 7.7181 ps |
+| `tau_ratio` | 1.0193 | 1.0139 |
 
-The probe of design review F6 ran the DFF unloaded and found 4.6 ps (tt) and 8.7 ps (ss),
-with a curve whose slope doubled over the sweep. With the fanout-of-four load the curve is
-straight from 1e-13 s on at both corners, and its slope is the growth constant within
-2.1 %. Both constants are larger than the probe's, and we have not separated the share of
-the load. The `tau` row (at most 5 ps) is missed at both corners and stays on the pending
-list for the redesign of the next step (design review M1).
+The fits span 1e-14 to 1e-17 s at tt and 1e-13 to 1e-17 s at ss, and their slope is the
+growth constant within 1.9 % (tt) and 1.4 % (ss). The `tau` row (at most 5 ps) is met at tt
+and missed at ss, where it stays on the pending list (design review M1).
 
 ### Hand figure
 The master regenerates as a differential pair with positive feedback, so one collector
 obeys C dv/dt = (gm - 1/RL) v. tests/test_meta_hand.py builds the figure from the balanced
 operating point of the growth run and compares it with the bench's growth constant:
-- gm is one npn13G2's dIC/dVBE at the hold device's own terminal voltages, from an AC run at
-  1 GHz, above the self-heating's corner, so the temperature stays that of the operating
-  point. The emitter and base resistances cut it to under a third of I/VT.
+- gm is the dIC/dVBE of one npn13G2 of the hold device's size (Nx = 2) at its own terminal
+  voltages, from an AC run at 1 GHz, above the self-heating's corner, so the temperature stays
+  that of the operating point. The emitter and base resistances cut it to about half of I/VT.
 - RL is the collector's drop over the current that its load carries at balance.
 - C is the extracted capacitance on the collector (the capacitor to the other collector
   counted twice), the junction and diffusion capacitances of the hold pair (base-collector
@@ -247,17 +233,18 @@ operating point of the growth run and compares it with the bench's growth consta
 
 | | tt | ss |
 |---|---|---|
-| gm (I/VT) | 18.77 mS (58.52 mS) | 14.42 mS (39.00 mS) |
+| gm (I/VT) | 27.66 mS (58.54 mS) | 20.44 mS (39.04 mS) |
 | RL | 99.69 ohm | 108.55 ohm |
-| gm - 1/RL | 8.74 mS | 5.21 mS |
-| C: wiring, hold pair, slave pair | 18.03 + 20.02 + 13.34 = 51.38 fF | 18.03 + 21.28 + 13.49 = 52.80 fF |
-| tau, hand figure | 5.88 ps | 10.14 ps |
-| growth constant (meta run) | 6.94 ps | 13.29 ps |
+| gm - 1/RL | 17.63 mS | 11.23 mS |
+| C: wiring, hold pair, slave pair | 20.04 + 32.13 + 13.34 = 65.50 fF | 20.04 + 34.74 + 13.49 = 68.27 fF |
+| tau, hand figure | 3.72 ps | 6.08 ps |
+| growth constant (race repair run) | 4.43 ps | 7.72 ps |
 
-The hand figure is 15 % (tt) and 24 % (ss) short. It leaves out the Miller gain of the slave
+The hand figure is 16 % (tt) and 21 % (ss) short. It leaves out the Miller gain of the slave
 pair's base-collector capacitance, the master's opaque data pair, the base-current
-conductances and the loads behind the slave. At ss, 5 ps with 5.21 mS allows 26 fF a
-collector, half of what the master carries now (design review F5).
+conductances and the loads behind the slave. At ss, 5 ps with 11.23 mS allows 56 fF a
+collector, against the 68 fF that the master carries (design review F5). The figures are
+those of tests/test_meta_hand.py on the race repair run's netlists (2026-12-21).
 
 ### Run time
 The bench's runs start with every pair at its crossing, so they share one operating point,
@@ -271,3 +258,35 @@ and netlist on 2026-12-20, tt and ss side by side:
 | ngspice runs | 131 | 131 |
 | CPU | 7 min 51 s | 19 min 3 s |
 | wall, two runs at a time | 4 min 14 s | 10 min 8 s |
+
+## 7. Storing at a slow clock edge
+The `race` bench (benches/race.tcl, cells `itrim_dff`, `itrim_latch` and `itrim_bias`) checks
+that the flip-flop keeps what it took at the slowest clock edge its views allow, over the
+kit's mismatch (row `dff_race`, ten samples at tt and at ss). Its measurements are in
+`itrim/race.py` (tests/test_race.py, tests/test_race_bench.py).
+
+- CK CKN swing at the L2 levels, with both edges at the max_transition that the corner's
+  Liberty gives CK and CKN (50 ps). D DN swing at the L1 levels with 14 ps edges. The events
+  are 500 ps apart: D = 1, CK rises, D falls while CK is high, CK falls, CK rises, D rises while
+  CK is high, CK falls, CK rises.
+- Q QN drive the data pair of one `itrim_latch` clocked as a following master, QE QEN the
+  clock pair of another, and VBIAS comes from one `itrim_bias`.
+- Each held period runs from 200 ps after a rising clock crossing to the start of the next
+  rising edge, or to the end of the run. Its value is the sign of Q - QN at its end, and
+  `wrong_values` counts the periods whose value differs from D at their rising edge.
+  `wrong_samples` is 1 where any does, and `held_margin_mv` is the least of Q - QN, signed by
+  the value that must be held, over all periods.
+- signoff gives each sample's run the kit's mismatch sections of the HBT, resistor and
+  capacitor models with its own seed.
+
+The bench's check against a second simulation (tests/test_race_bench.py, tt, no mismatch)
+reruns the bench's deck with ngspice's own minimum and maximum of Q - QN over the same
+periods, which agree with `held_margin_mv` within 1 mV, and a flip-flop whose master is
+clocked as its slave counts both changes of D while CK is high as wrong.
+
+| | tt | ss |
+|---|---|---|
+| samples storing correctly | 10 of 10 | 10 of 10 |
+| least `held_margin_mv`, worst sample | 160.1 mV (sample 4) | 151.8 mV (sample 8) |
+
+The figures are those of the race repair run.

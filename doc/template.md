@@ -9,6 +9,7 @@ The measured figures on this page come from these runs:
 | run | what was run |
 |---|---|
 | signoff run | `signoff run signoff/itrim.toml` of 2026-12-20 (issue 8, the speed benches). Bench `headroom` (benches/headroom.tcl) in full mode: each DC state is an operating point held in its stored state, followed by a transient of the states and of 20 periods of a 40 GHz clock. The netlists are those of `signoff extract` (Magic, with parasitic capacitance) of `itrim_latch` and `itrim_dff` as resized in issue 8 (section 3, item 6). Each corner point has its folder under `build/signoff/itrim/spec/headroom/`. |
+| race repair run | `signoff sim signoff/itrim.toml dff toggle race headroom meta` of 2026-12-21, the same benches on `itrim_dff` with both hold pairs at Nx = 2 and the slave `itrim_latch_s` (section 3, item 6). Every figure of `itrim_dff` and of the bias cell below comes from it, unless another run is named. |
 | issue-6 signoff run | The same run of 2026-12-19, on the cells as first sized (tail 2 mA, RL 153 ohm, followers 1 mA). |
 | earlier signoff run | The same on `itrim_latch` alone, with the bench in its earlier form (six DC states held 20 ns each in a transient, then 2 ns at 40 GHz), 2026-12-19. |
 | dc run | That earlier bench with `ITRIM_HEADROOM_MODE=dc` (the first state, D = 1 and CK = 1, held 20 ns) on the latch's extracted netlist, with the same corner headers. |
@@ -23,7 +24,7 @@ The measured figures on this page come from these runs:
    - At ss (2.97 V, 125 C) the latch's tail source keeps 0.698 V (signoff run), clear of
      saturation.
    - At 3.63 V, 125 C it reaches 1.3254 V, 75 mV under the 1.4 V bar, and the DFF's master
-     reaches 1.3885 V (section 6). The bias cell's helper XQH reaches 1.411 V there, over the
+     reaches 1.3844 V (section 6). The bias cell's helper XQH reaches 1.4061 V there, over the
      bar in the stretch row (design review V9).
    - A supply 0.3 V lower would leave it about 0.4 V at ss. One 0.1 V higher would put it
      at about 1.43 V (latch) and 1.49 V (master) at its upper limit, over the bar.
@@ -57,8 +58,8 @@ flattened:
   cells keep the 10 um in either flip,
 - every Metal2 pin label is 0.21 um wide on a track centre, P and N on adjacent tracks.
 
-All five drawn layouts pass, with ties at most 9.27 um apart (9.22 um in the latch and the
-DFF) and 1.0 um from each edge. The latch
+All six drawn layouts pass, with ties at most 9.27 um apart (9.22 um in the latch and the
+DFF's master, 9.105 um in its slave) and 1.0 um from each edge. The latch
 with its middle tie removed fails at 18.44 um (tests/test_template.py, design review T1).
 
 RE is placed 0.44 um from the cell's edge. At 0.2 um its pSD, EXTBlock and SalBlock came too
@@ -83,9 +84,11 @@ close to a neighbour's in abutment (pSD.b and EXTB.b), and at 0.36 um Sal.b stil
    - `itrim_latch` is 38.88 x 26.46 um = 1028.8 um2 (figure `itrim_latch.area_um2`), 19.6
      times the kit's sg13g2_dfrbp_1 (52.6 um2). Its wiring adds 65.4 fF (figure
      `itrim_latch.wiring_fF`).
-   - `itrim_dff` is two latches side by side, 77.76 x 26.46 um = 2057.5 um2 (figure
-     `itrim_dff.area_um2`, wiring 127.7 fF), 39.1 times sg13g2_dfrbp_1. That is inside the
-     plan's 20 to 40 times (architecture, section 5).
+   - `itrim_dff` is its master (38.88 um) and slave (47.52 um) side by side,
+     86.40 x 26.46 um = 2286.1 um2 (figure `itrim_dff.area_um2`), 43.5 times sg13g2_dfrbp_1.
+     That is over the plan's expected 20 to 40 times (architecture, section 5), which the
+     plan records and does not bound. The slave's Nx = 2 followers and wider RF take the
+     8.64 um beyond a latch.
    - `itrim_dff` adds no device and no tie of its own. The latches' rails, VBIAS track and
      ptap1 ties abut, and its own wiring is four Metal3 runs with Via2 onto the latches'
      Metal2 pin stripes (section 4).
@@ -95,18 +98,29 @@ close to a neighbour's in abutment (pSD.b and EXTB.b), and at 0.36 um Sal.b stil
    This gives a tail of 2.87 mA at tt and 2.79 mA at ss (signoff run, bench `dff`,
    `tail_ma`) and two followers of about 1.3 mA. The latch was resized in issue 8 from
    RL 153 ohm, RE 287 ohm and RF 2.28 kohm (a 2.0 mA tail) to meet the clock-to-Q of
-   `itrim_dff` at ss (design review S1, doc/speed.md, section 5). `itrim_dff`'s master is
-   `itrim_latch_m` (cells/itrim_latch_m, drawn by the latch's script), the same core with
-   XQ6 an npn13G2_nx2 and no followers. At 3.63 V, 125 C the tail draws 3.19 mA, under
-   npn13G2's 3.5 mA (ICMAX). That figure is an operating point of the extracted cell taken
-   while sizing (tt models, RE then 189.4 ohm against the drawn 189.0 ohm).
+   `itrim_dff` at ss (design review S1, doc/speed.md, section 5). At 3.63 V, 125 C the tail
+   draws 3.19 mA, under npn13G2's 3.5 mA (ICMAX). That figure is an operating point of the
+   extracted cell taken while sizing (tt models, RE then 189.4 ohm against the drawn
+   189.0 ohm).
+   `itrim_dff`'s latches are drawn by the latch's script as subcells (doc/speed.md,
+   section 5, design review S2 and S10). Both have their hold pair XQ3 XQ4 at npn13G2_nx2,
+   XQ3 1.85 um further right and the Q QN pins on tracks 61 and 62.
+   - The master `itrim_latch_m` (cells/itrim_latch_m) has XQ6 an npn13G2_nx2 and no
+     followers.
+   - The slave `itrim_latch_s` (cells/itrim_latch_s) is 47.52 um wide. Its followers are
+     npn13G2_nx2 at x = 28.1 and 35.75 um with RF rppd_w2p2_l9p5 (1.15 kohm), about 2.0 mA
+     each at tt, and its RL is rppd_w5p4_l1p805 (item 7).
+   - At 3.63 V, 125 C (tt models, operating point of the extracted DFF) the tails draw
+     3.19 mA and the followers 2.41 and 2.15 mA.
 7. RL is drawn 4.5 x 1.46 um (6.57 um2) because of signoff's lef check (design review S5).
    The check compares Magic's ANTENNAGATEAREA of Q and QN (11.1436 um2, two npn13G2 bases)
    with an area it counts on the net, which is the RL body. With RL at 3.5 x 1.08 um
    (3.78 um2) the check failed at that ratio, and it passed with the first RL (3 x 1.5 um,
    4.5 um2). Neither an rppd body nor an HBT base is a gate oxide, but the counting is
    signoff's and no check of our own stands in for it. The wider body has the same
-   resistance, and its current density falls to 0.71 mA/um.
+   resistance, and its current density falls to 0.71 mA/um. The DFF's Q and QN carry two
+   npn13G2_nx2 bases of its slave (21.6914 um2 in Magic's count), so the slave's RL is
+   5.4 x 1.805 um (9.75 um2) for the same resistance (99.8 ohm typ.).
 8. A device change is a change of the `use` line, because a patch cannot change a read-only
    device (design review D6). The planted fault `emitter_nx` (tests/faults/emitter_nx.patch)
    swaps XQ7 of `itrim_latch` to npn13G2_nx2, and the signoff run's faults check reports it
@@ -126,7 +140,9 @@ close to a neighbour's in abutment (pSD.b and EXTB.b), and at 0.36 um Sal.b stil
 | `itrim_latch` | Q, QN | 56, 57 | Q above the Q bus, 18.7 to 21.5. QN below the QN bus, 15.3 to 18.0. |
 | `itrim_latch` | QE, QEN | 59, 60 | QE 13.2 to 15.2, QEN 10.0 to 12.0 |
 | `itrim_dff` | D, DN (master latch) | 12, 13 | as the latch |
-| `itrim_dff` | CK, CKN, Q, QN, QE, QEN (slave latch) | 113, 114, 137, 138, 140, 141 | as the latch |
+| `itrim_dff` | CK, CKN (slave latch) | 113, 114 | as the latch |
+| `itrim_dff` | Q, QN (slave latch) | 142, 143 | as the latch |
+| `itrim_dff` | QE, QEN (slave latch) | 147, 148 | QE 13.2 to 15.2, QEN 10.0 to 11.0 |
 
 2. A latch is wired in Metal1 and Metal2, with Metal3 only in the VBIAS track and the via
    stack onto it. A cell made of latches (`itrim_dff`) joins them in Metal3 away from the
@@ -167,12 +183,26 @@ close to a neighbour's in abutment (pSD.b and EXTB.b), and at 0.36 um Sal.b stil
 | follower emitters to RF | 1.53 mA | Metal2 0.8 um, four cuts | 1.6 mA, 1.6 mA |
 | RF | 1.53 mA | rppd 1.5 um wide | 1.8 mA |
 
+`itrim_dff`'s latches at 3.63 V, 125 C (tt models, an operating point of the extracted DFF,
+race repair run). Their tails carry 3.19 mA as the latch's, and the rows above hold for their
+own wiring.
+
+| path | worst DC current | drawn | limit |
+|---|---|---|---|
+| hold pair (Nx = 2) collector stubs, over the whole collector bar | 3.19 mA | Metal1 5.05 um, nine Via1 cuts | 5.05 mA, 3.6 mA |
+| master's XQ6 (Nx = 2) collector, over the whole collector bar | 3.19 mA | Metal1 5.05 um | 5.05 mA |
+| slave's follower collectors to VCC, over the whole collector bar | 2.41 mA | Metal1 4.0 um | 4.0 mA |
+| slave's follower emitters to RF | 2.41 mA | Metal2 1.4 um, eight cuts | 2.8 mA, 3.2 mA |
+| slave's RF | 2.41 mA | rppd 2.2 um wide | 2.64 mA |
+| slave's RF head plate | 2.41 mA | The lower row of cuts stands over the head's contacts, so the plate carries the upper row's 1.21 mA down across 2.16 um. | 2.16 mA |
+| slave's RL, and RL to VCC | 3.19 mA | rppd 5.4 um wide, Metal1 5.36 um | 6.48 mA, 5.36 mA |
+
 ## 5. Rail current and drop
 The densest row of the demonstrator holds the 15 retiming `itrim_dff` side by side. One
 latch draws 5.51 mA at tt, 4.87 mA at ss and 6.24 mA at 3.63 V, 125 C (signoff run,
-`itrim_latch_i_ma`), and it is 38.88 um wide. A DFF draws 8.40, 7.71 and 9.49 mA
-(`itrim_dff_i_ma`, its master has no followers) over twice the width, which is 0.122 mA/um
-at 3.63 V, 125 C. The latch therefore sets the row current, i = 6.24 mA / 38.88 um =
+`itrim_latch_i_ma`), and it is 38.88 um wide. A DFF draws 9.998, 8.585 and 10.951 mA
+(`itrim_dff_i_ma`, race repair run, its master has no followers) over 86.40 um, which is
+0.127 mA/um at 3.63 V, 125 C. The latch therefore sets the row current, i = 6.24 mA / 38.88 um =
 0.161 mA/um.
 
 1. Rails. TopMetal1 straps every P feed both rails from above, and a rail beside a strap
@@ -229,34 +259,34 @@ reversed at any point in either cell (`veb_rev_max_v` = 0).
 | all | highest | 1.2441 | 1.1335 | 1.3160 | 1.3254 |
 | | headroom to 1.4 V | 0.156 | 0.267 | 0.084 | 0.075 |
 
-`itrim_dff` (both latches of the cell under test and of its slave copy):
+`itrim_dff` (both latches of the cell under test and of its slave copy, race repair run):
 
 | stack level | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
 |---|---|---|---|---|---|
-| N0 to N1 | data pair | 1.0658 | 0.9862 | 1.1152 / 1.1257 | 0.9888 / 0.9943 |
-| N0 to N1 | hold pair | 0.9891 | 0.9291 | 1.0400 / 1.0550 | 0.9220 / 0.9365 |
-| N0 to L2 | follower | 1.2040 | 1.1159 | 1.2545 / 1.2610 | 1.1505 / 1.1547 |
-| N1 to N2 | clock pair | 1.2326 | 1.1306 | 1.3029 / 1.3098 | 1.1500 / 1.1588 |
-| N2 to RE | tail source | 0.9534 | 0.7622 | 1.1952 / 1.1785 | 1.3885 / 1.3721 |
-| all | highest | 1.2326 | 1.1306 | 1.3098 | 1.3885 |
-| | headroom to 1.4 V | 0.167 | 0.269 | 0.090 | 0.012 |
+| N0 to N1 | data pair | 1.0677 | 0.9909 | 1.1171 / 1.1269 | 0.9942 / 0.9932 |
+| N0 to N1 | hold pair | 0.9229 | 0.8531 | 0.9693 / 0.9834 | 0.8483 / 0.8568 |
+| N0 to L2 | follower | 1.1892 | 1.0946 | 1.2346 / 1.2427 | 1.1301 / 1.1329 |
+| N1 to N2 | clock pair | 1.2332 | 1.1315 | 1.2983 / 1.3103 | 1.1497 / 1.1612 |
+| N2 to RE | tail source | 0.9514 | 0.7630 | 1.1982 / 1.1737 | 1.3844 / 1.3722 |
+| all | highest | 1.2332 | 1.1315 | 1.3103 | 1.3844 |
+| | headroom to 1.4 V | 0.167 | 0.269 | 0.090 | 0.016 |
 
 `itrim_bias` (the bench's one bias cell, over every state and transient of both cells; its
 levels are in doc/bias.md):
 
 | device | tt | ss | 3.63 V, -40 C (tt / ss models) | 3.63 V, 125 C (tt / ss models) |
 |---|---|---|---|---|
-| highest of its 11 HBTs | 0.9591 | 0.9511 | 1.2123 / 1.1875 | 1.4110 / 1.3913 |
-| headroom to 1.4 V | 0.441 | 0.449 | 0.188 | -0.011 |
+| highest of its 11 HBTs | 0.9569 | 0.9509 | 1.2120 / 1.1831 | 1.4061 / 1.3885 |
+| headroom to 1.4 V | 0.443 | 0.449 | 0.188 | -0.006 |
 
-At 3.63 V and 125 C with typical models the bias cell's helper XQH is 11 mV over the bar in
+At 3.63 V and 125 C with typical models the bias cell's helper XQH is 6 mV over the bar in
 the switching case, and the stretch row `vce_max_stress` misses (design review V9). Its DC
 value there is 1.39 to 1.40 V. With the 1.5 V source of earlier issues the DFF master's tail
-there was 1.3709 V, and it is 1.3885 V now.
+there was 1.3709 V, and it is 1.3844 V now.
 
 The DFF's tail figure at 3.63 V, 125 C is its master's. The master's XQ6 (Nx = 2) holds with
 a VBE about VT ln 2 lower than the latch's, so its tail's collector stands that much higher
-(1.3885 V against the latch's 1.3254 V). With XQ6 at Nx = 4 it reached 1.4199 V, over the
+(1.3844 V against the latch's 1.3254 V). With XQ6 at Nx = 4 it reached 1.4199 V, over the
 bar (a signoff run of 2026-12-20 during issue 8, with VBIAS from a 1.5 V source). The choice of Nx is given in
 doc/speed.md, section 5 (design review S2).
 
@@ -266,16 +296,16 @@ clock edge, signoff run):
 | cell | tt | ss | 3.63 V, 125 C (tt models) |
 |---|---|---|---|
 | `itrim_latch` | 5.649 mA, 298.6 mV | 4.790 mA, 287.3 mV | 6.217 mA |
-| `itrim_dff` | 8.681 mA, 297.8 mV | 7.531 mA, 283.7 mV | 9.433 mA |
+| `itrim_dff` (race repair run) | 9.998 mA, 297.7 mV | 8.585 mA, 285.4 mV | 10.951 mA |
 
-DC levels of `itrim_dff` (signoff run, the first run of bench `toggle`, Q after a rising
+DC levels of `itrim_dff` (race repair run, the first run of bench `toggle`, Q after a rising
 clock edge with D = 1), against the `levels` of signoff/itrim.toml:
 
 | level | tt | ss | bound |
 |---|---|---|---|
-| DC swing of Q | 298.5 mV | 284.4 mV | |
-| Q low | about vdd - 0.299 V, 49 mV below the bound | about vdd - 0.284 V, 34 mV below | vdd - 0.25 V |
-| QE high | 2.4011 V, 31 mV above the bound | 2.1432 V, 103 mV above | vdd - 0.93 V |
+| DC swing of Q | 298.5 mV | 286.4 mV | |
+| Q low | about vdd - 0.299 V, 49 mV below the bound | about vdd - 0.286 V, 36 mV below | vdd - 0.25 V |
+| QE high | 2.4195 V, 50 mV above the bound | 2.1636 V, 124 mV above | vdd - 0.93 V |
 | issue-6 cells (dc run): swing, QE high | 304 mV, 2.4172 V | 321 mV, 2.1630 V | |
 
 The bench's present form (operating points, then one transient) replaced the earlier form
