@@ -58,6 +58,9 @@ the same cell list, never from the layout. The slice contains:
    D2 DN2 (`u_rt2`, row 1). Each side is 50 ohm to VCC. The cell's VBIAS is only the
    template's track, which joins its row's net.
 
+CK and CKN of the slice need edges of at most 14 ps (20 to 80 %), the clock of the cells'
+datasheets. With 50 ps edges the trigger divider switches more than once a period.
+
 The retiming DFFs' Q QN and the master latch's QE QEN load nothing.
 
 Floorplan (place.tcl computes it from the cell list):
