@@ -39,10 +39,7 @@ set models_file [file normalize [file join $dir bias_models.spice]]
 set f [open $models_file w]; puts $f [join $models \n]; close $f
 
 # NETLIST
-set subckts [read_netlist]
-foreach cell {itrim_bias itrim_latch} {
-    if {![dict exists $subckts $cell]} { die "the netlist has no $cell" }
-}
+set subckts [read_netlist {itrim_bias itrim_latch}]
 
 # Parameters (name=value words) of one instance line of CELL
 proc instance_params {cell name} {

@@ -27,8 +27,8 @@ proc bench_env {} {
 # NETLIST
 # Returns a dict of cells with ports, hbts (npn13G2 as name c b e), subs (name model
 # nodes) and body (the lines, to compare copies). Names and nets are lowered, as ngspice
-# does.
-proc read_netlist {} {
+# does. A cell of NEED that the netlist lacks stops the bench.
+proc read_netlist {{need {}}} {
     set f [open $::netlist]; set text [read $f]; close $f
     set lines {}
     foreach line [split $text \n] {
@@ -78,6 +78,9 @@ proc read_netlist {} {
         } else {
             dict with out $cur { lappend subs [list $head $model $nodes] }
         }
+    }
+    foreach c $need {
+        if {![dict exists $out $c]} { die "the netlist has no $c" }
     }
     return $out
 }

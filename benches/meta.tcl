@@ -35,10 +35,7 @@ set growth_step 0.1
 set growth_bend 0.05
 set jobs 2
 
-set subckts [read_netlist]
-foreach c [list $cell itrim_latch itrim_bias] {
-    if {![dict exists $subckts $c]} { die "the netlist has no $c" }
-}
+set subckts [read_netlist [list $cell itrim_latch itrim_bias]]
 set cdir $dir
 set high_l1 [level l1 hi]; set low_l1 [level l1 lo]
 

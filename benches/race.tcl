@@ -21,10 +21,7 @@ set step_ps 1
 # Q is read from settle_ps after a rising clock crossing to the start of the next rising edge
 set settle_ps 200
 
-set subckts [read_netlist]
-foreach c [list $cell itrim_latch itrim_bias] {
-    if {![dict exists $subckts $c]} { die "the netlist has no $c" }
-}
+set subckts [read_netlist [list $cell itrim_latch itrim_bias]]
 
 # CLOCK EDGE
 # Both clock edges take the slowest 20 to 80 % time that the corner's Liberty allows on CK and CKN.

@@ -16,8 +16,7 @@ set count_periods 8
 set max_step_ps 0.5
 
 # LEVELS
-set subckts [read_netlist]
-if {![dict exists $subckts itrim_latch]} { die "the netlist has no itrim_latch, the load" }
+set subckts [read_netlist itrim_latch]
 set dc [dc_levels $cell]
 set ckhi [format %.4f [dict get $dc l2_high]]
 set cklo [format %.4f [expr {$ckhi - $swing}]]

@@ -16,8 +16,7 @@ if {![info exists ::env(SIGNOFF_TEMP)] || ![string is double -strict $::env(SIGN
 set temp $::env(SIGNOFF_TEMP)
 
 # NETLIST
-set subckts [read_netlist]
-if {![dict exists $subckts itrim_term]} { die "the netlist has no itrim_term" }
+set subckts [read_netlist itrim_term]
 
 # STEERED STATES
 # An ideal DC sink draws the stated current from one side and nothing from the other.

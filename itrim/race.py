@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from itrim.specify import SpecifyError, number, parse_liberty, units
-from itrim.speed import SpeedError, column, load
+from itrim.speed import SpeedError, column, dispatch, load
 
 
 class RaceError(Exception):
@@ -120,14 +120,7 @@ def main(argv=None):
     p.add_argument("--held", nargs="+", type=period, required=True, metavar="T0:T1:EXPECT")
     p.set_defaults(run=cmd_judge)
 
-    a = ap.parse_args(argv)
-    try:
-        lines = a.run(a)
-    except (RaceError, SpeedError) as err:
-        print(f"race: {err}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return dispatch(ap, argv, "race", (RaceError, SpeedError))
 
 
 if __name__ == "__main__":

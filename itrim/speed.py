@@ -329,11 +329,17 @@ def main(argv=None):
     p.add_argument("tried", nargs="+", metavar="VALUE:VERDICT")
     p.set_defaults(run=cmd_highest)
 
+    return dispatch(ap, argv, "speed", SpeedError)
+
+
+def dispatch(ap, argv, name, errors):
+    """Run the parsed command and print its lines. An error of the given kinds is printed as
+    "NAME CMD: error" and exits 1."""
     a = ap.parse_args(argv)
     try:
         lines = a.run(a)
-    except SpeedError as err:
-        print(f"speed {a.cmd}: {err}", file=sys.stderr)
+    except errors as err:
+        print(f"{name} {a.cmd}: {err}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0

@@ -28,8 +28,8 @@ SPEED = (ROOT / "benches/speed.tcl").read_text()
 TABLE_TOLERANCE = 0.05
 # Four latch inputs taken as their Liberty capacitances make QE 6 to 8 % fast at tt.
 LOAD_TOLERANCE = 0.10
-# The hand sum is within 4 % of the characterised D at tt and ss, and the capacitors alone
-# are under a third of it.
+# The hand sum is within 4 % of the characterised D at tt and ss (the capacitors alone are
+# under a third of it), and within 2 % of the DFF's CKN at ss (the capacitors 43 %).
 PIN_TOLERANCE = 0.10
 
 PORTS = ["D", "DN", "CK", "CKN", "Q", "QN", "QE", "QEN", "VBIAS", "VCC", "VEE"]
@@ -147,43 +147,37 @@ def node(net):
     return net.lower() if net in PORTS else f"xdut.{net.lower()}"
 
 
-def d_capacitance(folder, c, clock_high):
-    """fF of D: wiring, bases and their sum, with the master state checked."""
+def pin_capacitance(folder, c, pin, sources, title):
+    """fF of an itrim_dff pin that the sources step once: wiring, bases and their sum, and the
+    step of the master's mqn - mq."""
     lines = subcircuit((EXTRACTED / "itrim_dff.spice").read_text(), "itrim_dff")
-    wires = capacitors_on(lines, "D")
-    bases = bases_on(lines, "D")
-    assert wires and bases, "itrim_dff has no capacitor or no npn13G2 base on D"
+    wires = capacitors_on(lines, pin)
+    bases = bases_on(lines, pin)
+    assert wires and bases, f"itrim_dff has no capacitor or no npn13G2 base on {pin}"
     vdd = c["vdd"]
     d_low, d_high = vdd - c["l1"][0], vdd - c["l1"][1]
-    ck_low, ck_high = vdd - c["l2"][0], vdd - c["l2"][1]
-    ck, ckn = (ck_high, ck_low) if clock_high else (ck_low, ck_high)
     nets = {node(n) for n, _ in wires} | {node(n) for _, cn, en in bases for n in (cn, en)}
-    nets = sorted((nets | {"d", "xdut.mq", "xdut.mqn"}) - {"vee"})
+    nets = sorted((nets | {pin.lower(), "xdut.mq", "xdut.mqn"}) - {"vee"})
     probes = [f"v({n})" for n in nets]
     for name, _, _ in bases:
         probes += [f"@q.xdut.{name}.qnpn13g2[{p}]" for p in BASE_CHARGES]
         probes += [f"@xdut.{name}:npn13g2_nx_vbic[{p}]" for p in ("cbeo", "cbco")]
 
-    # A second operating point at D high can land the opaque master in its other state
-    # (seen at ss), so the high state is the end of a transient instead, as in the
-    # characteriser's run: D rises at 100 ps and is read 2 ns later.
-    edge = c["pin_slew"] / 0.6
-    rise = 100.0
-    stop = rise + c["after"]
-    wave = f"0 {d_low:g} {rise - edge / 2:g}p {d_low:g} {rise + edge / 2:g}p {d_high:g}"
-    mirror = f"0 {d_high:g} {rise - edge / 2:g}p {d_high:g} {rise + edge / 2:g}p {d_low:g}"
-    deck = (f"* D of itrim_dff, CK {'high' if clock_high else 'low'}\n"
+    # A second operating point after the step can land the opaque master in its other state
+    # (seen at ss), so the second state is the end of a transient instead, as in the
+    # characteriser's run: the step comes at 100 ps and is read 2 ns later.
+    stop = 100.0 + c["after"]
+    deck = (f"* {title}\n"
             f".include {header(folder, c)}\n.include {netlist(folder, ('itrim_dff', 'itrim_bias'))}\n"
             f".option reltol=1e-5\nVvcc vcc 0 {vdd:g}\nVvee vee 0 0\nxbias vbias vcc vee itrim_bias\n"
-            f"Vck ck vee {ck:g}\nVck_n ckn vee {ckn:g}\nVd d vee PWL({wave})\nVd_n dn vee PWL({mirror})\n"
-            "xdut d dn ck ckn q qn qe qen vbias vcc vee itrim_dff\n"
+            f"{sources}xdut d dn ck ckn q qn qe qen vbias vcc vee itrim_dff\n"
             f".nodeset v(xdut.mq)={d_low:g} v(xdut.mqn)={d_high:g} v(q)={d_low:g} v(qn)={d_high:g}\n"
             ".control\nset num_threads=1\nop\n"
             + "".join(f"print {p}\n" for p in probes)
             + f"tran 1p {stop:g}p 0 1p\nlet k = length(time) - 1\n"
             + "".join(f"print {p}[k]\n" if p.startswith("v(") else f"print {p}\n" for p in probes)
             + ".endc\n.end\n")
-    values = printed(spice(folder, "d_pin.cir", deck))
+    values = printed(spice(folder, f"{pin.lower()}_pin.cir", deck))
     values = {k: values.get(k, []) + values.get(f"{k}[k]", []) for k in probes}
     for p in probes:
         assert len(values[p]) == 2, f"ngspice printed {p} {len(values[p])} times"
@@ -197,13 +191,7 @@ def d_capacitance(folder, c, clock_high):
     def mean(x):
         return (x[0] + x[1]) / 2
 
-    swing = step(v("D"))
-    assert abs(swing - (d_high - d_low)) < 1e-6, f"D moves {swing} V"
-    master = step(values["v(xdut.mqn)"]) - step(values["v(xdut.mq)"])
-    if clock_high:
-        assert abs(master) < 0.25 * swing, f"the opaque master moves by {master:.3f} V"
-    else:
-        assert master < -1.5 * swing, f"the transparent master moves by {master:.3f} V"
+    swing = step(v(pin))
     wire = sum(cap * (swing - step(v(other))) for other, cap in wires)
 
     # Intrinsic junctions by their charges, the rest as capacitances at the mean of the states
@@ -218,8 +206,46 @@ def d_capacitance(folder, c, clock_high):
         device += (mean(q["cbcx"]) + mean(q["cbep"]) + overlap["cbco"]) * bc
         base_current += step(q["ib"])
     return {"wire": wire / swing * 1e15, "device": device / swing * 1e15,
-            "total": (wire + device) / swing * 1e15, "bases": [b[0] for b in bases],
-            "base_current": base_current, "swing": swing}
+            "total": (wire + device) / swing * 1e15, "bases": sorted(b[0] for b in bases),
+            "base_current": base_current, "swing": swing,
+            "master": step(values["v(xdut.mqn)"]) - step(values["v(xdut.mq)"])}
+
+
+def ramp(c, lo, hi):
+    """PWL points of one step from lo to hi at 100 ps, with the pin edge of the characteriser."""
+    edge = c["pin_slew"] / 0.6
+    return f"0 {lo:g} {100 - edge / 2:g}p {lo:g} {100 + edge / 2:g}p {hi:g}"
+
+
+def d_capacitance(folder, c, clock_high):
+    """fF of D rising, with CK held, and the master state checked."""
+    vdd = c["vdd"]
+    d_low, d_high = vdd - c["l1"][0], vdd - c["l1"][1]
+    ck_low, ck_high = vdd - c["l2"][0], vdd - c["l2"][1]
+    ck, ckn = (ck_high, ck_low) if clock_high else (ck_low, ck_high)
+    sources = (f"Vck ck vee {ck:g}\nVck_n ckn vee {ckn:g}\nVd d vee PWL({ramp(c, d_low, d_high)})\n"
+               f"Vd_n dn vee PWL({ramp(c, d_high, d_low)})\n")
+    hand = pin_capacitance(folder, c, "D", sources, f"D of itrim_dff, CK {'high' if clock_high else 'low'}")
+    swing, master = hand["swing"], hand["master"]
+    assert abs(swing - (d_high - d_low)) < 1e-6, f"D moves {swing} V"
+    if clock_high:
+        assert abs(master) < 0.25 * swing, f"the opaque master moves by {master:.3f} V"
+    else:
+        assert master < -1.5 * swing, f"the transparent master moves by {master:.3f} V"
+    return hand
+
+
+def ckn_capacitance(folder, c):
+    """fF of CKN rising with CK falling and D held at 0, which the master then keeps."""
+    vdd = c["vdd"]
+    d_low, d_high = vdd - c["l1"][0], vdd - c["l1"][1]
+    ck_low, ck_high = vdd - c["l2"][0], vdd - c["l2"][1]
+    sources = (f"Vck ck vee PWL({ramp(c, ck_high, ck_low)})\nVck_n ckn vee PWL({ramp(c, ck_low, ck_high)})\n"
+               f"Vd d vee {d_low:g}\nVd_n dn vee {d_high:g}\n")
+    hand = pin_capacitance(folder, c, "CKN", sources, "CKN of itrim_dff, D low")
+    assert abs(hand["swing"] - (ck_high - ck_low)) < 1e-6, f"CKN moves {hand['swing']} V"
+    assert abs(hand["master"]) < 0.25 * hand["swing"], f"the master moves by {hand['master']:.3f} V"
+    return hand
 
 
 def test_d_capacitance_against_extracted_capacitors_and_base_charge(tmp_path):
@@ -495,6 +521,16 @@ def run_bench(folder, c):
                vdd=f"{c['vdd']:g}", timeout=3600)
     assert proc.returncode == 0, proc.stderr
     return figures(proc.stdout)
+
+
+def test_dff_ckn_capacitance_against_extracted_capacitors_and_base_charge(tmp_path):
+    # The second computation for signoff's capacitance row of itrim_dff CKN at ss, a tool row
+    # of signoff/pending. CKN carries the master's XQ5 and the slave's XQ6.
+    measured = pin_capacitances(characterised("itrim_dff", "ss"))["CKN"]
+    hand = ckn_capacitance(tmp_path, corner("ss"))
+    assert hand["bases"] == ["xmaster_xq5", "xslave_xq6"]
+    assert agree(measured, hand["total"], PIN_TOLERANCE), (measured, hand)
+    assert not agree(measured, hand["wire"], PIN_TOLERANCE), (measured, hand)
 
 
 @pytest.fixture(scope="module")

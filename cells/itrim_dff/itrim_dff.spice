@@ -1,16 +1,13 @@
 * itrim_dff master-slave retiming DFF, LVS reference
-* Q takes D on the rising edge of CK. Master Q QN drive slave D DN, and the slave is clocked
-* straight. Both latches are itrim_latch with the hold pair at Nx = 2, so that it stays out of
-* high injection and the kit's area mismatch cannot upset a held value (doc/design_review.rst,
-* S10).
-* master latch, the latch core without followers (its outputs drive only the slave's data
-* pair), clocked twisted in itrim_dff so that it is transparent while CK is low
 .subckt itrim_latch_m D DN CK CKN Q QN VBIAS VCC VEE
+* master latch without followers, whose outputs drive only the slave's data pair
 XRL1 VCC Q VEE rppd w=4.5e-6 l=1.46e-6 m=1 b=0
 XRL2 VCC QN VEE rppd w=4.5e-6 l=1.46e-6 m=1 b=0
 * data pair, D DN and Q QN at L1 (architecture, section 3.3)
 XQ1 QN D nd VEE npn13G2 Nx=1
 XQ2 Q DN nd VEE npn13G2 Nx=1
+* hold pair at Nx = 2, out of high injection, so that the kit's area mismatch cannot upset a
+* held value (doc/design_review.rst, S10)
 XQ3 QN Q nh VEE npn13G2 Nx=2
 XQ4 Q QN nh VEE npn13G2 Nx=2
 * clock pair, CK CKN at L2
@@ -22,10 +19,8 @@ XQ6 nh CKN nt VEE npn13G2 Nx=2
 XQ7 nt VBIAS ne VEE npn13G2 Nx=1
 XRE ne VEE VEE rppd w=2.8e-6 l=1.77e-6 m=1 b=0
 .ends itrim_latch_m
-* slave latch, transparent while CK is high. Its followers are Nx = 2 with 1.5 times the
-* latch's current, which wins back the clock-to-Q of the larger hold pair and keeps QE at the
-* latch's level.
 .subckt itrim_latch_s D DN CK CKN Q QN QE QEN VBIAS VCC VEE
+* slave latch, hold pair at Nx = 2 as the master's
 * RL has the latch's resistance on a larger body (doc/template.md, section 3, item 7)
 XRL1 VCC Q VEE rppd w=5.4e-6 l=1.805e-6 m=1 b=0
 XRL2 VCC QN VEE rppd w=5.4e-6 l=1.805e-6 m=1 b=0
@@ -37,13 +32,16 @@ XQ5 nd CK nt VEE npn13G2 Nx=1
 XQ6 nh CKN nt VEE npn13G2 Nx=1
 XQ7 nt VBIAS ne VEE npn13G2 Nx=1
 XRE ne VEE VEE rppd w=2.8e-6 l=1.77e-6 m=1 b=0
-* emitter followers, about 2.0 mA each at tt
+* emitter followers, about 2.0 mA each at tt. Nx = 2 and 1.5 times the latch's current win
+* back the clock-to-Q of the larger hold pair and keep QE at the latch's level.
 XQ8 VCC Q QE VEE npn13G2 Nx=2
 XQ9 VCC QN QEN VEE npn13G2 Nx=2
 XRF1 QE VEE VEE rppd w=2.2e-6 l=9.5e-6 m=1 b=0
 XRF2 QEN VEE VEE rppd w=2.2e-6 l=9.5e-6 m=1 b=0
 .ends itrim_latch_s
 .subckt itrim_dff D DN CK CKN Q QN QE QEN VBIAS VCC VEE
+* Q takes D on the rising edge of CK. The master is clocked twisted, so it is transparent
+* while CK is low.
 Xmaster D DN CKN CK mq mqn VBIAS VCC VEE itrim_latch_m
 Xslave mq mqn CK CKN Q QN QE QEN VBIAS VCC VEE itrim_latch_s
 .ends itrim_dff

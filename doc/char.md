@@ -161,8 +161,11 @@ check passed 36 of 36 and the logic check 35 of 35. The eight that fail stand in
 - Capacitance. signoff takes the current settled at the end of its window off the whole
   window. An input pair's base current starts or stops at the edge, so the 100 ps before the
   edge lose that current. The characteriser takes each side at its own settled current. Its
-  DFF D agrees with the hand figure of the opaque master, and its latch D, transparent with
-  CK high, with the hand figure of the same D pair transparent (tests/test_char_hand.py).
+  DFF D agrees with the hand figure of the opaque master, its latch D, transparent with
+  CK high, with the hand figure of the same D pair transparent, and its DFF CKN at ss with
+  the hand figure of the master's XQ5 and the slave's XQ6, 36.12 against 35.58 fF
+  (tests/test_char_hand.py). The dff bench with its latch loads replaced by the latch's
+  Liberty pin capacitances gives clock-to-Q within 10 % at tt.
   signoff reads the latch's D 27 to 67 % low, and at ss its CK as low as 0.033 fF.
 
 Energy is not compared (`[models] differs` in signoff/itrim.toml). signoff's runs give
